@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, test and bench targets of Colvane
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/colvane.toml
+CORNER  ?= tt_027C_1v80
+SIGNOFF ?= signoff
+
+include mk/measure.mk
+
+.PHONY: all check loop signoff behavioural review pending clean
+
+all: build/bin/colvane-measure
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+loop: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+check: all test-measure signoff pending
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design benches, never sign-off figures
+# ----------------------------------------------------------------------------
+behavioural: all
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/behavioural_loop.sp > behavioural_loop.log
+	build/bin/colvane-measure latency build/behavioural/behavioural_loop.txt \
+	    --ref "v(ref_in)" --out "v(spine_fb)" --threshold 0.9 --period 2e-9 --from 340e-9 --to 400e-9
+
+REVIEW_BENCHES := delay_line in_buffer charge_pump first_down edge_detect
+
+review: all
+	for bench in $(REVIEW_BENCHES); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build
