@@ -80,6 +80,7 @@ cloop vctrl 0 {cloop}
 .control
 set num_threads=1
 tran 2p 400n uic
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata behavioural_loop.txt v(ref_in) v(spine_fb) v(vctrl) v(up) v(dn)

@@ -210,6 +210,7 @@ audit_start=$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 64e-9 }')
 write_deck loop "$chosen" "0 0 $release 1" "0 0 $release 1" "0 1 $soft_off 0" \
     "$(audit_pulses "$audit_start" "$stop")" \
     "tran 5p $stop 0 $max_step
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(arm) v(d$chosen) v(d_audit) i(vmacro)"

@@ -1,0 +1,68 @@
+.. ===========================================================================
+.. port_note.rst   Changes from the original design
+.. ===========================================================================
+
+==========================
+Colvane port note
+==========================
+
+1. Design
+=========
+
+Colvane ports the phase-selection, start-controlled DLL of "A Wide-Range
+Delay-Locked Loop With a Fixed Latency of One Clock Cycle" (Chang, Lin, Yang
+and Liu, IEEE Journal of Solid-State Circuits, August 2002, sections III and
+IV) from a 0.35 um, 3.3 V process to SKY130 at 1.8 V. The loop keeps the
+original's idea: before the loop is released, an edge detector finds the tap
+of a ten-cell line that lies within one period at minimum delay, the
+multiplexer selects it, the loop capacitor is switched to suit it, and the
+start circuit makes the first phase-detector pulse a DOWN pulse, so the delay
+can only grow towards one period.
+
+2. Changes
+==========
+
+The changes and their reasons are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Original
+     - Colvane
+     - Reason
+   * - 6 to 130 MHz, 0.35 um, 3.3 V
+     - 250 to 500 MHz, SKY130, 1.8 V
+     - The loop regenerates the fabric clock of a router cluster.
+   * - Feedback taken at the multiplexer output
+     - Feedback taken from the spine after the output buffer, through an
+       in_buffer equal to the reference one
+     - The latency is specified at the spine, and the equal receivers cancel.
+   * - setupb pulls the control voltage to VDD
+     - setupb pulls vctrl to vtop, a replica-derived voltage about 0.35 V below
+       VDD
+     - At 1.8 V the replica bias and the pump's UP source lose headroom near
+       VDD, so the line's minimum delay is taken at vtop.
+   * - Mux select decoded directly from d3 to d10
+     - The logic decodes the captured code at fref/8, then VERIFY checks the
+       whole path to the spine with a guarded spine latch
+     - The post-tap delay is a large share of a 2 ns period.
+   * - Start circuit gates both PFD inputs after two falling vcdl_clk edges
+     - The reference is never gated. The PFD is held in reset while
+       startb = 0 and its UP side is held until the first feedback edge
+     - A gated reference edge can be swallowed at 2 ns, which walks the loop
+       to two periods.
+   * - Full pump current from the start
+     - Quarter pump current (soft) until lock is first declared
+     - Edges in flight pick up little extra delay during acquisition.
+   * - Selection only at start
+     - Audit of the selected tap in lock, and rail detectors on vctrl
+     - A frequency step must relock at one period.
+   * - setupb made by the start circuit
+     - startb and setupb made by the sequencer in the logic
+     - The logic owns every mode change.
+   * - Loop capacitors switched by a 3-bit decoder
+     - cap_mim_m3_1 sections of 80, 160 and 320 fF over a base section of
+       240 fF, code k - 3 for tap k
+     - The loop bandwidth stays near fref/20 at every tap, because the line's
+       gain grows with the number of cells.

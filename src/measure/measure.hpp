@@ -1,0 +1,94 @@
+// ============================================================================
+// measure.hpp   Edge and latency measurements on ngspice waveforms
+// ============================================================================
+
+#pragma once
+
+#include <cstddef>
+#include <iosfwd>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace colvane {
+
+class MeasureError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// ----------------------------------------------------------------------------
+// Waveform data
+// ----------------------------------------------------------------------------
+
+// Columns in file order, the scale (time) first.
+struct Waveform {
+    std::string source;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    std::size_t rows() const;
+    const std::vector<double>& time() const;
+    bool has(const std::string& name) const;
+    const std::vector<double>& vector(const std::string& name) const;
+};
+
+// Output of wrdata under `set wr_singlescale` and `set wr_vecnames`.
+// Write long runs with `set numdgt=12`: at the default eight digits two close
+// time points can print equal, and the reader rejects them.
+Waveform read_wrdata(const std::string& path);
+Waveform parse_wrdata(std::istream& input, const std::string& source);
+
+double parse_number(const std::string& text);
+
+// ----------------------------------------------------------------------------
+// Threshold crossings
+// ----------------------------------------------------------------------------
+
+enum class Edge { rise, fall };
+
+Edge parse_edge(const std::string& text);
+const char* edge_name(Edge edge);
+
+// A rising crossing counts only once the signal has been below
+// threshold - hysteresis, a falling one once it has been above
+// threshold + hysteresis.
+std::vector<double> crossings(const std::vector<double>& time,
+                              const std::vector<double>& value,
+                              double threshold, Edge edge,
+                              double hysteresis = 0.0);
+
+std::vector<double> in_window(const std::vector<double>& times,
+                              double from, double to);
+
+// ----------------------------------------------------------------------------
+// Edge pairing and statistics
+// ----------------------------------------------------------------------------
+
+// Output edge j belongs to reference edge j. Trailing reference edges still
+// in flight at the end of the run are left unpaired.
+std::vector<double> latencies(const std::vector<double>& reference,
+                              const std::vector<double>& output);
+
+long whole_periods(double latency, double period);
+double mean(const std::vector<double>& series);
+double static_phase_error(const std::vector<double>& latency, double period);
+double peak_to_peak(const std::vector<double>& series);
+
+struct Worst {
+    double value;
+    std::size_t index;
+};
+
+Worst worst(const std::vector<double>& series);
+
+std::size_t settling_index(const std::vector<double>& series, double band);
+
+// ----------------------------------------------------------------------------
+// Command line
+// ----------------------------------------------------------------------------
+
+int run_command(const std::vector<std::string>& arguments,
+                std::ostream& out, std::ostream& err);
+
+}  // namespace colvane
