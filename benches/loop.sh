@@ -168,7 +168,6 @@ for i in 1 2 3 4 5 6 7 8 9 10; do
     probe+="meas tran d${i}_level find v(d$i) at=22e-9"$'\n'
 done
 write_deck detect 10 "0 0" "0 0" "0 1" "$detect_arm" "tran 5p 22.1e-9 0 $max_step
-meas tran vtop_level find v(xdut.vtop) at=9e-9
 ${probe}"
 run_deck detect
 
@@ -207,22 +206,114 @@ echo "cap_code = $(cap_code "$chosen")"
 # Closed loop: release, settle, phase step, settle
 # ----------------------------------------------------------------------------
 audit_start=$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 64e-9 }')
+from=$(awk -v s="$stop" -v w="$window" 'BEGIN { printf "%.6e", s - w }')
+before=$(awk -v s="$step" -v w="$window" 'BEGIN { printf "%.6e", s - w / 2 }')
+
+# Each audit is read just before its arm pulse ends, as the logic's synchronisers would.
+audit_times=$(awk -v from="$audit_start" -v to="$stop" -v p="$period" 'BEGIN {
+    for (t = from; t + 16 * p < to; t += 16 * p) printf "%.6e ", t + 8 * p - 0.5e-9 }')
+probe=""
+n=0
+for at in $audit_times; do
+    n=$((n + 1))
+    probe+="meas tran audit${n}_k_level find v(d$chosen) at=$at"$'\n'
+    probe+="meas tran audit${n}_a_level find v(d_audit) at=$at"$'\n'
+done
+
 write_deck loop "$chosen" "0 0 $release 1" "0 0 $release 1" "0 1 $soft_off 0" \
     "$(audit_pulses "$audit_start" "$stop")" \
     "tran 5p $stop 0 $max_step
-set numdgt=12
+meas tran supply_current avg i(vmacro) from=$from to=$stop
+meas tran vctrl_lock avg v(xdut.vctrl) from=$from to=$stop
+meas tran vtop_lock avg v(xdut.vtop) from=$from to=$stop
+${probe}set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(arm) v(d$chosen) v(d_audit) i(vmacro)"
+wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn)"
 run_deck loop
 
 data=$work/loop.txt
-from=$(awk -v s="$stop" -v w="$window" 'BEGIN { printf "%.6e", s - w }')
-before=$(awk -v s="$step" -v w="$window" 'BEGIN { printf "%.6e %.6e", s - w / 2, s }')
+value_of() {
+    awk -v want="$1" '$1 == want && $2 == "=" { found = 1; print $3; exit } END { if (!found) exit 1 }' \
+        "$work/loop.log" || { echo "error: the loop run printed no $1" >&2; exit 1; }
+}
+threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # ----------------------------------------------------------------------------
-# Figures
+# Audits as the logic reads them
 # ----------------------------------------------------------------------------
-locked_figures=$("$measure" latency "$data" --ref "v(ref_in)" --out "v(spine_fb)" \
-    --threshold "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" --period "$period" --from "$from" --to "$stop")
-echo "$locked_figures"
+# Lock is declared after four good audits in a row (d_k = 1, d_audit = 0), and
+# held while every later audit stays good.
+declared=""
+held=1
+good_run=0
+i=0
+for at in $audit_times; do
+    i=$((i + 1))
+    k_bit=$(level_of loop "audit${i}_k")
+    a_bit=$(level_of loop "audit${i}_a")
+    echo "audit at $(awk -v t="$at" 'BEGIN { printf "%.1f", t * 1e9 }') ns: d$chosen = $k_bit, d_audit = $a_bit"
+    if [ "$k_bit" = 1 ] && [ "$a_bit" = 0 ]; then
+        good_run=$((good_run + 1))
+        if [ -z "$declared" ] && [ "$good_run" -ge 4 ]; then declared=$at; fi
+    else
+        good_run=0
+        if [ -n "$declared" ]; then held=0; fi
+    fi
+done
+
+# ----------------------------------------------------------------------------
+# First pulse after release
+# ----------------------------------------------------------------------------
+first_edge_after() {
+    "$measure" crossings "$data" --vec "$1" --threshold "$threshold" --edge "$2" --from "$3" --to "$stop" |
+        awk '$1 == "edge_1_ps" { print $3 / 1e12; found = 1 } END { if (!found) exit 1 }'
+}
+down_start=$(first_edge_after "v(xdut.dn)" rise "$release") || { echo "error: no DOWN pulse after release" >&2; exit 1; }
+down_end=$(first_edge_after "v(xdut.dn)" fall "$down_start") || { echo "error: the first DOWN pulse never ends" >&2; exit 1; }
+up_start=$(first_edge_after "v(xdut.up)" rise "$release") || up_start=$stop
+first_down_ps=$(awk -v a="$down_start" -v b="$down_end" 'BEGIN { printf "%.1f", (b - a) * 1e12 }')
+first_is_down=$(awk -v d="$down_start" -v u="$up_start" 'BEGIN { print (d < u) ? 1 : 0 }')
+echo "first_down_ps = $first_down_ps"
+echo "first_pulse_down = $first_is_down"
+
+# ----------------------------------------------------------------------------
+# Latency before the step and in the final window
+# ----------------------------------------------------------------------------
+latency() {
+    "$measure" latency "$data" --ref "v(ref_in)" --out "v(spine_fb)" --threshold "$threshold" \
+        --period "$period" --from "$1" --to "$2"
+}
+settled=$(latency "$before" "$step")
+final=$(latency "$from" "$stop")
+field() { awk -v want="$2" '$1 == want { print $3 }' <<< "$1"; }
+
+periods=$(field "$final" latency_periods)
+periods_before=$(field "$settled" latency_periods)
+error_ps=$(field "$final" static_phase_error_ps)
+error_before_ps=$(field "$settled" static_phase_error_ps)
+dj_pp_ps=$(field "$final" dj_pp_ps)
+echo "latency_ps = $(field "$final" latency_ps)"
+echo "static_phase_error_before_step_ps = $error_before_ps"
+
+vdd_volts=$SIGNOFF_VDD
+power_mw=$(awk -v i="$(value_of supply_current)" -v v="$vdd_volts" 'BEGIN { printf "%.3f", -i * v * 1e3 }')
+lock_vctrl_mv=$(awk -v x="$(value_of vctrl_lock)" 'BEGIN { printf "%.1f", x * 1e3 }')
+vtop_mv=$(awk -v x="$(value_of vtop_lock)" 'BEGIN { printf "%.1f", x * 1e3 }')
+
+locked=0
+if [ -n "$declared" ] && [ "$held" = 1 ] && [ "$periods" = 1 ] && [ "$periods_before" = 1 ] &&
+   awk -v d="$declared" -v s="$soft_off" -v pp="$dj_pp_ps" 'BEGIN { exit !(d <= s && pp <= 20) }'; then
+    locked=1
+fi
+if [ -n "$declared" ]; then
+    echo "lock_declared_ns = $(awk -v t="$declared" -v r="$release" 'BEGIN { printf "%.1f", (t - r) * 1e9 }')"
+fi
+
+echo "lock_vctrl_mv = $lock_vctrl_mv"
+echo "vtop_mv = $vtop_mv"
+echo "locked = $locked"
+echo "latency_periods = $periods"
+echo "static_phase_error_ps = $(awk -v e="$error_ps" 'BEGIN { printf "%.2f", (e < 0) ? -e : e }')"
+echo "dj_pp_ps = $dj_pp_ps"
+echo "power_mw = $power_mw"
