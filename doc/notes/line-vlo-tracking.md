@@ -1,0 +1,5 @@
+# rail_lo threshold: a fixed margin above the load threshold
+
+V_lo was first taken as the V_GS of a load-sized NMOS at 1 uA plus 0.35 V. At ff_n40C_1v89 this left the line too fast at V_lo + 50 mV (237 ps against at least 400 ps), because the cold fast load carries far more current at the same overdrive.
+
+The cell delay follows the load current, so V_lo is now defined by current. It is the V_GS of a load copy (W = 0.42 um, L = 0.4 um) carrying 10 uA, the point where a cell's symmetric load, both devices at vctrl, carries about 20 uA. This puts V_lo at 0.90 V at tt, 0.95 V at ss_125C_1v71 and 0.86 V at ff_n40C_1v89, and rail_detect should build it the same way, from a load copy and a reference current.
