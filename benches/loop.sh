@@ -21,10 +21,10 @@ first_edge=2e-9       # reference starts after the bias has settled
 edge=100e-12          # reference and mode-signal edges
 release=12e-9         # SETUP presets end, startb and setupb rise
 soft_off=172e-9       # lock declared, pump at full current
-step=212e-9           # 100 ps phase step on the reference
+step=202e-9           # 100 ps phase step on the reference
 step_size=100e-12
-stop=302e-9
-window=60e-9          # final window for the locked figures
+stop=282e-9
+window=40e-9          # final window for the locked figures
 max_step=10p
 
 # ----------------------------------------------------------------------------
@@ -162,12 +162,13 @@ level_of() {
 # ----------------------------------------------------------------------------
 # DETECT at vtop
 # ----------------------------------------------------------------------------
-detect_arm="0 0 9.9e-9 0 10e-9 $SIGNOFF_VDD"
+detect_arm="0 0 4.9e-9 0 5e-9 $SIGNOFF_VDD"
 probe=""
 for i in 1 2 3 4 5 6 7 8 9 10; do
-    probe+="meas tran d${i}_level find v(d$i) at=22e-9"$'\n'
+    probe+="meas tran d${i}_level find v(d$i) at=13e-9"$'\n'
 done
-write_deck detect 10 "0 0" "0 0" "0 1" "$detect_arm" "tran 5p 22.1e-9 0 $max_step
+write_deck detect 10 "0 0" "0 0" "0 1" "$detect_arm" "save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
+tran 5p 13.1e-9 0 $max_step
 ${probe}"
 run_deck detect
 
@@ -185,8 +186,9 @@ echo "detect: d1..d10 = $captured, last tap in sequence = $tap"
 # ----------------------------------------------------------------------------
 chosen=0
 while [ "$tap" -ge 3 ]; do
-    write_deck "verify_$tap" "$tap" "0 0" "0 0" "0 1" "$detect_arm" "tran 5p 22.1e-9 0 $max_step
-meas tran d_verify_level find v(d_verify) at=22e-9"
+    write_deck "verify_$tap" "$tap" "0 0" "0 0" "0 1" "$detect_arm" "save v(d_verify)
+tran 5p 13.1e-9 0 $max_step
+meas tran d_verify_level find v(d_verify) at=13e-9"
     run_deck "verify_$tap"
     verified=$(level_of "verify_$tap" d_verify)
     echo "verify: tap $tap, d_verify = $verified"
@@ -222,7 +224,8 @@ done
 
 write_deck loop "$chosen" "0 0 $release 1" "0 0 $release 1" "0 1 $soft_off 0" \
     "$(audit_pulses "$audit_start" "$stop")" \
-    "tran 5p $stop 0 $max_step
+    "save v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) i(vmacro) v(xdut.vctrl) v(xdut.vtop) v(d$chosen) v(d_audit)
+tran 5p $stop 0 $max_step
 meas tran supply_current avg i(vmacro) from=$from to=$stop
 meas tran vctrl_lock avg v(xdut.vctrl) from=$from to=$stop
 meas tran vtop_lock avg v(xdut.vtop) from=$from to=$stop

@@ -14,8 +14,9 @@ Xp   y    a    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * Reference from the delay cells' tail
 * ---------------------------------------------------------------
 * I_cp = 4 x (W of Xpc / W of the cell tail) x the tail current. Xpc is
-* 9 um against the 60 um tail, so I_cp is 0.6 of one tail current.
-Xpc  nref vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58     ; tail copy, one unit, 0.15 of the tail
+* 18 um against the 60 um tail, so I_cp is 1.2 of one tail current, which
+* puts the loop gain near 0.3 a cycle at tap 6 and tt.
+Xpc  nref vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58    ; tail copy, one unit, 0.3 of the tail
 Xnc  nref nref vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; diode, gm/ID 9
 Xnp  vbp2 nref vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; half unit into the vbp2 diode
 Xnt  tail nref vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; amplifier tail, quarter unit

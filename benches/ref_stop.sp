@@ -1,0 +1,68 @@
+ref_stop testbench
+* ---------------------------------------------------------------
+* ref_stop.sp   PFD and pump when the reference stops in lock
+* ---------------------------------------------------------------
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include ../circuits/start_gate.sp
+.include ../circuits/pfd.sp
+.include ../circuits/charge_pump.sp
+.include ../circuits/loop_cap.sp
+
+.param vdd=1.8
+.param period=2n
+.param edge=100p
+.param last_ref=40n
+
+* ---------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------
+Vdd  vdd  0 {vdd}
+Vss  vss  0 0
+Vtop vtop_src 0 {vdd-0.35}
+Rtop vtop_src vtop 100
+
+* A diode-connected tail copy carrying 126 uA stands in for the replica bias.
+Vbias vbias 0 {vdd}
+Xtail vbp vbp vbias vbias sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; cell tail size
+Itail vbp vss 126u
+Cw_vbp vbp vss 30f
+
+* ---------------------------------------------------------------
+* Clocks
+* ---------------------------------------------------------------
+* Locked loop: fb is the reference one period late. The reference stops
+* after its edge at last_ref, so fb makes one more edge than the reference.
+Vref ref_s 0 pulse(0 {vdd} 2n {edge} {edge} {period/2-edge} {period} {last_ref/period})
+Vfb  fb_s  0 pulse(0 {vdd} 4n {edge} {edge} {period/2-edge} {period} {last_ref/period})
+Rref ref_s ref 100
+Rfb  fb_s  fb  100
+Vstartb startb 0 {vdd}
+Vsetupb setupb 0 {vdd}
+Vsoft soft 0 0
+Vcap2 cap2 0 0
+Vcap1 cap1 0 {vdd}
+Vcap0 cap0 0 {vdd}
+
+Xgate ref fb startb ref_g fb_g pfd_rst up_hold vdd vss start_gate
+Xpfd ref_g fb_g pfd_rst up_hold up upb dn dnb vdd vss pfd
+Xpump up upb dn dnb vbp setupb soft vtop vctrl vdd vss charge_pump
+Xcap vctrl cap2 cap1 cap0 vtop vdd vss loop_cap
+Cw_vctrl vctrl vss 30f
+.ic v(vctrl)=1.2
+
+.options method=trap
+.control
+set num_threads=1
+tran 5p 140n 0 20p
+let vhalf = v(vdd)[0]/2
+meas tran dn_after_stop find v(dn) at=100n
+meas tran up_after_stop find v(up) at=100n
+meas tran vctrl_at_stop find v(vctrl) at=40n
+meas tran vctrl_end find v(vctrl) at=140n
+let dn_after_stop_mv = dn_after_stop*1000
+let up_after_stop_mv = up_after_stop*1000
+let vctrl_end_mv = vctrl_end*1000
+let vctrl_drop_mv = (vctrl_at_stop - vctrl_end)*1000
+print dn_after_stop_mv up_after_stop_mv vctrl_end_mv vctrl_drop_mv
+.endc
+.end
