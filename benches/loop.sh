@@ -207,7 +207,7 @@ echo "cap_code = $(cap_code "$chosen")"
 # ----------------------------------------------------------------------------
 # Closed loop: release, settle, phase step, settle
 # ----------------------------------------------------------------------------
-audit_start=$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 64e-9 }')
+audit_start=$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 16e-9 }')
 from=$(awk -v s="$stop" -v w="$window" 'BEGIN { printf "%.6e", s - w }')
 before=$(awk -v s="$step" -v w="$window" 'BEGIN { printf "%.6e", s - w / 2 }')
 

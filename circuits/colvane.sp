@@ -45,9 +45,12 @@ xcap vctrl cap2 cap1 cap0 vtop vdd vss loop_cap
 xrail vctrl vtop rail_hi rail_lo vdd vss rail_detect
 
 * receiver balance
-* in_buffer (fb) carries a line_input like in_buffer (ref), and in_buffer (aux) a start_gate-like
-* load, so the three receivers see equal loads.
-xfb_dummy fb fb_dummy_p fb_dummy_n vdd vss line_input
+* Each receiver drives a line_input, a start_gate input and an edge_detect input,
+* real or dummy, so the three see equal loads (about 65 fF with the route).
+xref_dummy     ref vdd ref_dummy_y vdd vss edge_detect_nandin
+xfb_dummy      fb fb_dummy_p fb_dummy_n vdd vss line_input
+xaux_dummy_li  ref_aux aux_dummy_p aux_dummy_n vdd vss line_input
+xaux_dummy_sg  ref_aux vss vss aux_dummy_ref_g aux_dummy_fb_g aux_dummy_rst aux_dummy_hold vdd vss start_gate
 
 * wire estimates, 0.15 fF/um
 cw_ref      ref      vss 15f

@@ -1,0 +1,112 @@
+.. ===========================================================================
+.. design_review.rst   Review findings and the runs that cover them
+.. ===========================================================================
+
+==========================
+Colvane design review
+==========================
+
+1. Findings
+===========
+
+Before any design work the plan was read by reviewers with no part in it, who
+worked concrete cases through it at the worst corners. A second reading of
+the plan added two cases (S1 and S2). Each finding that held is listed below
+with its failing case, its severity, the fix that the design carries, and the
+testbench or run that covers it. Where the covering part is not built yet, the
+part is named and the item stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt, 467 MHz, tap 8, 100 ps margin. A gated reference edge is
+       swallowed, the first DOWN lasts T + m, and the loop walks to two
+       periods.
+     - critical
+     - The reference is never gated. The PFD is held in reset while
+       startb = 0, and its UP side is held until the first feedback edge.
+       Quarter pump current until lock.
+     - benches/first_down.sp (margin sweep), the loop bench (first_down_ps,
+       first_pulse_down). Model start-ups at 40, 50 and 60 % duty cycle wait
+       for the model.
+   * - R2
+     - tt, 390 MHz, tap 10. The PFD still holds UP at startb, each
+       reference edge pairs with its own feedback edge, and vctrl runs to the
+       top rail.
+     - critical
+     - PFD reset input held by the start gate while startb = 0.
+     - benches/first_down.sp (PFD preset to UP and to DN, 512 ns idle). The
+       model run and the logic-bench case wait for those parts.
+   * - R3
+     - ss, 500 MHz. The window closed a flip-flop delay after the aux edge,
+       so VERIFY accepted a tap whose latency was over a period.
+     - critical
+     - The window opens and closes on ref_aux edges. The spine latches see
+       the spine through in_buffer (fb), equal to in_buffer (aux).
+     - benches/edge_detect.sp (spine edge swept around ref_aux + T). The
+       model run at ss waits for the model.
+   * - R4
+     - ff, 500 MHz. One guard cannot be both below 150 ps for VERIFY at ss
+       and above the phase error allowed at ff.
+     - major
+     - Two spine latches, t_gv of 80 to 150 ps and t_ga of at least 150 ps.
+     - benches/edge_detect.sp (both flip points). The ff loop with a pump
+       offset waits for the ff loop to lock.
+   * - R5
+     - tt, 500 MHz, tap 7. Lock near VDD leaves the pump's UP source and the
+       replica without headroom.
+     - major
+     - setupb pulls vctrl to vtop, about VDD - 0.35 V. I_up within 5 % of
+       I_dn from rail_lo to vtop.
+     - benches/charge_pump.sp (I_up and I_dn to VDD - 50 mV), the loop
+       bench (lock_vctrl_mv).
+   * - R6
+     - tt, 476 MHz. Three VERIFY tries miss tap 7, which fits.
+     - major
+     - VERIFY steps down to tap 3, two clk_div8 cycles a try.
+     - The loop bench steps VERIFY down from the detected tap. The logic
+       bench and the model grid wait for those parts.
+   * - R7
+     - ss. in_buffer (ref) drives a line_input and in_buffer (fb) does not,
+       about 15 ps of latency error.
+     - minor
+     - A dummy line_input on in_buffer (fb), equal receiver loads.
+     - benches/in_buffer.sp (three receivers with their real loads).
+   * - R8
+     - tt, 250 MHz. The range table's rows disagreed.
+     - minor
+     - t_max given per corner 50 mV above the rail_lo threshold.
+     - benches/delay_line.sp (t_min at vtop, t_max above rail_lo).
+   * - R9
+     - tt, 500 MHz. The reference stops for 1 us and the logic freezes.
+     - minor
+     - rail detection restarts the sequence on the reference's return.
+     - Model and logic-bench cases wait for those parts.
+   * - S1
+     - ss, 260 MHz, tap 10. A valid lock about 30 mV below vtop, with a
+       rail_hi threshold that an offset puts below the lock, restarts
+       forever.
+     - major
+     - rail_hi trips and releases above vtop by more than its worst offset.
+     - benches/rail_detect.sp, the project rows rail_hi_release_above_vtop
+       and its mismatch row.
+   * - S2
+     - ss, 500 and 250 MHz in turn. The same tap rails low twice and no_fit
+       is flagged at valid frequencies. A reference stop leaves DN on.
+     - major
+     - Lock clears the record of the railed tap (doc/logic.rst). The stop
+       drives vctrl to rail_lo, not rail_hi.
+     - benches/ref_stop.sp shows DN held after a stop. The four-frequency
+       logic-bench case waits for the logic.
+
+2. Results at the typical corner
+================================
+
+RESULTS
