@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 include mk/measure.mk
 
-.PHONY: all check loop signoff behavioural review pending clean
+.PHONY: all check loop signoff behavioural review plots pending clean
 
 all: build/bin/colvane-measure
 
@@ -42,6 +42,11 @@ review: all
 	for bench in $(REVIEW_BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Plots from the tt runs of delay_line and loop; run make loop first
+plots: all
+	$(SIGNOFF) sim $(CONFIG) delay_line --corner tt_027C_1v80
+	python3 scripts/plots.py
 
 clean:
 	rm -rf build

@@ -232,7 +232,7 @@ meas tran vtop_lock avg v(xdut.vtop) from=$from to=$stop
 ${probe}set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn)"
+wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl)"
 run_deck loop
 
 data=$work/loop.txt

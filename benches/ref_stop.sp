@@ -54,7 +54,6 @@ Cw_vctrl vctrl vss 30f
 .control
 set num_threads=1
 tran 5p 140n 0 20p
-let vhalf = v(vdd)[0]/2
 meas tran dn_after_stop find v(dn) at=100n
 meas tran up_after_stop find v(up) at=100n
 meas tran vctrl_at_stop find v(vctrl) at=40n

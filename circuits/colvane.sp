@@ -89,4 +89,34 @@ cw_lat7    lat7    vss 10f
 cw_lat8    lat8    vss 10f
 cw_lat9    lat9    vss 10f
 cw_lat10   lat10   vss 10f
+* logic interface, routed across the macro
+cw_d1        d1        vss 30f
+cw_d2        d2        vss 30f
+cw_d3        d3        vss 30f
+cw_d4        d4        vss 30f
+cw_d5        d5        vss 30f
+cw_d6        d6        vss 30f
+cw_d7        d7        vss 30f
+cw_d8        d8        vss 30f
+cw_d9        d9        vss 30f
+cw_d10       d10       vss 30f
+cw_d_verify  d_verify  vss 30f
+cw_d_audit   d_audit   vss 30f
+cw_rail_hi   rail_hi   vss 30f
+cw_rail_lo   rail_lo   vss 30f
+cw_setupb    setupb    vss 30f
+cw_startb    startb    vss 30f
+cw_soft      soft      vss 30f
+cw_arm       arm       vss 30f
+cw_sel3      sel3      vss 30f
+cw_sel4      sel4      vss 30f
+cw_sel5      sel5      vss 30f
+cw_sel6      sel6      vss 30f
+cw_sel7      sel7      vss 30f
+cw_sel8      sel8      vss 30f
+cw_sel9      sel9      vss 30f
+cw_sel10     sel10     vss 30f
+cw_cap2      cap2      vss 30f
+cw_cap1      cap1      vss 30f
+cw_cap0      cap0      vss 30f
 .ends colvane
