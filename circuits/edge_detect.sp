@@ -24,7 +24,7 @@ Xmn     y      a      vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 .subckt edge_detect_guard_verify a y vdd vss
 Xmp1    m      a      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; drives the resistor
 Xmn1    m      a      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; drives the resistor
-Xr      m      r      vss  sky130_fd_pr__res_high_po_0p35 l=27.0                         ; 27.8 kohm, sets t_gv
+Xr      m      r      vss  sky130_fd_pr__res_high_po_0p35 l=19                           ; 19.9 kohm, sets t_gv
 Xmp2    y      r      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; minimum load on the ramp
 Xmn2    y      r      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum load on the ramp
 .ends edge_detect_guard_verify
@@ -32,7 +32,7 @@ Xmn2    y      r      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 .subckt edge_detect_guard_audit a y vdd vss
 Xmp1    m      a      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; drives the resistor
 Xmn1    m      a      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; drives the resistor
-Xr      m      r      vss  sky130_fd_pr__res_high_po_0p35 l=15.1                         ; 16.0 kohm, sets t_ga
+Xr      m      r      vss  sky130_fd_pr__res_high_po_0p35 l=11                           ; 11.9 kohm, sets t_ga
 Xmp2    y      r      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; minimum load on the ramp
 Xmn2    y      r      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum load on the ramp
 .ends edge_detect_guard_audit
