@@ -109,4 +109,74 @@ part is named and the item stands on signoff/pending.
 2. Results at the typical corner
 ================================
 
-RESULTS
+The testbenches below were run on the schematics of the final first-loop
+blocks with `signoff sim signoff/colvane.toml BENCH --corner CORNER`, where the
+corner is named. Each result is given as measured, a miss too. Nothing here
+was run on an extracted layout, and no mismatch was run except where stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Item
+     - Testbench and corner
+     - Result
+   * - R1
+     - first_down, tt
+     - For margins of 50, 100, 200 and 400 ps the first pulse after release
+       is DOWN and no reference edge is lost. The first DOWN lasts 147, 115,
+       203 and 401 ps. At 50 ps the UP side is not fully precharged at the
+       first edge, so DOWN ends late. The feedback in this bench is a chain
+       of inverters standing in for the line.
+   * - R1
+     - loop, tt, ss, ff
+     - The first pulse after release is DOWN at every corner
+       (first_pulse_down = 1). Its width with the reset overlap is 483 ps at
+       tt, 519 ps at ss and 551 ps at ff.
+   * - R2
+     - first_down, tt
+     - With the PFD preset to UP and to DN and 512 ns without edges, the
+       first pulse after release is DOWN (203 and 204 ps) and no edge is lost.
+       The ff, 125 C, 1.71 V case was not run.
+   * - R3, R4
+     - edge_detect, tt, ss, ff
+     - t_gv is 107.5, 137.5 and 82.5 ps and t_ga is 217.5, 292.5 and
+       167.5 ps at tt, ss and ff (flip points found to 5 ps), inside 80 to
+       150 ps and at least 150 ps. A tap edge of the previous cycle inside
+       the window does not set its latch at any corner.
+   * - R3
+     - loop, ss
+     - DETECT captured taps 1 to 6, and VERIFY stepped down to tap 3, which
+       it accepted.
+   * - R5
+     - charge_pump, tt
+     - I_up and I_dn at full current are 131.6 and 125.6 uA at 0.7 V and
+       114.4 and 113.8 uA at vtop, a worst mismatch of 4.7 % between them.
+       At VDD - 50 mV the pump still sources 25 uA against 85 uA of sink.
+   * - R5
+     - loop, tt
+     - The loop locks at vctrl = 1300 mV, 149 mV below vtop, with the static
+       phase error given in the README.
+   * - R7
+     - in_buffer, tt (ss and ff from the block's first runs)
+     - The three receivers with their real loads differ by 1.86 ps at tt.
+       At ss and ff they differed by 5.8 and 5.5 ps, a miss against 3 ps,
+       because the feedback receiver sees the spine's edge and the others
+       the pin's. The miss stands on signoff/pending.
+   * - R8
+     - delay_line, tt (ss and ff from the block's first runs, with an
+       earlier tap_convert as the tap load)
+     - t_min at vtop is 157, 245 and 101 ps. t_max 50 mV above rail_lo, at
+       250 MHz, is 497, 567 and 424 ps, above 340, 425 and 400 ps. At
+       500 MHz the line stops carrying edges below about 1.05 V at tt and
+       1.17 V at ss.
+   * - S1
+     - rail_detect, tt, ss, ff and six mismatch samples at tt
+     - rail_hi trips 83.6 mV above vtop at tt and releases 72 mV above it.
+       Its release stays at least 68 mV above vtop at every corner and in
+       every sample, against the 30 mV of the project rows.
+   * - S2
+     - ref_stop, tt (ngspice -b by hand)
+     - After the reference stops, the last feedback edge leaves DN on
+       (1.8 V at 60 ns after the stop) and vctrl falls from 1.2 V to 1.5 mV,
+       the low rail. The case holds as stated.

@@ -39,8 +39,9 @@ The changes and their reasons are listed in the table below.
        in_buffer equal to the reference one
      - The latency is specified at the spine, and the equal receivers cancel.
    * - setupb pulls the control voltage to VDD
-     - setupb pulls vctrl to vtop, a replica-derived voltage about 0.35 V below
-       VDD
+     - setupb pulls vctrl to vtop, a buffered fraction of VDD about 0.35 V
+       below it (1.45 V at tt), at which the replica still regulates 50 mV
+       higher at every corner
      - At 1.8 V the replica bias and the pump's UP source lose headroom near
        VDD, so the line's minimum delay is taken at vtop.
    * - Mux select decoded directly from d3 to d10
@@ -66,3 +67,19 @@ The changes and their reasons are listed in the table below.
        240 fF, code k - 3 for tap k
      - The loop bandwidth stays near fref/20 at every tap, because the line's
        gain grows with the number of cells.
+   * - Dynamic PFD without a reset input
+     - Precharge PFD with a reset input and an UP-side hold, and weak keepers
+     - A PFD left without edges for 512 ns must keep its state, and the start
+       gate must be able to clear it.
+   * - Charge pump of the self-biased DLL
+     - Steering pump whose sink is trimmed by a replica amplifier until an
+       idle node sits at vctrl
+     - I_up stays within 5 % of I_dn from the low rail to vtop at 1.8 V.
+
+3. Open differences
+===================
+
+The plan derives vtop from the replica. The first transistor loop uses a
+buffered resistor ratio of VDD instead, so vtop follows the supply rather than
+the devices. The replica was simulated at tt, ss and ff and still regulates
+50 mV above this vtop at each of them.

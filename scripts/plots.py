@@ -5,7 +5,7 @@
 """Writes doc/plots/tuning_curve.png and doc/plots/lock_transient.png.
 
 Reads the run folders that `signoff sim signoff/colvane.toml delay_line` and
-`signoff sim signoff/colvane.toml loop` leave under build/signoff at the
+`make loop` (or a whole `signoff run`) leave under build/signoff at the
 typical corner. Edges are found by build/bin/colvane-measure.
 """
 
@@ -22,7 +22,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_027C_1v80"
 LINE_LOG = ROOT / f"build/signoff/colvane.sim.delay_line/spec/delay_line/{CORNER}/run.log"
-LOOP_DATA = ROOT / f"build/signoff/colvane.sim.loop/spec/loop/{CORNER}/loop.txt"
+# From make loop, or else from a whole signoff run
+LOOP_DATA = next((path for path in (ROOT / f"build/signoff/colvane.sim.loop/spec/loop/{CORNER}/loop.txt",
+                                    ROOT / f"build/signoff/colvane/spec/loop/{CORNER}/loop.txt") if path.is_file()),
+                 ROOT / f"build/signoff/colvane.sim.loop/spec/loop/{CORNER}/loop.txt")
 MEASURE = ROOT / "build/bin/colvane-measure"
 OUT = ROOT / "doc/plots"
 

@@ -30,7 +30,41 @@ can only grow towards one period.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/colvane.toml`
+(bench loop) on the schematics of every block, with estimated wire loads and
+no extracted layout. The loop runs at 500 MHz from the SETUP presets, with a
+100 ps phase step on the reference. The rows that the specification holds at
+the slow corner alone, or that need the model, the logic or the layout, are
+not met yet and stand on signoff/pending with their reasons.
+
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| lock_tt_transistors (locked) | 1 | 1 | | | met at tt |
+| lock_transistors (locked) | 1 | 1 | 0 | 0 | open: rings after soft mode at ss and ff |
+| one_period_transistors (periods) | 1 | 1 | 1 | 1 | met |
+| static_phase_error (ps) | at most 60 | 19.9 | 19.4 | 4.1 | met |
+| deterministic_jitter (ps pp) | at most 8, ss | 9.0 | 120.3 | 20.1 | open: ringing, and the line is not drawn |
+| power (mW) | at most 8, tt | 6.17 | 4.72 | 7.77 | met at tt |
+| model_agreement, rows of the model, logic, flow, jitter, mismatch | | | | | open: parts not built |
+
+The loop bench also reports the figures below, which no row holds.
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Tap chosen by DETECT and VERIFY | 6 | 3 | 10 |
+| Capacitor code | 3 | 0 | 7 |
+| First pulse after release | DOWN | DOWN | DOWN |
+| Lock vctrl (mV) | 1300 | 1218 | 1294 |
+| vtop (mV) | 1449 | 1377 | 1521 |
+| Lock declared after release (ns) | 127.5 | 127.5 | 159.5 |
+
+The delay line's tuning at tt (doc/plots/tuning_curve.png, from
+`signoff sim signoff/colvane.toml delay_line --corner tt_027C_1v80`) gives a
+cell delay of 157 ps at vtop. The lock transient at tt
+(doc/plots/lock_transient.png, from the same signoff run's loop bench) shows
+the soft acquisition, the ringing when the pump leaves soft mode, and the
+response to the phase step. Both plots are written by scripts/plots.py
+(`make plots`).
 
 ## 3. Commands
 
@@ -59,4 +93,9 @@ The repository holds the parts below.
 | src/measure/ | C++ edge and latency measurement library and the colvane-measure tool |
 | tests/ | unit tests of the measurement library and their cases |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | port note, design review, design notes |
+| scripts/plots.py | generator of the plots in doc/plots/ |
+| doc/ | port note, design review, planned logic, design notes, plots |
+
+The behavioural loop in benches/behavioural_loop.sp (`make behavioural`)
+closed the loop on ideal stand-ins before any transistor was drawn. It is a
+design aid and never gives a sign-off figure.
