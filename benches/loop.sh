@@ -25,6 +25,7 @@ step=202e-9           # 100 ps phase step on the reference
 step_size=100e-12
 stop=282e-9
 window=40e-9          # final window for the locked figures
+held_pp_ps=20         # most peak-to-peak latency in that window that counts as held
 max_step=10p
 
 # ----------------------------------------------------------------------------
@@ -306,7 +307,7 @@ vtop_mv=$(awk -v x="$(value_of vtop_lock)" 'BEGIN { printf "%.1f", x * 1e3 }')
 
 locked=0
 if [ -n "$declared" ] && [ "$held" = 1 ] && [ "$periods" = 1 ] && [ "$periods_before" = 1 ] &&
-   awk -v d="$declared" -v s="$soft_off" -v pp="$dj_pp_ps" 'BEGIN { exit !(d <= s && pp <= 20) }'; then
+   awk -v d="$declared" -v s="$soft_off" -v pp="$dj_pp_ps" -v most="$held_pp_ps" 'BEGIN { exit !(d <= s && pp <= most) }'; then
     locked=1
 fi
 if [ -n "$declared" ]; then

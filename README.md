@@ -37,6 +37,12 @@ no extracted layout. The loop runs at 500 MHz from the SETUP presets, with a
 the slow corner alone, or that need the model, the logic or the layout, are
 not met yet and stand on signoff/pending with their reasons.
 
+The loop bench counts a lock as reached and held (locked = 1) when the
+audits, read as the logic reads them, are good four times in a row before
+the pump leaves soft mode and stay good after, the latency is one period
+before the phase step and in the final 40 ns, and the latency's peak-to-peak
+spread in that final window is at most 20 ps.
+
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | lock_tt_transistors (locked) | 1 | 1 | | | met at tt |
@@ -76,6 +82,8 @@ The tests build the measurement library, run its unit tests, run
 `signoff run signoff/colvane.toml` whole and print the open items:
 
     make check
+
+scripts/plots.py (`make plots`) needs Python 3 with matplotlib.
 
 `signoff` is a tool that this project needs: it is installed on the machine
 and judges the configuration in signoff/. Only a run whose last line is
