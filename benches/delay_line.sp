@@ -5,6 +5,7 @@
 .include ../circuits/replica_bias.sp
 .include ../circuits/tap_convert.sp
 .include ../circuits/delay_line.sp
+.include ../circuits/rail_detect.sp
 
 .param vdd=1.8
 
@@ -17,10 +18,10 @@ Vclk clk 0 pulse(0 {vdd} 0.5n 100p 100p 900p 2n)
 Rclk clk in 100
 Vctrl vctrl 0 1.2
 
-* rail_lo threshold assumed until rail_detect exists: the V_GS of a load
-* copy at 10 uA, where a cell's symmetric load carries 20 uA at vctrl
-Ilo vdd vlo 10u
-Xlo vlo vlo 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* rail_lo threshold from the rail detector itself, on the line's vctrl and vtop
+Xrail vctrl vtop rail_hi rail_lo vdd 0 rail_detect
+Cwrail_hi rail_hi 0 10f
+Cwrail_lo rail_lo 0 10f
 
 * ---------------------------------------------------------------
 * Line under test
@@ -69,11 +70,17 @@ set failed = 0
 * ---------------------------------------------------------------
 * Operating point: vtop and V_lo
 * ---------------------------------------------------------------
+* rail_lo trips as vctrl falls, so the sweep runs downwards
+dc Vctrl 1.3 0.6 -0.002
+let half = v(vdd)[0]/2
+meas dc vlo_trip when v(rail_lo)=$&half rise=1
+set vlo_found = "$&vlo_trip"
+
 op
 set base = $curplot
 let vtopv = v(vtop)
 let vsup = v(vdd)
-let vlov = v(vlo)
+let vlov = $vlo_found
 let vtop_mv = vtopv * 1000
 let v_lo_mv = vlov * 1000
 echo "vtop_mv = $&vtop_mv"

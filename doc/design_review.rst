@@ -164,12 +164,14 @@ was run on an extracted layout, and no mismatch was run except where stated.
        because the feedback receiver sees the spine's edge and the others
        the pin's. The miss stands on signoff/pending.
    * - R8
-     - delay_line, tt (ss and ff from the block's first runs, with an
-       earlier tap_convert as the tap load)
-     - t_min at vtop is 157, 245 and 101 ps. t_max 50 mV above rail_lo, at
-       250 MHz, is 497, 567 and 424 ps, above 340, 425 and 400 ps. At
-       500 MHz the line stops carrying edges below about 1.05 V at tt and
-       1.17 V at ss.
+     - delay_line, tt, ss, ff
+     - t_min at vtop is 157, 242 and 100 ps. t_max, taken at 250 MHz 50 mV
+       above the rail detector's own rail_lo threshold (943, 935 and 931 mV),
+       is 423, 592 and 309 ps against at least 340, 425 and 400 ps, so ff
+       misses. The rail_lo threshold sits about 70 mV above the load-copy
+       V_lo that the line was designed for at ff. At 500 MHz the line stops
+       carrying edges below about 1.05 V at tt, 1.18 V at ss and 1.02 V at
+       ff. The miss stands on signoff/pending.
    * - S1
      - rail_detect, tt, ss, ff and six mismatch samples at tt
      - rail_hi trips 83.6 mV above vtop at tt and releases 72 mV above it.
