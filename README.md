@@ -33,9 +33,10 @@ can only grow towards one period.
 The figures below come from one whole `signoff run signoff/colvane.toml`
 (bench loop) on the schematics of every block, with estimated wire loads and
 no extracted layout. The loop runs at 500 MHz from the SETUP presets, with a
-100 ps phase step on the reference. The rows that the specification holds at
-the slow corner alone, or that need the model, the logic or the layout, are
-not met yet and stand on signoff/pending with their reasons.
+100 ps phase step on the reference. Every row not met yet stands on
+signoff/pending with its reason, and so does every part that is not built
+yet (the model, the logic and its flow, the jitter and mismatch benches, the
+drawn line and the four faults).
 
 The loop bench counts a lock as reached and held (locked = 1) when the
 audits, read as the logic reads them, are good four times in a row before
