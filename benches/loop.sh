@@ -149,15 +149,18 @@ run_deck() {
     fi
 }
 
+# A measure that a run printed as "name = value".
+value_of() {
+    local name=$1 measure_name=$2
+    awk -v want="$measure_name" '$1 == want && $2 == "=" { found = 1; print $3; exit } END { if (!found) exit 1 }' \
+        "$work/$name.log" || { echo "error: $name printed no $measure_name" >&2; exit 1; }
+}
+
 # Logic level of a node at one time, from the deck's measures: prints 0 or 1.
 level_of() {
-    local name=$1 node=$2
-    awk -v want="${node}_level" -v vdd="$SIGNOFF_VDD" '
-        $1 == want && $2 == "=" { found = 1; print ($3 > vdd / 2) ? 1 : 0; exit }
-        END { if (!found) exit 1 }' "$work/$name.log" || {
-        echo "error: $name printed no level for $node" >&2
-        exit 1
-    }
+    local value
+    value=$(value_of "$1" "${2}_level") || return 1
+    awk -v x="$value" -v vdd="$SIGNOFF_VDD" 'BEGIN { print (x > vdd / 2) ? 1 : 0 }'
 }
 
 # ----------------------------------------------------------------------------
@@ -237,10 +240,6 @@ wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl)"
 run_deck loop
 
 data=$work/loop.txt
-value_of() {
-    awk -v want="$1" '$1 == want && $2 == "=" { found = 1; print $3; exit } END { if (!found) exit 1 }' \
-        "$work/loop.log" || { echo "error: the loop run printed no $1" >&2; exit 1; }
-}
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # ----------------------------------------------------------------------------
@@ -300,10 +299,13 @@ dj_pp_ps=$(field "$final" dj_pp_ps)
 echo "latency_ps = $(field "$final" latency_ps)"
 echo "static_phase_error_before_step_ps = $error_before_ps"
 
-vdd_volts=$SIGNOFF_VDD
-power_mw=$(awk -v i="$(value_of supply_current)" -v v="$vdd_volts" 'BEGIN { printf "%.3f", -i * v * 1e3 }')
-lock_vctrl_mv=$(awk -v x="$(value_of vctrl_lock)" 'BEGIN { printf "%.1f", x * 1e3 }')
-vtop_mv=$(awk -v x="$(value_of vtop_lock)" 'BEGIN { printf "%.1f", x * 1e3 }')
+# Each measure is read on its own line, so that a missing one stops the bench.
+supply_current=$(value_of loop supply_current)
+vctrl_lock=$(value_of loop vctrl_lock)
+vtop_lock=$(value_of loop vtop_lock)
+power_mw=$(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.3f", -i * v * 1e3 }')
+lock_vctrl_mv=$(awk -v x="$vctrl_lock" 'BEGIN { printf "%.1f", x * 1e3 }')
+vtop_mv=$(awk -v x="$vtop_lock" 'BEGIN { printf "%.1f", x * 1e3 }')
 
 locked=0
 if [ -n "$declared" ] && [ "$held" = 1 ] && [ "$periods" = 1 ] && [ "$periods_before" = 1 ] &&
