@@ -7,6 +7,7 @@ CORNER  ?= tt_027C_1v80
 SIGNOFF ?= signoff
 
 include mk/measure.mk
+include mk/rtl.mk
 
 .PHONY: all check loop signoff behavioural review plots pending clean
 

@@ -58,8 +58,8 @@ test-measure: $(MEASURE_BIN)/measure_test $(MEASURE_BIN)/colvane-measure
 clean-measure:
 	rm -rf $(MEASURE_OBJ) $(MEASURE_BIN)/colvane-measure $(MEASURE_BIN)/measure_test
 
+-include $(MEASURE_DEPS)
+
 ifneq ($(MEASURE_PARENTS),)
 .DEFAULT_GOAL := $(MEASURE_GOAL)
 endif
-
--include $(MEASURE_DEPS)

@@ -1,0 +1,6 @@
+rtl/colvane_sync.sv
+rtl/colvane_sync_fall.sv
+rtl/colvane_reset_sync.sv
+rtl/colvane_regs.sv
+rtl/colvane_sequencer.sv
+rtl/colvane_logic.sv
