@@ -264,8 +264,15 @@ let t_min_ps = tgrid[0]
 let t_slow_500_ps = tgrid[ngood - 1]
 let v_slow_500_mv = vgrid[ngood - 1] * 1000
 echo "t_min_ps = $&t_min_ps"
-echo "t_slow_500_ps = $&t_slow_500_ps"
-echo "v_slow_500_mv = $&v_slow_500_mv"
+* A sweep that ends above V_lo with every point alive has not found the
+* swing limit, so its last point is only a lower bound of t_slow.
+if ngood < npts
+  echo "t_slow_500_ps = $&t_slow_500_ps"
+  echo "v_slow_500_mv = $&v_slow_500_mv"
+else
+  echo "t_slow_500_above_ps = $&t_slow_500_ps"
+  echo "note: every point down to V_lo carried full swing at 500 MHz, so t_slow_500 lies beyond the sweep"
+end
 let dtdv_vtop_ps_per_v = (tgrid[1] - tgrid[0]) / (vgrid[1] - vgrid[0])
 echo "dtdv_vtop_ps_per_v = $&dtdv_vtop_ps_per_v"
 
