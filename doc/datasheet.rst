@@ -121,10 +121,11 @@ Bits not listed read as 0. The registers are listed in the table below.
      - 0
      - Loss-of-lock count, saturating at 255
 
-The register port runs on pclk, which is asynchronous to clk_div8. A control
-bit reaches the sequencer two to three clk_div8 cycles after its write, and
-TAP, CODE and VERIFY_OFFSET two cycles later than a control bit, so the
-preset values should be written before the bits that use them. STATUS
+The register port runs on pclk, which is asynchronous to clk_div8. CTRL,
+TAP, CODE and VERIFY_OFFSET cross together and reach the sequencer four to
+five clk_div8 cycles after their write, so a preset written before the bit
+that uses it arrives with it or earlier. Registers written while rst_n is
+held take effect in the first SETUP after its release. STATUS
 follows the sequencer by up to one clk_div8 cycle and five pclk cycles, and a
 field that changes during a read returns either its old or its new value.
 rst_n and presetn are independent. The loss-of-lock count clears only on

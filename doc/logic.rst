@@ -181,7 +181,7 @@ edge of clk_div8.
      - 4
      - DETECT, or RELEASE when release_entry is set
    * - DETECT
-     - arm = 1 in the first cycle
+     - arm = 1 in the first two cycles
      - 3
      - k = last tap captured in sequence (d1 to dk all 1), SETUP with
        no_fit raised when k < 3
@@ -207,8 +207,10 @@ d, d_verify and d_audit pass a first stage on the falling edge of clk_div8
 and a second on the rising edge. arm rises at the start of a try, the window
 closes within about three reference cycles, and the falling edge four
 reference cycles in takes the settled latch. The decision at the end of the
-second cycle therefore reads the latches of that try. DETECT takes k at the
-end of its third cycle. rail_hi and rail_lo pass two rising-edge stages.
+second cycle therefore reads the latches of that try. DETECT keeps arm high
+for two cycles and takes k at the end of its third, because the latches clear
+half a reference period after arm falls and the decision reads the second
+stage. rail_hi and rail_lo pass two rising-edge stages.
 
 4. Tap search
 =============
@@ -292,10 +294,10 @@ The control bits take effect on clk_div8 as listed below.
 7. Clock crossings
 ==================
 
-The control bits cross from pclk through two-stage synchronisers. TAP, CODE
-and VERIFY_OFFSET cross through two stages as well and are taken only after
-their synchronised copy has held one value for two cycles, so a value caught
-between bits never reaches the sequencer. The sequencer reads TAP and CODE
+CTRL, TAP, CODE and VERIFY_OFFSET cross from pclk as one word through two
+stages and are taken only after their synchronised copy has held one value
+for two cycles, so a value caught between bits never reaches the sequencer
+and an enable never arrives ahead of the value that it enables. The sequencer reads TAP and CODE
 only while an override or release_entry that uses them is set. A restart
 write flips a toggle, and each change of the synchronised toggle is one
 restart request. The toggle is ignored in the first three cycles after

@@ -103,42 +103,34 @@ module colvane_regs (
     // Register port into clk_div8
     // ------------------------------------------------------------------------
 
-    logic [5:0] ctrl_sync;
+    // Every field crosses as one word and is taken only once its synchronised
+    // copy has held one value for two cycles, so a write caught between bits
+    // never reaches the sequencer, and an enable never arrives ahead of the
+    // value it enables.
+    localparam logic [16:0] FIELD_RESET = {6'b0, TAP_RESET, CODE_RESET, OFFSET_RESET};
 
-    for (genvar i = 0; i < 6; i++) begin : g_ctrl
-        colvane_sync sync_ctrl (
-            .clk      (clk),
-            .rst_n    (rst_n),
-            .async_in (ctrl_q[i]),
-            .sync_out (ctrl_sync[i])
-        );
-    end
-
-    assign tap_override  = ctrl_sync[0];
-    assign code_override = ctrl_sync[1];
-    assign soft_override = ctrl_sync[2];
-    assign soft_value    = ctrl_sync[3];
-    assign hold          = ctrl_sync[4];
-    assign release_entry = ctrl_sync[5];
-
-    // A field is taken only once its synchronised copy has held one value
-    // for two cycles, so a write caught between bits never reaches the sequencer.
-    logic [10:0] field_meta, field_sync, field_last, field_q;
+    logic [16:0] field_meta, field_sync, field_last, field_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            field_meta <= {TAP_RESET, CODE_RESET, OFFSET_RESET};
-            field_sync <= {TAP_RESET, CODE_RESET, OFFSET_RESET};
-            field_last <= {TAP_RESET, CODE_RESET, OFFSET_RESET};
-            field_q    <= {TAP_RESET, CODE_RESET, OFFSET_RESET};
+            field_meta <= FIELD_RESET;
+            field_sync <= FIELD_RESET;
+            field_last <= FIELD_RESET;
+            field_q    <= FIELD_RESET;
         end else begin
-            field_meta <= {tap_q, code_q, offset_q};
+            field_meta <= {ctrl_q, tap_q, code_q, offset_q};
             field_sync <= field_meta;
             field_last <= field_sync;
             if (field_sync == field_last) field_q <= field_sync;
         end
     end
 
+    assign tap_override  = field_q[11];
+    assign code_override = field_q[12];
+    assign soft_override = field_q[13];
+    assign soft_value    = field_q[14];
+    assign hold          = field_q[15];
+    assign release_entry = field_q[16];
     assign preset_tap    = field_q[10:7];
     assign preset_code   = field_q[6:4];
     assign verify_offset = field_q[3:0];

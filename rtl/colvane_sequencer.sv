@@ -204,6 +204,10 @@ module colvane_sequencer (
                     end
 
                     DETECT: begin
+                        // Armed for two cycles: the latches clear as arm falls,
+                        // and the decision two synchroniser stages later must
+                        // still see the capture
+                        if (step_q == 2'd0) arm_n = 1'b1;
                         if (step_q == 2'd2) begin
                             step_n = '0;
                             if (detected < TAP_MIN) begin

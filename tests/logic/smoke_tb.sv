@@ -361,10 +361,10 @@ module smoke_tb;
 
         // Soft override
         write(CTRL, 32'h0c);
-        cycles(4);
+        cycles(6);
         check(soft, "soft_override drives soft high");
         write(CTRL, 32'h04);
-        cycles(4);
+        cycles(6);
         check(!soft, "soft_override drives soft low");
         write(CTRL, 0);
 
