@@ -8,10 +8,12 @@ SIGNOFF ?= signoff
 
 include mk/measure.mk
 include mk/rtl.mk
+include mk/model.mk
+include mk/logic.mk
 
 .PHONY: all check loop signoff behavioural review plots pending clean
 
-all: build/bin/colvane-measure
+all: build/bin/colvane-measure build/bin/colvane-model
 
 # ----------------------------------------------------------------------------
 # Main job and tests
@@ -19,7 +21,7 @@ all: build/bin/colvane-measure
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-check: all test-measure signoff pending
+check: all test-measure test-model signoff pending
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -199,7 +199,9 @@ edge of clk_div8.
      -
      - SETUP on loss of lock
 
-setupb and startb stay low through DETECT and VERIFY. The capacitor code of a
+The first SETUP after reset lasts five cycles, because it also waits for the
+register fields' first crossing, so that presets written while rst_n is held
+are the ones used. setupb and startb stay low through DETECT and VERIFY. The capacitor code of a
 tap is k - 3 (code(k)). sel and cap change only in SETUP and VERIFY, while
 vctrl and every capacitor section sit at vtop.
 
@@ -282,7 +284,9 @@ The control bits take effect on clk_div8 as listed below.
    * - hold
      - The sequencer stays in its state and step, arm stays low, and no
        audit, rail or restart request moves it. The railed-tap record is
-       cleared. A restart request made during hold is dropped.
+       cleared. A restart request made during hold is dropped. In RELEASE
+       and LOCKED the first audit after hold only re-arms the window, since
+       the latches cleared while arm was low.
    * - release_entry
      - SETUP loads sel from TAP and cap from CODE in each of its cycles and
        goes straight to RELEASE after its four cycles, with the outputs of

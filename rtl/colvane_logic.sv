@@ -108,6 +108,7 @@ module colvane_logic (
     logic       release_entry;
     logic       restart;
     logic [3:0] preset_tap;
+    logic       fields_ready;
     logic [2:0] preset_code;
     logic [3:0] verify_offset;
     logic [7:0] loss_count;
@@ -135,6 +136,7 @@ module colvane_logic (
         .preset_tap    (preset_tap),
         .preset_code   (preset_code),
         .verify_offset (verify_offset),
+        .fields_ready  (fields_ready),
         .state         (state),
         .tap           (tap),
         .code          (cap),
@@ -165,6 +167,7 @@ module colvane_logic (
         .preset_tap    (preset_tap),
         .preset_code   (preset_code),
         .verify_offset (verify_offset),
+        .fields_ready  (fields_ready),
         .setupb        (setupb),
         .startb        (startb),
         .soft          (soft),

@@ -28,6 +28,7 @@ module colvane_regs (
     output logic [3:0]  preset_tap,
     output logic [2:0]  preset_code,
     output logic [3:0]  verify_offset,
+    output logic        fields_ready,
 
     input  logic [2:0]  state,
     input  logic [3:0]  tap,
@@ -124,6 +125,16 @@ module colvane_regs (
             if (field_sync == field_last) field_q <= field_sync;
         end
     end
+
+    // The first stable copy after reset is in field_q from the fourth edge on
+    logic [2:0] fill_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)              fill_q <= '0;
+        else if (fill_q != 3'd4) fill_q <= fill_q + 3'd1;
+    end
+
+    assign fields_ready  = fill_q == 3'd4;
 
     assign tap_override  = field_q[11];
     assign code_override = field_q[12];

@@ -27,6 +27,7 @@ module colvane_sequencer (
     input  logic [3:0]  preset_tap,
     input  logic [2:0]  preset_code,
     input  logic [3:0]  verify_offset,
+    input  logic        fields_ready,
 
     output logic        setupb,
     output logic        startb,
@@ -89,6 +90,7 @@ module colvane_sequencer (
     logic       record_q, record_n;
     logic [3:0] record_tap_q, record_tap_n;
     logic [7:0] loss_q,   loss_n;
+    logic       skip_q,   skip_n;
 
     // ------------------------------------------------------------------------
     // Decoding
@@ -132,7 +134,7 @@ module colvane_sequencer (
         audit_lost  = 1'b0;
         if (unblanked && rail_hi_sync && hi_run_q) hi_held = 1'b1;
         if (unblanked && rail_lo_sync && lo_run_q) lo_held = 1'b1;
-        if (audit_phase && step_q == 2'd1 && !d_sync[tap_q]) audit_lost = 1'b1;
+        if (audit_phase && step_q == 2'd1 && !skip_q && !d_sync[tap_q]) audit_lost = 1'b1;
     end
 
     // ------------------------------------------------------------------------
@@ -155,10 +157,16 @@ module colvane_sequencer (
         record_n     = record_q;
         record_tap_n = record_tap_q;
         loss_n       = loss_q;
+        skip_n       = skip_q;
 
         if (hold) begin
-            // Frozen in place, with no window armed
+            // Frozen in place, with no window armed. The latches clear while
+            // arm is low, so the first audit after hold only re-arms.
             record_n = 1'b0;
+            if (audit_phase) begin
+                step_n = 2'd1;
+                skip_n = 1'b1;
+            end
         end else begin
             if (blank_q != '0) blank_n = blank_q - 4'd1;
             hi_run_n = 1'b0;
@@ -187,7 +195,10 @@ module colvane_sequencer (
                             tap_n = clamp_tap(preset_tap);
                             cap_n = preset_code;
                         end
-                        if (step_q == 2'd3) begin
+                        // SETUP also waits for the register fields' first
+                        // crossing after reset, so presets written during
+                        // reset are the ones used
+                        if (step_q == 2'd3 && fields_ready) begin
                             step_n = '0;
                             arm_n  = 1'b1;
                             if (release_entry) begin
@@ -198,7 +209,7 @@ module colvane_sequencer (
                             end else begin
                                 state_n = DETECT;
                             end
-                        end else begin
+                        end else if (step_q != 2'd3) begin
                             step_n = step_q + 2'd1;
                         end
                     end
@@ -277,7 +288,10 @@ module colvane_sequencer (
                         end else begin
                             step_n = '0;
                             arm_n  = 1'b1;
-                            if (state_q == RELEASE) begin
+                            skip_n = 1'b0;
+                            if (skip_q) begin
+                                // Window cleared during hold, nothing to judge
+                            end else if (state_q == RELEASE) begin
                                 if (d_sync[tap_q] && !d_audit_sync) begin
                                     good_n = good_q + 3'd1;
                                     if (good_q == LOCK_AUDITS - 3'd1) begin
@@ -321,6 +335,7 @@ module colvane_sequencer (
             record_q     <= 1'b0;
             record_tap_q <= TAP_RESET;
             loss_q       <= '0;
+            skip_q       <= 1'b0;
             setupb       <= 1'b0;
             startb       <= 1'b0;
             soft         <= 1'b1;
@@ -342,6 +357,7 @@ module colvane_sequencer (
             record_q     <= record_n;
             record_tap_q <= record_tap_n;
             loss_q       <= loss_n;
+            skip_q       <= skip_n;
             setupb       <= state_n == RELEASE || state_n == LOCKED;
             startb       <= state_n == RELEASE || state_n == LOCKED;
             soft         <= soft_override ? soft_value : state_n != LOCKED;

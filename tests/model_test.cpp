@@ -1,0 +1,930 @@
+// ============================================================================
+// model_test.cpp   Unit tests of the loop model and tool
+// ============================================================================
+
+#include "command.hpp"
+#include "replay.hpp"
+#include "runs.hpp"
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <initializer_list>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+using namespace colvane::model;
+namespace fs = std::filesystem;
+
+// ============================================================================
+// Harness
+// ============================================================================
+
+namespace {
+
+int failed_checks = 0;
+fs::path scratch;
+fs::path cases = "tests/cases/model";
+std::string tool = "build/bin/colvane-model";
+
+void report(bool ok, const std::string& text, const char* file, int line)
+{
+    if (ok)
+        return;
+    ++failed_checks;
+    std::cerr << file << ":" << line << ": check failed: " << text << "\n";
+}
+
+void check_near(double actual, double expected, double tolerance, const char* text, const char* file, int line)
+{
+    std::ostringstream message;
+    message.precision(12);
+    message << text << " is " << actual << ", expected " << expected << " +- " << tolerance;
+    report(std::fabs(actual - expected) <= tolerance, message.str(), file, line);
+}
+
+void check_throws(const std::function<void()>& statement, std::initializer_list<const char*> fragments,
+                  const char* text, const char* file, int line)
+{
+    try {
+        statement();
+    } catch (const ModelError& error) {
+        std::string message = error.what();
+        for (const char* fragment : fragments)
+            report(message.find(fragment) != std::string::npos,
+                   std::string(text) + " message '" + message + "' lacks '" + fragment + "'", file, line);
+        return;
+    }
+    report(false, std::string(text) + " did not throw", file, line);
+}
+
+}  // namespace
+
+#define CHECK(condition) report((condition), #condition, __FILE__, __LINE__)
+#define CHECK_NEAR(actual, expected, tolerance) \
+    check_near((actual), (expected), (tolerance), #actual, __FILE__, __LINE__)
+#define CHECK_THROWS(statement, ...) \
+    check_throws([&] { statement; }, {__VA_ARGS__}, #statement, __FILE__, __LINE__)
+
+// ============================================================================
+// Parameter sets and a held stand-in for the logic
+// ============================================================================
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream input(path);
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+std::string linear_text()
+{
+    return read_text(cases / "linear.txt");
+}
+
+Parameters parse(const std::string& text)
+{
+    std::istringstream input(text);
+    return parse_parameters(input, "case");
+}
+
+// Replaces the value of every line whose name matches pattern.
+std::string with_values(const std::string& text, const std::string& pattern,
+                        const std::function<double(double)>& change)
+{
+    std::regex line("^(" + pattern + ") *= *([-0-9.eE+]+)$");
+    std::istringstream input(text);
+    std::string result;
+    for (std::string row; std::getline(input, row);) {
+        std::smatch match;
+        if (std::regex_match(row, match, line)) {
+            std::ostringstream value;
+            value.precision(12);
+            value << change(std::stod(match[2].str()));
+            row = match[1].str() + " = " + value.str();
+        }
+        result += row + "\n";
+    }
+    return result;
+}
+
+std::string without_line(const std::string& text, const std::string& name)
+{
+    std::istringstream input(text);
+    std::string result;
+    for (std::string row; std::getline(input, row);)
+        if (row.rfind(name + " ", 0) != 0 && row.rfind(name + "=", 0) != 0)
+            result += row + "\n";
+    return result;
+}
+
+// SETUP-like outputs until the given clk_div8 rising edge, RELEASE-like after
+class HeldLogic : public Logic {
+public:
+    HeldLogic(int tap, int code, bool soft, int release_edge, bool arm = false, bool pump = true)
+        : release_edge_(release_edge)
+    {
+        setup_.setupb = false;
+        setup_.startb = false;
+        setup_.soft = true;
+        setup_.arm = arm;
+        setup_.sel = static_cast<std::uint8_t>(1u << (tap - 3));
+        setup_.cap = static_cast<std::uint8_t>(code);
+        setup_.tap = static_cast<std::uint8_t>(tap);
+        setup_.pready = true;
+        release_ = setup_;
+        release_.setupb = true;
+        release_.startb = pump;
+        release_.soft = soft;
+        release_.state = 3;
+    }
+
+    LogicOutputs evaluate(const LogicInputs& inputs) override
+    {
+        if (inputs.clk_div8 && !clock_)
+            ++edges_;
+        clock_ = inputs.clk_div8;
+        return edges_ >= release_edge_ ? release_ : setup_;
+    }
+
+private:
+    int release_edge_;
+    int edges_ = 0;
+    bool clock_ = false;
+    LogicOutputs setup_;
+    LogicOutputs release_;
+};
+
+LogicFactory held(int tap, int code, bool soft = false, int release_edge = 2)
+{
+    return [=] { return std::make_unique<HeldLogic>(tap, code, soft, release_edge); };
+}
+
+// Linear set at tap 6: latency 900 + 6 d, d = 150 + 0.5 (1450 - vctrl)
+constexpr double linear_lock_mv = 1450.0 - (2000.0 - 900.0 - 6.0 * 150.0) / 6.0 / 0.5;
+
+double linear_beta(int tap, int code, double current_ua = 100.0)
+{
+    return tap * 0.5 * current_ua / (500.0 + 100.0 * code);
+}
+
+// Linear loop at 500 MHz, tap 6, code 3, settled from vtop
+std::unique_ptr<Loop> settled_linear(const Parameters& parameters)
+{
+    auto loop = std::make_unique<Loop>(parameters, held(6, 3)(), 500.0);
+    loop->release_reset();
+    loop->run_cycles(140);
+    return loop;
+}
+
+// Per-cycle ratios of the first responses to a 20 ps phase step
+bool settles_by(const std::vector<double>& error, double expected_ratio, double tolerance)
+{
+    for (std::size_t n = 0; n + 1 < 6 && n + 1 < error.size(); ++n)
+        if (std::fabs(error[n + 1] / error[n] - expected_ratio) > tolerance)
+            return false;
+    return true;
+}
+
+int run_tool(const std::vector<std::string>& arguments, std::string& output)
+{
+    fs::path out = scratch / "tool.out";
+    std::string command = tool;
+    for (const std::string& argument : arguments)
+        command += " '" + argument + "'";
+    command += " > '" + out.string() + "' 2>&1";
+    int status = std::system(command.c_str());
+    output = read_text(out);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+std::map<std::string, double> figures(const std::string& text)
+{
+    std::map<std::string, double> result;
+    std::regex line("^([a-z0-9_]+) = ([-0-9.eE+]+)$");
+    std::istringstream input(text);
+    for (std::string row; std::getline(input, row);) {
+        std::smatch match;
+        if (std::regex_match(row, match, line))
+            result[match[1].str()] = std::stod(match[2].str());
+    }
+    return result;
+}
+
+}  // namespace
+
+// ============================================================================
+// Parameter file
+// ============================================================================
+
+namespace {
+
+void reader_parses_typical_set()
+{
+    Parameters p = read_parameters((cases / "typical.txt").string());
+    CHECK_NEAR(p.vdd_v, 1.8, 1e-12);
+    CHECK_NEAR(p.t_min_ps(), 157.0, 1e-9);
+    CHECK_NEAR(p.t_fixed_ps(), 860.0, 1e-9);
+    CHECK_NEAR(p.t_max_ps(), 12.69556 + 115523.84 / (930.0 - 648.4436), 1.5);
+    CHECK_NEAR(p.c_code_ff[3], 614.0, 1e-9);
+    CHECK_NEAR(p.i_dn_ua(1250.0), 115.0, 1e-9);
+    CHECK_NEAR(p.i_up_ua(1550.0), 104.0, 1e-9);
+    CHECK_NEAR(p.i_up_soft_ua(1550.0), 26.0, 1e-9);
+}
+
+void table_interpolates_and_holds_ends()
+{
+    Parameters p = parse(linear_text());
+    CHECK_NEAR(p.cell_delay_ps(1450.0), 150.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_ps(1000.0), 375.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_ps(1700.0), 150.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_ps(100.0), 675.0, 1e-9);
+    CHECK_NEAR(p.t_max_ps(), 150.0 + 0.5 * (1450.0 - 450.0), 1e-9);
+}
+
+void t_slow_follows_frequency_and_duty()
+{
+    Parameters p = parse(linear_text());
+    CHECK_NEAR(p.t_slow_ps(250.0), 1000.0, 1e-9);
+    CHECK_NEAR(p.t_slow_ps(312.5), 950.0, 1e-9);
+    CHECK_NEAR(p.t_slow_ps(500.0), 800.0, 1e-9);
+    CHECK_NEAR(p.t_slow_ps(625.0), 700.0, 1e-9);
+    // 40 % duty at 400 MHz runs the line as 500 MHz, and 60 % likewise
+    CHECK_NEAR(p.t_slow_ps(400.0, 0.4), 800.0, 1e-9);
+    CHECK_NEAR(p.t_slow_ps(400.0, 0.6), 800.0, 1e-9);
+}
+
+void reader_rejects_missing_entry()
+{
+    std::string text = without_line(linear_text(), "t_gv_ps");
+    CHECK_THROWS(parse(text), "missing 't_gv_ps'");
+    text = without_line(linear_text(), "cell_delay_ps_1");
+    CHECK_THROWS(parse(text), "missing 'cell_delay_ps_1'");
+    text = without_line(linear_text(), "c_code_ff_7");
+    CHECK_THROWS(parse(text), "missing 'c_code_ff_7'");
+}
+
+void reader_rejects_duplicate_entry()
+{
+    CHECK_THROWS(parse(linear_text() + "t_in_ps = 500\n"), "'t_in_ps' given twice");
+}
+
+void reader_rejects_garbled_lines()
+{
+    CHECK_THROWS(parse(linear_text() + "t_extra_ps = 5\n"), "unknown name 't_extra_ps'");
+    CHECK_THROWS(parse(with_values(linear_text(), "t_post_ps", [](double) { return 0.0; }) + "junk\n"),
+                 "expected 'name = value'");
+    std::string text = linear_text();
+    text.replace(text.find("t_reset_ps         = 200"), 24, "t_reset_ps = 2O0");
+    CHECK_THROWS(parse(text), "'t_reset_ps' is not a number");
+    CHECK_THROWS(parse(linear_text() + "cell_vctrl_mv_2 = 300\n"), "unknown name 'cell_vctrl_mv_2'");
+    CHECK_THROWS(parse(with_values(linear_text(), "c_code_ff_2", [](double) { return -1.0; })),
+                 "'c_code_ff_2' must be positive");
+    CHECK_THROWS(parse(""), "empty file");
+    CHECK_THROWS(read_parameters((scratch / "none.txt").string()), "cannot open");
+}
+
+void reader_rejects_out_of_order_table()
+{
+    std::string text = with_values(linear_text(), "cell_vctrl_mv_1", [](double) { return 1500.0; });
+    CHECK_THROWS(parse(text), "'cell_vctrl_mv_1' is out of order");
+    text = with_values(linear_text(), "pump_vctrl_mv_1", [](double) { return -5.0; });
+    CHECK_THROWS(parse(text), "'pump_vctrl_mv_1' is out of order");
+    text = with_values(linear_text(), "rail_lo_release_mv", [](double) { return 300.0; });
+    CHECK_THROWS(parse(text), "rail_lo_trip_mv must lie below rail_lo_release_mv");
+}
+
+}  // namespace
+
+// ============================================================================
+// Line, detector and PFD
+// ============================================================================
+
+namespace {
+
+// At vtop every cell takes 150 ps: latency 500 + k 150 + 400.
+void line_latency_is_sum_of_cells()
+{
+    Parameters p = parse(linear_text());
+    Loop loop(p, held(4, 1, true, 1000)(), 250.0);
+    loop.release_reset();
+    loop.run_cycles(6);
+    CHECK(!loop.latencies().empty());
+    if (!loop.latencies().empty())
+        CHECK_NEAR(loop.latencies().back().latency_ps(), 500.0 + 4 * 150.0 + 400.0, 1e-6);
+    CHECK(loop.deaths().empty());
+}
+
+// A cell slower than t_slow loses the edge: no fb edge follows. The pump is
+// off, so vctrl stays where it is set.
+void slow_cell_kills_the_edge()
+{
+    std::string text = with_values(linear_text(), "t_slow_500_ps", [](double) { return 170.0; });
+    Parameters p = parse(text);
+    Loop loop(p, [] { return std::make_unique<HeldLogic>(6, 3, true, 2, false, false); }(), 500.0);
+    loop.release_reset();
+    loop.run_cycles(20);
+    CHECK(loop.deaths().empty());
+    loop.preset_vctrl(1400.0);   // 175 ps a cell
+    loop.run_cycles(2);
+    std::size_t before = loop.latencies().size();
+    loop.run_cycles(10);
+    CHECK(loop.deaths().size() >= 10);
+    if (!loop.deaths().empty()) {
+        CHECK(loop.deaths().back().cell == 1);
+        CHECK_NEAR(loop.deaths().back().delay_ps, 175.0, 1e-6);
+        CHECK_NEAR(loop.deaths().back().t_slow_ps, 170.0, 1e-6);
+    }
+    CHECK(loop.latencies().size() == before);
+
+    // 165 ps a cell passes
+    loop.preset_vctrl(1420.0);
+    loop.run_cycles(4);
+    CHECK(loop.latencies().size() > before);
+}
+
+// Window at vtop, 510 MHz (1961 ps): tap k is captured when 500 + 150 k + 300
+// comes before the close, so taps 1..7. With tap 5 selected fb comes at
+// 1650 ps, inside the close by both guards (100 and 200 ps); with tap 7 at
+// 1950 ps, inside by neither.
+void window_captures_taps_in_sequence()
+{
+    Parameters p = parse(linear_text());
+    for (int tap : {5, 7}) {
+        Loop loop(p, [tap] { return std::make_unique<HeldLogic>(tap, tap - 3, true, 1000, true); }(), 510.0);
+        loop.release_reset();
+        loop.run_cycles(6);
+        CHECK(loop.window_bits() == 0x07f);
+        if (loop.window_bits() != 0x07f)
+            std::cerr << "  window bits " << std::hex << loop.window_bits() << std::dec << "\n";
+        CHECK(loop.window_verify() == (tap == 5));
+        CHECK(loop.window_audit() == (tap == 5));
+    }
+
+    // A latch clock that leads its tap (t_tap = -20 ps) moves the window
+    // instead: taps 1..9 come before the close, tap 10 at 1980 ps after it.
+    Parameters early = parse(with_values(linear_text(), "t_tap_ps", [](double) { return -20.0; }));
+    Loop loop(early, [] { return std::make_unique<HeldLogic>(5, 2, true, 1000, true); }(), 510.0);
+    loop.release_reset();
+    loop.run_cycles(6);
+    CHECK(loop.window_bits() == 0x1ff);
+    CHECK(loop.window_verify());
+    CHECK(loop.window_audit());
+}
+
+// The first pulse after startb is DOWN and ends on the next reference edge.
+void first_pulse_is_down()
+{
+    Parameters p = parse(linear_text());
+    Loop loop(p, held(6, 3, true)(), 500.0);
+    loop.release_reset();
+    loop.run_cycles(24);
+    CHECK(loop.first_pulses().size() == 1);
+    if (!loop.first_pulses().empty()) {
+        const FirstPulse& pulse = loop.first_pulses().front();
+        CHECK(pulse.down);
+        // fb at 1800 ps after its reference, so DOWN lasts T - D + t_reset
+        CHECK_NEAR(pulse.width_ps, 200.0 + 200.0, 1e-6);
+    }
+}
+
+// A held PFD left at UP while startb = 0 is cleared by the start gate.
+void start_gate_clears_forced_pfd()
+{
+    Parameters p = parse(linear_text());
+    Loop loop(p, held(6, 3, true, 4)(), 500.0);
+    loop.release_reset();
+    loop.run_cycles(8);
+    loop.force_pfd(true, false);
+    CHECK(!loop.up());
+    loop.run_cycles(40);
+    CHECK(!loop.first_pulses().empty() && loop.first_pulses().front().down);
+}
+
+// A stopped reference leaves DOWN on and vctrl falls to the rail.
+void reference_stop_rails_low()
+{
+    Parameters p = parse(linear_text());
+    auto loop = settled_linear(p);
+    loop->stop_reference();
+    loop->run_for(1.0e6);
+    CHECK(loop->down());
+    CHECK_NEAR(loop->vctrl_mv(), 0.0, 1e-9);
+    CHECK(loop->rail_lo());
+    CHECK_THROWS(loop->run_cycles(1), "reference is stopped");
+    loop->resume_reference();
+    loop->run_cycles(2);
+    CHECK(loop->reference_running());
+}
+
+}  // namespace
+
+// ============================================================================
+// Loop gain
+// ============================================================================
+
+namespace {
+
+// Linear line, tap 6, code 3: beta = 6 x 0.5 x 100 / 800 = 0.375. A 20 ps
+// phase step kicks the latency by beta x 20 and each cycle keeps 1 - beta.
+void linear_loop_settles_by_one_minus_beta()
+{
+    Parameters p = parse(linear_text());
+    auto loop = settled_linear(p);
+    double beta = linear_beta(6, 3);
+    CHECK_NEAR(loop->vctrl_mv(), linear_lock_mv, 0.01);
+
+    std::vector<double> error = phase_step_response(*loop, 20.0, 12);
+    CHECK_NEAR(error[0], beta * 20.0, 1e-3);
+    CHECK(settles_by(error, 1.0 - beta, 1e-3));
+}
+
+void bandwidth_recovers_beta()
+{
+    Parameters p = parse(linear_text());
+    auto loop = settled_linear(p);
+    double beta = linear_beta(6, 3);
+    Decay decay = measure_bandwidth(*loop, 20.0);
+    CHECK(decay.valid);
+    CHECK_NEAR(decay.beta, beta, 1e-3);
+    CHECK_NEAR(decay.bandwidth_pct, 100.0 * beta / (2.0 * pi), 0.02);
+    CHECK(beta_matches(decay, beta, 0.01));
+
+    // tap 4, code 1: 4 x 0.5 x 100 / 600
+    Loop other(p, held(4, 1)(), 500.0);
+    other.release_reset();
+    other.run_cycles(20);
+    other.preset_vctrl(1450.0 - ((2000.0 - 900.0) / 4.0 - 150.0) / 0.5);
+    other.run_cycles(40);
+    CHECK(beta_matches(measure_bandwidth(other, 20.0), linear_beta(4, 1), 0.01));
+}
+
+// A factor of 2 in a current or a capacitance, or a wrong sign, must fail
+// both checks.
+void gain_checks_catch_wrong_loops()
+{
+    double beta = linear_beta(6, 3);
+    std::string text = linear_text();
+
+    std::string double_current = with_values(text, "i_up_ua_[01]|i_dn_ua_[01]", [](double i) { return 2.0 * i; });
+    std::string double_capacitance = with_values(text, "c_code_ff_[0-7]", [](double c) { return 2.0 * c; });
+    // delay rising with vctrl, at the lock point at vtop
+    std::string wrong_sign = with_values(text, "cell_delay_ps_0", [](double) { return 1100.0 / 6.0; });
+    wrong_sign = with_values(wrong_sign, "cell_vctrl_mv_1", [](double) { return 1100.0; });
+    wrong_sign = with_values(wrong_sign, "cell_delay_ps_1", [](double) { return 1100.0 / 6.0 - 0.5 * 350.0; });
+
+    struct Case {
+        const char* name;
+        std::string text;
+    };
+    const Case wrong[] = {
+        {"current x 2", double_current},
+        {"capacitance x 2", double_capacitance},
+        {"wrong sign", wrong_sign},
+    };
+    for (const Case& c : wrong) {
+        Parameters p = parse(c.text);
+        auto loop = settled_linear(p);
+        std::vector<double> error = phase_step_response(*loop, 20.0, 8);
+        bool ratio_fails = !settles_by(error, 1.0 - beta, 1e-2);
+        bool bandwidth_fails = !beta_matches(fit_decay(error), beta, 0.1);
+        if (!ratio_fails || !bandwidth_fails)
+            std::cerr << "  " << c.name << ": a check passed a wrong loop\n";
+        CHECK(ratio_fails);
+        CHECK(bandwidth_fails);
+    }
+
+    // the right loop passes both at the same tolerances
+    Parameters p = parse(text);
+    auto loop = settled_linear(p);
+    std::vector<double> error = phase_step_response(*loop, 20.0, 8);
+    CHECK(settles_by(error, 1.0 - beta, 1e-2));
+    CHECK(beta_matches(fit_decay(error), beta, 0.1));
+}
+
+void fit_decay_on_known_sequences()
+{
+    std::vector<double> decaying;
+    std::vector<double> alternating;
+    std::vector<double> growing;
+    for (int n = 0; n < 20; ++n) {
+        decaying.push_back(-8.0 * std::pow(0.7, n));
+        alternating.push_back(5.0 * std::pow(-0.4, n));
+        growing.push_back(0.1 * std::pow(1.3, n));
+    }
+    Decay d = fit_decay(decaying);
+    CHECK(d.valid);
+    CHECK_NEAR(d.ratio, 0.7, 1e-9);
+    CHECK_NEAR(d.beta, 0.3, 1e-9);
+    CHECK_NEAR(d.bandwidth_pct, 30.0 / (2.0 * pi), 1e-9);
+
+    Decay a = fit_decay(alternating);
+    CHECK(a.valid);
+    CHECK_NEAR(a.ratio, -0.4, 1e-9);
+    CHECK_NEAR(a.beta, 1.4, 1e-9);
+
+    Decay g = fit_decay(growing);
+    CHECK(g.valid);
+    CHECK_NEAR(g.beta, -0.3, 1e-9);
+
+    CHECK(!fit_decay({0.0, 0.0, 0.0, 0.0}).valid);
+    CHECK(!fit_decay({1.0, 0.5}).valid);
+}
+
+// e_n = final + A exp(-n / tau)
+void settling_fit_recovers_tau()
+{
+    std::vector<double> error;
+    for (int n = 0; n < 80; ++n)
+        error.push_back(4.0 + 30.0 * std::exp(-n / 2.5));
+    Settling s = settling_time_constant(error, 100.0);
+    CHECK(s.valid);
+    CHECK_NEAR(s.tau_cycles, 2.5, 1e-6);
+    CHECK_NEAR(s.final_error_ps, 4.0, 1e-6);
+    CHECK(s.points == 3);
+
+    std::vector<double> slower;
+    for (int n = 0; n < 80; ++n)
+        slower.push_back(-4.0 - 30.0 * std::exp(-n / 5.0));
+    CHECK_NEAR(settling_time_constant(slower, 100.0).tau_cycles, 5.0, 1e-4);
+
+    CHECK(!settling_time_constant(std::vector<double>(40, 1.0), 100.0).valid);
+    CHECK(!settling_time_constant({30.0, 20.0, 10.0}, 100.0).valid);
+}
+
+}  // namespace
+
+// ============================================================================
+// Worst-of picking
+// ============================================================================
+
+namespace {
+
+void extreme_picks_in_both_orders()
+{
+    for (bool reversed : {false, true}) {
+        std::vector<std::pair<double, std::string>> values = {{300.0, "a"}, {420.0, "b"}, {350.0, "c"}};
+        if (reversed)
+            std::reverse(values.begin(), values.end());
+        Extreme high;
+        Extreme low;
+        for (const auto& [value, where] : values) {
+            high.take_max(value, where);
+            low.take_min(value, where);
+        }
+        CHECK(high.valid && high.value == 420.0 && high.where == "b");
+        CHECK(low.valid && low.value == 300.0 && low.where == "a");
+    }
+    Extreme none;
+    CHECK(!none.valid);
+}
+
+// lock_cycles and the bandwidth figures of a synthetic sweep, in both orders
+void sweep_report_picks_worst()
+{
+    Parameters p = parse(linear_text());
+    SweepOptions options;
+    options.steps = false;
+    for (bool reversed : {false, true}) {
+        SweepResult result;
+        ColdStart slow;
+        slow.mhz = 250.0;
+        slow.locked = true;
+        slow.lock_cycles = 420;
+        slow.periods = 1;
+        slow.tap = 10;
+        ColdStart fast = slow;
+        fast.mhz = 500.0;
+        fast.lock_cycles = 300;
+        fast.tap = 6;
+        Decay narrow;
+        narrow.valid = true;
+        narrow.bandwidth_pct = 3.0;
+        Decay wide = narrow;
+        wide.bandwidth_pct = 6.0;
+        result.cold = {slow, fast};
+        result.bandwidth = {{250.0, narrow}, {500.0, wide}};
+        result.bandwidth_taps = {{250.0, 10}, {500.0, 6}};
+        if (reversed) {
+            std::reverse(result.cold.begin(), result.cold.end());
+            std::reverse(result.bandwidth.begin(), result.bandwidth.end());
+            std::reverse(result.bandwidth_taps.begin(), result.bandwidth_taps.end());
+        }
+        std::ostringstream out;
+        print_sweep(out, p, result, options);
+        std::map<std::string, double> f = figures(out.str());
+        CHECK(f["lock_cycles"] == 420.0);
+        CHECK(f["bandwidth_min_pct"] == 3.0);
+        CHECK(f["bandwidth_max_pct"] == 6.0);
+        CHECK(f["false_locks"] == 0.0);
+    }
+
+    // a cold start without lock counts as more than the limit
+    SweepResult failing;
+    ColdStart none;
+    none.mhz = 250.0;
+    none.lock_cycles = lock_limit_cycles + 1;
+    none.reasons = {"no lock within 500 reference cycles"};
+    failing.cold = {none};
+    std::ostringstream out;
+    print_sweep(out, p, failing, options);
+    std::map<std::string, double> f = figures(out.str());
+    CHECK(f["false_locks"] == 1.0);
+    CHECK(f["lock_cycles"] > 500.0);
+    CHECK(f.count("bandwidth_min_pct") == 0);
+    CHECK(out.str().find("fail: cold start 250 MHz: no lock within 500 reference cycles") != std::string::npos);
+}
+
+}  // namespace
+
+// ============================================================================
+// Sequence files
+// ============================================================================
+
+namespace {
+
+void sequence_parses_example()
+{
+    Sequence s = read_sequence((cases / "example.seq").string());
+    CHECK(s.start_mhz == 500.0);
+    CHECK(!s.steps.empty());
+    CHECK(s.end_ns > s.steps.back().at_ns);
+}
+
+void sequence_rejects_garbled_files()
+{
+    auto parse_text = [](const std::string& text) {
+        std::istringstream input(text);
+        return parse_sequence(input, "seq");
+    };
+    CHECK_THROWS(parse_text("at 10 freq 400\nend 20\n"), "start frequency must come first");
+    CHECK_THROWS(parse_text("freq 500\nat 10 freq 400\n"), "no 'end NS' line");
+    CHECK_THROWS(parse_text("freq 500\nat 10 jump 400\nend 20\n"), "unknown action 'jump'");
+    CHECK_THROWS(parse_text("freq 500\nat 10 stop\nat 5 resume\nend 20\n"), "must increase");
+    CHECK_THROWS(parse_text("freq 500\nat 10 duty 1.2\nend 20\n"), "duty cycle");
+    CHECK_THROWS(parse_text("freq 5x0\nend 20\n"), "not a number");
+    CHECK_THROWS(parse_text("freq 500\nend 20\nat 30 stop\n"), "after 'end'");
+}
+
+}  // namespace
+
+// ============================================================================
+// Closed loop with the logic
+// ============================================================================
+
+namespace {
+
+void register_port_round_trip()
+{
+    Parameters p = read_parameters((cases / "typical.txt").string());
+    Loop loop(p, make_verilated_logic(), 500.0);
+    loop.apb_write(0x04, 5);
+    CHECK(!loop.apb_error());
+    CHECK(loop.apb_read(0x04) == 5u);
+    CHECK(loop.apb_read(0x0c) == 3u);
+    loop.apb_read(0x14);
+    CHECK(loop.apb_error());
+}
+
+// Release entry at tap 6, code 3 locks at one period on the typical set.
+void release_entry_locks()
+{
+    Parameters p = read_parameters((cases / "typical.txt").string());
+    Loop loop(p, make_verilated_logic(), 500.0);
+    release_entry(loop, 6, 3);
+    CHECK(loop.run_until_locked(lock_limit_cycles));
+    loop.run_cycles(settle_cycles);
+    CHECK(loop.selected_tap() == 6);
+    CHECK(loop.code() == 3);
+    long last = loop.cycle() - 2;
+    LatencyWindow window = latency_window(loop, last - 31, last);
+    CHECK(window.periods == 1);
+    CHECK(std::fabs(window.static_error_ps) < 20.0);
+    CHECK((loop.apb_read(0x10) >> 12 & 1u) == 1u);
+}
+
+// Cold start from reset at 500 MHz on the typical set
+void cold_start_locks_at_one_period()
+{
+    Parameters p = read_parameters((cases / "typical.txt").string());
+    Loop loop(p, make_verilated_logic(), 500.0);
+    ColdStart start = cold_start(loop);
+    for (const std::string& reason : start.reasons)
+        std::cerr << "  cold start 500 MHz: " << reason << "\n";
+    CHECK(start.ok());
+    CHECK(start.periods == 1);
+    CHECK(start.lock_cycles <= lock_limit_cycles);
+    CHECK(start.tap >= 3 && start.tap <= 10);
+}
+
+// The typical set reaches from about 167 MHz (860 + 10 x 513 ps at the
+// rail_lo trip) to about 695 MHz (860 + 3 x 157 + 107 ps at vtop), so 200
+// and 600 MHz lie inside its reach and are no cases here. At 150 MHz the
+// loop rails low on tap 10 twice, and at 700 MHz VERIFY rejects tap 3.
+void out_of_range_raises_no_fit()
+{
+    Parameters p = read_parameters((cases / "typical.txt").string());
+    for (double mhz : {150.0, 700.0}) {
+        Loop loop(p, make_verilated_logic(), mhz);
+        loop.run_cycles(reset_cycles);
+        loop.release_reset();
+        loop.run_cycles(2 * lock_limit_cycles);
+        CHECK(loop.no_fit_rises() > 0);
+        CHECK(!loop.locked());
+    }
+}
+
+}  // namespace
+
+// ============================================================================
+// Tool
+// ============================================================================
+
+namespace {
+
+// Reference and output waveforms: a 100 ps phase step at 201 ns, after which
+// the latency error is 30 exp(-n / tau) ps.
+std::string step_waveform(const std::string& name, double tau)
+{
+    const double period = 2000.0;
+    std::vector<std::pair<double, double>> reference;
+    std::vector<std::pair<double, double>> output;
+    std::vector<double> times;
+    for (int k = 0; k < 160; ++k) {
+        double t = 1000.0 + k * period + (k >= 100 ? 100.0 : 0.0);
+        double error = k >= 100 ? 30.0 * std::exp(-(k - 100) / tau) : 0.0;
+        reference.emplace_back(t, 0.0);
+        output.emplace_back(t + period + error, 0.0);
+    }
+    auto level = [&](const std::vector<std::pair<double, double>>& edges, double t) {
+        double value = 0.0;
+        for (const auto& edge : edges) {
+            double rise = edge.first;
+            if (t < rise - 50.0)
+                break;
+            if (t <= rise + 50.0)
+                value = 1.8 * (t - rise + 50.0) / 100.0;
+            else if (t <= rise + 950.0)
+                value = 1.8;
+            else if (t <= rise + 1050.0)
+                value = 1.8 * (1.0 - (t - rise - 950.0) / 100.0);
+            else
+                value = 0.0;
+        }
+        return value;
+    };
+    for (const auto& edge_list : {reference, output})
+        for (const auto& edge : edge_list)
+            for (double offset : {-50.0, 50.0, 950.0, 1050.0})
+                times.push_back(edge.first + offset);
+    times.push_back(0.0);
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end(), [](double a, double b) { return std::fabs(a - b) < 1e-3; }),
+                times.end());
+
+    std::ostringstream text;
+    text.precision(15);
+    text << " time v(ref_in) v(spine_fb)\n";
+    for (double t : times)
+        text << " " << t * 1e-12 << " " << level(reference, t) << " " << level(output, t) << "\n";
+    fs::path path = scratch / name;
+    std::ofstream(path) << text.str();
+    return path.string();
+}
+
+void tool_agrees_with_matching_loop()
+{
+    // linear set at tap 6, code 3 settles with 1 - beta = 0.625 a cycle
+    double tau = -1.0 / std::log(1.0 - linear_beta(6, 3));
+    std::string params = (cases / "linear.txt").string();
+    const std::vector<std::string> common = {"--ref", "v(ref_in)", "--out", "v(spine_fb)", "--threshold", "0.9",
+                                             "--period", "2e-9", "--step-at", "200.9e-9", "--tap", "6", "--code", "3"};
+
+    std::vector<std::string> arguments = {"agree", params, step_waveform("same.txt", tau)};
+    arguments.insert(arguments.end(), common.begin(), common.end());
+    std::string output;
+    CHECK(run_tool(arguments, output) == 0);
+    std::map<std::string, double> f = figures(output);
+    CHECK(f.count("settling_error_pct") == 1);
+    CHECK_NEAR(f["step_ps"], 100.0, 0.01);
+    CHECK_NEAR(f["tau_transistor_cycles"], tau, 1e-3);
+    CHECK(f["settling_error_pct"] < 5.0);
+    if (f["settling_error_pct"] >= 5.0)
+        std::cerr << output;
+
+    arguments[2] = step_waveform("slow.txt", 2.0 * tau);
+    CHECK(run_tool(arguments, output) == 0);
+    f = figures(output);
+    CHECK_NEAR(f["settling_error_pct"], 50.0, 5.0);
+}
+
+void tool_rejects_bad_input()
+{
+    std::string output;
+    std::string params = (cases / "typical.txt").string();
+    CHECK(run_tool({"sweep"}, output) == 2);
+    CHECK(run_tool({"jump", params}, output) == 2);
+    CHECK(run_tool({"sweep", (scratch / "none.txt").string()}, output) == 1);
+    CHECK(run_tool({"step", params, "--freq", "500", "--tap", "11", "--code", "3"}, output) == 2);
+    CHECK(run_tool({"step", params, "--freq", "500", "--tap", "6"}, output) == 2);
+
+    fs::path garbled = scratch / "garbled.txt";
+    std::ofstream(garbled) << read_text(cases / "typical.txt") << "vdd_v = 1.8\n";
+    CHECK(run_tool({"sweep", garbled.string()}, output) == 1);
+    CHECK(output.find("given twice") != std::string::npos);
+
+    std::ofstream(scratch / "empty.txt") << "";
+    CHECK(run_tool({"agree", params, (scratch / "empty.txt").string(), "--ref", "a", "--out", "b", "--threshold",
+                    "0.9", "--period", "2e-9", "--step-at", "1e-7", "--tap", "6", "--code", "3"},
+                   output) == 1);
+}
+
+void tool_replays_example()
+{
+    std::string output;
+    CHECK(run_tool({"replay", (cases / "typical.txt").string(), (cases / "example.seq").string()}, output) == 0);
+    CHECK(output.find("step 0 (start 500 MHz)") != std::string::npos);
+}
+
+}  // namespace
+
+// ============================================================================
+// Runner
+// ============================================================================
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases = argv[1];
+    if (argc > 2)
+        tool = argv[2];
+    scratch = fs::temp_directory_path() / ("colvane-model-test." + std::to_string(getpid()));
+    fs::create_directories(scratch);
+
+    const std::vector<std::pair<const char*, void (*)()>> tests = {
+        {"reader_parses_typical_set", reader_parses_typical_set},
+        {"table_interpolates_and_holds_ends", table_interpolates_and_holds_ends},
+        {"t_slow_follows_frequency_and_duty", t_slow_follows_frequency_and_duty},
+        {"reader_rejects_missing_entry", reader_rejects_missing_entry},
+        {"reader_rejects_duplicate_entry", reader_rejects_duplicate_entry},
+        {"reader_rejects_garbled_lines", reader_rejects_garbled_lines},
+        {"reader_rejects_out_of_order_table", reader_rejects_out_of_order_table},
+        {"line_latency_is_sum_of_cells", line_latency_is_sum_of_cells},
+        {"slow_cell_kills_the_edge", slow_cell_kills_the_edge},
+        {"window_captures_taps_in_sequence", window_captures_taps_in_sequence},
+        {"first_pulse_is_down", first_pulse_is_down},
+        {"start_gate_clears_forced_pfd", start_gate_clears_forced_pfd},
+        {"reference_stop_rails_low", reference_stop_rails_low},
+        {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
+        {"bandwidth_recovers_beta", bandwidth_recovers_beta},
+        {"gain_checks_catch_wrong_loops", gain_checks_catch_wrong_loops},
+        {"fit_decay_on_known_sequences", fit_decay_on_known_sequences},
+        {"settling_fit_recovers_tau", settling_fit_recovers_tau},
+        {"extreme_picks_in_both_orders", extreme_picks_in_both_orders},
+        {"sweep_report_picks_worst", sweep_report_picks_worst},
+        {"sequence_parses_example", sequence_parses_example},
+        {"sequence_rejects_garbled_files", sequence_rejects_garbled_files},
+        {"register_port_round_trip", register_port_round_trip},
+        {"release_entry_locks", release_entry_locks},
+        {"cold_start_locks_at_one_period", cold_start_locks_at_one_period},
+        {"out_of_range_raises_no_fit", out_of_range_raises_no_fit},
+        {"tool_agrees_with_matching_loop", tool_agrees_with_matching_loop},
+        {"tool_rejects_bad_input", tool_rejects_bad_input},
+        {"tool_replays_example", tool_replays_example},
+    };
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& [name, test] : tests) {
+        failed_checks = 0;
+        try {
+            test();
+        } catch (const std::exception& error) {
+            ++failed_checks;
+            std::cerr << name << ": unexpected exception: " << error.what() << "\n";
+        }
+        if (failed_checks == 0) {
+            ++passed;
+        } else {
+            ++failed;
+            std::cerr << name << ": FAILED\n";
+        }
+    }
+
+    std::error_code ignored;
+    fs::remove_all(scratch, ignored);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
