@@ -11,7 +11,9 @@ Colvane design review
 
 Before any design work the plan was read by reviewers with no part in it, who
 worked concrete cases through it at the worst corners. A second reading of
-the plan added two cases (S1 and S2). Each finding that held is listed below
+the plan added two cases (S1 and S2). R10 to R16 came from the runs of the
+first transistor loop, R17 to R21 from a review of the revised plan, and R22
+from CI on a clean clone. Each finding that held is listed below
 with its failing case, its severity, the fix that the design carries, and the
 testbench or run that covers it. Where the covering part is not built yet, the
 part is named and the item stands on signoff/pending.
@@ -105,6 +107,100 @@ part is named and the item stands on signoff/pending.
        drives vctrl to rail_lo, not rail_hi.
      - benches/ref_stop.sp shows DN held after a stop. The four-frequency
        logic-bench case waits for the logic.
+
+   * - R10
+     - ss, 500 MHz, tap 3. When soft falls vctrl drops 100 mV and the loop
+       then oscillates with a 20 ns period and no decay. A first-order loop
+       cannot, so a bias servo acts as a second integrator.
+     - critical
+     - Find the servo by runs that hold each servo output at its lock
+       value. Every servo inside the loop settles within a fifth of the
+       loop's time constant or is held while locked.
+     - The loop bench at three corners (dj_pp_ps at ss), model_agreement.
+   * - R11
+     - tap_convert takes 515 to 570 ps at ss and 390 ps at tt against
+       120 ps, so t_f is about 1.1 ns at ss.
+     - major
+     - Converters biased from a current that tracks the line.
+     - The characterisation's t_in_ps and t_post_ps at each corner, the
+       model's range table.
+   * - R12
+     - ff, 250 MHz. rail_lo trips 70 mV above the load copy's V_lo, so
+       t_max is 309 ps against the 335 ps that tap 10 needs.
+     - major
+     - rail_lo's reference from a load copy at a current that follows the
+       cells.
+     - delay_line at ff, the model's 250 MHz cold start at ff, loop_250_ff.
+   * - R13
+     - ss, near 455 MHz. Tap 3 needs 367 ps cells, beyond the 339 ps at
+       which the line stops carrying edges at 500 MHz.
+     - major
+     - The range table carries t_slow(f). A chosen tap needs less than
+       t_slow at every frequency.
+     - The characterisation's t_slow at 250, 375 and 500 MHz, the model's
+       1 MHz grid.
+   * - R14
+     - tt and ss. The quarter-current pump settles 40 to 65 ps early, lock
+       is declared on that offset, and the handover moves the latency by
+       100 to 230 ps.
+     - major
+     - Balance the pump at quarter current, or show the handover harmless.
+     - The loop bench's soft_error_ps and handover_excursion_ps.
+   * - R15
+     - tt, 500 MHz. DETECT captures all ten taps and VERIFY rejects four
+       before it accepts tap 6.
+     - minor
+     - VERIFY starts below the DETECT result by an offset register and
+       searches up or down to the largest accepted tap.
+     - The logic's smoke bench (both directions), the loop bench's VERIFY
+       runs, the model's lock_cycles.
+   * - R16
+     - The loop bench played the logic by fixed times, so a lock that the
+       logic would never declare still passed.
+     - major
+     - The SystemVerilog runs inside the ngspice loop through d_cosim.
+     - The loop bench at three corners (locked is the logic's output).
+   * - R17
+     - ss near 500 MHz. Tap 4 is rejected and tap 3 needs more than t_slow,
+       so a shorter t_f does not always help.
+     - critical
+     - The range table states (6 - k)((k + 1) t_min + t_gv) <= k t_f for
+       every tap below 6 at every corner.
+     - The model's range table at each corner and its 1 MHz grid at ss.
+   * - R18
+     - ff, a step from 300 to 500 MHz leaves the line beyond t_slow, yet on
+       transistors the loop restarts and relocks.
+     - major
+     - An edge that meets a cell slower than t_slow dies in the model. Only
+       a loop that settles beyond t_slow or fails to relock is a failure.
+     - benches/line_step.sp at ff, the model's step grid.
+   * - R19
+     - tt, 500 MHz, tap 7. A second reference stop during relock rails the
+       same tap low again and flags no_fit.
+     - minor
+     - no_fit is a status that the next declared lock clears, and the
+       sequencer keeps retrying.
+     - The logic bench (two stops, a stop during relock, a reference
+       outside the range).
+   * - R20
+     - ff, 250 MHz with the logic in the run takes about 35 minutes.
+     - minor
+     - An override enters RELEASE with the preset tap and code
+       (release_entry).
+     - The logic bench's override cases, the loop bench's start.
+   * - R21
+     - ss, 500 MHz. An offset of 4 or 5 starts VERIFY below tap 3, and tap
+       3 is never tried.
+     - minor
+     - The VERIFY start is clamped to tap 3, and the offset resets to 3.
+     - The logic's smoke bench, the logic bench at ss parameters.
+   * - R22
+     - .ci/run on a slower machine. The loop bench outran its 25 minute
+       limit and the run ended SIGNOFF FAIL.
+     - critical
+     - Each bench's limit at three times its measured time, the whole run
+       within 150 CPU-minutes, the VERIFY search of R15.
+     - .ci/run on a clean clone, with each bench's CPU time recorded.
 
 2. Results at the typical corner
 ================================
