@@ -6,7 +6,21 @@
 Colvane datasheet
 =================
 
-1. Registers
+1. Description
+==============
+
+Colvane is a delay-locked loop for SKY130 at 1.8 V that delays the fabric root
+clock of a router cluster (250 to 500 MHz) by exactly one reference period to
+the cluster's spine. Before each lock the edge detector finds the taps of a
+ten-cell line that lie within one period at minimum delay, the logic searches
+for the largest tap whose whole path to the spine fits with a guard, and the
+start gate makes the first pulse of the phase detector a DOWN pulse, so the
+delay can only grow towards one period. Audits of the same latches keep
+checking the lock, and rail detectors on the control voltage restart the
+sequence after a frequency step or a reference stop. The control logic runs
+on the reference divided by eight and has a register port of its own.
+
+2. Registers
 ============
 
 The register port is a 32-bit APB slave with five word registers. It
@@ -131,3 +145,111 @@ field that changes during a read returns either its old or its new value.
 rst_n and presetn are independent. The loss-of-lock count clears only on
 rst_n. Resetting the register port alone after an odd number of restart
 writes requests one more restart.
+
+3. Range of the line
+====================
+
+The table below gives the range figures of the schematic line at each
+corner, as the model bench prints them. Every figure comes from the block
+benches of benches/characterise.sh, run by `signoff sim signoff/colvane.toml
+characterise --corner CORNER` and read by `colvane-model sweep`, on the
+schematics with estimated wire loads. No figure here comes from an
+extracted layout. t_f is the fixed path (in_buffer, line_input, tap_convert,
+tap_mux, out_buffer and the 200 fF spine), t_min the cell delay at vtop at
+250 MHz, t_max the cell delay 50 mV above the rail_lo trip at 250 MHz, and
+t_slow(f) the slowest cell delay that still carries full-swing edges at f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - ss_125C_1v71
+     - tt_027C_1v80
+     - ff_n40C_1v89
+   * - t_f (ps)
+     - 1046.7
+     - 814.4
+     - 633.8
+   * - t_min at vtop, 250 / 500 MHz (ps)
+     - 257.3 / 243.4
+     - 160.0 / 156.8
+     - 101.6 / 100.8
+   * - t_max (ps)
+     - 603.6
+     - 437.2
+     - 307.4
+   * - t_slow at 250 / 375 / 500 MHz (ps)
+     - 715.7 / 457.7 / 311.0
+     - 722.9 / 480.8 / 361.0
+     - 680.6 / 463.6 / 349.9
+   * - Tap at 250 / 500 MHz
+     - 10 / none
+     - 10 / 6
+     - 10 / 10
+
+A tap k below 6 is safe at the frequency where tap k + 1 is just rejected
+only if its need, t_min (k + 1)/k + t_gv/k, lies below t_slow there. At
+ss_125C_1v71 tap 4 needs 344.8 ps against a t_slow of 414.0 ps at its
+boundary (412 MHz), and tap 5 needs 328.2 ps against 463.7 ps. Tap 4 is
+rejected at 500 MHz, and from 462 to 500 MHz tap 3 would need cells slower
+than t_slow, so the model finds no lock there. At ff_n40C_1v89 t_max is
+307 ps against the 400 ps that the range budget asks for, and the loop locks
+at 250 MHz only 31 mV above the rail_lo trip.
+
+4. Model
+========
+
+The event-driven model (model/, `colvane-model`) runs the Verilated logic
+against a line whose every edge crosses the ten cells one by one at the
+delay of the control voltage when it enters each cell, with the delay taken
+between the 250 and 500 MHz tables by frequency. An edge that meets a cell
+slower than t_slow dies, and so does one below the table's last point. The
+pump's currents are integrated into the capacitance of the selected code
+between events, the phase detector's reset pulse and both spine guards act
+as measured, and the rails switch with their measured hysteresis.
+
+The model's settling error compares the model with the transistor loop on
+the same 100 ps phase step at 500 MHz. For each loop e_n is the latency
+minus the period at reference edge n from the step on, and e_final the mean
+of the last ten values. The settling time constant tau (in reference
+cycles) is the least-squares slope of ln|e_n - e_final| = a - n/tau over the
+cycles where |e_n - e_final| exceeds 10 % of the step. The figure is
+settling_error_pct = 100 |tau_model - tau_transistor| / tau_transistor. The
+model starts in RELEASE on the tap and code of the transistor run, settles
+at full current and takes the same step. lock_cycles counts reference cycles
+from the release of reset to the declared lock, so it includes SETUP,
+DETECT and VERIFY. lock_cycles_from_startb counts from the rise of startb.
+
+The model's figures at each corner are given in the table below, from the
+same runs as the range table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_125C_1v71
+     - tt_027C_1v80
+     - ff_n40C_1v89
+   * - false_locks (cold starts, 250 to 500 MHz, 1 MHz grid)
+     - 39
+     - 0
+     - 0
+   * - relock_failures (steps of the 5 MHz grid and across boundaries)
+     - 671 of 2562
+     - 0 of 2558
+     - 0 of 2550
+   * - lock_cycles from reset (from startb)
+     - 501 (501)
+     - 234 (97)
+     - 186 (97)
+   * - Bandwidth, least and greatest (% of fref)
+     - 2.99 / 4.03
+     - 3.48 / 6.86
+     - 4.55 / 11.74
+
+Every cold start at ss_125C_1v71 from 462 to 500 MHz fails (edges die at the
+operating point, or the lock is lost after it was declared), and every
+failed step has one end in that band. At ff_n40C_1v89 the bandwidth reaches
+11.7 % at 270 MHz on tap 10, above the 10 % limit.

@@ -278,3 +278,86 @@ was run on an extracted layout, and no mismatch was run except where stated.
      - After the reference stops, the last feedback edge leaves DN on
        (1.8 V at 60 ns after the stop) and vctrl falls from 1.2 V to 1.5 mV,
        the low rail. The case holds as stated.
+
+3. Results of the model and logic cases
+=======================================
+
+The cases below waited for the logic and the model. The model cases were
+run by `make model-cases MODEL_CORNER=CORNER MODEL_PARAMS=FILE` on the
+sequences in tests/cases/model/, with the parameter files written by
+`signoff sim signoff/colvane.toml characterise --corner CORNER` on the
+schematics. The range cases come from `colvane-model sweep` on the same
+files (datasheet sections 3 and 4), and the logic cases from
+benches/logic.sh (bench logic). Each result is given as run, a miss too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Item
+     - Case and run
+     - Result
+   * - R1
+     - Model start-ups at 467 and 500 MHz and ss 260 MHz, duty cycles 40,
+       50 and 60 %, at tt, ss and ff
+     - At tt and ff every start-up locks at one period with a first DOWN
+       pulse (463.6 to 2380 ps wide). At ss 260 MHz all three lock on tap
+       10. At ss 467 and 500 MHz with 40 and 60 % duty the narrow half
+       period leaves the line beyond t_slow, DETECT captures fewer than
+       three taps and no_fit is raised: a miss. At ss 500 MHz and 50 % the
+       loop locks on tap 3 only after 1425 cycles and three losses, and at
+       467 MHz it does not lock: a miss (datasheet section 3).
+   * - R2
+     - Logic bench pfd_forced_up (PFD forced to UP as startb rises)
+     - The first pulse is DOWN and the loop locks at one period.
+   * - R3
+     - Model at ss, 500 MHz
+     - VERIFY accepts tap 3 and rejects tap 4. The lock on tap 3 is lost
+       again, because tap 3 needs cells slower than t_slow there: a miss,
+       on the circuits, not the logic.
+   * - R4
+     - ff loop with a pump offset worth -50 ps
+     - Not run. It waits for a held transistor lock at ff.
+   * - R5, R6
+     - Model sweep, 1 MHz grid, tap boundaries, at tt, ss and ff
+     - tt and ff: no false lock and no failed relock. ss: 39 false locks
+       from 462 to 500 MHz and 671 failed relocks, each with one end in
+       that band.
+   * - R6
+     - Logic bench verify_three_below
+     - At 485 MHz with offset 0 the search tries 9, 8, 7 and accepts 6.
+   * - R8
+     - Model cold start at 250 MHz, tt, ss and ff
+     - Every corner locks on tap 10. At ff the lock sits 31 mV above the
+       rail_lo trip, and t_max is 307 ps against 400: a miss against the
+       range budget, not against lock.
+   * - R9
+     - Model sequence r9_reference_stops, logic bench reference_stops and
+       stop_resume_250
+     - At tt each 1 us stop drops the lock and the loop relocks at one
+       period with no_fit low, at 500 and at 250 MHz. At ss the relock
+       at 500 MHz fails for the reason of R3.
+   * - R19, S2
+     - Logic bench second_stop_in_relock, slow_steps and rail_lo_record;
+       model sequence r19_second_stop
+     - A second stop in RELEASE relocks at one period with no_fit low. 500,
+       250, 500 and 250 MHz in turn at the bench's slow parameter set
+       relock on taps 3, 10, 3 and 10 with no_fit low. rail_lo_record
+       misses: on the slow set the edges die at 250 MHz before rail_lo
+       trips on tap 4, so the loss comes from the audit and no record is
+       made.
+   * - R20
+     - Logic bench register_release_entry and release_entry_after_reset
+     - RELEASE is entered with the preset tap and code, after a restart and
+       from reset.
+   * - R21
+     - Logic bench verify_slow_500
+     - Offsets 3, 4 and 5 all start at tap 3, which is accepted, and tap 4
+       is rejected.
+   * - no_fit
+     - Logic bench no_fit_above_typical, no_fit_below_typical,
+       no_fit_above_slow, no_fit_below_slow
+     - Above the range and below it on the typical set no_fit rises and no
+       lock is declared. Below the range on the slow set the loop overshoots
+       into a dead line and loses lock by rail_hi, which records no tap, so
+       no_fit never rises: a miss (doc/notes/logic-bench-no-fit-below-range.md).

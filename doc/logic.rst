@@ -328,7 +328,7 @@ The checks below were run on the sources in rtl/.
      - No warning and no waiver
    * - Synthesis
      - make rtl-synth (Yosys 0.69, read_slang, synth)
-     - 787 cells, no latch, check clean
+     - 853 cells, no latch, check clean
    * - Reset test
      - make logic-reset (Icarus Verilog 13.0)
      - unknown_outputs = 0
@@ -355,7 +355,18 @@ The smoke test drives the same kind of stand-in. It covers the search in
 both directions, the clamp at tap 3, loss by audit and by each rail, the
 blanking, both no_fit rules, the record cleared by lock, every override, the
 register port's error response, a one-hot sel at every edge, and sel and cap
-changing only in SETUP and VERIFY. It is no substitute for the model-closed
-logic bench, which is not built yet. That bench must run 500, 250, 500 and
-250 MHz in turn at the slow corner (taps 3 and 10) and two 1 us reference
-stops while locked, and relock at one period each time with no_fit low.
+changing only in SETUP and VERIFY. Because its stand-in holds the latches
+steady, it did not show that DETECT read latches already cleared, which the
+model found (doc/notes/model-detect-cleared-latches.md).
+
+The logic bench (benches/logic.sh, bench logic) closes the Verilated logic
+around the event-driven model with two hand-written parameter sets, a
+typical one (tests/cases/model/typical.txt) and a slow one whose line fits
+at 500 MHz (tests/cases/logic/slow.txt), and checks every output against the state at
+every reference edge. Its 28 scenarios cover cold starts at 250, 375 and
+500 MHz, the four-frequency sequence at the slow set, reference stops and a
+second stop in RELEASE, VERIFY at the slow set at 500 MHz, references above
+and below the range, every override, STATUS, reset in lock and the PFD
+forced to UP. doc/design_review.rst gives the result of each case, with the
+two misses (no_fit below the range on the slow set, and the rail_lo record
+on tap 4 there).

@@ -245,8 +245,9 @@ bool Loop::run_until_locked(long limit_cycles)
 // Line and tap mux
 // ============================================================================
 
-// The cell's delay is taken at vctrl as the edge enters it. A cell slower
-// than t_slow at the running frequency loses the edge.
+// The cell's delay is taken at vctrl and the running frequency as the edge
+// enters it. A cell slower than t_slow at that frequency, or on a dead line,
+// loses the edge.
 void Loop::on_tap(double t, int tap, long edge)
 {
     if (tap >= 1) {
@@ -257,7 +258,7 @@ void Loop::on_tap(double t, int tap, long edge)
     if (tap == taps)
         return;
 
-    double delay = parameters_.cell_delay_ps(vctrl_);
+    double delay = parameters_.cell_delay_at(vctrl_, frequency_mhz_);
     double slow = parameters_.t_slow_ps(frequency_mhz_, duty_);
     if (delay > slow) {
         deaths_.push_back(EdgeDeath{edge + 1 - release_edge_, tap + 1, delay, slow});
@@ -435,9 +436,9 @@ double Loop::net_current_ua(double mv) const
         return 0.0;
     double current = 0.0;
     if (up_)
-        current += outputs_.soft ? parameters_.i_up_soft_ua(mv) : parameters_.i_up_ua(mv);
+        current += parameters_.up_current_ua(mv, outputs_.soft);
     if (down_)
-        current -= outputs_.soft ? parameters_.i_dn_soft_ua(mv) : parameters_.i_dn_ua(mv);
+        current -= parameters_.down_current_ua(mv, outputs_.soft);
     return current;
 }
 

@@ -36,7 +36,7 @@ struct LockChange {
 struct EdgeDeath {
     long cycle;           // launching edge
     int cell;             // 1..10
-    double delay_ps;
+    double delay_ps;      // infinite on a dead line
     double t_slow_ps;
 };
 

@@ -10,6 +10,7 @@
 #include <cmath>
 #include <fstream>
 #include <istream>
+#include <limits>
 #include <map>
 #include <set>
 
@@ -21,8 +22,8 @@ namespace colvane::model {
 
 Table::Table(std::vector<double> x, std::vector<double> y) : x_(std::move(x)), y_(std::move(y))
 {
-    if (x_.size() < 2 || x_.size() != y_.size())
-        throw ModelError("a table needs at least two points and equal columns");
+    if (x_.empty() || x_.size() != y_.size())
+        throw ModelError("a table needs at least one point and equal columns");
     for (std::size_t i = 1; i < x_.size(); ++i)
         if (!(x_[i] > x_[i - 1]))
             throw ModelError("table abscissa does not increase");
@@ -38,6 +39,43 @@ double Table::operator()(double at) const
     std::size_t lower = upper - 1;
     double fraction = (at - x_[lower]) / (x_[upper] - x_[lower]);
     return y_[lower] + fraction * (y_[upper] - y_[lower]);
+}
+
+double Table::toward_zero(double at) const
+{
+    if (at >= x_.front() || x_.front() <= 0.0)
+        return (*this)(at);
+    return y_.front() * std::max(at, 0.0) / x_.front();
+}
+
+// ----------------------------------------------------------------------------
+// Line and pump
+// ----------------------------------------------------------------------------
+
+double Parameters::cell_delay_500_at(double mv) const
+{
+    double low = cell_delay_500_ps.first_x();
+    if (mv >= low)
+        return cell_delay_500_ps(mv);
+    return cell_delay_ps(mv) * cell_delay_500_ps(low) / cell_delay_ps(low);
+}
+
+double Parameters::cell_delay_at(double mv, double mhz) const
+{
+    if (line_dead(mv))
+        return std::numeric_limits<double>::infinity();
+    double share = std::clamp((mhz - table_lo_mhz) / (table_hi_mhz - table_lo_mhz), 0.0, 1.0);
+    return (1.0 - share) * cell_delay_ps(mv) + share * cell_delay_500_at(mv);
+}
+
+double Parameters::up_current_ua(double mv, bool soft) const
+{
+    return soft ? i_up_soft_ua.toward_zero(mv) : i_up_ua.toward_zero(mv);
+}
+
+double Parameters::down_current_ua(double mv, bool soft) const
+{
+    return soft ? i_dn_soft_ua.toward_zero(mv) : i_dn_ua.toward_zero(mv);
 }
 
 double Parameters::t_slow_ps(double mhz, double duty) const
@@ -137,11 +175,12 @@ public:
         return value;
     }
 
-    std::size_t count(const std::string& name)
+    std::size_t count(const std::string& name, std::size_t low = 2, std::size_t high = 1000)
     {
         double value = take(name);
-        if (value < 2.0 || value > 1000.0 || value != std::floor(value))
-            fail(line_of(name), "'" + name + "' must be a whole number from 2 to 1000");
+        if (value < static_cast<double>(low) || value > static_cast<double>(high) || value != std::floor(value))
+            fail(line_of(name), "'" + name + "' must be a whole number from " + std::to_string(low) + " to " +
+                                    std::to_string(high));
         return static_cast<std::size_t>(value);
     }
 
@@ -252,6 +291,9 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     std::vector<double> cell_delay = column(entries, "cell_delay_ps", cells);
     check_order(entries, "cell_vctrl_mv", cell_vctrl, false);
     check_column(entries, "cell_delay_ps", cell_delay, true);
+    std::size_t cells_500 = entries.count("cell_points_500", 1, cells);
+    std::vector<double> cell_delay_500 = column(entries, "cell_delay_500_ps", cells_500);
+    check_column(entries, "cell_delay_500_ps", cell_delay_500, true);
     p.t_slow_250_ps = entries.positive("t_slow_250_ps");
     p.t_slow_375_ps = entries.positive("t_slow_375_ps");
     p.t_slow_500_ps = entries.positive("t_slow_500_ps");
@@ -267,6 +309,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     std::size_t pumps = entries.count("pump_points");
     std::vector<double> pump_vctrl = column(entries, "pump_vctrl_mv", pumps);
     check_order(entries, "pump_vctrl_mv", pump_vctrl, true);
+    if (pump_vctrl.front() < 0.0)
+        entries.fail(entries.line_of("pump_vctrl_mv_0"), "'pump_vctrl_mv_0' must not be negative");
     const char* const currents[] = {"i_up_ua", "i_dn_ua", "i_up_soft_ua", "i_dn_soft_ua"};
     std::vector<std::vector<double>> current;
     for (const char* name : currents) {
@@ -280,9 +324,13 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     entries.check_all_used();
 
     // Tables are kept on rising vctrl.
+    std::vector<double> vctrl_500(cell_vctrl.begin(), cell_vctrl.begin() + static_cast<long>(cells_500));
+    std::reverse(vctrl_500.begin(), vctrl_500.end());
+    std::reverse(cell_delay_500.begin(), cell_delay_500.end());
     std::reverse(cell_vctrl.begin(), cell_vctrl.end());
     std::reverse(cell_delay.begin(), cell_delay.end());
     p.cell_delay_ps = Table(cell_vctrl, cell_delay);
+    p.cell_delay_500_ps = Table(vctrl_500, cell_delay_500);
     p.i_up_ua = Table(pump_vctrl, current[0]);
     p.i_dn_ua = Table(pump_vctrl, current[1]);
     p.i_up_soft_ua = Table(pump_vctrl, current[2]);

@@ -2,6 +2,35 @@
 // params.hpp   Block parameters of one corner
 // ============================================================================
 
+// Line and pump entries of the parameter file
+//
+//   cell_points          N, points of the 250 MHz table, vctrl falling from
+//                        vtop to below the 250 MHz swing limit. Points below
+//                        that limit, where the line carries no full-swing
+//                        edge at 250 MHz, are taken at 125 MHz. Below the
+//                        last point the line is dead: an edge entering a
+//                        cell there is lost.
+//   cell_vctrl_mv_I      I = 0..N-1
+//   cell_delay_ps_I      one cell's delay at 250 MHz at cell_vctrl_mv_I
+//   cell_points_500      N5 (1..N), points of the 500 MHz table: the first N5
+//                        vctrl points, which lie at or above the 500 MHz
+//                        swing limit
+//   cell_delay_500_ps_I  one cell's delay at 500 MHz at cell_vctrl_mv_I,
+//                        I = 0..N5-1
+//   t_in_ps              ref_in to tap 1's crossing less one regular cell at
+//                        vtop and 500 MHz, so tap k comes t_in_ps + k cells
+//                        after ref_in (line_input drives the first cell
+//                        faster than a cell drives the next)
+//   pump_vctrl_mv_J      from about 200 mV, coarse below the rail_lo trip;
+//                        below the first point the currents fall linearly to
+//                        zero at 0 V
+//
+// A cell's delay at a reference frequency f between 250 and 500 MHz is linear
+// in f between the two tables, and held at the nearer table outside that
+// span; the duty cycle does not enter. Below the 500 MHz table's last point
+// the 500 MHz delay is the 250 MHz delay scaled by the ratio of the two at
+// that point.
+
 #pragma once
 
 #include <array>
@@ -24,6 +53,8 @@ public:
     Table(std::vector<double> x, std::vector<double> y);
 
     double operator()(double at) const;
+    // Below the first point, linear from it to zero at the origin
+    double toward_zero(double at) const;
     bool empty() const { return x_.empty(); }
     double first_x() const { return x_.front(); }
     double last_x() const { return x_.back(); }
@@ -35,6 +66,9 @@ private:
 
 // Times in ps, voltages in mV (vdd in V), currents in uA, capacitances in fF.
 struct Parameters {
+    static constexpr double table_lo_mhz = 250.0;
+    static constexpr double table_hi_mhz = 500.0;
+
     std::string source;
 
     double vdd_v = 0.0;
@@ -46,7 +80,8 @@ struct Parameters {
     double rail_hi_trip_mv = 0.0;
     double rail_hi_release_mv = 0.0;
 
-    Table cell_delay_ps;            // against vctrl (mV)
+    Table cell_delay_ps;            // 250 MHz, against vctrl (mV)
+    Table cell_delay_500_ps;        // 500 MHz, down to its swing limit
     double t_slow_250_ps = 0.0;
     double t_slow_375_ps = 0.0;
     double t_slow_500_ps = 0.0;
@@ -69,6 +104,14 @@ struct Parameters {
     double t_fixed_ps() const { return t_in_ps + t_post_ps; }
     double t_min_ps() const { return cell_delay_ps(vtop_mv); }
     double t_max_ps() const { return cell_delay_ps(rail_lo_trip_mv + 50.0); }
+
+    // One cell's delay with the reference at mhz; infinite where the line is dead
+    double cell_delay_at(double mv, double mhz) const;
+    double cell_delay_500_at(double mv) const;
+    bool line_dead(double mv) const { return mv < cell_delay_ps.first_x(); }
+
+    double up_current_ua(double mv, bool soft) const;
+    double down_current_ua(double mv, bool soft) const;
 
     // Slowest cell delay that still carries full-swing edges. A duty cycle d
     // shortens the narrower half period, so the line is taken to run at

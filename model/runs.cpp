@@ -148,7 +148,7 @@ ColdStart cold_start(Loop& loop, long settle)
     result.tap = loop.tap();
     result.code = loop.code();
     result.vctrl_mv = loop.vctrl_mv();
-    result.cell_delay_ps = loop.parameters().cell_delay_ps(loop.vctrl_mv());
+    result.cell_delay_ps = loop.parameters().cell_delay_at(loop.vctrl_mv(), loop.frequency_mhz());
     result.no_fit = loop.no_fit();
     return result;
 }
@@ -383,7 +383,14 @@ SweepResult sweep(const Parameters& parameters, const LogicFactory& factory, con
         Loop loop(parameters, factory(), mhz);
         ColdStart start = cold_start(loop);
         if (on_grid(mhz, low, options.grid_step_mhz) && start.ok()) {
-            result.bandwidth.emplace_back(mhz, measure_bandwidth(loop, options.bandwidth_step_ps));
+            // A step response that loses an edge is a failed point, not the end of the sweep.
+            Decay decay;
+            try {
+                decay = measure_bandwidth(loop, options.bandwidth_step_ps);
+            } catch (const ModelError& error) {
+                decay.problem = error.what();
+            }
+            result.bandwidth.emplace_back(mhz, decay);
             result.bandwidth_taps.emplace_back(mhz, start.tap);
         }
         result.cold.push_back(start);
@@ -516,6 +523,7 @@ void print_sweep(std::ostream& out, const Parameters& parameters, const SweepRes
     double t_min = parameters.t_min_ps();
     line("t_f_ps", fixed(t_f, 1));
     line("t_min_ps", fixed(t_min, 1));
+    line("t_min_500_ps", fixed(parameters.cell_delay_at(parameters.vtop_mv, parameters.table_hi_mhz), 1));
     line("t_max_ps", fixed(parameters.t_max_ps(), 1));
     line("t_slow_250_ps", fixed(parameters.t_slow_250_ps, 1));
     line("t_slow_375_ps", fixed(parameters.t_slow_375_ps, 1));
@@ -528,7 +536,8 @@ void print_sweep(std::ostream& out, const Parameters& parameters, const SweepRes
     }
 
     // Need of tap k where tap k + 1 is just rejected, against t_slow there,
-    // and the slowest settled cell the model met on tap k.
+    // and the slowest settled cell the model met on tap k. The cell at vtop
+    // depends on the boundary's frequency, which a few passes settle.
     std::map<int, const ColdStart*> slowest;
     for (const ColdStart& start : result.cold)
         if (start.ok() && start.tap > 0 && start.tap < 6)
@@ -536,8 +545,13 @@ void print_sweep(std::ostream& out, const Parameters& parameters, const SweepRes
                 slowest[start.tap] = &start;
     for (const auto& [tap, start] : slowest) {
         double k = static_cast<double>(tap);
-        double need = t_min * (k + 1.0) / k + parameters.t_gv_ps / k;
-        double boundary_mhz = 1.0e6 / (t_f + (k + 1.0) * t_min + parameters.t_gv_ps);
+        double cell = t_min;
+        double boundary_mhz = 0.0;
+        for (int pass = 0; pass < 4; ++pass) {
+            boundary_mhz = 1.0e6 / (t_f + (k + 1.0) * cell + parameters.t_gv_ps);
+            cell = parameters.cell_delay_at(parameters.vtop_mv, boundary_mhz);
+        }
+        double need = cell * (k + 1.0) / k + parameters.t_gv_ps / k;
         double slow = parameters.t_slow_ps(boundary_mhz);
         std::string prefix = "tap_" + std::to_string(tap) + "_";
         line(prefix + "need_ps", fixed(need, 1));

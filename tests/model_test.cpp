@@ -94,6 +94,11 @@ std::string linear_text()
     return read_text(cases / "linear.txt");
 }
 
+std::string two_tables_text()
+{
+    return read_text(cases / "two_tables.txt");
+}
+
 Parameters parse(const std::string& text)
 {
     std::istringstream input(text);
@@ -296,6 +301,30 @@ void reader_rejects_garbled_lines()
     CHECK_THROWS(read_parameters((scratch / "none.txt").string()), "cannot open");
 }
 
+void reader_checks_500_mhz_table()
+{
+    Parameters p = parse(two_tables_text());
+    CHECK_NEAR(p.cell_delay_500_ps(1450.0), 140.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_500_ps(1350.0), 185.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_500_ps.first_x(), 1250.0, 1e-9);
+
+    std::string text = two_tables_text();
+    CHECK_THROWS(parse(without_line(text, "cell_points_500")), "missing 'cell_points_500'");
+    CHECK_THROWS(parse(without_line(text, "cell_delay_500_ps_1")), "missing 'cell_delay_500_ps_1'");
+    CHECK_THROWS(parse(text + "cell_delay_500_ps_2 = 300\n"), "unknown name 'cell_delay_500_ps_2'");
+    CHECK_THROWS(parse(text + "cell_delay_500_ps_0 = 140\n"), "'cell_delay_500_ps_0' given twice");
+    CHECK_THROWS(parse(with_values(text, "cell_points_500", [](double) { return 5.0; })),
+                 "'cell_points_500' must be a whole number from 1 to 4");
+    CHECK_THROWS(parse(with_values(text, "cell_points_500", [](double) { return 0.0; })),
+                 "'cell_points_500' must be a whole number from 1 to 4");
+    CHECK_THROWS(parse(with_values(text, "cell_delay_500_ps_1", [](double) { return 0.0; })),
+                 "'cell_delay_500_ps_1' must be positive");
+    text.replace(text.find("cell_delay_500_ps_1 = 230"), 25, "cell_delay_500_ps_1 = 2x0");
+    CHECK_THROWS(parse(text), "'cell_delay_500_ps_1' is not a number");
+    CHECK_THROWS(parse(with_values(two_tables_text(), "pump_vctrl_mv_0", [](double) { return -10.0; })),
+                 "'pump_vctrl_mv_0' must not be negative");
+}
+
 void reader_rejects_out_of_order_table()
 {
     std::string text = with_values(linear_text(), "cell_vctrl_mv_1", [](double) { return 1500.0; });
@@ -325,6 +354,92 @@ void line_latency_is_sum_of_cells()
     if (!loop.latencies().empty())
         CHECK_NEAR(loop.latencies().back().latency_ps(), 500.0 + 4 * 150.0 + 400.0, 1e-6);
     CHECK(loop.deaths().empty());
+}
+
+// Between the tables a cell's delay is linear in frequency, and below the
+// 500 MHz table's end the 500 MHz delay keeps the ratio of that end.
+void cell_delay_follows_frequency()
+{
+    Parameters p = parse(two_tables_text());
+    CHECK_NEAR(p.cell_delay_at(1450.0, 250.0), 150.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1450.0, 500.0), 140.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1350.0, 375.0), 0.5 * 200.0 + 0.5 * 185.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1250.0, 500.0), 230.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1150.0, 500.0), 0.92 * 300.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1150.0, 450.0), 0.2 * 300.0 + 0.8 * 0.92 * 300.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(850.0, 500.0), 0.92 * 450.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1450.0, 600.0), 140.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1450.0, 200.0), 150.0, 1e-9);
+    CHECK_NEAR(p.cell_delay_at(1600.0, 500.0), 140.0, 1e-9);
+}
+
+// Below the 250 MHz table's last point the line is dead, never held at the
+// last delay.
+void line_is_dead_below_the_table()
+{
+    Parameters p = parse(two_tables_text());
+    CHECK(!p.line_dead(850.0));
+    CHECK(p.line_dead(849.0));
+    CHECK(std::isinf(p.cell_delay_at(849.0, 250.0)));
+    CHECK(std::isinf(p.cell_delay_at(0.0, 500.0)));
+    CHECK_NEAR(p.cell_delay_at(850.0, 250.0), 450.0, 1e-9);
+}
+
+// Tap k comes t_in + k cells after ref_in, the cells taken at the running
+// frequency. The pump is off, so vctrl stays where it is set.
+void latency_follows_both_tables()
+{
+    Parameters p = parse(two_tables_text());
+    struct Case {
+        int tap;
+        double mhz;
+        double mv;
+        double latency_ps;
+    };
+    const Case cases_[] = {
+        {3, 500.0, 1450.0, 230.0 + 2 * 140.0 + 400.0},
+        {4, 250.0, 1450.0, 90.0 + 4 * 150.0 + 400.0},
+        {4, 375.0, 1350.0, 90.0 + 4 * 192.5 + 400.0},
+        {4, 500.0, 1150.0, 90.0 + 4 * 276.0 + 400.0},
+        {4, 450.0, 1150.0, 90.0 + 4 * 280.8 + 400.0},
+    };
+    for (const Case& c : cases_) {
+        Loop loop(p, [&c] { return std::make_unique<HeldLogic>(c.tap, c.tap - 3, true, 2, false, false); }(), c.mhz);
+        loop.release_reset();
+        loop.run_cycles(24);
+        loop.preset_vctrl(c.mv);
+        loop.run_cycles(4);
+        CHECK(!loop.latencies().empty());
+        if (!loop.latencies().empty())
+            CHECK_NEAR(loop.latencies().back().latency_ps(), c.latency_ps, 1e-6);
+        CHECK(loop.deaths().empty());
+    }
+}
+
+// An edge entering a cell on a dead line is lost, with no fb edge after it.
+void dead_line_loses_the_edge()
+{
+    Parameters p = parse(two_tables_text());
+    Loop loop(p, [] { return std::make_unique<HeldLogic>(4, 1, true, 2, false, false); }(), 250.0);
+    loop.release_reset();
+    loop.run_cycles(20);
+    loop.preset_vctrl(860.0);
+    loop.run_cycles(4);
+    CHECK(loop.deaths().empty());
+    CHECK(!loop.latencies().empty());
+    if (!loop.latencies().empty())
+        CHECK_NEAR(loop.latencies().back().latency_ps(), 90.0 + 4 * 445.0 + 400.0, 1e-6);
+
+    loop.preset_vctrl(840.0);
+    loop.run_cycles(2);
+    std::size_t before = loop.latencies().size();
+    loop.run_cycles(10);
+    CHECK(loop.deaths().size() >= 10);
+    if (!loop.deaths().empty()) {
+        CHECK(loop.deaths().back().cell == 1);
+        CHECK(std::isinf(loop.deaths().back().delay_ps));
+    }
+    CHECK(loop.latencies().size() == before);
 }
 
 // A cell slower than t_slow loses the edge: no fb edge follows. The pump is
@@ -429,6 +544,47 @@ void reference_stop_rails_low()
     CHECK(loop->reference_running());
 }
 
+void pump_falls_to_zero_below_its_table()
+{
+    Parameters p = parse(two_tables_text());
+    CHECK_NEAR(p.up_current_ua(200.0, false), 20.0, 1e-9);
+    CHECK_NEAR(p.up_current_ua(600.0, false), 60.0, 1e-9);
+    CHECK_NEAR(p.up_current_ua(100.0, false), 10.0, 1e-9);
+    CHECK_NEAR(p.down_current_ua(50.0, false), 5.0, 1e-9);
+    CHECK_NEAR(p.up_current_ua(100.0, true), 2.5, 1e-9);
+    CHECK_NEAR(p.down_current_ua(150.0, true), 3.75, 1e-9);
+    CHECK_NEAR(p.up_current_ua(0.0, false), 0.0, 1e-12);
+    CHECK_NEAR(p.down_current_ua(0.0, true), 0.0, 1e-12);
+    CHECK_NEAR(p.down_current_ua(1900.0, false), 100.0, 1e-9);
+}
+
+// After a stop DOWN takes vctrl to about 0 V, where the pump gives next to
+// nothing. When the reference returns on a dead line UP stays on, and vctrl
+// must stay below the rail_lo trip: 20 uA held flat would lift it past the
+// trip within two cycles.
+void reference_stop_leaves_vctrl_near_zero()
+{
+    Parameters p = parse(two_tables_text());
+    // tap 5 settles where 5 cells take 1510 ps, near 1093 mV
+    Loop loop(p, held(5, 2)(), 500.0);
+    loop.release_reset();
+    loop.run_cycles(140);
+    CHECK(!loop.latencies().empty());
+    CHECK_NEAR(loop.vctrl_mv(), 1450.0 - (1510.0 / 5.0 / 0.92 - 150.0) / 0.5, 1.0);
+
+    loop.stop_reference();
+    loop.run_for(1.0e6);
+    CHECK(loop.down());
+    CHECK(loop.vctrl_mv() < 1.0);
+    CHECK(loop.rail_lo());
+
+    loop.resume_reference();
+    loop.run_cycles(20);
+    CHECK(loop.up());
+    CHECK(loop.vctrl_mv() < p.rail_lo_trip_mv);
+    CHECK(loop.rail_lo());
+}
+
 }  // namespace
 
 // ============================================================================
@@ -481,7 +637,7 @@ void gain_checks_catch_wrong_loops()
     std::string double_current = with_values(text, "i_up_ua_[01]|i_dn_ua_[01]", [](double i) { return 2.0 * i; });
     std::string double_capacitance = with_values(text, "c_code_ff_[0-7]", [](double c) { return 2.0 * c; });
     // delay rising with vctrl, at the lock point at vtop
-    std::string wrong_sign = with_values(text, "cell_delay_ps_0", [](double) { return 1100.0 / 6.0; });
+    std::string wrong_sign = with_values(text, "cell_delay_ps_0|cell_delay_500_ps_0", [](double) { return 1100.0 / 6.0; });
     wrong_sign = with_values(wrong_sign, "cell_vctrl_mv_1", [](double) { return 1100.0; });
     wrong_sign = with_values(wrong_sign, "cell_delay_ps_1", [](double) { return 1100.0 / 6.0 - 0.5 * 350.0; });
 
@@ -880,13 +1036,20 @@ int main(int argc, char** argv)
         {"reader_rejects_missing_entry", reader_rejects_missing_entry},
         {"reader_rejects_duplicate_entry", reader_rejects_duplicate_entry},
         {"reader_rejects_garbled_lines", reader_rejects_garbled_lines},
+        {"reader_checks_500_mhz_table", reader_checks_500_mhz_table},
         {"reader_rejects_out_of_order_table", reader_rejects_out_of_order_table},
         {"line_latency_is_sum_of_cells", line_latency_is_sum_of_cells},
+        {"cell_delay_follows_frequency", cell_delay_follows_frequency},
+        {"line_is_dead_below_the_table", line_is_dead_below_the_table},
+        {"latency_follows_both_tables", latency_follows_both_tables},
+        {"dead_line_loses_the_edge", dead_line_loses_the_edge},
         {"slow_cell_kills_the_edge", slow_cell_kills_the_edge},
         {"window_captures_taps_in_sequence", window_captures_taps_in_sequence},
         {"first_pulse_is_down", first_pulse_is_down},
         {"start_gate_clears_forced_pfd", start_gate_clears_forced_pfd},
         {"reference_stop_rails_low", reference_stop_rails_low},
+        {"pump_falls_to_zero_below_its_table", pump_falls_to_zero_below_its_table},
+        {"reference_stop_leaves_vctrl_near_zero", reference_stop_leaves_vctrl_near_zero},
         {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
         {"bandwidth_recovers_beta", bandwidth_recovers_beta},
         {"gain_checks_catch_wrong_loops", gain_checks_catch_wrong_loops},

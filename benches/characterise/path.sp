@@ -86,6 +86,9 @@ let per = 2e-9
 * ---------------------------------------------------------------
 * Edges are found in turn from the pin: the line's input, taps 1 to
 * 10, the spine after tap 3 and tap k's latch output after tap k.
+* line_input drives the first cell harder than a cell drives the next,
+* so t_in is taken to tap 1 less one regular cell (taps 2 to 10), and
+* tap k then comes t_in + k cells after the pin.
 while k lt 2
   let vnow = levels[k]
   alter vctrl dc = $&vnow
@@ -123,21 +126,25 @@ while k lt 2
   if t_spine le t3 or t_lat le tk
     let ok = 0
   end
-  let t_in_ps = (e[0] - t_pin) * 1e12
+  let cell_ps = (e[10] - e[2]) / 8 * 1e12
+  let t_in_ps = (e[1] - t_pin) * 1e12 - cell_ps
+  let t_input_ps = (e[0] - t_pin) * 1e12
   let t_post_ps = (t_spine - t3) * 1e12
   let t_lat_ps = (t_lat - tk) * 1e12
-  let cell_ps = (e[10] - e[2]) / 8 * 1e12
   let latency_ps = (t_spine - t_pin) * 1e12
   let first_cells_ps = (e[3] - e[0]) * 1e12
   let cell1_ps = (e[1] - e[0]) * 1e12
+  let cell2_ps = (e[2] - e[1]) * 1e12
   if k eq 0
     echo "t_in_vtop_ps = $&t_in_ps"
+    echo "t_input_vtop_ps = $&t_input_ps"
     echo "t_post_vtop_ps = $&t_post_ps"
     echo "t_lat_vtop_ps = $&t_lat_ps"
     echo "cell_vtop_500_ps = $&cell_ps"
     echo "latency_tap3_vtop_ps = $&latency_ps"
     echo "cells_1_to_3_vtop_ps = $&first_cells_ps"
     echo "cell_1_vtop_ps = $&cell1_ps"
+    echo "cell_2_vtop_ps = $&cell2_ps"
   else
     echo "t_in_mid_ps = $&t_in_ps"
     echo "t_post_mid_ps = $&t_post_ps"

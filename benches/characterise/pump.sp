@@ -62,27 +62,20 @@ set noaskquit
 let vsup = $&vdd_cs
 let bad = 0
 let j = 0
-let npump = 0
-let lo_trip = @RAIL_LO_TRIP@
+@GRID@
 
 * ---------------------------------------------------------------
 * Pump currents against vctrl, full and quarter current
 * ---------------------------------------------------------------
-* From the rail_lo trip in steps of @PUMP_STEP_MV@ mV, and VDD - 50 mV last.
-let v_first = lo_trip
-let v_last = vsup - 0.05
-let step = @PUMP_STEP_MV@e-3
-let npump = floor((v_last - v_first) / step - 1e-6) + 2
+* The grid runs from 200 mV in coarse steps to the rail_lo trip, then
+* in steps of @PUMP_STEP_MV@ mV, and VDD - 50 mV last.
 echo "pump_points = $&npump"
 foreach sv 0 1
   let soft_v = $sv * vsup
   alter vsoft dc = $&soft_v
   let j = 0
   while j lt npump
-    let vnow = v_first + j * step
-    if j eq npump - 1
-      let vnow = v_last
-    end
+    let vnow = pump_grid[j]
     alter vctrl dc = $&vnow
     tran 5p 3.0n 0 20p
     let i_both = 1

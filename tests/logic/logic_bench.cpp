@@ -1139,7 +1139,7 @@ Outcome stops_case(const Sets& sets, const std::string& name, double resume_mhz)
     return outcome;
 }
 
-// A second stop after blanking, before the relock is declared
+// A second stop in RELEASE, before the relock is declared
 Outcome second_stop_case(const Sets& sets)
 {
     Outcome outcome;
@@ -1154,11 +1154,12 @@ Outcome second_stop_case(const Sets& sets)
     run.stop_for(stop_ps);
     long resumed = loop.cycle();
 
-    // Into RELEASE again, past the eight cycles of blanking
+    // Into RELEASE again and part way to the fourth good audit, which can
+    // come as early as the end of the blanking
     bool restarted = run.until_state(setup_state, lock_limit_cycles);
     bool released = restarted && run.until_state(release_state, lock_limit_cycles);
     if (released)
-        run.cycles(9 * clock_cycle);
+        run.cycles(5 * clock_cycle);
     bool reached = released && loop.state() == release_state;
     checks.require(reached, text("the first stop caused no relock (%s %ld cycles after the reference returned), so "
                                  "there was none for the second stop to interrupt",
