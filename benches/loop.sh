@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# loop.sh   Closed transistor loop at 500 MHz from SETUP presets
+# loop.sh   Closed transistor loop at 500 MHz with the logic in it
 # ----------------------------------------------------------------------------
 # Runs under signoff as bench loop: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
 # come from the command. Prints figures as "name = number".
 set -euo pipefail
+shopt -s inherit_errexit
 
 root=$(pwd)
 header=${SIGNOFF_HEADER:?run through signoff, which sets SIGNOFF_HEADER}
@@ -12,59 +13,60 @@ netlist=${SIGNOFF_NETLIST:?run through signoff, which sets SIGNOFF_NETLIST}
 work=${SIGNOFF_DIR:?run through signoff, which sets SIGNOFF_DIR}
 measure=$root/build/bin/colvane-measure
 [ -x "$measure" ] || { echo "error: $measure is missing; run make first" >&2; exit 1; }
+command -v iverilog >/dev/null || { echo "error: iverilog is not installed" >&2; exit 1; }
+model=$root/build/bin/colvane-model
+[ -x "$model" ] || { echo "error: $model is missing; run make first" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Block benches of the model, at this corner
+# ----------------------------------------------------------------------------
+params=$work/params.txt
+rm -f "$params"
+if ! "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1; then
+    echo "error: benches/characterise.sh failed, see $work/characterise.log" >&2
+    tail -n 20 "$work/characterise.log" >&2
+    exit 1
+fi
+[ -s "$params" ] || { echo "error: benches/characterise.sh wrote no $params" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Timing of the run
 # ----------------------------------------------------------------------------
 period=2e-9           # 500 MHz
 first_edge=2e-9       # reference starts after the bias has settled
-edge=100e-12          # reference and mode-signal edges
-release=12e-9         # SETUP presets end, startb and setupb rise
-soft_off=172e-9       # lock declared, pump at full current
-step=202e-9           # 100 ps phase step on the reference
+edge=100e-12          # reference and logic output edges
+try_stop=13.1e-9      # DETECT and VERIFY runs
+try_read=13e-9
+try_arm=5e-9
+step=300e-9           # 100 ps phase step on the reference
 step_size=100e-12
-stop=282e-9
+stop=370e-9
 window=40e-9          # final window for the locked figures
-held_pp_ps=20         # most peak-to-peak latency in that window that counts as held
+soft_window=20e-9     # soft-mode error, before soft falls
+lead=25e-12           # latency file starts this long before its first reference edge
 max_step=10p
+verify_offset=3       # VERIFY_OFFSET at reset
+
+# Logic bridges. The logic's outputs follow clk_div8 by about a flip-flop's clock
+# to output; the input bridges add only their least delay.
+logic_delay=400p
+input_delay=1p
+
+threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # ----------------------------------------------------------------------------
 # Stimulus helpers
 # ----------------------------------------------------------------------------
-# Reference as PWL: 50% duty cycle, every edge after the step moved by step_size.
+# Reference as PWL up to $1: 50% duty cycle, every edge after the step moved by step_size.
 reference_pwl() {
-    awk -v p="$period" -v t0="$first_edge" -v tr="$edge" -v stop="$stop" \
+    awk -v p="$period" -v t0="$first_edge" -v tr="$edge" -v stop="$1" \
         -v ts="$step" -v dt="$step_size" -v vdd="$SIGNOFF_VDD" 'BEGIN {
         printf "0 0"
         for (t = t0; t + p < stop; t += p) {
-            shift = (t >= ts) ? dt : 0
+            shift = (t >= ts - p / 2) ? dt : 0
             r = t + shift
             printf " %.6e 0 %.6e %s %.6e %s %.6e 0", r - tr/2, r + tr/2, vdd, r + p/2 - tr/2, vdd, r + p/2 + tr/2
         }
-        print ""
-    }'
-}
-
-# A mode signal as PWL from "time level" pairs (level 0 or 1).
-mode_pwl() {
-    awk -v tr="$edge" -v vdd="$SIGNOFF_VDD" 'BEGIN {
-        n = split(ARGV[1], word, " "); ARGV[1] = ""
-        level = word[2] * vdd
-        printf "0 %s", level
-        for (i = 3; i < n; i += 2) {
-            printf " %.6e %s %.6e %s", word[i], level, word[i] + tr, word[i + 1] * vdd
-            level = word[i + 1] * vdd
-        }
-        print ""
-    }' "$*"
-}
-
-# Arm pulses of the audit as PWL in volts: one clk_div8 cycle high, one low.
-audit_pulses() {
-    awk -v from="$1" -v to="$2" -v p="$period" -v tr="$edge" -v vdd="$SIGNOFF_VDD" 'BEGIN {
-        printf "0 0"
-        for (t = from; t + 16 * p < to; t += 16 * p)
-            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + tr, vdd, t + 8 * p, vdd, t + 8 * p + tr
         print ""
     }'
 }
@@ -82,69 +84,101 @@ cap_code() {
 }
 
 # ----------------------------------------------------------------------------
-# Deck writer: the macro with its spine, drivers and loads
+# Deck writer: the macro with its spine, reference and loads
 # ----------------------------------------------------------------------------
-write_deck() {
-    local name=$1 tap=$2 setupb=$3 startb=$4 soft=$5 arm=$6 analysis=$7
-    local code bits i deck=$work/$name.sp
-    code=$(cap_code "$tap")
-    read -r -a bits <<< "$(one_hot "$tap")"
-    {
-        echo "Colvane $name at $SIGNOFF_CORNER"
-        echo ".include \"$header\""
-        echo ".include \"$netlist\""
-        echo ".include \"$root/circuits/delay_line.sp\""
-        echo ".include \"$root/circuits/colvane.sp\""
-        echo "vmacro vdd 0 {vdd}"
-        echo "vbench vb 0 {vdd}"
-        echo "xdut ref_in spine_out spine_fb setupb startb soft arm"
-        echo "+ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0"
-        echo "+ clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo vdd 0 colvane"
-        echo "* spine, 200 fF as a pi"
-        echo "cspine_near spine_out 0 100f"
-        echo "rspine spine_out spine_fb 100"
-        echo "cspine_far spine_fb 0 100f"
-        echo "* reference through the pin's source impedance"
-        echo "vref ref_source 0 pwl($(reference_pwl))"
-        echo "rref ref_source ref_in 100"
-        echo "* logic outputs"
-        echo "vsetupb setupb_source 0 pwl($(mode_pwl $setupb))"
-        echo "rsetupb setupb_source setupb 100"
-        echo "vstartb startb_source 0 pwl($(mode_pwl $startb))"
-        echo "rstartb startb_source startb 100"
-        echo "vsoft soft_source 0 pwl($(mode_pwl $soft))"
-        echo "rsoft soft_source soft 100"
-        echo "varm arm_source 0 pwl($arm)"
-        echo "rarm arm_source arm 100"
-        for i in 3 4 5 6 7 8 9 10; do
-            echo "vsel$i sel${i}_source 0 {${bits[$((i - 3))]}*vdd}"
-            echo "rsel$i sel${i}_source sel$i 100"
-        done
-        for i in 0 1 2; do
-            echo "vcap$i cap${i}_source 0 {$(( (code >> i) & 1 ))*vdd}"
-            echo "rcap$i cap${i}_source cap$i 100"
-        done
-        echo "* synchroniser inputs of the logic"
-        for i in clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo; do
-            echo "cload_$i $i 0 5f"
-        done
-        echo ".options method=trap"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "$analysis"
-        echo ".endc"
-        echo ".end"
-    } > "$deck"
+macro_deck() {
+    local name=$1 end=$2 i
+    echo "Colvane $name at $SIGNOFF_CORNER"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo ".include \"$root/circuits/delay_line.sp\""
+    echo ".include \"$root/circuits/colvane.sp\""
+    echo "vmacro vdd 0 {vdd}"
+    echo "xdut ref_in spine_out spine_fb setupb startb soft arm"
+    echo "+ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0"
+    echo "+ clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo vdd 0 colvane"
+    echo "* spine, 200 fF as a pi"
+    echo "cspine_near spine_out 0 100f"
+    echo "rspine spine_out spine_fb 100"
+    echo "cspine_far spine_fb 0 100f"
+    echo "* reference through the pin's source impedance"
+    echo "vref ref_source 0 pwl($(reference_pwl "$end"))"
+    echo "rref ref_source ref_in 100"
+    echo "* logic inputs"
+    for i in clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo; do
+        echo "cload_$i $i 0 5f"
+    done
 }
 
+# Logic outputs as fixed levels for DETECT and VERIFY: SETUP with arm raised.
+preset_drivers() {
+    local tap=$1 code bits i
+    code=$(cap_code "$tap")
+    read -r -a bits <<< "$(one_hot "$tap")"
+    echo "* logic outputs, held in SETUP"
+    echo "vsetupb setupb_source 0 0"
+    echo "vstartb startb_source 0 0"
+    echo "vsoft soft_source 0 {vdd}"
+    echo "varm arm_source 0 pwl(0 0 $(awk -v t="$try_arm" -v tr="$edge" 'BEGIN { printf "%.6e", t - tr }') 0 $try_arm $SIGNOFF_VDD)"
+    for i in 3 4 5 6 7 8 9 10; do
+        echo "vsel$i sel${i}_source 0 {${bits[$((i - 3))]}*vdd}"
+    done
+    for i in 0 1 2; do
+        echo "vcap$i cap${i}_source 0 {$(( (code >> i) & 1 ))*vdd}"
+    done
+    for i in setupb startb soft arm sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0; do
+        echo "r$i ${i}_source $i 100"
+    done
+}
+
+# The logic itself through d_cosim. Both vectors are in the wrapper's bit order.
+# ngspice lower-cases the model's strings, so the logic is named relative to the
+# run folder, whose own name holds capitals.
+logic_drivers() {
+    local vvp=$1 i inputs="" sensed="" outputs="" driven=""
+    for i in clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo; do
+        inputs+=" $i"
+        sensed+=" ${i}_logic"
+    done
+    for i in setupb startb soft arm sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0; do
+        outputs+=" ${i}_logic"
+        driven+=" ${i}_source"
+    done
+    echo "* logic through d_cosim (Icarus)"
+    echo "alogic_in [$inputs ] [$sensed ] logic_in"
+    echo ".model logic_in adc_bridge(in_low=$threshold in_high=$threshold" \
+         "rise_delay=$input_delay fall_delay=$input_delay)"
+    echo "alogic [$sensed ] [$outputs locked_logic no_fit_logic"
+    echo "+ state2_logic state1_logic state0_logic tap3_logic tap2_logic tap1_logic tap0_logic] logic"
+    echo ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"$vvp\"] delay=$logic_delay)"
+    echo "alogic_out [$outputs locked_logic ] [$driven locked ] logic_out"
+    echo ".model logic_out dac_bridge(out_low=0 out_high=$SIGNOFF_VDD out_undef=$threshold" \
+         "t_rise=$edge t_fall=$edge)"
+    for i in setupb startb soft arm sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0; do
+        echo "r$i ${i}_source $i 100"
+    done
+}
+
+control_block() {
+    echo ".options method=trap"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "$1"
+    echo ".endc"
+    echo ".end"
+}
+
+# Runs in the run folder, so that d_cosim finds the logic by a relative name.
 run_deck() {
-    local name=$1
-    ngspice -b "$work/$name.sp" > "$work/$name.log" 2>&1 || {
+    local name=$1 failure
+    (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || {
         echo "error: ngspice failed on $name, see $work/$name.log" >&2
         exit 1
     }
-    if grep -Eq "^(Error|ERROR)|failed!|Timestep too small|not available" "$work/$name.log"; then
-        echo "error: $name: $(grep -Em1 "^(Error|ERROR)|failed!|Timestep too small|not available" "$work/$name.log")" >&2
+    failure="^(Error|ERROR)|failed!|Timestep too small|not available|d_cosim failed|Cannot open|Unable to open"
+    failure+="|Icarus shim failed|impossible delay|event is in the past|time reversal|cosim: error"
+    if grep -Eq "$failure" "$work/$name.log"; then
+        echo "error: $name: $(grep -Em1 "$failure" "$work/$name.log")" >&2
         exit 1
     fi
 }
@@ -166,160 +200,263 @@ level_of() {
 # ----------------------------------------------------------------------------
 # DETECT at vtop
 # ----------------------------------------------------------------------------
-detect_arm="0 0 4.9e-9 0 5e-9 $SIGNOFF_VDD"
 probe=""
 for i in 1 2 3 4 5 6 7 8 9 10; do
-    probe+="meas tran d${i}_level find v(d$i) at=13e-9"$'\n'
+    probe+="meas tran d${i}_level find v(d$i) at=$try_read"$'\n'
 done
-write_deck detect 10 "0 0" "0 0" "0 1" "$detect_arm" "save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
-tran 5p 13.1e-9 0 $max_step
+{
+    macro_deck detect "$try_stop"
+    preset_drivers 10
+    control_block "save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
+tran 5p $try_stop 0 $max_step
 ${probe}"
+} > "$work/detect.sp"
 run_deck detect
 
 captured=""
-tap=0
+detected=0
 for i in 1 2 3 4 5 6 7 8 9 10; do
     bit=$(level_of detect "d$i")
     captured+=$bit
-    if [ "$bit" = 1 ] && [ "$tap" = $((i - 1)) ]; then tap=$i; fi
+    if [ "$bit" = 1 ] && [ "$detected" = $((i - 1)) ]; then detected=$i; fi
 done
-echo "detect: d1..d10 = $captured, last tap in sequence = $tap"
+echo "detect: d1..d10 = $captured, last tap in sequence = $detected"
 
 # ----------------------------------------------------------------------------
-# VERIFY, stepping down from the detected tap
+# VERIFY, searched as the logic searches
 # ----------------------------------------------------------------------------
-chosen=0
-while [ "$tap" -ge 3 ]; do
-    write_deck "verify_$tap" "$tap" "0 0" "0 0" "0 1" "$detect_arm" "save v(d_verify)
-tran 5p 13.1e-9 0 $max_step
-meas tran d_verify_level find v(d_verify) at=13e-9"
+# First try max(3, k - offset), up while accepted, down while rejected, ending on
+# the largest accepted tap.
+verify() {
+    local tap=$1
+    {
+        macro_deck "verify_$tap" "$try_stop"
+        preset_drivers "$tap"
+        control_block "save v(d_verify)
+tran 5p $try_stop 0 $max_step
+meas tran d_verify_level find v(d_verify) at=$try_read"
+    } > "$work/verify_$tap.sp"
     run_deck "verify_$tap"
-    verified=$(level_of "verify_$tap" d_verify)
-    echo "verify: tap $tap, d_verify = $verified"
-    if [ "$verified" = 1 ]; then chosen=$tap; break; fi
-    tap=$((tap - 1))
-done
+    level_of "verify_$tap" d_verify
+}
+
+chosen=0
+if [ "$detected" -ge 3 ]; then
+    declare -A outcome=()
+    try=$(( detected - verify_offset ))
+    [ "$try" -ge 3 ] || try=3
+    while :; do
+        outcome[$try]=$(verify "$try")
+        echo "verify: tap $try, d_verify = ${outcome[$try]}"
+        if [ "${outcome[$try]}" = 1 ]; then
+            chosen=$try
+            [ "$try" -lt 10 ] && [ "${outcome[$((try + 1))]:-}" != 0 ] || break
+            try=$((try + 1))
+        else
+            [ "${outcome[$((try - 1))]:-}" != 1 ] && [ "$try" -gt 3 ] || break
+            try=$((try - 1))
+        fi
+    done
+fi
 
 if [ "$chosen" = 0 ]; then
     echo "no tap fits at $SIGNOFF_CORNER: no_fit, the loop is not started"
     echo "locked = 0"
     exit 0
 fi
-echo "tap = $chosen"
-echo "cap_code = $(cap_code "$chosen")"
+code=$(cap_code "$chosen")
+echo "verify: chose tap $chosen, code $code"
 
 # ----------------------------------------------------------------------------
-# Closed loop: release, settle, phase step, settle
+# Logic for the loop run, with the VERIFY result as its presets
 # ----------------------------------------------------------------------------
-audit_start=$(awk -v r="$release" 'BEGIN { printf "%.6e", r + 16e-9 }')
+vvp=colvane_loop_cosim.vvp
+iverilog -g2012 -s colvane_loop_cosim \
+    -P colvane_loop_cosim.PRESET_TAP="$chosen" -P colvane_loop_cosim.PRESET_CODE="$code" \
+    -o "$work/$vvp" "$root/benches/cosim/colvane_loop_cosim.sv" \
+    $(sed "s|^|$root/|" "$root/rtl/files.f") > "$work/logic_build.log" 2>&1 || {
+    echo "error: iverilog failed on the logic, see $work/logic_build.log" >&2
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Closed loop: the logic's SETUP, RELEASE and LOCKED, phase step, settle
+# ----------------------------------------------------------------------------
 from=$(awk -v s="$stop" -v w="$window" 'BEGIN { printf "%.6e", s - w }')
-before=$(awk -v s="$step" -v w="$window" 'BEGIN { printf "%.6e", s - w / 2 }')
-
-# Each audit is read just before its arm pulse ends, as the logic's synchronisers would.
-audit_times=$(awk -v from="$audit_start" -v to="$stop" -v p="$period" 'BEGIN {
-    for (t = from; t + 16 * p < to; t += 16 * p) printf "%.6e ", t + 8 * p - 0.5e-9 }')
-probe=""
-n=0
-for at in $audit_times; do
-    n=$((n + 1))
-    probe+="meas tran audit${n}_k_level find v(d$chosen) at=$at"$'\n'
-    probe+="meas tran audit${n}_a_level find v(d_audit) at=$at"$'\n'
-done
-
-write_deck loop "$chosen" "0 0 $release 1" "0 0 $release 1" "0 1 $soft_off 0" \
-    "$(audit_pulses "$audit_start" "$stop")" \
-    "save v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) i(vmacro) v(xdut.vctrl) v(xdut.vtop) v(d$chosen) v(d_audit)
+waves="v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl) v(soft) v(locked) v(startb)"
+{
+    macro_deck loop "$stop"
+    logic_drivers "$vvp"
+    control_block "save $waves i(vmacro) v(xdut.vtop)
 tran 5p $stop 0 $max_step
 meas tran supply_current avg i(vmacro) from=$from to=$stop
 meas tran vctrl_lock avg v(xdut.vctrl) from=$from to=$stop
 meas tran vtop_lock avg v(xdut.vtop) from=$from to=$stop
-${probe}set numdgt=12
+meas tran locked_end_level find v(locked) at=$stop
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata $work/loop.txt v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl)"
+wrdata $work/loop.txt $waves"
+} > "$work/loop.sp"
 run_deck loop
+grep -q "cosim: .*presets written" "$work/loop.log" || { echo "error: the logic never loaded its presets" >&2; exit 1; }
+grep "^cosim: " "$work/loop.log"
 
 data=$work/loop.txt
-threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # ----------------------------------------------------------------------------
-# Audits as the logic reads them
+# Edges of the logic's outputs
 # ----------------------------------------------------------------------------
-# Lock is declared after four good audits in a row (d_k = 1, d_audit = 0), and
-# held while every later audit stays good.
-declared=""
-held=1
-good_run=0
-i=0
-for at in $audit_times; do
-    i=$((i + 1))
-    k_bit=$(level_of loop "audit${i}_k")
-    a_bit=$(level_of loop "audit${i}_a")
-    echo "audit at $(awk -v t="$at" 'BEGIN { printf "%.1f", t * 1e9 }') ns: d$chosen = $k_bit, d_audit = $a_bit"
-    if [ "$k_bit" = 1 ] && [ "$a_bit" = 0 ]; then
-        good_run=$((good_run + 1))
-        if [ -z "$declared" ] && [ "$good_run" -ge 4 ]; then declared=$at; fi
+# Prints the crossing times in seconds, one a line, or nothing when there is none.
+edges_of() {
+    local vector=$1 direction=$2 start=$3 output
+    if output=$("$measure" crossings "$data" --vec "$vector" --threshold "$threshold" \
+            --edge "$direction" --from "$start" --to "$stop" 2>&1); then
+        awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.6e\n", $3 / 1e12 }' <<< "$output"
+    elif grep -q "no $direction crossings of" <<< "$output"; then
+        return 0
     else
-        good_run=0
-        if [ -n "$declared" ]; then held=0; fi
+        echo "error: $output" >&2
+        return 1
     fi
-done
-
-# ----------------------------------------------------------------------------
-# First pulse after release
-# ----------------------------------------------------------------------------
-first_edge_after() {
-    "$measure" crossings "$data" --vec "$1" --threshold "$threshold" --edge "$2" --from "$3" --to "$stop" |
-        awk '$1 == "edge_1_ps" { print $3 / 1e12; found = 1 } END { if (!found) exit 1 }'
 }
-down_start=$(first_edge_after "v(xdut.dn)" rise "$release") || { echo "error: no DOWN pulse after release" >&2; exit 1; }
-down_end=$(first_edge_after "v(xdut.dn)" fall "$down_start") || { echo "error: the first DOWN pulse never ends" >&2; exit 1; }
-up_start=$(first_edge_after "v(xdut.up)" rise "$release") || up_start=$stop
-first_down_ps=$(awk -v a="$down_start" -v b="$down_end" 'BEGIN { printf "%.1f", (b - a) * 1e12 }')
-first_is_down=$(awk -v d="$down_start" -v u="$up_start" 'BEGIN { print (d < u) ? 1 : 0 }')
-echo "first_down_ps = $first_down_ps"
-echo "first_pulse_down = $first_is_down"
+
+# First crossing at or after $3, or nothing.
+first_edge_of() {
+    local list
+    list=$(edges_of "$@")
+    head -n 1 <<< "$list"
+}
+
+releases=$(edges_of "v(startb)" rise 0)
+release=$(head -n 1 <<< "$releases")
+[ -n "$release" ] || { echo "error: the logic never released the loop" >&2; exit 1; }
+declared=$(first_edge_of "v(locked)" rise "$release")
+locked_end=$(level_of loop locked_end)
+
+# Tap and code of the logic's own outputs at lock, or at its last release
+if [ -n "$declared" ]; then
+    held=$(grep -Em1 "^cosim: [0-9.]+ ns: state LOCKED " "$work/loop.log") || held=""
+else
+    held=$(grep -E "^cosim: [0-9.]+ ns: state RELEASE " "$work/loop.log" | tail -n 1) || held=""
+fi
+[ -n "$held" ] || { echo "error: the logic's trace holds no RELEASE or LOCKED state" >&2; exit 1; }
+logic_tap=$(sed -E 's/.* tap ([0-9]+) code ([0-9]+) .*/\1/' <<< "$held")
+logic_code=$(sed -E 's/.* tap ([0-9]+) code ([0-9]+) .*/\2/' <<< "$held")
+echo "tap = $logic_tap"
+echo "cap_code = $logic_code"
+preset_held=1
+if [ "$logic_tap" != "$chosen" ] || [ "$logic_code" != "$code" ]; then
+    echo "the logic ran on tap $logic_tap, code $logic_code, not on its presets (tap $chosen, code $code)"
+    preset_held=0
+fi
+
+locked=0
+if [ -n "$declared" ]; then
+    lock_falls=$(edges_of "v(locked)" fall "$declared")
+    [ -z "$lock_falls" ] && [ "$locked_end" = 1 ] && [ "$preset_held" = 1 ] && locked=1
+    release_before=$(awk -v d="$declared" '$1 < d { t = $1 } END { print t }' <<< "$releases")
+    echo "lock_declared_ns = $(awk -v t="$declared" -v r="$release_before" 'BEGIN { printf "%.1f", (t - r) * 1e9 }')"
+    [ -z "$lock_falls" ] || echo "lock lost at $(awk '{ printf "%.1f ns ", $1 * 1e9 }' <<< "$lock_falls")"
+else
+    release_before=$(tail -n 1 <<< "$releases")
+    echo "the logic declared no lock"
+fi
+echo "releases at $(awk '{ printf "%.1f ns ", $1 * 1e9 }' <<< "$releases")"
+
+# In SETUP the logic moves the mux from its reset tap to the preset tap, which
+# drops or repeats a spine edge, and colvane-measure pairs edges by count from
+# the start of its file. Latency is therefore read from a copy of the run that
+# starts just before the first reference edge after the release that led to lock
+# (or the last release). VERIFY left the spine edge at least t_gv ahead of that
+# reference edge, so the first spine edge in the copy is its own.
+anchor=$(first_edge_of "v(ref_in)" rise "$release_before")
+[ -n "$anchor" ] || { echo "error: no reference edge after the release" >&2; exit 1; }
+awk -v from="$(awk -v t="$anchor" -v l="$lead" 'BEGIN { printf "%.12e", t - l }')" \
+    'NR == 1 || $1 >= from' "$data" > "$work/latency.txt"
 
 # ----------------------------------------------------------------------------
-# Latency before the step and in the final window
+# First pulse after that release
+# ----------------------------------------------------------------------------
+down_start=$(first_edge_of "v(xdut.dn)" rise "$release_before")
+[ -n "$down_start" ] || { echo "error: no DOWN pulse after release" >&2; exit 1; }
+down_end=$(first_edge_of "v(xdut.dn)" fall "$down_start")
+[ -n "$down_end" ] || { echo "error: the first DOWN pulse never ends" >&2; exit 1; }
+up_start=$(first_edge_of "v(xdut.up)" rise "$release_before")
+[ -n "$up_start" ] || up_start=$stop
+echo "first_down_ps = $(awk -v a="$down_start" -v b="$down_end" 'BEGIN { printf "%.1f", (b - a) * 1e12 }')"
+echo "first_pulse_down = $(awk -v d="$down_start" -v u="$up_start" 'BEGIN { print (d < u) ? 1 : 0 }')"
+
+# ----------------------------------------------------------------------------
+# Latency around the handover and in the final window
 # ----------------------------------------------------------------------------
 latency() {
-    "$measure" latency "$data" --ref "v(ref_in)" --out "v(spine_fb)" --threshold "$threshold" \
+    "$measure" latency "$work/latency.txt" --ref "v(ref_in)" --out "v(spine_fb)" --threshold "$threshold" \
         --period "$period" --from "$1" --to "$2"
 }
-settled=$(latency "$before" "$step")
-final=$(latency "$from" "$stop")
-field() { awk -v want="$2" '$1 == want { print $3 }' <<< "$1"; }
+field() {
+    awk -v want="$2" '$1 == want && $2 == "=" { found = 1; print $3 } END { if (!found) exit 1 }' <<< "$1" ||
+        { echo "error: colvane-measure printed no $2" >&2; return 1; }
+}
 
+if [ -n "$declared" ]; then
+    handover=$(first_edge_of "v(soft)" fall "$release_before")
+    [ -n "$handover" ] || { echo "error: lock was declared but soft never fell" >&2; exit 1; }
+    soft_mode=$(latency "$(awk -v t="$handover" -v w="$soft_window" 'BEGIN { printf "%.6e", t - w }')" "$handover")
+    soft_error_ps=$(field "$soft_mode" static_phase_error_ps)
+    echo "soft_error_ps = $soft_error_ps"
+
+    # One reference edge a call, the largest error kept with its sign
+    if awk -v h="$handover" -v s="$step" 'BEGIN { exit !(h < s) }'; then
+        excursion=""
+        for at in $(awk -v from="$handover" -v to="$step" -v t0="$first_edge" -v p="$period" 'BEGIN {
+                for (t = t0; t < to; t += p) if (t > from) printf "%.6e ", t }'); do
+            one=$(latency "$(awk -v t="$at" -v p="$period" 'BEGIN { printf "%.6e", t - p / 4 }')" \
+                          "$(awk -v t="$at" -v p="$period" 'BEGIN { printf "%.6e", t + p / 4 }')")
+            error=$(field "$one" static_phase_error_ps)
+            excursion=$(awk -v a="$excursion" -v b="$error" \
+                'BEGIN { if (a == "" || (b < 0 ? -b : b) > (a < 0 ? -a : a)) print b; else print a }')
+        done
+        echo "handover_excursion_ps = $excursion"
+    else
+        echo "lock was declared after the phase step: no handover_excursion_ps"
+    fi
+fi
+
+final=$(latency "$from" "$stop")
 periods=$(field "$final" latency_periods)
-periods_before=$(field "$settled" latency_periods)
 error_ps=$(field "$final" static_phase_error_ps)
-error_before_ps=$(field "$settled" static_phase_error_ps)
 dj_pp_ps=$(field "$final" dj_pp_ps)
-echo "latency_ps = $(field "$final" latency_ps)"
-echo "static_phase_error_before_step_ps = $error_before_ps"
+latency_ps=$(field "$final" latency_ps)
+echo "latency_ps = $latency_ps"
 
 # Each measure is read on its own line, so that a missing one stops the bench.
 supply_current=$(value_of loop supply_current)
 vctrl_lock=$(value_of loop vctrl_lock)
 vtop_lock=$(value_of loop vtop_lock)
-power_mw=$(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.3f", -i * v * 1e3 }')
-lock_vctrl_mv=$(awk -v x="$vctrl_lock" 'BEGIN { printf "%.1f", x * 1e3 }')
-vtop_mv=$(awk -v x="$vtop_lock" 'BEGIN { printf "%.1f", x * 1e3 }')
-
-locked=0
-if [ -n "$declared" ] && [ "$held" = 1 ] && [ "$periods" = 1 ] && [ "$periods_before" = 1 ] &&
-   awk -v d="$declared" -v s="$soft_off" -v pp="$dj_pp_ps" -v most="$held_pp_ps" 'BEGIN { exit !(d <= s && pp <= most) }'; then
-    locked=1
-fi
-if [ -n "$declared" ]; then
-    echo "lock_declared_ns = $(awk -v t="$declared" -v r="$release" 'BEGIN { printf "%.1f", (t - r) * 1e9 }')"
-fi
-
-echo "lock_vctrl_mv = $lock_vctrl_mv"
-echo "vtop_mv = $vtop_mv"
+echo "lock_vctrl_mv = $(awk -v x="$vctrl_lock" 'BEGIN { printf "%.1f", x * 1e3 }')"
+echo "vtop_mv = $(awk -v x="$vtop_lock" 'BEGIN { printf "%.1f", x * 1e3 }')"
 echo "locked = $locked"
 echo "latency_periods = $periods"
 echo "static_phase_error_ps = $(awk -v e="$error_ps" 'BEGIN { printf "%.2f", (e < 0) ? -e : e }')"
 echo "dj_pp_ps = $dj_pp_ps"
-echo "power_mw = $power_mw"
+echo "power_mw = $(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.3f", -i * v * 1e3 }')"
+
+# ----------------------------------------------------------------------------
+# Model on the same step
+# ----------------------------------------------------------------------------
+# The step moves every reference edge from $step on (the comparison in
+# reference_pwl allows for rounding), so the model is told that the step lies
+# between the last edge before it and the first one after.
+step_between=$(awk -v s="$step" -v p="$period" 'BEGIN { printf "%.6e", s - p / 4 }')
+# A model that does not lock on this tap and code is a result, not a failed
+# run: the bench then prints no settling_error_pct, and model_agreement fails.
+if "$model" agree "$params" "$data" --ref "v(ref_in)" --out "v(spine_fb)" --threshold "$threshold" \
+        --period "$period" --step-at "$step_between" --tap "$chosen" --code "$code" \
+        > "$work/agree.txt" 2> "$work/agree.err"; then
+    cat "$work/agree.txt"
+    grep -q "^settling_error_pct = " "$work/agree.txt" ||
+        { echo "error: colvane-model agree printed no settling_error_pct" >&2; exit 1; }
+else
+    echo "no settling_error_pct: $(cat "$work/agree.err")"
+fi

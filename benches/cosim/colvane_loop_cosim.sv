@@ -1,0 +1,192 @@
+// ============================================================================
+// colvane_loop_cosim.sv   Logic of the transistor loop bench, for d_cosim
+// ============================================================================
+
+`timescale 1ps/1ps
+
+// soft is a keyword from IEEE 1800-2012 on, and a port name of the logic
+`begin_keywords "1800-2009"
+
+// d_cosim maps the first node of each bridge vector to the most significant
+// bit, so both vectors are listed here in the order of the deck's bridges.
+module colvane_loop_cosim #(
+    parameter int PRESET_TAP  = 7,
+    parameter int PRESET_CODE = 4
+) (
+    input  logic [14:0] to_logic,
+    output logic [23:0] from_logic
+);
+
+    // ------------------------------------------------------------------------
+    // Macro side
+    // ------------------------------------------------------------------------
+
+    logic        clk_div8;
+    logic [10:1] d;
+    logic        d_verify, d_audit, rail_hi, rail_lo;
+
+    assign {clk_div8, d[1], d[2], d[3], d[4], d[5], d[6], d[7], d[8], d[9], d[10],
+            d_verify, d_audit, rail_hi, rail_lo} = to_logic;
+
+    logic        setupb, startb, soft, arm, locked, no_fit;
+    logic [10:3] sel;
+    logic [2:0]  cap, state;
+    logic [3:0]  tap;
+
+    assign from_logic = {setupb, startb, soft, arm,
+                         sel[3], sel[4], sel[5], sel[6], sel[7], sel[8], sel[9], sel[10],
+                         cap[2], cap[1], cap[0], locked, no_fit, state, tap};
+
+    // ------------------------------------------------------------------------
+    // Register port, on the bench's own clock
+    // ------------------------------------------------------------------------
+
+    localparam logic [4:0] CTRL   = 5'h00;
+    localparam logic [4:0] TAP    = 5'h04;
+    localparam logic [4:0] CODE   = 5'h08;
+
+    localparam logic [31:0] RELEASE_ENTRY = 32'h20;
+
+    localparam time PCLK_HALF = 500;
+
+    logic        rst_n, presetn;
+    logic        pclk = 1'b0;
+    logic        pclk_running = 1'b1;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [4:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready, pslverr;
+
+    // The clock stops once the presets are loaded, to keep the event count low.
+    always begin
+        #PCLK_HALF;
+        if (pclk_running) pclk = ~pclk;
+        else wait (pclk_running);
+    end
+
+    colvane_logic logic_core (
+        .clk_div8 (clk_div8),
+        .rst_n    (rst_n),
+        .d        (d),
+        .d_verify (d_verify),
+        .d_audit  (d_audit),
+        .rail_hi  (rail_hi),
+        .rail_lo  (rail_lo),
+        .setupb   (setupb),
+        .startb   (startb),
+        .soft     (soft),
+        .arm      (arm),
+        .sel      (sel),
+        .cap      (cap),
+        .locked   (locked),
+        .no_fit   (no_fit),
+        .state    (state),
+        .tap      (tap),
+        .pclk     (pclk),
+        .presetn  (presetn),
+        .psel     (psel),
+        .penable  (penable),
+        .pwrite   (pwrite),
+        .paddr    (paddr),
+        .pwdata   (pwdata),
+        .prdata   (prdata),
+        .pready   (pready),
+        .pslverr  (pslverr)
+    );
+
+    // ------------------------------------------------------------------------
+    // APB transfers
+    // ------------------------------------------------------------------------
+
+    task automatic transfer(input logic write, input logic [4:0] address,
+                            input logic [31:0] value, output logic [31:0] result);
+        @(negedge pclk);
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = write;
+        paddr   = address;
+        pwdata  = value;
+        @(negedge pclk);
+        penable = 1'b1;
+        do @(posedge pclk); while (!pready);
+        result = prdata;
+        if (pslverr)
+            $display("cosim: error: slave error at address 0x%02h", address);
+        @(negedge pclk);
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    task automatic write_register(input logic [4:0] address, input logic [31:0] value);
+        logic [31:0] ignored;
+        transfer(1'b1, address, value, ignored);
+    endtask
+
+    task automatic check_register(input logic [4:0] address, input logic [31:0] mask,
+                                  input logic [31:0] expected);
+        logic [31:0] value;
+        transfer(1'b0, address, '0, value);
+        $display("cosim: register 0x%02h reads 0x%08h", address, value);
+        if ((value & mask) !== expected)
+            $display("cosim: error: register 0x%02h reads 0x%08h, expected 0x%08h", address,
+                     value & mask, expected);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset release, then the preset load
+    // ------------------------------------------------------------------------
+    // Both resets fall after time zero, so that every flop sees the edge. The
+    // presets are written while rst_n is still held, so the first SETUP after
+    // its release takes them, as the datasheet states.
+
+    initial begin
+        #(PCLK_HALF / 50);
+        rst_n   = 1'b0;
+        presetn = 1'b0;
+        #(PCLK_HALF / 5);
+        presetn = 1'b1;
+
+        write_register(TAP, PRESET_TAP);
+        write_register(CODE, PRESET_CODE);
+        write_register(CTRL, RELEASE_ENTRY);
+        $display("cosim: %.3f ns: presets written (tap %0d, code %0d, release_entry)",
+                 $realtime / 1000.0, PRESET_TAP, PRESET_CODE);
+        rst_n = 1'b1;
+        $display("cosim: %.3f ns: reset released", $realtime / 1000.0);
+
+        check_register(TAP, 32'hf, PRESET_TAP);
+        check_register(CODE, 32'h7, PRESET_CODE);
+        check_register(CTRL, 32'h1ff, RELEASE_ENTRY);
+        pclk_running = 1'b0;
+    end
+
+    // Every output must be a defined level once the logic leaves reset.
+    always @(from_logic)
+        if (rst_n && $isunknown(from_logic))
+            $display("cosim: error: %.3f ns: unknown output %b", $realtime / 1000.0, from_logic);
+
+    // ------------------------------------------------------------------------
+    // State trace
+    // ------------------------------------------------------------------------
+
+    function automatic string state_name(input logic [2:0] value);
+        case (value)
+            3'd0:    return "SETUP";
+            3'd1:    return "DETECT";
+            3'd2:    return "VERIFY";
+            3'd3:    return "RELEASE";
+            3'd4:    return "LOCKED";
+            default: return $sformatf("%b", value);
+        endcase
+    endfunction
+
+    always @(state, tap, cap, locked, no_fit, soft)
+        if (rst_n)
+            $display("cosim: %.3f ns: state %s tap %0d code %0d locked %b no_fit %b soft %b",
+                     $realtime / 1000.0, state_name(state), tap, cap, locked, no_fit, soft);
+
+endmodule
+
+`end_keywords

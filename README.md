@@ -75,16 +75,25 @@ response to the phase step. Both plots are written by scripts/plots.py
 
 ## 3. Commands
 
-The main job runs the whole transistor loop at 500 MHz at the typical corner:
+The main job runs the whole transistor loop at 500 MHz at the typical corner,
+with the SystemVerilog logic in it through ngspice's Icarus co-simulation:
 
     make loop
 
-The tests build the measurement library, run its unit tests, run
+The tests build the measurement library, the logic (Verilated) and the
+event-driven model from source, run their unit tests, run
 `signoff run signoff/colvane.toml` whole and print the open items:
 
     make check
 
-scripts/plots.py (`make plots`) needs Python 3 with matplotlib.
+Other targets run parts on their own: `make rtl-check` (Verilator lint,
+Yosys synthesis check, the Icarus reset test and smoke bench), `make
+logic-bench` (the model-closed scenarios), `make test-model`, and `make
+model-sweep` or `make model-cases` with MODEL_PARAMS set to a parameter file
+that the characterise bench wrote. The build needs g++, make, ngspice (with
+its Icarus co-simulation library), Icarus Verilog and Verilator; .ci/run
+installs any of them that are missing. scripts/plots.py (`make plots`) needs
+Python 3 with matplotlib.
 
 `signoff` is a tool that this project needs: it is installed on the machine
 and judges the configuration in signoff/. Only a run whose last line is
@@ -98,12 +107,14 @@ The repository holds the parts below.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels delay_line and colvane |
-| benches/ | one ngspice testbench a block, the loop bench script and the behavioural loop |
+| rtl/ | the control logic in SystemVerilog |
+| model/ | the event-driven loop model around the Verilated logic, and colvane-model |
+| benches/ | one ngspice testbench a block, the characterisation, model, loop and logic benches, the co-simulation wrapper and the behavioural loop |
 | src/measure/ | C++ edge and latency measurement library and the colvane-measure tool |
-| tests/ | unit tests of the measurement library and their cases |
+| tests/ | unit tests of the measurement library and the model, the logic's reset test, smoke bench and scenarios, their cases, and the deliberate test bugs of the faults |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | scripts/plots.py | generator of the plots in doc/plots/ |
-| doc/ | port note, design review, planned logic, design notes, plots |
+| doc/ | datasheet, port note, design review, logic, design notes, plots |
 
 The behavioural loop in benches/behavioural_loop.sp (`make behavioural`)
 closed the loop on ideal stand-ins before any transistor was drawn. It is a
