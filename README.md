@@ -30,48 +30,59 @@ can only grow towards one period.
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/colvane.toml`
-(bench loop) on the schematics of every block, with estimated wire loads and
-no extracted layout. The loop runs at 500 MHz from the SETUP presets, with a
-100 ps phase step on the reference. Every row not met yet stands on
-signoff/pending with its reason, and so does every part that is not built
-yet (the model, the logic and its flow, the jitter and mismatch benches, the
-drawn line and the four faults).
-
-The loop bench counts a lock as reached and held (locked = 1) when the
-audits, read as the logic reads them, are good four times in a row before
-the pump leaves soft mode and stay good after, the latency is one period
-before the phase step and in the final 40 ns, and the latency's peak-to-peak
-spread in that final window is at most 20 ps.
+The loop figures below come from `signoff sim` runs of benches/loop.sh, one
+corner each, with the logic in the transistor run (d_cosim), on the
+schematics of every block with estimated wire loads and no extracted layout.
+Those runs used the logic before its first SETUP waited for the register
+fields, so the release, the phase step and the end of the run each came
+32 ns earlier than in the committed bench. The loop runs at
+500 MHz from the tap and code that the bench's DETECT and VERIFY runs chose,
+loaded through the register port with release_entry, with a 100 ps phase
+step on the reference. locked is the logic's own output, 1 only if lock was
+declared and held to the end. The model figures come from `signoff sim
+signoff/colvane.toml characterise --corner CORNER` followed by
+`colvane-model sweep` on the parameter file it wrote. Every row not met
+stands on signoff/pending with its reason, and so does every part that is
+not built yet (the logic's flow, the jitter, mismatch and ripple benches, the
+drawn line, loop_250_ff, and two faults).
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| lock_tt_transistors (locked) | 1 | 1 | | | met at tt |
-| lock_transistors (locked) | 1 | 1 | 0 | 0 | open: rings after soft mode at ss and ff |
-| one_period_transistors (periods) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps) | at most 60 | 19.9 | 19.4 | 4.1 | met |
-| deterministic_jitter (ps pp) | at most 8, ss | 9.0 | 120.3 | 20.1 | open: ringing, and the line is not drawn |
-| power (mW) | at most 8, tt | 6.17 | 4.72 | 7.77 | met at tt |
-| model_agreement, rows of the model, logic, flow, jitter, mismatch | | | | | open: parts not built |
+| lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
+| lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
+| one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
+| static_phase_error (ps, schematic) | at most 60 | 19.2 | 24.3 | 5.2 | met |
+| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 24.9 | 114.9 | 20.1 | open: oscillation after soft mode (R10), line not drawn |
+| power (mW, schematic) | at most 8, tt | 6.21 | 4.74 | 7.83 | met |
+| model_agreement (%, model against schematic) | at most 20 | 90 | none | | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
+| lock_range_model (false locks, model) | 0 | 0 | 39 | 0 | open at ss, 462 to 500 MHz |
+| relock_steps_model (failures, model) | 0 | 0 | 671 | 0 | open at ss |
+| lock_time (cycles from reset, model) | at most 500 | 234 | 501 | 186 | open at ss |
+| bandwidth_low (% of fref, model) | at least 2.5 | 3.48 | 2.99 | 4.55 | met |
+| bandwidth_high (% of fref, model) | at most 10 | 6.86 | 4.03 | 11.74 | open at ff |
+| logic_bench (failures, logic on the model) | 0 | 2 | | | open: two listed misses on the slow set |
+| logic_no_fit (model) | 1 | 0 | | | open: below the range on the slow set |
+| logic_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
 
 The loop bench also reports the figures below, which no row holds.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Tap chosen by DETECT and VERIFY | 6 | 3 | 10 |
-| Capacitor code | 3 | 0 | 7 |
+| Tap and capacitor code | 6, 3 | 3, 0 | 10, 7 |
 | First pulse after release | DOWN | DOWN | DOWN |
-| Lock vctrl (mV) | 1300 | 1218 | 1294 |
-| vtop (mV) | 1449 | 1377 | 1521 |
-| Lock declared after release (ns) | 127.5 | 127.5 | 159.5 |
+| Lock declared after release (ns) | 160 | 128 | 160 |
+| Soft-mode error before the handover (ps) | -40.9 | -74.3 | -21.7 |
+| Largest error after the handover (ps) | 78.9 | 166.9 | 58.4 |
+| Lock vctrl and vtop (mV) | 1300, 1449 | 1218, 1377 | 1294, 1521 |
 
-The delay line's tuning at tt (doc/plots/tuning_curve.png, from
-`signoff sim signoff/colvane.toml delay_line --corner tt_027C_1v80`) gives a
-cell delay of 157 ps at vtop. The lock transient at tt
-(doc/plots/lock_transient.png, from the same signoff run's loop bench) shows
-the soft acquisition, the ringing when the pump leaves soft mode, and the
-response to the phase step. Both plots are written by scripts/plots.py
-(`make plots`).
+The range of the line at each corner and the model's figures are in the
+datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
+tt (doc/plots/tuning_curve.png, from `signoff sim signoff/colvane.toml
+delay_line --corner tt_027C_1v80`) gives a cell delay of 157 ps at vtop. The
+lock transient (doc/plots/lock_transient.png) is from the first loop bench,
+which played the logic by fixed times, and shows the soft acquisition, the
+ringing when the pump leaves soft mode, and the response to the phase step.
+Both plots are written by scripts/plots.py (`make plots`).
 
 ## 3. Commands
 
