@@ -30,31 +30,31 @@ can only grow towards one period.
 
 ## 2. Results
 
-The loop figures below come from `signoff sim` runs of benches/loop.sh, one
-corner each, with the logic in the transistor run (d_cosim), on the
-schematics of every block with estimated wire loads and no extracted layout.
-Those runs used the logic before its first SETUP waited for the register
-fields, so the release, the phase step and the end of the run each came
-32 ns earlier than in the committed bench. The loop runs at
-500 MHz from the tap and code that the bench's DETECT and VERIFY runs chose,
-loaded through the register port with release_entry, with a 100 ps phase
-step on the reference. locked is the logic's own output, 1 only if lock was
-declared and held to the end. The model figures come from `signoff sim
-signoff/colvane.toml characterise --corner CORNER` followed by
-`colvane-model sweep` on the parameter file it wrote. Every row not met
-stands on signoff/pending with its reason, and so does every part that is
-not built yet (the logic's flow, the jitter, mismatch and ripple benches, the
-drawn line, loop_250_ff, and two faults).
+The loop figures at tt_027C_1v80 and ss_125C_1v71 come from a whole
+`signoff run signoff/colvane.toml` (bench loop) of commit 536e8c3 on a clean
+clone, and those at ff_n40C_1v89 from a `signoff sim` run of benches/loop.sh
+at that corner whose release, phase step and end came 32 ns earlier. They
+are on the schematics of every block with estimated wire loads and no
+extracted layout, with the logic in the transistor run (d_cosim). The loop
+runs at 500 MHz from the tap and code that the bench's DETECT and VERIFY
+runs chose, loaded through the register port with release_entry, with a
+100 ps phase step on the reference. locked is the logic's own output, 1 only
+if lock was declared and held to the end. The model figures come from the
+same whole run (bench model: the characterisation of every block at the
+corner, then `colvane-model sweep`). Every row not met stands on
+signoff/pending with its reason, and so does every part that is not built
+yet (the logic's flow, the jitter, mismatch and ripple benches, the drawn
+line, loop_250_ff, and two faults).
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
 | lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
 | one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps, schematic) | at most 60 | 19.2 | 24.3 | 5.2 | met |
-| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 24.9 | 114.9 | 20.1 | open: oscillation after soft mode (R10), line not drawn |
-| power (mW, schematic) | at most 8, tt | 6.21 | 4.74 | 7.83 | met |
-| model_agreement (%, model against schematic) | at most 20 | 90 | none | | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
+| static_phase_error (ps, schematic) | at most 60 | 19.9 | 24.5 | 5.2 | met |
+| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 21.2 | 118.5 | 20.1 | open: oscillation after soft mode (R10), line not drawn |
+| power (mW, schematic) | at most 8, tt | 6.22 | 4.74 | 7.83 | met |
+| model_agreement (%, model against schematic) | at most 20 | 91.1 | none | | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
 | lock_range_model (false locks, model) | 0 | 0 | 39 | 0 | open at ss, 462 to 500 MHz |
 | relock_steps_model (failures, model) | 0 | 0 | 671 | 0 | open at ss |
 | lock_time (cycles from reset, model) | at most 500 | 234 | 501 | 186 | open at ss |
@@ -72,7 +72,7 @@ The loop bench also reports the figures below, which no row holds.
 | First pulse after release | DOWN | DOWN | DOWN |
 | Lock declared after release (ns) | 160 | 128 | 160 |
 | Soft-mode error before the handover (ps) | -40.9 | -74.3 | -21.7 |
-| Largest error after the handover (ps) | 78.9 | 166.9 | 58.4 |
+| Largest error after the handover (ps) | 78.9 | 167.0 | 58.4 |
 | Lock vctrl and vtop (mV) | 1300, 1449 | 1218, 1377 | 1294, 1521 |
 
 The range of the line at each corner and the model's figures are in the
