@@ -30,11 +30,8 @@ can only grow towards one period.
 
 ## 2. Results
 
-The loop figures at tt_027C_1v80 and ss_125C_1v71 come from a whole
-`signoff run signoff/colvane.toml` (bench loop) of commit 536e8c3 on a clean
-clone, and those at ff_n40C_1v89 from a `signoff sim` run of benches/loop.sh
-at that corner whose release, phase step and end came 32 ns earlier. They
-are on the schematics of every block with estimated wire loads and no
+The loop figures come from a whole `signoff run signoff/colvane.toml`
+(bench loop) of commit 536e8c3 on a clean clone. They are on the schematics of every block with estimated wire loads and no
 extracted layout, with the logic in the transistor run (d_cosim). The loop
 runs at 500 MHz from the tap and code that the bench's DETECT and VERIFY
 runs chose, loaded through the register port with release_entry, with a
@@ -51,10 +48,10 @@ line, loop_250_ff, and two faults).
 | lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
 | lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
 | one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps, schematic) | at most 60 | 19.9 | 24.5 | 5.2 | met |
-| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 21.2 | 118.5 | 20.1 | open: oscillation after soft mode (R10), line not drawn |
-| power (mW, schematic) | at most 8, tt | 6.22 | 4.74 | 7.83 | met |
-| model_agreement (%, model against schematic) | at most 20 | 91.1 | none | | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
+| static_phase_error (ps, schematic) | at most 60 | 19.9 | 24.5 | 4.7 | met |
+| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 21.2 | 118.5 | 7.4 | open: oscillation after soft mode (R10), line not drawn |
+| power (mW, schematic) | at most 8, tt | 6.22 | 4.74 | 7.82 | met |
+| model_agreement (%, model against schematic) | at most 20 | 91.1 | none | 42.5 | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
 | lock_range_model (false locks, model) | 0 | 0 | 39 | 0 | open at ss, 462 to 500 MHz |
 | relock_steps_model (failures, model) | 0 | 0 | 671 | 0 | open at ss |
 | lock_time (cycles from reset, model) | at most 500 | 234 | 501 | 186 | open at ss |
