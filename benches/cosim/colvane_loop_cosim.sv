@@ -135,7 +135,7 @@ module colvane_loop_cosim #(
     endtask
 
     // ------------------------------------------------------------------------
-    // Reset release, then the preset load
+    // Preset load, then reset release
     // ------------------------------------------------------------------------
     // Both resets fall after time zero, so that every flop sees the edge. The
     // presets are written while rst_n is still held, so the first SETUP after
