@@ -106,6 +106,7 @@ run_deck bias
 vtop_mv=$(value_of bias vtop_mv)
 rail_lo_trip_mv=$(value_of bias rail_lo_trip_mv)
 rail_lo_release_mv=$(value_of bias rail_lo_release_mv)
+rail_lo_delay_ps=$(value_of bias rail_lo_delay_ps)
 rail_hi_trip_mv=$(value_of bias rail_hi_trip_mv)
 rail_hi_release_mv=$(value_of bias rail_hi_release_mv)
 
@@ -299,6 +300,7 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
     echo "vtop_mv = $(number "$vtop_mv")"
     echo "rail_lo_trip_mv = $(number "$rail_lo_trip_mv")"
     echo "rail_lo_release_mv = $(number "$rail_lo_release_mv")"
+    echo "rail_lo_delay_ps = $(number "$rail_lo_delay_ps")"
     echo "rail_hi_trip_mv = $(number "$rail_hi_trip_mv")"
     echo "rail_hi_release_mv = $(number "$rail_hi_release_mv")"
     echo "cell_points = $cell_points"

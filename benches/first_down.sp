@@ -109,7 +109,7 @@ Cw_vbp vbp vss 30f
 * ---------------------------------------------------------------
 * Start gate, PFD, pump and loop capacitor
 * ---------------------------------------------------------------
-Xgate ref fb startb_d ref_g fb_g pfd_rst up_hold vdd vss start_gate
+Xgate ref fb startb_d vss ref_g fb_g pfd_rst up_hold vdd vss start_gate
 Xpfd  ref_g fb_g pfd_rst up_hold up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb vbp setupb_d soft vtop vctrl vdd vss charge_pump
 Xcap  vctrl cap2 cap1 cap0 vtop vdd vss loop_cap

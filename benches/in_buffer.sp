@@ -66,7 +66,7 @@ Xaux ref_in   ref_aux vrx vss in_buffer
 Xline ref line_p line_n vdd vss line_input
 Cline_p line_p vss 22f
 Cline_n line_n vss 22f
-Xgate ref fb vdd ref_g fb_g pfd_rst up_hold vdd vss start_gate
+Xgate ref fb vdd vss ref_g fb_g pfd_rst up_hold vdd vss start_gate
 Cw_ref_g ref_g vss 5f
 Cw_fb_g  fb_g  vss 5f
 Xedge vss vss vss vss vss vss vss vss vss vss ref_aux fb vdd
@@ -87,7 +87,7 @@ Cw_ref_aux ref_aux vss 15f
 Xref_dummy_edge ref vdd ref_dummy_b vdd vss edge_detect_nandin
 Xfb_dummy_line  fb fb_dummy_p fb_dummy_n vdd vss line_input
 Xaux_dummy_line ref_aux aux_dummy_p aux_dummy_n vdd vss line_input
-Xaux_dummy_gate ref_aux vss vss aux_dummy_g aux_dummy_f aux_dummy_r aux_dummy_h vdd vss start_gate
+Xaux_dummy_gate ref_aux vss vss vss aux_dummy_g aux_dummy_f aux_dummy_r aux_dummy_h vdd vss start_gate
 
 .options method=trap
 .control

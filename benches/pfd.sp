@@ -33,7 +33,7 @@ Xref_buf ref_pin ref vdd vss in_buffer
 Xfb_buf  fb_pin  fb  vdd vss in_buffer
 Cw_ref ref vss 15f
 Cw_fb  fb  vss 15f
-Xgate ref fb startb ref_g fb_g pfd_rst up_hold vdd vss start_gate
+Xgate ref fb startb vss ref_g fb_g pfd_rst up_hold vdd vss start_gate
 Cw_ref_g   ref_g   vss 5f
 Cw_fb_g    fb_g    vss 5f
 Cw_pfd_rst pfd_rst vss 5f

@@ -1,12 +1,14 @@
 ref_stop testbench
 * ---------------------------------------------------------------
-* ref_stop.sp   PFD and pump when the reference stops in lock
+* ref_stop.sp   PFD and pump when the reference stops in lock: DN runs
+* vctrl down until rail_lo trips, and rail_lo then holds the PFD in reset
 * ---------------------------------------------------------------
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include ../circuits/start_gate.sp
 .include ../circuits/pfd.sp
 .include ../circuits/charge_pump.sp
 .include ../circuits/loop_cap.sp
+.include ../circuits/rail_detect.sp
 
 .param vdd=1.8
 .param period=2n
@@ -43,25 +45,52 @@ Vcap2 cap2 0 0
 Vcap1 cap1 0 {vdd}
 Vcap0 cap0 0 {vdd}
 
-Xgate ref fb startb ref_g fb_g pfd_rst up_hold vdd vss start_gate
+Xgate ref fb startb rail_lo ref_g fb_g pfd_rst up_hold vdd vss start_gate
 Xpfd ref_g fb_g pfd_rst up_hold up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb vbp setupb soft vtop vctrl vdd vss charge_pump
 Xcap vctrl cap2 cap1 cap0 vtop vdd vss loop_cap
 Cw_vctrl vctrl vss 30f
+Xrail vctrl vtop rail_hi rail_lo vdd vss rail_detect
+Cw_rail_lo rail_lo vss 30f
 .ic v(vctrl)=1.2
 
 .options method=trap
 .control
 set num_threads=1
-tran 5p 140n 0 20p
-meas tran dn_after_stop find v(dn) at=100n
-meas tran up_after_stop find v(up) at=100n
-meas tran vctrl_at_stop find v(vctrl) at=40n
-meas tran vctrl_end find v(vctrl) at=140n
-let dn_after_stop_mv = dn_after_stop*1000
-let up_after_stop_mv = up_after_stop*1000
+tran 5p 240n 0 20p
+let vh = v(vdd)[0]/2
+* measures, preset so a failure is seen
+let t_trip = -1
+let dn_end = -1
+let up_end = -1
+let vctrl_trip = -1
+let vctrl_end = -1
+let vctrl_min = -1
+let rail_lo_end = -1
+meas tran t_trip when v(rail_lo)=$&vh rise=1 td=40n
+meas tran dn_end find v(dn) at=230n
+meas tran up_end find v(up) at=230n
+meas tran vctrl_trip find v(vctrl) at=t_trip
+meas tran vctrl_end find v(vctrl) at=240n
+meas tran vctrl_min min v(vctrl) from=40n to=240n
+meas tran rail_lo_end find v(rail_lo) at=240n
+if t_trip = -1 or dn_end = -1 or up_end = -1 or vctrl_trip = -1 or vctrl_end = -1 or vctrl_min = -1 or rail_lo_end = -1
+  echo "ref_stop: measure failed"
+  quit 1
+end
+let trip_ns = t_trip*1e9
+let dn_end_mv = dn_end*1000
+let up_end_mv = up_end*1000
+let vctrl_trip_mv = vctrl_trip*1000
 let vctrl_end_mv = vctrl_end*1000
-let vctrl_drop_mv = (vctrl_at_stop - vctrl_end)*1000
-print dn_after_stop_mv up_after_stop_mv vctrl_end_mv vctrl_drop_mv
+let vctrl_min_mv = vctrl_min*1000
+let rail_lo_end_mv = rail_lo_end*1000
+echo rail_lo_trip_ns = $&trip_ns
+echo vctrl_at_trip_mv = $&vctrl_trip_mv
+echo vctrl_min_mv = $&vctrl_min_mv
+echo vctrl_end_mv = $&vctrl_end_mv
+echo dn_end_mv = $&dn_end_mv
+echo up_end_mv = $&up_end_mv
+echo rail_lo_end_mv = $&rail_lo_end_mv
 .endc
 .end

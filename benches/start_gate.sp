@@ -35,7 +35,7 @@ Cw_fb  fb  vss 15f
 * ---------------------------------------------------------------
 * Gate under test, loaded by the PFD
 * ---------------------------------------------------------------
-Xdut ref fb startb ref_g fb_g pfd_rst up_hold vdd vss start_gate
+Xdut ref fb startb vss ref_g fb_g pfd_rst up_hold vdd vss start_gate
 Xpfd ref_g fb_g pfd_rst up_hold up upb dn dnb vdd vss pfd
 Cw_ref_g   ref_g   vss 5f
 Cw_fb_g    fb_g    vss 5f

@@ -38,7 +38,7 @@ xedge lat1 lat2 lat3 lat4 lat5 lat6 lat7 lat8 lat9 lat10 ref_aux fb arm
 xdiv ref_aux clk_div8 vdd vss div8
 
 * start gate, PFD, pump and loop filter
-xgate ref fb startb ref_g fb_g pfd_rst up_hold vdd vss start_gate
+xgate ref fb startb rail_lo ref_g fb_g pfd_rst up_hold vdd vss start_gate
 xpfd ref_g fb_g pfd_rst up_hold up upb dn dnb vdd vss pfd
 xpump up upb dn dnb vbp setupb soft vtop vctrl vdd vss charge_pump
 xcap vctrl cap2 cap1 cap0 vtop vdd vss loop_cap
@@ -50,7 +50,7 @@ xrail vctrl vtop rail_hi rail_lo vdd vss rail_detect
 xref_dummy     ref vdd ref_dummy_y vdd vss edge_detect_nandin
 xfb_dummy      fb fb_dummy_p fb_dummy_n vdd vss line_input
 xaux_dummy_li  ref_aux aux_dummy_p aux_dummy_n vdd vss line_input
-xaux_dummy_sg  ref_aux vss vss aux_dummy_ref_g aux_dummy_fb_g aux_dummy_rst aux_dummy_hold vdd vss start_gate
+xaux_dummy_sg  ref_aux vss vss vss aux_dummy_ref_g aux_dummy_fb_g aux_dummy_rst aux_dummy_hold vdd vss start_gate
 
 * wire estimates, 0.15 fF/um
 cw_ref      ref      vss 15f

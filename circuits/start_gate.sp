@@ -33,6 +33,18 @@ Xkan a    b    ka   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 Xkac ka   clk  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; only with fb high, so precharge is free
 .ends start_gate_hold
 
+.subckt start_gate_static y a vdd vss
+Xn   y    a    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum size
+Xp   y    a    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static input, minimum size
+.ends start_gate_static
+
+.subckt start_gate_nand y a b vdd vss
+Xn1  y    a    n1   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; two in series, each twice the inverter's
+Xn2  n1   b    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; two in series, each twice the inverter's
+Xp1  y    a    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; as the inverter's PMOS
+Xp2  y    b    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; as the inverter's PMOS
+.ends start_gate_nand
+
 .subckt start_gate_keepinv y a vdd vss
 Xn   y    a    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper feedback, minimum size
 Xp   y    a    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper feedback, minimum size
@@ -46,7 +58,7 @@ Xn2  vss  clk  vss  vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 Xkac vss  clk  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; same gate as the flop's keeper
 .ends start_gate_dummy
 
-.subckt start_gate ref fb startb ref_g fb_g pfd_rst up_hold vdd vss
+.subckt start_gate ref fb startb rail_lo ref_g fb_g pfd_rst up_hold vdd vss
 
 * ---------------------------------------------------------------
 * Matched clock paths
@@ -65,7 +77,14 @@ Xhold fb  rst  up_hold vdd vss start_gate_hold
 * ---------------------------------------------------------------
 * Resets
 * ---------------------------------------------------------------
-Xrh  rst  startb vdd vss start_gate_inv
-Xrp  pfd_rst startb vdd vss start_gate_inv
+* The PFD runs while startb is high and rail_lo is low. rail_lo resets it
+* and re-arms the hold, so vctrl stops at the rail_lo trip instead of
+* running on past the line's swing limit, where edges die and the PFD
+* pairs each reference edge with its own fb. rail_lo then stays high until
+* the logic restarts the sequence, and a loop whose tap cannot span the
+* period is seen as railing low. Both inputs are static.
+Xrl  rail_lob rail_lo vdd vss start_gate_static
+Xrh  rst  startb rail_lob vdd vss start_gate_nand
+Xrp  pfd_rst startb rail_lob vdd vss start_gate_nand
 
 .ends start_gate

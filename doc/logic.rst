@@ -250,8 +250,13 @@ to the loss-of-lock count (saturating at 255) and returns to SETUP.
   the first 8 cycles after entry into RELEASE. The first possible loss by a
   rail is at the end of the tenth cycle of RELEASE.
 
-A loss by rail_lo records the selected tap. If the record already holds that
-tap, no_fit is raised. Lock, reset, a restart request, hold and an entry into
+A loss by rail_lo records the selected tap, and so does a loss by the audit
+or by rail_hi while the synchronised rail_lo is high. The start gate holds the
+PFD in reset while rail_lo is high, so vctrl stops near the rail_lo trip, but
+the comparator's delay lets it run on past the trip for a short while. If the
+line's edges die there, the audit can see the loss before the rail filter
+does, and the rail is still the cause. If the record already holds that tap,
+no_fit is raised. Lock, reset, a restart request, hold and an entry into
 RELEASE through release_entry clear the record. no_fit clears only on reset
 and on the next declared lock, and the sequencer goes on retrying while it is
 raised. A loop stepped between two valid frequencies, or whose reference
@@ -259,8 +264,9 @@ stops and returns, therefore relocks every time with no_fit low, while a tap
 that rails low on two restarts in a row with no lock between raises it.
 
 When the reference stops, the last fb edge leaves DN on and the pump pulls
-vctrl down towards rail_lo. The logic stops with its clock. When the
-reference returns, rail_lo held for two cycles restarts the sequence.
+vctrl down to rail_lo, where the start gate holds the PFD in reset. The logic
+stops with its clock. When the reference returns, vctrl is still below the
+trip, and rail_lo held for two cycles restarts the sequence.
 
 6. Overrides
 ============
@@ -367,6 +373,4 @@ every reference edge. Its 28 scenarios cover cold starts at 250, 375 and
 500 MHz, the four-frequency sequence at the slow set, reference stops and a
 second stop in RELEASE, VERIFY at the slow set at 500 MHz, references above
 and below the range, every override, STATUS, reset in lock and the PFD
-forced to UP. doc/design_review.rst gives the result of each case, with the
-two misses (no_fit below the range on the slow set, and the rail_lo record
-on tap 4 there).
+forced to UP. doc/design_review.rst gives the result of each case.

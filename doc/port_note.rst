@@ -53,6 +53,12 @@ The changes and their reasons are listed in the table below.
        startb = 0 and its UP side is held until the first feedback edge
      - A gated reference edge can be swallowed at 2 ns, which walks the loop
        to two periods.
+   * - The control voltage may run down to the low rail
+     - rail_lo also holds the PFD in reset through the start gate, so vctrl
+       stops near the rail_lo trip and rail_lo stays high
+     - Below the line's swing limit the edges die, the PFD then pairs each
+       reference edge with its own fb and runs vctrl to the top rail, and a
+       tap that cannot span the period never shows as railing low.
    * - Full pump current from the start
      - Quarter pump current (soft) until lock is first declared
      - Edges in flight pick up little extra delay during acquisition.

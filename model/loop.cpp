@@ -355,7 +355,7 @@ void Loop::clear_window()
 
 void Loop::pfd_reference(double t)
 {
-    if (!outputs_.startb || up_hold_ || resetting_)
+    if (!started() || up_hold_ || resetting_)
         return;
     if (!up_) {
         up_ = true;
@@ -367,7 +367,7 @@ void Loop::pfd_reference(double t)
 // The first fb edge after startb rises starts DOWN and releases the UP side.
 void Loop::pfd_feedback(double t)
 {
-    if (!outputs_.startb || resetting_)
+    if (!started() || resetting_)
         return;
     up_hold_ = false;
     if (!down_) {
@@ -417,7 +417,7 @@ void Loop::note_pulse_end(double t)
 
 void Loop::force_pfd(bool up, bool down)
 {
-    if (!outputs_.startb)
+    if (!started())
         return;
     up_ = up;
     down_ = down;
@@ -432,7 +432,7 @@ void Loop::force_pfd(bool up, bool down)
 
 double Loop::net_current_ua(double mv) const
 {
-    if (!outputs_.startb)
+    if (!started())
         return 0.0;
     double current = 0.0;
     if (up_)
@@ -448,8 +448,9 @@ void Loop::advance(double t)
 {
     if (!(t > now_))
         return;
-    if (!outputs_.setupb) {
+    if (!outputs_.setupb && !vctrl_forced_)
         vctrl_ = parameters_.vtop_mv;
+    if (!outputs_.setupb || vctrl_forced_) {
         now_ = t;
         update_rails();
         return;
@@ -461,6 +462,7 @@ void Loop::advance(double t)
         double current = net_current_ua(vctrl_);
         if (current == 0.0) {
             now_ = t;
+            update_rails();
             break;
         }
         double step = std::min(largest_pump_step_ps, largest_pump_step_mv * capacitance / std::fabs(current));
@@ -474,12 +476,37 @@ void Loop::advance(double t)
     }
 }
 
+// The start gate takes startb and rail_lo: while rail_lo is high the PFD is
+// held in reset and the UP side waits for the first fb, as after startb
+// rises. vctrl so stops at the rail_lo trip, above the line's swing limit,
+// and rail_lo stays high until the logic restarts the sequence.
+//
+// rail_lo follows its comparator's input side after rail_lo_delay_ps, and a
+// crossing that turns back within that time is not seen.
 void Loop::update_rails()
 {
-    if (!rail_lo_ && vctrl_ < parameters_.rail_lo_trip_mv)
-        rail_lo_ = true;
-    else if (rail_lo_ && vctrl_ > parameters_.rail_lo_release_mv)
-        rail_lo_ = false;
+    bool was_started = started();
+    bool crossed = rail_lo_crossed_;
+    if (!crossed && vctrl_ < parameters_.rail_lo_trip_mv)
+        crossed = true;
+    else if (crossed && vctrl_ > parameters_.rail_lo_release_mv)
+        crossed = false;
+    if (crossed != rail_lo_crossed_) {
+        rail_lo_crossed_ = crossed;
+        rail_lo_crossed_at_ = now_;
+    }
+    if (rail_lo_ != rail_lo_crossed_ && now_ - rail_lo_crossed_at_ >= parameters_.rail_lo_delay_ps) {
+        rail_lo_ = rail_lo_crossed_;
+        if (trace_) {
+            char text[96];
+            std::snprintf(text, sizeof text, "%12.1f ps  rail_lo %d  vctrl %.1f mV\n", now_, rail_lo_, vctrl_);
+            *trace_ << text;
+        }
+    }
+    if (outputs_.startb && started() != was_started) {
+        pfd_clear();
+        up_hold_ = true;
+    }
     if (!rail_hi_ && vctrl_ > parameters_.rail_hi_trip_mv)
         rail_hi_ = true;
     else if (rail_hi_ && vctrl_ < parameters_.rail_hi_release_mv)
@@ -490,6 +517,17 @@ void Loop::preset_vctrl(double mv)
 {
     vctrl_ = std::clamp(mv, 0.0, parameters_.vdd_mv());
     update_rails();
+}
+
+void Loop::force_vctrl(double mv)
+{
+    preset_vctrl(mv);
+    vctrl_forced_ = true;
+}
+
+void Loop::release_vctrl()
+{
+    vctrl_forced_ = false;
 }
 
 // ============================================================================
@@ -525,7 +563,7 @@ void Loop::apply(const LogicOutputs& next)
     if (next.sel != previous.sel && selected_tap_ == 0 && next.sel != 0)
         ++select_faults_;
 
-    if (!next.setupb)
+    if (!next.setupb && !vctrl_forced_)
         vctrl_ = parameters_.vtop_mv;
     update_rails();
 

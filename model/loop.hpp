@@ -109,6 +109,10 @@ public:
     // ------------------------------------------------------------------------
 
     void preset_vctrl(double mv);
+    // Holds vctrl at a level, as a stiff source on the node would, until
+    // release_vctrl(); the pump has no effect meanwhile
+    void force_vctrl(double mv);
+    void release_vctrl();
     // Sets the PFD's state now. While startb = 0 the start gate clears it at once.
     void force_pfd(bool up, bool down);
 
@@ -267,6 +271,12 @@ private:
     std::uint64_t pfd_generation_ = 0;
     bool rail_hi_ = false;
     bool rail_lo_ = false;
+    bool rail_lo_crossed_ = false;
+    bool vctrl_forced_ = false;
+    double rail_lo_crossed_at_ = 0.0;
+
+    // The PFD and pump run while startb is high and rail_lo is low
+    bool started() const { return outputs_.startb && !rail_lo_; }
 
     // edge detector
     bool armed_ = false;

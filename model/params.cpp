@@ -282,6 +282,7 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     p.vtop_mv = entries.positive("vtop_mv");
     p.rail_lo_trip_mv = entries.positive("rail_lo_trip_mv");
     p.rail_lo_release_mv = entries.positive("rail_lo_release_mv");
+    p.rail_lo_delay_ps = entries.positive("rail_lo_delay_ps");
     p.rail_hi_trip_mv = entries.positive("rail_hi_trip_mv");
     p.rail_hi_release_mv = entries.positive("rail_hi_release_mv");
 

@@ -77,6 +77,7 @@ struct Parameters {
     double vtop_mv = 0.0;
     double rail_lo_trip_mv = 0.0;
     double rail_lo_release_mv = 0.0;
+    double rail_lo_delay_ps = 0.0;
     double rail_hi_trip_mv = 0.0;
     double rail_hi_release_mv = 0.0;
 

@@ -181,7 +181,10 @@ module colvane_sequencer (
             end else if (hi_held || lo_held || audit_lost) begin
                 // Loss of lock
                 if (loss_q != 8'hff) loss_n = loss_q + 8'd1;
-                if (lo_held) begin
+                // A loss with rail_lo up is a low rail whichever check saw it
+                // first: edges that die below the trip fail the audit as
+                // soon as rail_lo is seen
+                if (lo_held || rail_lo_sync) begin
                     if (record_q && record_tap_q == tap_q) no_fit_n = 1'b1;
                     record_n     = 1'b1;
                     record_tap_n = tap_q;

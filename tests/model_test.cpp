@@ -528,20 +528,42 @@ void start_gate_clears_forced_pfd()
     CHECK(!loop.first_pulses().empty() && loop.first_pulses().front().down);
 }
 
-// A stopped reference leaves DOWN on and vctrl falls to the rail.
+// A stopped reference leaves DOWN on and vctrl falls to the rail_lo trip,
+// where the start gate holds the PFD in reset.
 void reference_stop_rails_low()
 {
     Parameters p = parse(linear_text());
     auto loop = settled_linear(p);
     loop->stop_reference();
     loop->run_for(1.0e6);
-    CHECK(loop->down());
-    CHECK_NEAR(loop->vctrl_mv(), 0.0, 1e-9);
+    CHECK(!loop->down() && !loop->up());
+    // DOWN runs on for rail_lo's delay: 100 uA x 200 ps on 800 fF is 25 mV
+    CHECK_NEAR(loop->vctrl_mv(), p.rail_lo_trip_mv - 25.0, 1.0);
     CHECK(loop->rail_lo());
     CHECK_THROWS(loop->run_cycles(1), "reference is stopped");
     loop->resume_reference();
     loop->run_cycles(2);
     CHECK(loop->reference_running());
+}
+
+// rail_lo follows vctrl after its delay (200 ps here); a dip shorter than
+// that is never seen.
+void rail_lo_answers_after_its_delay()
+{
+    Parameters p = parse(linear_text());
+    auto loop = settled_linear(p);
+    loop->force_vctrl(p.rail_lo_trip_mv - 10.0);
+    loop->run_for(150.0);
+    CHECK(!loop->rail_lo());
+    loop->force_vctrl(p.rail_lo_release_mv + 10.0);
+    loop->run_for(400.0);
+    CHECK(!loop->rail_lo());
+    loop->force_vctrl(p.rail_lo_trip_mv - 10.0);
+    loop->run_for(150.0);
+    CHECK(!loop->rail_lo());
+    loop->run_for(100.0);
+    CHECK(loop->rail_lo());
+    loop->release_vctrl();
 }
 
 void pump_falls_to_zero_below_its_table()
@@ -558,11 +580,12 @@ void pump_falls_to_zero_below_its_table()
     CHECK_NEAR(p.down_current_ua(1900.0, false), 100.0, 1e-9);
 }
 
-// After a stop DOWN takes vctrl to about 0 V, where the pump gives next to
-// nothing. When the reference returns on a dead line UP stays on, and vctrl
-// must stay below the rail_lo trip: 20 uA held flat would lift it past the
-// trip within two cycles.
-void reference_stop_leaves_vctrl_near_zero()
+// After a stop DOWN takes vctrl to the rail_lo trip and no further: the start
+// gate holds the PFD in reset while rail_lo is high. When the reference
+// returns, vctrl stays where it stopped, so rail_lo stays high for the logic.
+// Lifted above the release, the PFD starts again as after startb, with DOWN
+// first.
+void reference_stop_holds_vctrl_at_rail_lo()
 {
     Parameters p = parse(two_tables_text());
     // tap 5 settles where 5 cells take 1510 ps, near 1093 mV
@@ -574,15 +597,29 @@ void reference_stop_leaves_vctrl_near_zero()
 
     loop.stop_reference();
     loop.run_for(1.0e6);
-    CHECK(loop.down());
-    CHECK(loop.vctrl_mv() < 1.0);
+    CHECK(!loop.down() && !loop.up());
+    // DOWN runs on for rail_lo's delay, at most 90 uA x 400 ps on 700 fF
+    double stopped = loop.vctrl_mv();
+    double most = p.down_current_ua(p.rail_lo_trip_mv, false) * p.rail_lo_delay_ps / p.c_code_ff[2];
+    CHECK(stopped < p.rail_lo_trip_mv - 0.85 * most && stopped > p.rail_lo_trip_mv - most - 1.0);
     CHECK(loop.rail_lo());
 
     loop.resume_reference();
     loop.run_cycles(20);
-    CHECK(loop.up());
-    CHECK(loop.vctrl_mv() < p.rail_lo_trip_mv);
+    CHECK(!loop.up() && !loop.down());
+    CHECK_NEAR(loop.vctrl_mv(), stopped, 1e-9);
     CHECK(loop.rail_lo());
+
+    // above the release the PFD runs again and its first pulse is DOWN
+    loop.preset_vctrl(p.rail_lo_release_mv + 20.0);
+    CHECK(loop.rail_lo());
+    loop.run_for(p.rail_lo_delay_ps + 1.0);
+    CHECK(!loop.rail_lo());
+    bool down_first = false;
+    for (int i = 0; i < 4000 && !loop.up() && !loop.down(); ++i)
+        loop.run_for(1.0);
+    down_first = loop.down() && !loop.up();
+    CHECK(down_first);
 }
 
 }  // namespace
@@ -1048,8 +1085,9 @@ int main(int argc, char** argv)
         {"first_pulse_is_down", first_pulse_is_down},
         {"start_gate_clears_forced_pfd", start_gate_clears_forced_pfd},
         {"reference_stop_rails_low", reference_stop_rails_low},
+        {"rail_lo_answers_after_its_delay", rail_lo_answers_after_its_delay},
         {"pump_falls_to_zero_below_its_table", pump_falls_to_zero_below_its_table},
-        {"reference_stop_leaves_vctrl_near_zero", reference_stop_leaves_vctrl_near_zero},
+        {"reference_stop_holds_vctrl_at_rail_lo", reference_stop_holds_vctrl_at_rail_lo},
         {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
         {"bandwidth_recovers_beta", bandwidth_recovers_beta},
         {"gain_checks_catch_wrong_loops", gain_checks_catch_wrong_loops},

@@ -57,6 +57,7 @@ Xcap   vctrl cap2 cap1 cap0 vtop vdd 0 loop_cap
 Xrail  vctrl vtop rail_hi rail_lo vdd 0 rail_detect
 Cpin_rail_hi rail_hi 0 5f
 Cpin_rail_lo rail_lo 0 5f
+Xlo_gate rail_lo_gate rail_lo vdd 0 start_gate_static
 
 * macro wire estimates
 @WIRES ref vctrl vtop vbp up upb dn dnb setupb soft cap2 cap1 cap0 rail_hi rail_lo@
@@ -239,6 +240,35 @@ echo "rail_lo_trip_mv = $&rail_lo_trip_mv"
 echo "rail_lo_release_mv = $&rail_lo_release_mv"
 echo "rail_hi_trip_mv = $&rail_hi_trip_mv"
 echo "rail_hi_release_mv = $&rail_hi_release_mv"
+
+* ---------------------------------------------------------------
+* rail_lo response: vctrl falls through the trip at 10 mV/ns
+* ---------------------------------------------------------------
+let r0 = lo_trip + 0.06 - vtop_v
+let r1 = lo_trip - 0.06 - vtop_v
+let u0 = 0.2e-6
+let u1 = u0 + 12e-9
+let u2 = u1 + 40e-9
+alter vctrl dc = $&vtop_v
+alter @vramp[pwl] = [ 0 0 0.1e-6 $&r0 $&u0 $&r0 $&u1 $&r1 $&u2 $&r1 ]
+tran 0.1n $&u2 0 0.1n
+let t_cross = -1
+let t_lo = -1
+meas tran t_cross when v(vctrl)=$&lo_trip fall=1 td=$&u0
+meas tran t_lo when v(rail_lo)=$&half rise=1 td=$&u0
+set run_plot = $curplot
+setplot const
+let lo_cross = {$run_plot}.t_cross
+let lo_rise = {$run_plot}.t_lo
+destroy $run_plot
+let lo_delay = lo_rise - lo_cross
+if lo_cross lt 0 or lo_rise lt 0 or lo_delay le 0
+  echo "error: rail_lo response not measured"
+  quit 1
+end
+alter @vramp[pwl] = [ 0 0 1 0 ]
+let rail_lo_delay_ps = lo_delay * 1e12
+echo "rail_lo_delay_ps = $&rail_lo_delay_ps"
 
 * ---------------------------------------------------------------
 * Capacitance on vctrl for each code, at 100 MHz

@@ -57,10 +57,10 @@ Xfb         spine_fb fb vdd 0 in_buffer
 * ---------------------------------------------------------------
 Vstartb  startb_source 0 0
 Rstartb  startb_source startb 100
-Xgate    ref fb startb ref_g fb_g pfd_rst up_hold vdd 0 start_gate
+Xgate    ref fb startb 0 ref_g fb_g pfd_rst up_hold vdd 0 start_gate
 Xfbdum   fb fb_dummy_p fb_dummy_n vdd 0 line_input
 Xauxdum  ref_aux aux_dummy_p aux_dummy_n vdd 0 line_input
-Xauxgate ref_aux 0 0 aux_dummy_ref_g aux_dummy_fb_g aux_dummy_rst aux_dummy_hold vdd 0 start_gate
+Xauxgate ref_aux 0 0 0 aux_dummy_ref_g aux_dummy_fb_g aux_dummy_rst aux_dummy_hold vdd 0 start_gate
 Xdiv     ref_aux clk_div8 vdd 0 div8
 
 * ---------------------------------------------------------------

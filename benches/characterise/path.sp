@@ -53,7 +53,7 @@ Xlatch 0 lat@FLIP_TAP@ 0 latch_q vdd 0 edge_detect_tspc
 Xfb      spine_fb fb vdd 0 in_buffer
 Vstartb  startb_source 0 {vdd}
 Rstartb  startb_source startb 100
-Xgate    ref fb startb ref_g fb_g pfd_rst up_hold vdd 0 start_gate
+Xgate    ref fb startb 0 ref_g fb_g pfd_rst up_hold vdd 0 start_gate
 Xrefdum  ref vdd ref_dummy_y vdd 0 edge_detect_nandin
 Xfbin    fb 0 fb_b vdd 0 edge_detect_nandin
 Xfbdum   fb fb_dummy_p fb_dummy_n vdd 0 line_input

@@ -39,7 +39,7 @@ Xfbdum   fb fb_dummy_p fb_dummy_n vdd 0 line_input
 * ---------------------------------------------------------------
 Vstartb  startb_source 0 pwl(0 0 2.2n 0 2.3n {vdd})
 Rstartb  startb_source startb 100
-Xgate    ref fb startb ref_g fb_g pfd_rst up_hold vdd 0 start_gate
+Xgate    ref fb startb 0 ref_g fb_g pfd_rst up_hold vdd 0 start_gate
 Xpfd     ref_g fb_g pfd_rst up_hold up upb dn dnb vdd 0 pfd
 Vsetupb  setupb_source 0 {vdd}
 Rsetupb  setupb_source setupb 100

@@ -1967,10 +1967,9 @@ void rail_pulse(Run& run, int phase, double level_mv, int clock_edges)
     while (((loop.cycle() - phase + 3) % clock_cycle + clock_cycle) % clock_cycle != 0)
         run.cycles(1);
     double before = loop.vctrl_mv();
-    for (long i = 0; i < 3 + clock_cycle * (clock_edges - 1); ++i) {
-        loop.preset_vctrl(level_mv);
-        run.cycles(1);
-    }
+    loop.force_vctrl(level_mv);
+    run.cycles(3 + clock_cycle * (clock_edges - 1));
+    loop.release_vctrl();
     loop.preset_vctrl(before);
 }
 

@@ -1,7 +1,5 @@
-# Logic bench: below the range at the slow set, the loop restarts by rail_hi and never raises no_fit
+# Logic bench: below the range, the loop restarted by rail_hi and never raised no_fit
 
-At 100 MHz on the bench's slow-corner-like set (tests/cases/logic/slow.txt, hand-written), each soft DOWN pulse of the first cycles lasts about 6.5 ns and lowers vctrl by about 170 mV. vctrl passes the rail_lo trip within five cycles and falls on below it, and an edge then meets a cell slower than t_slow at 100 MHz (868 ps, extended by the model from its 250 and 375 MHz points) and dies. With no fb edge UP stays on, and vctrl runs to the top rail. rail_lo is high for only two reference cycles, so the loss comes by rail_hi, which records no tap. Every retry repeats this, so no_fit never rises and the scenario no_fit_below_slow misses, which sets no_fit_flagged to 0.
+At 100 MHz on the bench's slow-corner-like set (tests/cases/logic/slow.txt, hand-written), each soft DOWN pulse of the first cycles lasts about 6.5 ns and lowers vctrl by about 170 mV. vctrl passed the rail_lo trip within five cycles and fell on below it, until an edge met a cell slower than t_slow and died. With no fb edge UP stayed on, and vctrl ran to the top rail. rail_lo was high for only two reference cycles, so the loss came by rail_hi, which records no tap, and no_fit never rose (scenario no_fit_below_slow). The same happened on tap 4 at 250 MHz on the typical set (scenario rail_lo_record): the edges died before rail_lo was held for two clk_div8 cycles.
 
-The typical set at 150 MHz raises no_fit after 412 reference cycles, because its cells never reach t_slow there.
-
-Open. The case rests on the hand-written set and on the model's extension of t_slow below 250 MHz, and must be run again on the characterised ss_125C_1v71 parameters. If it holds there, no_fit needs a rule that also covers a tap whose restarts alternate between the rails.
+Fix, in two parts. The start gate now takes rail_lo as well as startb, and holds the PFD in reset while rail_lo is high, so vctrl stops near the trip and rail_lo stays high until the logic restarts the sequence (circuits/start_gate.sp, doc/port_note.rst). The model follows, with rail_lo answering rail_lo_delay_ps after vctrl crosses the trip. During that delay vctrl runs on past the trip, and on the typical set with a 500 ps delay the edges then died and the audit lost the lock inside the rails' blanking, so the sequencer still made no record. A loss by the audit or by rail_hi while the synchronised rail_lo is high now records the tap too (rtl/colvane_sequencer.sv). The logic bench then met all 28 scenarios on the hand-written sets with rail_lo delays of 1 ps to 3 ns; at 6 ns rail_lo_record misses again, so the low comparator must answer within about 3 ns.
