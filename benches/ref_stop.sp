@@ -52,7 +52,8 @@ Xcap vctrl cap2 cap1 cap0 vtop vdd vss loop_cap
 Cw_vctrl vctrl vss 30f
 Xrail vctrl vtop rail_hi rail_lo vdd vss rail_detect
 Cw_rail_lo rail_lo vss 30f
-.ic v(vctrl)=1.2
+* The loop is locked, so the start gate's hold has long been released
+.ic v(vctrl)=1.2 v(up_hold)=0
 
 .options method=trap
 .control

@@ -8,9 +8,10 @@
 * Low reference and bias
 * ---------------------------------------------------------------
 * V_lo is the gate voltage of one copy of the delay cell's control load at 12 uA.
-* Long copies at the same gate voltage bias the tails and sinks at about 1.5 uA.
+* Long copies at the same gate voltage bias the high side at about 1.5 uA, and short
+* copies bias the low side at about 18 uA and 7 uA.
 Xrt     vdd      lo_hys   vss               sky130_fd_pr__res_high_po_0p35 l=74.76                                                ; 11.5 uA at tt, trip at the V_GS of a copy at 12 uA
-Xrh     lo_hys   lo_ref   vss               sky130_fd_pr__res_high_po_0p35 l=1.04                                                 ; 2 kohm, about 12 mV of hysteresis with the switch
+Xrh     lo_hys   lo_ref   vss               sky130_fd_pr__res_high_po_0p35 l=1.42                                                 ; 2.4 kohm, about 12 mV of hysteresis with the switch
 Xmnb    lo_ref   lo_ref   vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; copy of the cell load
 Xmph_lo lo_hys   lo_out   lo_ref   vdd      sky130_fd_pr__pfet_01v8_lvt    w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; shorts the hysteresis drop, 1.5 kohm at 1 V
 
@@ -47,20 +48,23 @@ Xmh12   rail_hi  hi_out_b vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.6
 * ---------------------------------------------------------------
 * Low comparator
 * ---------------------------------------------------------------
-Xml1    lo_d     vctrl    lo_tail  vss      sky130_fd_pr__nfet_01v8_lvt    w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                ; input pair, lvt leaves tail headroom below 1 V
-Xml2    lo_o1    lo_hys   lo_tail  vss      sky130_fd_pr__nfet_01v8_lvt    w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                ; input pair
-Xmlt    lo_tail  lo_ref   vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; 1.5 uA tail, a long load copy
-Xml3    lo_d     lo_d     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                ; mirror, low gm against the pair
-Xml4    lo_o1    lo_d     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                ; mirror
-Xml5    lo_o2    lo_o1    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                ; stage two at the mirror density
-Xml6    lo_o2    lo_ref   vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         ; 1.5 uA sink
+* rail_lo also holds the PFD in reset, so this side must answer within a few ns of vctrl
+* falling through the trip. It runs at about 18 uA with short devices, and its small second
+* stage keeps the load on lo_o1 light.
+Xml1    lo_d     vctrl    lo_tail  vss      sky130_fd_pr__nfet_01v8_lvt    w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; input pair, lvt leaves tail headroom below 1 V
+Xml2    lo_o1    lo_hys   lo_tail  vss      sky130_fd_pr__nfet_01v8_lvt    w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; input pair
+Xmlt    lo_tail  lo_ref   vss      vss      sky130_fd_pr__nfet_01v8        w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       ; 18 uA tail, two load copies
+Xml3    lo_d     lo_d     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; mirror, small gates on lo_d and lo_o1
+Xml4    lo_o1    lo_d     vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; mirror
+Xml5    lo_o2    lo_o1    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt    w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78          ; stage two near the mirror density
+Xml6    lo_o2    lo_ref   vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; 7 uA sink
 
 * buffers
-Xml7    lo_out_b lo_o2    vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; slow input edge, small crowbar
-Xml8    lo_out_b lo_o2    vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       ; balanced with the NMOS
+Xml7    lo_out_b lo_o2    vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; lo_o2 swings fast, so minimum length
+Xml8    lo_out_b lo_o2    vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; balanced with the NMOS
 Xml9    lo_out   lo_out_b vss      vss      sky130_fd_pr__nfet_01v8        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; drives the hysteresis switch
 Xml10   lo_out   lo_out_b vdd      vdd      sky130_fd_pr__pfet_01v8        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; balanced with the NMOS
-Xml11   rail_lo  lo_out_b vss      vss      sky130_fd_pr__nfet_01v8        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; 30 fF route and a flip-flop
+Xml11   rail_lo  lo_out_b vss      vss      sky130_fd_pr__nfet_01v8        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; 30 fF route, a flip-flop and the start gate
 Xml12   rail_lo  lo_out_b vdd      vdd      sky130_fd_pr__pfet_01v8        w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94      ; balanced with the NMOS
 
 .ends rail_detect

@@ -17,7 +17,9 @@ for the largest tap whose whole path to the spine fits with a guard, and the
 start gate makes the first pulse of the phase detector a DOWN pulse, so the
 delay can only grow towards one period. Audits of the same latches keep
 checking the lock, and rail detectors on the control voltage restart the
-sequence after a frequency step or a reference stop. The control logic runs
+sequence after a frequency step or a reference stop. While the low rail
+detector is asserted the phase detector is held in reset, so the control
+voltage never runs below the line's working range. The control logic runs
 on the reference divided by eight and has a register port of its own.
 
 2. Registers
@@ -207,7 +209,10 @@ between the 250 and 500 MHz tables by frequency. An edge that meets a cell
 slower than t_slow dies, and so does one below the table's last point. The
 pump's currents are integrated into the capacitance of the selected code
 between events, the phase detector's reset pulse and both spine guards act
-as measured, and the rails switch with their measured hysteresis.
+as measured, and the rails switch with their measured hysteresis. rail_lo
+follows the control voltage after its measured delay (rail_lo_delay_ps, taken
+with vctrl falling through the trip at 10 mV/ns), and holds the phase
+detector in reset while it is high.
 
 The model's settling error compares the model with the transistor loop on
 the same 100 ps phase step at 500 MHz. For each loop e_n is the latency

@@ -342,10 +342,12 @@ benches/logic.sh (bench logic). Each result is given as run, a miss too.
        model sequence r19_second_stop
      - A second stop in RELEASE relocks at one period with no_fit low. 500,
        250, 500 and 250 MHz in turn at the bench's slow parameter set
-       relock on taps 3, 10, 3 and 10 with no_fit low. rail_lo_record
-       misses: on the slow set the edges die at 250 MHz before rail_lo
-       trips on tap 4, so the loss comes from the audit and no record is
-       made.
+       relock on taps 3, 10, 3 and 10 with no_fit low. In rail_lo_record
+       tap 4, held by the override at 250 MHz, rails low on two restarts in
+       a row and raises no_fit, while a hold or a restart between the two
+       clears the record. Before the start gate took rail_lo the edges died
+       there before rail_lo was held, and the case missed
+       (doc/notes/logic-bench-no-fit-below-range.md).
    * - R20
      - Logic bench register_release_entry and release_entry_after_reset
      - RELEASE is entered with the preset tap and code, after a restart and
@@ -357,7 +359,8 @@ benches/logic.sh (bench logic). Each result is given as run, a miss too.
    * - no_fit
      - Logic bench no_fit_above_typical, no_fit_below_typical,
        no_fit_above_slow, no_fit_below_slow
-     - Above the range and below it on the typical set no_fit rises and no
-       lock is declared. Below the range on the slow set the loop overshoots
-       into a dead line and loses lock by rail_hi, which records no tap, so
-       no_fit never rises: a miss (doc/notes/logic-bench-no-fit-below-range.md).
+     - Above and below the range, on both sets, no_fit rises and no lock is
+       declared. Below the range on the slow set the start gate now stops
+       vctrl near the rail_lo trip, so the loss comes by rail_lo and the
+       second restart on the same tap raises no_fit
+       (doc/notes/logic-bench-no-fit-below-range.md).
