@@ -198,118 +198,66 @@ level_of() {
 }
 
 # ----------------------------------------------------------------------------
-# DETECT at vtop, then VERIFY searched as the logic searches
+# DETECT at vtop
 # ----------------------------------------------------------------------------
-# One ngspice session runs every try, with the logic's outputs altered between
-# them, so the kit is read once. VERIFY first tries max(3, k - offset), steps up
-# while accepted and down while rejected, and ends on the largest accepted tap.
-# Each tap is tried at most once, so the search ends within eight tries.
-half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-search="save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d_verify)
-tran 5p $try_stop 0 $max_step"$'\n'
+probe=""
 for i in 1 2 3 4 5 6 7 8 9 10; do
-    search+="meas tran d${i}_level find v(d$i) at=$try_read"$'\n'
+    probe+="meas tran d${i}_level find v(d$i) at=$try_read"$'\n'
 done
-search+='set run_plot = $curplot
-setplot const
-let levels = vector(11) * 0'$'\n'
-for i in 1 2 3 4 5 6 7 8 9 10; do
-    search+="let levels[$i] = {\$run_plot}.d${i}_level"$'\n'
-    search+="let level = levels[$i]"$'\n'
-    search+="echo \"detect_level_$i = \$&level\""$'\n'
-done
-search+="destroy \$run_plot
-let detected = 0
-let running = 1
-let i = 1
-while i le 10
-  if running eq 1 and levels[i] gt $half
-    let detected = i
-  else
-    let running = 0
-  end
-  let i = i + 1
-end
-let outcome = vector(12) * 0 - 1
-let chosen = 0
-let try = detected - $verify_offset
-if try lt 3
-  let try = 3
-end
-let tries = 0
-let searching = 1
-if detected lt 3
-  let searching = 0
-end
-while searching eq 1
-  let tries = tries + 1"$'\n'
-for i in 3 4 5 6 7 8 9 10; do
-    search+="  let level = (try eq $i) * $SIGNOFF_VDD"$'\n'
-    search+="  alter vsel$i dc = \$&level"$'\n'
-done
-search+="  let code = try - 3
-  let bit2 = floor(code / 4)
-  let bit1 = floor((code - 4 * bit2) / 2)
-  let bit0 = code - 4 * bit2 - 2 * bit1"$'\n'
-for i in 0 1 2; do
-    search+="  let level = bit$i * $SIGNOFF_VDD"$'\n'
-    search+="  alter vcap$i dc = \$&level"$'\n'
-done
-search+="  tran 5p $try_stop 0 $max_step
-  meas tran d_verify_level find v(d_verify) at=$try_read
-  set run_plot = \$curplot
-  setplot const
-  let verdict = {\$run_plot}.d_verify_level gt $half
-  destroy \$run_plot
-  let outcome[try] = verdict
-  echo \"verify_try = \$&try \$&verdict\"
-  let above = try + 1
-  let below = try - 1
-  if verdict eq 1
-    let chosen = try
-    if try lt 10 and outcome[above] ne 0
-      let try = above
-    else
-      let searching = 0
-    end
-  else
-    if try gt 3 and outcome[below] ne 1
-      let try = below
-    else
-      let searching = 0
-    end
-  end
-  if tries ge 8
-    let searching = 0
-  end
-end
-echo \"detect_tap = \$&detected\"
-echo \"verify_chosen = \$&chosen\""
 {
-    macro_deck search "$try_stop"
+    macro_deck detect "$try_stop"
     preset_drivers 10
-    control_block "$search"
-} > "$work/search.sp"
-run_deck search
+    control_block "save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
+tran 5p $try_stop 0 $max_step
+${probe}"
+} > "$work/detect.sp"
+run_deck detect
 
 captured=""
 detected=0
 for i in 1 2 3 4 5 6 7 8 9 10; do
-    bit=$(awk -v x="$(value_of search "detect_level_$i")" -v vdd="$SIGNOFF_VDD" 'BEGIN { print (x > vdd / 2) ? 1 : 0 }')
+    bit=$(level_of detect "d$i")
     captured+=$bit
     if [ "$bit" = 1 ] && [ "$detected" = $((i - 1)) ]; then detected=$i; fi
 done
 echo "detect: d1..d10 = $captured, last tap in sequence = $detected"
-[ "$(value_of search detect_tap)" = "$detected" ] || {
-    echo "error: the search's DETECT decode differs from the captured levels" >&2
-    exit 1
+
+# ----------------------------------------------------------------------------
+# VERIFY, searched as the logic searches
+# ----------------------------------------------------------------------------
+# First try max(3, k - offset), up while accepted, down while rejected, ending on
+# the largest accepted tap.
+verify() {
+    local tap=$1
+    {
+        macro_deck "verify_$tap" "$try_stop"
+        preset_drivers "$tap"
+        control_block "save v(d_verify)
+tran 5p $try_stop 0 $max_step
+meas tran d_verify_level find v(d_verify) at=$try_read"
+    } > "$work/verify_$tap.sp"
+    run_deck "verify_$tap"
+    level_of "verify_$tap" d_verify
 }
-awk '$1 == "verify_try" && $2 == "=" { printf "verify: tap %s, d_verify = %s\n", $3, $4 }' "$work/search.log"
-chosen=$(value_of search verify_chosen)
-case $chosen in
-    0|3|4|5|6|7|8|9|10) ;;
-    *) echo "error: the search chose tap '$chosen'" >&2; exit 1 ;;
-esac
+
+chosen=0
+if [ "$detected" -ge 3 ]; then
+    declare -A outcome=()
+    try=$(( detected - verify_offset ))
+    [ "$try" -ge 3 ] || try=3
+    while :; do
+        outcome[$try]=$(verify "$try")
+        echo "verify: tap $try, d_verify = ${outcome[$try]}"
+        if [ "${outcome[$try]}" = 1 ]; then
+            chosen=$try
+            [ "$try" -lt 10 ] && [ "${outcome[$((try + 1))]:-}" != 0 ] || break
+            try=$((try + 1))
+        else
+            [ "${outcome[$((try - 1))]:-}" != 1 ] && [ "$try" -gt 3 ] || break
+            try=$((try - 1))
+        fi
+    done
+fi
 
 if [ "$chosen" = 0 ]; then
     echo "no tap fits at $SIGNOFF_CORNER: no_fit, the loop is not started"

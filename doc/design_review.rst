@@ -105,8 +105,8 @@ part is named and the item stands on signoff/pending.
      - major
      - Lock clears the record of the railed tap (doc/logic.rst). The stop
        drives vctrl to rail_lo, not rail_hi.
-     - benches/ref_stop.sp shows DN held after a stop. The four-frequency
-       logic-bench case waits for the logic.
+     - benches/ref_stop.sp shows DN held after a stop until rail_lo holds
+       the PFD in reset. The four-frequency case is in the logic bench.
 
    * - R10
      - ss, 500 MHz, tap 3. When soft falls vctrl drops 100 mV and the loop
@@ -275,9 +275,12 @@ was run on an extracted layout, and no mismatch was run except where stated.
        every sample, against the 30 mV of the project rows.
    * - S2
      - ref_stop, tt (ngspice -b by hand)
-     - After the reference stops, the last feedback edge leaves DN on
-       (1.8 V at 60 ns after the stop) and vctrl falls from 1.2 V to 1.5 mV,
-       the low rail. The case holds as stated.
+     - After the reference stops, the last feedback edge leaves DN on and
+       vctrl falls from 1.2 V at about 290 mV/ns. rail_lo rises 5.8 ns after
+       the stop, 1 ns after vctrl passes the 934 mV trip, and holds the PFD
+       in reset through the start gate. vctrl stops at 480 mV, with DN and
+       UP off, and rail_lo stays high to the end of the 240 ns run. Before
+       the start gate took rail_lo, vctrl fell on to 1.5 mV.
 
 3. Results of the model and logic cases
 =======================================
