@@ -153,8 +153,9 @@ writes requests one more restart.
 
 The table below gives the range figures of the schematic line at each
 corner, as the model bench prints them. Every figure comes from the block
-benches of benches/characterise.sh, run by `signoff sim signoff/colvane.toml
-characterise --corner CORNER` and read by `colvane-model sweep`, on the
+benches of benches/characterise.sh, run inside the model bench of a whole
+`signoff run signoff/colvane.toml` of commit b1897d8 on a clean clone and
+read by `colvane-model sweep`, on the
 schematics with estimated wire loads. No figure here comes from an
 extracted layout. t_f is the fixed path (in_buffer, line_input, tap_convert,
 tap_mux, out_buffer and the 200 fF spine), t_min the cell delay at vtop at
@@ -178,13 +179,13 @@ t_slow(f) the slowest cell delay that still carries full-swing edges at f.
      - 160.0 / 156.8
      - 101.6 / 100.8
    * - t_max (ps)
-     - 603.6
-     - 437.2
-     - 307.4
+     - 602.6
+     - 435.5
+     - 306.0
    * - t_slow at 250 / 375 / 500 MHz (ps)
-     - 715.7 / 457.7 / 311.0
-     - 722.9 / 480.8 / 361.0
-     - 680.6 / 463.6 / 349.9
+     - 715.6 / 457.7 / 311.0
+     - 724.1 / 480.8 / 361.2
+     - 657.5 / 463.7 / 350.7
    * - Tap at 250 / 500 MHz
      - 10 / none
      - 10 / 6
@@ -196,8 +197,8 @@ ss_125C_1v71 tap 4 needs 344.8 ps against a t_slow of 414.0 ps at its
 boundary (412 MHz), and tap 5 needs 328.2 ps against 463.7 ps. Tap 4 is
 rejected at 500 MHz, and from 462 to 500 MHz tap 3 would need cells slower
 than t_slow, so the model finds no lock there. At ff_n40C_1v89 t_max is
-307 ps against the 400 ps that the range budget asks for, and the loop locks
-at 250 MHz only 31 mV above the rail_lo trip.
+306 ps against the 400 ps that the range budget asks for, and the loop locks
+at 250 MHz only 30 mV above the rail_lo trip.
 
 4. Model
 ========
@@ -250,9 +251,9 @@ same runs as the range table.
      - 234 (97)
      - 186 (97)
    * - Bandwidth, least and greatest (% of fref)
-     - 2.99 / 4.03
-     - 3.48 / 6.86
-     - 4.55 / 11.74
+     - 3.05 / 4.07
+     - 3.52 / 6.86
+     - 4.68 / 11.72
 
 Every cold start at ss_125C_1v71 from 462 to 500 MHz fails (edges die at the
 operating point, or the lock is lost after it was declared), and every

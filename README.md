@@ -31,7 +31,7 @@ can only grow towards one period.
 ## 2. Results
 
 The loop figures come from a whole `signoff run signoff/colvane.toml`
-(bench loop) of commit 536e8c3 on a clean clone. They are on the schematics of every block with estimated wire loads and no
+(bench loop) of commit b1897d8 on a clean clone. They are on the schematics of every block with estimated wire loads and no
 extracted layout, with the logic in the transistor run (d_cosim). The loop
 runs at 500 MHz from the tap and code that the bench's DETECT and VERIFY
 runs chose, loaded through the register port with release_entry, with a
@@ -41,24 +41,25 @@ same whole run (bench model: the characterisation of every block at the
 corner, then `colvane-model sweep`). Every row not met stands on
 signoff/pending with its reason, and so does every part that is not built
 yet (the logic's flow, the jitter, mismatch and ripple benches, the drawn
-line, loop_250_ff, and two faults).
+line, loop_250_ff, and two faults). The logic rows come from the same run
+(bench logic).
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
 | lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
 | one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps, schematic) | at most 60 | 19.9 | 24.5 | 4.7 | met |
-| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 21.2 | 118.5 | 7.4 | open: oscillation after soft mode (R10), line not drawn |
-| power (mW, schematic) | at most 8, tt | 6.22 | 4.74 | 7.82 | met |
-| model_agreement (%, model against schematic) | at most 20 | 91.1 | none | 42.5 | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
+| static_phase_error (ps, schematic) | at most 60 | 19.9 | 24.8 | 4.8 | met |
+| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 21.8 | 120.5 | 7.6 | open: oscillation after soft mode (R10), line not drawn |
+| power (mW, schematic) | at most 8, tt | 6.25 | 4.77 | 7.86 | met |
+| model_agreement (%, model against schematic) | at most 20 | 93.3 | none | 43.2 | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
 | lock_range_model (false locks, model) | 0 | 0 | 39 | 0 | open at ss, 462 to 500 MHz |
 | relock_steps_model (failures, model) | 0 | 0 | 671 | 0 | open at ss |
 | lock_time (cycles from reset, model) | at most 500 | 234 | 501 | 186 | open at ss |
-| bandwidth_low (% of fref, model) | at least 2.5 | 3.48 | 2.99 | 4.55 | met |
-| bandwidth_high (% of fref, model) | at most 10 | 6.86 | 4.03 | 11.74 | open at ff |
-| logic_bench (failures, logic on the model) | 0 | 2 | | | open: two listed misses on the slow set |
-| logic_no_fit (model) | 1 | 0 | | | open: below the range on the slow set |
+| bandwidth_low (% of fref, model) | at least 2.5 | 3.52 | 3.05 | 4.68 | met |
+| bandwidth_high (% of fref, model) | at most 10 | 6.86 | 4.07 | 11.72 | open at ff |
+| logic_bench (failures, logic on the model) | 0 | 0 | | | met |
+| logic_no_fit (model) | 1 | 1 | | | met |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
 
 The loop bench also reports the figures below, which no row holds.
@@ -68,8 +69,8 @@ The loop bench also reports the figures below, which no row holds.
 | Tap and capacitor code | 6, 3 | 3, 0 | 10, 7 |
 | First pulse after release | DOWN | DOWN | DOWN |
 | Lock declared after release (ns) | 160 | 128 | 160 |
-| Soft-mode error before the handover (ps) | -40.9 | -74.3 | -21.7 |
-| Largest error after the handover (ps) | 78.9 | 167.0 | 58.4 |
+| Soft-mode error before the handover (ps) | -40.9 | -74.3 | -21.6 |
+| Largest error after the handover (ps) | 79.6 | 169.1 | 58.9 |
 | Lock vctrl and vtop (mV) | 1300, 1449 | 1218, 1377 | 1294, 1521 |
 
 The range of the line at each corner and the model's figures are in the
