@@ -22,12 +22,12 @@ model=$root/build/bin/colvane-model
 # ----------------------------------------------------------------------------
 params=$work/params.txt
 rm -f "$params"
-if ! "$root/benches/characterised.sh" "$params" > "$work/characterise.log" 2>&1; then
-    echo "error: benches/characterised.sh failed, see $work/characterise.log" >&2
+if ! "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1; then
+    echo "error: benches/characterise.sh failed, see $work/characterise.log" >&2
     tail -n 20 "$work/characterise.log" >&2
     exit 1
 fi
-[ -s "$params" ] || { echo "error: benches/characterised.sh wrote no $params" >&2; exit 1; }
+[ -s "$params" ] || { echo "error: benches/characterise.sh wrote no $params" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Timing of the run
@@ -38,9 +38,9 @@ edge=100e-12          # reference and logic output edges
 try_stop=13.1e-9      # DETECT and VERIFY runs
 try_read=13e-9
 try_arm=5e-9
-step=332e-9           # 100 ps phase step on the reference
+step=236e-9           # 100 ps phase step on the reference, about 60 ns after lock
 step_size=100e-12
-stop=402e-9
+stop=306e-9
 window=40e-9          # final window for the locked figures
 soft_window=20e-9     # soft-mode error, before soft falls
 lead=25e-12           # latency file starts this long before its first reference edge
@@ -282,6 +282,9 @@ iverilog -g2012 -s colvane_loop_cosim \
 # ----------------------------------------------------------------------------
 # Closed loop: the logic's SETUP, RELEASE and LOCKED, phase step, settle
 # ----------------------------------------------------------------------------
+# The logic's reset and its first SETUP cycles run on the wrapper's own clock
+# (benches/cosim/colvane_loop_cosim.sv); the macro holds SETUP until the first
+# clk_div8 edge after 10 ns, on which the logic enters RELEASE.
 from=$(awk -v s="$stop" -v w="$window" 'BEGIN { printf "%.6e", s - w }')
 waves="v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl) v(soft) v(locked) v(startb)"
 {

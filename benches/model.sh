@@ -19,12 +19,12 @@ rm -f "$params"
 # ----------------------------------------------------------------------------
 # Block benches
 # ----------------------------------------------------------------------------
-if ! "$root/benches/characterised.sh" "$params" > "$work/characterise.log" 2>&1; then
-    echo "error: benches/characterised.sh failed, see $work/characterise.log" >&2
+if ! "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1; then
+    echo "error: benches/characterise.sh failed, see $work/characterise.log" >&2
     tail -n 20 "$work/characterise.log" >&2
     exit 1
 fi
-[ -s "$params" ] || { echo "error: benches/characterised.sh wrote no $params" >&2; exit 1; }
+[ -s "$params" ] || { echo "error: benches/characterise.sh wrote no $params" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sweep

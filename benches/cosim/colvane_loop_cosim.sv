@@ -47,7 +47,7 @@ module colvane_loop_cosim #(
 
     localparam logic [31:0] RELEASE_ENTRY = 32'h20;
 
-    localparam time PCLK_HALF = 500;
+    localparam time PCLK_HALF = 250;
 
     logic        rst_n, presetn;
     logic        pclk = 1'b0;
@@ -58,6 +58,35 @@ module colvane_loop_cosim #(
     logic [31:0] prdata;
     logic        pready, pslverr;
 
+    // ------------------------------------------------------------------------
+    // Logic clock: a bench clock until the first SETUP cycles are done
+    // ------------------------------------------------------------------------
+    // The logic leaves reset through two synchroniser stages and then counts
+    // four SETUP cycles, about 100 ns of clk_div8 in which the macro only holds
+    // vctrl at vtop. The bench clocks those cycles on its own clock, before the
+    // macro's first clk_div8 edges, and hands the logic to clk_div8 while it
+    // is low, once the reference has run for HANDOVER_PS. The first clk_div8
+    // edge after that is the one on which the logic leaves SETUP, so RELEASE
+    // starts on the macro's own clock edge, as in the product. The path from
+    // reset through SETUP is the logic's own; the logic bench and the Icarus
+    // reset test run it on their clocks.
+
+    localparam time PREROLL_HALF = 100;
+    localparam time HANDOVER_PS  = 10000;
+    localparam int  PREROLL_MAX  = 32;
+
+    logic preroll     = 1'b1;
+    logic preroll_clk = 1'b0;
+    logic clk_logic;
+
+    assign clk_logic = preroll ? preroll_clk : clk_div8;
+
+    // Last cycle of SETUP: the next clock edge enters RELEASE.
+    function automatic logic setup_done();
+        return logic_core.sequencer.state_q == 3'd0 && logic_core.sequencer.step_q == 2'd3
+               && logic_core.fields_ready;
+    endfunction
+
     // The clock stops once the presets are loaded, to keep the event count low.
     always begin
         #PCLK_HALF;
@@ -66,7 +95,7 @@ module colvane_loop_cosim #(
     end
 
     colvane_logic logic_core (
-        .clk_div8 (clk_div8),
+        .clk_div8 (clk_logic),
         .rst_n    (rst_n),
         .d        (d),
         .d_verify (d_verify),
@@ -153,13 +182,28 @@ module colvane_loop_cosim #(
         write_register(CTRL, RELEASE_ENTRY);
         $display("cosim: %.3f ns: presets written (tap %0d, code %0d, release_entry)",
                  $realtime / 1000.0, PRESET_TAP, PRESET_CODE);
-        rst_n = 1'b1;
-        $display("cosim: %.3f ns: reset released", $realtime / 1000.0);
-
         check_register(TAP, 32'hf, PRESET_TAP);
         check_register(CODE, 32'h7, PRESET_CODE);
         check_register(CTRL, 32'h1ff, RELEASE_ENTRY);
         pclk_running = 1'b0;
+
+        rst_n = 1'b1;
+        $display("cosim: %.3f ns: reset released", $realtime / 1000.0);
+
+        for (int cycle = 0; cycle < PREROLL_MAX && !setup_done(); cycle++) begin
+            #PREROLL_HALF preroll_clk = 1'b1;
+            #PREROLL_HALF preroll_clk = 1'b0;
+        end
+        if (!setup_done())
+            $display("cosim: error: the logic did not reach the last SETUP cycle on the bench clock");
+        $display("cosim: %.3f ns: last SETUP cycle reached on the bench clock", $realtime / 1000.0);
+
+        if ($time < HANDOVER_PS) #(HANDOVER_PS - $time);
+        wait (clk_div8 === 1'b0);
+        if (!setup_done())
+            $display("cosim: error: the logic left its last SETUP cycle before the handover");
+        preroll = 1'b0;
+        $display("cosim: %.3f ns: logic clocked by clk_div8", $realtime / 1000.0);
     end
 
     // Every output must be a defined level once the logic leaves reset.
