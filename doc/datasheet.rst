@@ -259,3 +259,61 @@ Every cold start at ss_125C_1v71 from 462 to 500 MHz fails (edges die at the
 operating point, or the lock is lost after it was declared), and every
 failed step has one end in that band. At ff_n40C_1v89 the bandwidth reaches
 11.7 % at 270 MHz on tap 10, above the 10 % limit.
+
+5. Static phase error
+=====================
+
+The static phase error before trim is the skew between ref and fb at the
+start gate's inputs at which the charge pump delivers no net charge in a
+reference cycle. The pfd_cp bench (benches/pfd_cp.sp) finds it on the
+schematics of the start gate, PFD, charge pump and loop capacitor at
+500 MHz and tt_027C_1v80. Two in_buffer receivers drive ref and fb from
+100 ohm sources with 100 ps edges, and each net carries a line_input, an
+edge detector input and 15 fF of wire, as in the macro. The replica bias
+sets vbp and vtop with the ten cell tails of the line on vbp. The pump runs
+at full current with code 3 (tap 6) on the loop capacitor, and vctrl is held
+at the lock voltage of 1.30 V through an ammeter whose current is integrated
+on 1 pF.
+
+Each trial starts in lock, with the hold released and both PFD sides idle,
+and reads the net charge over the third reference period. Trials at an fb
+lag of -30 and +30 ps give the first slope, and secant steps follow until
+the net charge is below 0.1 fC (about 0.8 ps), within six trials. A step
+keeps the previous slope when its last two trials lie within 5 ps, where
+the simulator's noise (up to 0.06 fC) would spoil a new one. The figure is
+the skew of the last trial less its residual charge over the slope, and a
+search that does not converge fails the run. The receivers' own mismatch
+is not part of the figure, because the skew is taken after them. At the
+nominal point the second reference period reads 0.9 ps off a run of 16
+periods, because the pump's trim loop settles for about two periods after
+the first edge, so the third period is used. Each run is one mismatch
+sample.
+
+The figures of one nominal run and of the 20 fixed-seed mismatch samples
+of the static_phase_error_mismatch row, from `signoff sim
+signoff/colvane.toml pfd_cp --corner tt_027C_1v80` with `--samples 0` and
+`--samples 20` on the schematics, are given in the table below. A
+negative offset means that fb leads ref at zero charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Nominal
+     - 20 samples
+   * - Offset at zero charge, range (ps)
+     - -17.0
+     - -40.3 to +0.1
+   * - Offset, mean and standard deviation (ps)
+     - -17.0
+     - -15.8 and 11.7
+   * - static_phase_error_ps, worst (limit 100)
+     - 17.0
+     - 40.3 (sample 18)
+   * - Pump gain, slope of the net charge (uA)
+     - 119.8
+     - 95.4 to 138.9
+
+A run of the bench takes about 12 CPU-seconds, most of it in three
+transients of 5.1 ns each.

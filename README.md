@@ -35,7 +35,9 @@ The loop figures come from a whole `signoff run signoff/colvane.toml`
 extracted layout, with the logic in the transistor run (d_cosim). The loop
 runs at 500 MHz from the tap and code that the bench's DETECT and VERIFY
 runs chose, loaded through the register port with release_entry, with a
-100 ps phase step on the reference. locked is the logic's own output, 1 only
+100 ps phase step on the reference. The logic's reset and its first SETUP
+cycles run on the co-simulation wrapper's own clock, and the logic enters
+RELEASE on the macro's first clk_div8 edge after 10 ns. locked is the logic's own output, 1 only
 if lock was declared and held to the end. The model figures come from the
 same whole run (bench model: the characterisation of every block at the
 corner, then `colvane-model sweep`). Every row not met stands on
