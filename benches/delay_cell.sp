@@ -24,13 +24,13 @@ Xinput in a0p a0n vdd 0 line_input
 Xdrive a0p a0n a1p a1n vctrl vbp vdd 0 delay_cell
 Xdut   a1p a1n a2p a2n vctrl vbp vddc 0 delay_cell
 Xnext  a2p a2n a3p a3n vctrl vbp vdd 0 delay_cell
-Xconv1 a1p a1n out1 lat1 vdd 0 tap_convert
+Xconv1 a1p a1n out1 lat1 vbp vdd 0 tap_convert
 Cwout1 out1 0 10f
 Cwlat1 lat1 0 10f
-Xconv2 a2p a2n out2 lat2 vdd 0 tap_convert
+Xconv2 a2p a2n out2 lat2 vbp vdd 0 tap_convert
 Cwout2 out2 0 10f
 Cwlat2 lat2 0 10f
-Xconv3 a3p a3n out3 lat3 vdd 0 tap_convert
+Xconv3 a3p a3n out3 lat3 vbp vdd 0 tap_convert
 Cwout3 out3 0 10f
 Cwlat3 lat3 0 10f
 Cw0p a0p 0 10f

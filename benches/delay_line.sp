@@ -30,34 +30,34 @@ Cwrail_lo rail_lo 0 10f
 * is the line alone; their outputs carry wire only
 Xline in tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10
 + tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 vctrl vbp vtop vdd 0 delay_line
-Xconv1  tp1 tn1 out1 lat1 vddt 0 tap_convert
+Xconv1  tp1 tn1 out1 lat1 vbp vddt 0 tap_convert
 Cwout1  out1 0 10f
 Cwlat1  lat1 0 10f
-Xconv2  tp2 tn2 out2 lat2 vddt 0 tap_convert
+Xconv2  tp2 tn2 out2 lat2 vbp vddt 0 tap_convert
 Cwout2  out2 0 10f
 Cwlat2  lat2 0 10f
-Xconv3  tp3 tn3 out3 lat3 vddt 0 tap_convert
+Xconv3  tp3 tn3 out3 lat3 vbp vddt 0 tap_convert
 Cwout3  out3 0 10f
 Cwlat3  lat3 0 10f
-Xconv4  tp4 tn4 out4 lat4 vddt 0 tap_convert
+Xconv4  tp4 tn4 out4 lat4 vbp vddt 0 tap_convert
 Cwout4  out4 0 10f
 Cwlat4  lat4 0 10f
-Xconv5  tp5 tn5 out5 lat5 vddt 0 tap_convert
+Xconv5  tp5 tn5 out5 lat5 vbp vddt 0 tap_convert
 Cwout5  out5 0 10f
 Cwlat5  lat5 0 10f
-Xconv6  tp6 tn6 out6 lat6 vddt 0 tap_convert
+Xconv6  tp6 tn6 out6 lat6 vbp vddt 0 tap_convert
 Cwout6  out6 0 10f
 Cwlat6  lat6 0 10f
-Xconv7  tp7 tn7 out7 lat7 vddt 0 tap_convert
+Xconv7  tp7 tn7 out7 lat7 vbp vddt 0 tap_convert
 Cwout7  out7 0 10f
 Cwlat7  lat7 0 10f
-Xconv8  tp8 tn8 out8 lat8 vddt 0 tap_convert
+Xconv8  tp8 tn8 out8 lat8 vbp vddt 0 tap_convert
 Cwout8  out8 0 10f
 Cwlat8  lat8 0 10f
-Xconv9  tp9 tn9 out9 lat9 vddt 0 tap_convert
+Xconv9  tp9 tn9 out9 lat9 vbp vddt 0 tap_convert
 Cwout9  out9 0 10f
 Cwlat9  lat9 0 10f
-Xconv10 tp10 tn10 out10 lat10 vddt 0 tap_convert
+Xconv10 tp10 tn10 out10 lat10 vbp vddt 0 tap_convert
 Cwout10 out10 0 10f
 Cwlat10 lat10 0 10f
 

@@ -9,6 +9,7 @@ in_buffer testbench
 .include ../circuits/edge_detect.sp
 .include ../circuits/div8.sp
 .include ../circuits/tap_convert.sp
+.include ../circuits/replica_bias.sp
 .include ../circuits/tap_mux.sp
 .include ../circuits/out_buffer.sp
 
@@ -41,7 +42,10 @@ Rtp tp_src tp 8k
 Rtn tn_src tn 8k
 Ctp tp vss 15f
 Ctn tn vss 15f
-Xconv tp tn ph7 lat7 vdd vss tap_convert
+* converter tail bias from a replica held at the line's control voltage
+Vctrl vctrl_bias 0 {vctrl}
+Xbias vctrl_bias vbp vtop vdd vss replica_bias
+Xconv tp tn ph7 lat7 vbp vdd vss tap_convert
 Cw_ph7  ph7  vss 15f
 Cw_lat7 lat7 vss 14f
 Xmux vss vss vss vss ph7 vss vss vss vss vss vss vss vdd vss vss vss mux_out vdd vss tap_mux

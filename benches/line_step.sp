@@ -29,16 +29,16 @@ Vctrl vctrl 0 1.0
 * ---------------------------------------------------------------
 Xline in tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10
 + tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 vctrl vbp vtop vdd 0 delay_line
-Xconv1  tp1  tn1  out1  lat1  vdd 0 tap_convert
-Xconv2  tp2  tn2  out2  lat2  vdd 0 tap_convert
-Xconv3  tp3  tn3  out3  lat3  vdd 0 tap_convert
-Xconv4  tp4  tn4  out4  lat4  vdd 0 tap_convert
-Xconv5  tp5  tn5  out5  lat5  vdd 0 tap_convert
-Xconv6  tp6  tn6  out6  lat6  vdd 0 tap_convert
-Xconv7  tp7  tn7  out7  lat7  vdd 0 tap_convert
-Xconv8  tp8  tn8  out8  lat8  vdd 0 tap_convert
-Xconv9  tp9  tn9  out9  lat9  vdd 0 tap_convert
-Xconv10 tp10 tn10 out10 lat10 vdd 0 tap_convert
+Xconv1  tp1  tn1  out1  lat1 vbp vdd 0 tap_convert
+Xconv2  tp2  tn2  out2  lat2 vbp vdd 0 tap_convert
+Xconv3  tp3  tn3  out3  lat3 vbp vdd 0 tap_convert
+Xconv4  tp4  tn4  out4  lat4 vbp vdd 0 tap_convert
+Xconv5  tp5  tn5  out5  lat5 vbp vdd 0 tap_convert
+Xconv6  tp6  tn6  out6  lat6 vbp vdd 0 tap_convert
+Xconv7  tp7  tn7  out7  lat7 vbp vdd 0 tap_convert
+Xconv8  tp8  tn8  out8  lat8 vbp vdd 0 tap_convert
+Xconv9  tp9  tn9  out9  lat9 vbp vdd 0 tap_convert
+Xconv10 tp10 tn10 out10 lat10 vbp vdd 0 tap_convert
 Cwout1  out1  0 10f
 Cwout2  out2  0 10f
 Cwout3  out3  0 10f

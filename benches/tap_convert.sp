@@ -40,17 +40,18 @@ Xline ref tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tn1 tn2 tn3 tn4 tn5 tn6 tn7 t
 * Ten converters on one supply
 * ---------------------------------------------------------------
 * Tap 7 is measured. Its input current is sensed for the input load.
+* The tails take the line's own vbp, as in the macro.
 Vsense tp7 tp7_in 0
-Xconv1  tp1    tn1  mux1  lat1  vconv vss tap_convert
-Xconv2  tp2    tn2  mux2  lat2  vconv vss tap_convert
-Xconv3  tp3    tn3  mux3  lat3  vconv vss tap_convert
-Xconv4  tp4    tn4  mux4  lat4  vconv vss tap_convert
-Xconv5  tp5    tn5  mux5  lat5  vconv vss tap_convert
-Xconv6  tp6    tn6  mux6  lat6  vconv vss tap_convert
-Xconv7  tp7_in tn7  mux7  lat7  vconv vss tap_convert
-Xconv8  tp8    tn8  mux8  lat8  vconv vss tap_convert
-Xconv9  tp9    tn9  mux9  lat9  vconv vss tap_convert
-Xconv10 tp10   tn10 mux10 lat10 vconv vss tap_convert
+Xconv1  tp1    tn1  mux1  lat1 vbp vconv vss tap_convert
+Xconv2  tp2    tn2  mux2  lat2 vbp vconv vss tap_convert
+Xconv3  tp3    tn3  mux3  lat3 vbp vconv vss tap_convert
+Xconv4  tp4    tn4  mux4  lat4 vbp vconv vss tap_convert
+Xconv5  tp5    tn5  mux5  lat5 vbp vconv vss tap_convert
+Xconv6  tp6    tn6  mux6  lat6 vbp vconv vss tap_convert
+Xconv7  tp7_in tn7  mux7  lat7 vbp vconv vss tap_convert
+Xconv8  tp8    tn8  mux8  lat8 vbp vconv vss tap_convert
+Xconv9  tp9    tn9  mux9  lat9 vbp vconv vss tap_convert
+Xconv10 tp10   tn10 mux10 lat10 vbp vconv vss tap_convert
 
 * ---------------------------------------------------------------
 * Mux with tap 7 selected, spine driver and spine

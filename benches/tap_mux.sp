@@ -4,6 +4,7 @@ tap_mux testbench
 * ---------------------------------------------------------------
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include ../circuits/tap_convert.sp
+.include ../circuits/replica_bias.sp
 .include ../circuits/tap_mux.sp
 .include ../circuits/out_buffer.sp
 .include ../circuits/in_buffer.sp
@@ -41,7 +42,10 @@ Rp sp tp 8k
 Rn sn tn 8k
 Cp tp vss 15f
 Cn tn vss 15f
-Xconv tp tn ph lat vdd vss tap_convert
+* converter tail bias from a replica held at the line's control voltage
+Vctrl vctrl_bias 0 {vctrl}
+Xbias vctrl_bias vbp vtop vdd vss replica_bias
+Xconv tp tn ph lat vbp vdd vss tap_convert
 Clat lat vss 14f
 Cw ph vss 15f
 .ends tap_mux_bench_tap

@@ -15,16 +15,16 @@ xaux_buf  ref_in   ref_aux vdd vss in_buffer
 * line, taps and converters
 xline ref tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10
 + vctrl vbp vtop vdd vss delay_line
-xconv1  tp1  tn1  mux1  lat1  vdd vss tap_convert
-xconv2  tp2  tn2  mux2  lat2  vdd vss tap_convert
-xconv3  tp3  tn3  mux3  lat3  vdd vss tap_convert
-xconv4  tp4  tn4  mux4  lat4  vdd vss tap_convert
-xconv5  tp5  tn5  mux5  lat5  vdd vss tap_convert
-xconv6  tp6  tn6  mux6  lat6  vdd vss tap_convert
-xconv7  tp7  tn7  mux7  lat7  vdd vss tap_convert
-xconv8  tp8  tn8  mux8  lat8  vdd vss tap_convert
-xconv9  tp9  tn9  mux9  lat9  vdd vss tap_convert
-xconv10 tp10 tn10 mux10 lat10 vdd vss tap_convert
+xconv1  tp1  tn1  mux1  lat1 vbp vdd vss tap_convert
+xconv2  tp2  tn2  mux2  lat2 vbp vdd vss tap_convert
+xconv3  tp3  tn3  mux3  lat3 vbp vdd vss tap_convert
+xconv4  tp4  tn4  mux4  lat4 vbp vdd vss tap_convert
+xconv5  tp5  tn5  mux5  lat5 vbp vdd vss tap_convert
+xconv6  tp6  tn6  mux6  lat6 vbp vdd vss tap_convert
+xconv7  tp7  tn7  mux7  lat7 vbp vdd vss tap_convert
+xconv8  tp8  tn8  mux8  lat8 vbp vdd vss tap_convert
+xconv9  tp9  tn9  mux9  lat9 vbp vdd vss tap_convert
+xconv10 tp10 tn10 mux10 lat10 vbp vdd vss tap_convert
 
 * selected tap to the spine
 xmux mux3 mux4 mux5 mux6 mux7 mux8 mux9 mux10 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10

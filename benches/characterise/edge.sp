@@ -38,7 +38,10 @@ Rtp     tp_source tp 8k
 Rtn     tn_source tn 8k
 Ctp     tp 0 15f
 Ctn     tn 0 15f
-Xconv   tp tn mux@FLIP_TAP@ lat@FLIP_TAP@ vdd 0 tap_convert
+* The converter's tail takes vbp from a replica bias held at vtop.
+Vctrl   vctrl 0 @VTOP@
+Xbias   vctrl vbp vtop vdd 0 replica_bias
+Xconv   tp tn mux@FLIP_TAP@ lat@FLIP_TAP@ vbp vdd 0 tap_convert
 Xleg    mux@FLIP_TAP@ 0 leg_out vdd 0 tap_mux_leg
 
 * ---------------------------------------------------------------

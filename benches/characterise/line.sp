@@ -26,16 +26,16 @@ Xaux   ref_in ref_aux vdd 0 in_buffer
 Vctrl  vctrl 0 1.2
 Xline  ref tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10
 + vctrl vbp vtop vdd 0 delay_line
-Xconv1  tp1  tn1  mux1  lat1  vdd 0 tap_convert
-Xconv2  tp2  tn2  mux2  lat2  vdd 0 tap_convert
-Xconv3  tp3  tn3  mux3  lat3  vdd 0 tap_convert
-Xconv4  tp4  tn4  mux4  lat4  vdd 0 tap_convert
-Xconv5  tp5  tn5  mux5  lat5  vdd 0 tap_convert
-Xconv6  tp6  tn6  mux6  lat6  vdd 0 tap_convert
-Xconv7  tp7  tn7  mux7  lat7  vdd 0 tap_convert
-Xconv8  tp8  tn8  mux8  lat8  vdd 0 tap_convert
-Xconv9  tp9  tn9  mux9  lat9  vdd 0 tap_convert
-Xconv10 tp10 tn10 mux10 lat10 vdd 0 tap_convert
+Xconv1  tp1  tn1  mux1  lat1 vbp vdd 0 tap_convert
+Xconv2  tp2  tn2  mux2  lat2 vbp vdd 0 tap_convert
+Xconv3  tp3  tn3  mux3  lat3 vbp vdd 0 tap_convert
+Xconv4  tp4  tn4  mux4  lat4 vbp vdd 0 tap_convert
+Xconv5  tp5  tn5  mux5  lat5 vbp vdd 0 tap_convert
+Xconv6  tp6  tn6  mux6  lat6 vbp vdd 0 tap_convert
+Xconv7  tp7  tn7  mux7  lat7 vbp vdd 0 tap_convert
+Xconv8  tp8  tn8  mux8  lat8 vbp vdd 0 tap_convert
+Xconv9  tp9  tn9  mux9  lat9 vbp vdd 0 tap_convert
+Xconv10 tp10 tn10 mux10 lat10 vbp vdd 0 tap_convert
 Xrefdum ref vdd ref_dummy_y vdd 0 edge_detect_nandin
 
 * macro wire estimates
@@ -252,7 +252,8 @@ while phase lt 2
   * delay at zero margin, interpolated between the bracket's ends, or
   * the passing end's delay where the failing end has lost its edges.
   * The search takes @SLOW_STEPS@ runs at 500 and 250 MHz and one less
-  * at 375 MHz, which lies between them.
+  * at 375 MHz, which lies between them, and up to four more while the
+  * limit is not bracketed.
   if phase eq 0
     let steps = 0
     let target = 0.18
@@ -303,7 +304,7 @@ while phase lt 2
       let jump = 0.04
 
       let s = 0
-      while s lt steps
+      while s lt steps + 4
         alter vctrl dc = $&v_try
         tran 5p $&stop 0 $&max_step
         let d3 = v(tp3) - v(tn3)
@@ -402,6 +403,9 @@ while phase lt 2
           end
         end
         let s = s + 1
+        if s ge steps and have_pass gt 0 and have_fail gt 0
+          break
+        end
       end
 
       if have_pass eq 0 or have_fail eq 0

@@ -24,16 +24,16 @@ Xaux   ref_in ref_aux vdd 0 in_buffer
 Vctrl  vctrl 0 1.2
 Xline  ref tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10
 + vctrl vbp vtop vdd 0 delay_line
-Xconv1  tp1  tn1  mux1  lat1  vdd 0 tap_convert
-Xconv2  tp2  tn2  mux2  lat2  vdd 0 tap_convert
-Xconv3  tp3  tn3  mux3  lat3  vdd 0 tap_convert
-Xconv4  tp4  tn4  mux4  lat4  vdd 0 tap_convert
-Xconv5  tp5  tn5  mux5  lat5  vdd 0 tap_convert
-Xconv6  tp6  tn6  mux6  lat6  vdd 0 tap_convert
-Xconv7  tp7  tn7  mux7  lat7  vdd 0 tap_convert
-Xconv8  tp8  tn8  mux8  lat8  vdd 0 tap_convert
-Xconv9  tp9  tn9  mux9  lat9  vdd 0 tap_convert
-Xconv10 tp10 tn10 mux10 lat10 vdd 0 tap_convert
+Xconv1  tp1  tn1  mux1  lat1 vbp vdd 0 tap_convert
+Xconv2  tp2  tn2  mux2  lat2 vbp vdd 0 tap_convert
+Xconv3  tp3  tn3  mux3  lat3 vbp vdd 0 tap_convert
+Xconv4  tp4  tn4  mux4  lat4 vbp vdd 0 tap_convert
+Xconv5  tp5  tn5  mux5  lat5 vbp vdd 0 tap_convert
+Xconv6  tp6  tn6  mux6  lat6 vbp vdd 0 tap_convert
+Xconv7  tp7  tn7  mux7  lat7 vbp vdd 0 tap_convert
+Xconv8  tp8  tn8  mux8  lat8 vbp vdd 0 tap_convert
+Xconv9  tp9  tn9  mux9  lat9 vbp vdd 0 tap_convert
+Xconv10 tp10 tn10 mux10 lat10 vbp vdd 0 tap_convert
 @SELECT@
 Xmux   mux3 mux4 mux5 mux6 mux7 mux8 mux9 mux10 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + mux_out vdd 0 tap_mux
