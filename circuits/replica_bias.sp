@@ -21,16 +21,19 @@ Xrepctl  rep vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1
 * ---------------------------------------------------------------
 * Servo amplifier: rep against vctrl
 * ---------------------------------------------------------------
-Xamptail ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirrors the reference current
-Xampref  ampdio vctrl ampsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt so vctrl near V_lo still fits
-Xamprep  ampout rep ampsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches Xampref
-Xampdio  ampdio ampdio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt keeps the pair out of triode at vtop
-Xampmir  ampout ampdio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches Xampdio
-Xampcomp ampout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; dominant pole of the servo loop
-
-* vbp driver, a diode that mirrors onto every tail
-Xvbpsink vbp ampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes ampout to about 1.2 V at full current
-Xvbpdio  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58  ; a quarter of a tail
+* The amplifier's mirrors drive vbp straight, so the tail gates on vbp
+* are the servo's only slow pole and it settles like a single RC. A
+* second gain stage or a diode on vbp added a pole near the loop's own
+* time constant, and the loop then oscillated with the servo.
+Xamptail ampsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1.5 x the reference current, servo settles in about 1 ns
+Xamprep  ampa rep ampsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt so vctrl near V_lo still fits
+Xampref  ampb vctrl ampsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches Xamprep
+Xampdioa ampa ampa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt keeps the pair out of triode at vtop
+Xampdiob ampb ampb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches Xampdioa
+Xampup   vbp ampa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; mirror gain 1, more gain rings with the inner poles
+Xampturn ampn ampb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; turns side b down to the sink
+Xampdion ampn ampn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; short, so this inner pole stays fast
+Xampdown vbp ampn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sinks as much as Xampup sources
 Xkeep    vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; start-up, keeps vbp below vdd
 
 * ---------------------------------------------------------------
