@@ -7,3 +7,5 @@ The mirror output swings from 0 V to the tail voltage, about 1.6 V, and a tail o
 Doubling the tail current saves only 30 to 40 ps and costs 0.3 mW. The outputs and their routes alone (mux gate, 15 fF route, latch pin, 10 fF route) take about 0.55 mW for ten at 500 MHz, so the power budget leaves about 20 uA of bias per converter. The following were tried at the same power and were slower: a push-pull mirror output, diode loads with cross-coupled pairs, a continuous-time latch fed by the pair, a keeper on the mirror node and diode clamps on it.
 
 Meeting 120 ps needs either about three times the bias current, which would take the ten converters to about 2 mW, or a bias input so that a tail current source can replace the triode device. Until the budgets are settled the converter delay must be carried in the fixed delay t_f.
+
+Fixed by a bias input: the converter's tail is now half a cell tail on the line's vbp, with a three-stage taper to out and lat (doc/notes/tap-convert-tail-bias.md). t_f is 606, 775 and 486 ps at tt, ss and ff, and the ten converters draw 1.76 mW at tt.

@@ -9,4 +9,6 @@ downward DC sweep of vctrl. rail_lo trips at 943, 935 and 931 mV at tt, ss and
 ff, so at ff it sits about 70 mV above the load copy's 864 mV, and t_max there
 falls to 309 ps against 400. The detector's reference current comes from a
 resistor off vdd, which does not follow the load's threshold at the cold,
-fast corner. This is open.
+fast corner.
+
+Fixed by feeding the load copy from a constant-gm current instead of the resistor (doc/notes/rail-lo-tracking-reference.md). rail_lo now trips at 901, 950 and 864 mV at tt, ss and ff, and t_max at ff is 430 ps in the characterisation of the model bench.

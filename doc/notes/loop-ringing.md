@@ -25,3 +25,5 @@ Not fixed yet. The fixes to try are a soft-to-full change that leaves the
 units' gate nodes undisturbed, and a faster vbp path (more current in the vbp
 diode and a wider servo bandwidth), so that the bias settles well inside one
 loop time constant.
+
+The element was found by runs in which each servo's output was held (doc/notes/loop-oscillation-diagnosis.md): the replica-bias servo, whose second pole lay near the loop's own time constant. The servo is now one stage (doc/notes/loop-oscillation-replica-servo.md), and the pump's units stay on in soft mode (doc/notes/loop-oscillation-pump-handover.md).
