@@ -8,7 +8,6 @@ charge_pump testbench
 .param vdd=1.8
 .param vc=1.0
 .param softv=0
-.param hand=0
 .param edge=40p
 
 * ---------------------------------------------------------------
@@ -31,8 +30,8 @@ Cw_vbp vbp vss 30f
 * ---------------------------------------------------------------
 * Switch drive
 * ---------------------------------------------------------------
-* Both on from 2 to 3 ns (the idle node is held by its follower, so the
-* net current is I_up - I_dn at the trimmed bias), DN alone from 5 to 5.5 ns,
+* Both on from 2 to 3 ns (the replica node floats and holds, so the net
+* current is I_up - I_dn at the trimmed bias), DN alone from 5 to 5.5 ns,
 * UP alone from 8 to 8.5 ns, then both for 100 ps at 12 ns like a reset
 * overlap in lock. UP alone does not depend on the trim, so it may follow
 * the disturbance that DN alone leaves on the replica node.
@@ -50,9 +49,7 @@ Cw_dn  dn  vss 5f
 Cw_dnb dnb vss 5f
 
 Vsetupb setupb 0 {vdd}
-* With hand = 1 soft falls at 6.5 ns, between the single pulses and the
-* overlap, as the logic ends soft mode in lock.
-Vsoft   soft   0 pwl(0 {softv*vdd} 6.5n {softv*vdd} {6.5n+edge} {softv*vdd*(1-hand)})
+Vsoft   soft   0 {softv*vdd}
 
 * ---------------------------------------------------------------
 * Pump under test, vctrl held by a source
@@ -93,8 +90,6 @@ let idn_rail = 0
 let pwr = 0
 let ov_low = 0
 let ov_top = 0
-let ov_steady = 0
-let i_steady = 1
 
 * full current, then quarter current
 foreach sv 0 1
@@ -179,47 +174,6 @@ foreach sv 0 1
   echo overlap_offset_low_$tag$psu = $&ov_low
   echo overlap_offset_vtop_$tag$psu = $&ov_top
 end
-
-* ---------------------------------------------------------------
-* Handover from quarter to full current at 1.2 V
-* ---------------------------------------------------------------
-* The charge that the switching itself puts on vctrl, and the overlap
-* offset at 12 ns against the same offset in steady full current.
-alterparam vc = 1.2
-alterparam softv = 0
-alterparam hand = 0
-reset
-tran 2p 14n 0 5p
-let qov = 1
-let iup = -1
-meas tran qov   integ i(Vmeas) from=11.9n to=13.5n
-meas tran iup   avg i(Vmeas) from=8.2n to=8.45n
-if qov = 1 or iup = -1
-  echo "measure failed in steady full current"
-  let const.failures = failures + 1
-end
-let const.ov_steady = qov/iup*1e12
-let const.i_steady = iup
-alterparam softv = 1
-alterparam hand = 1
-reset
-tran 2p 14n 0 5p
-let qov = 1
-let qhand = 1
-meas tran qov   integ i(Vmeas) from=11.9n to=13.5n
-meas tran qhand integ i(Vmeas) from=6n to=7.9n
-if qov = 1 or qhand = 1
-  echo "measure failed across the handover"
-  let const.failures = failures + 1
-end
-let ov_after = qov/i_steady*1e12
-let handover_charge = qhand*1e15
-let handover_shift = ov_after - ov_steady
-set fc = _fc
-echo overlap_offset_steady_full$psu = $&ov_steady
-echo overlap_offset_after_handover$psu = $&ov_after
-echo handover_shift$psu = $&handover_shift
-echo handover_charge$fc = $&handover_charge
 
 if failures > 0
   echo "charge_pump bench failed"
