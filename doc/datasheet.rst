@@ -154,7 +154,7 @@ writes requests one more restart.
 The table below gives the range figures of the schematic line at each
 corner, as the model bench prints them. Every figure comes from the block
 benches of benches/characterise.sh, run inside the model bench of a whole
-`signoff run signoff/colvane.toml` of commit b1897d8 on a clean clone and
+`signoff run signoff/colvane.toml` of commit 40b6010 on a clean clone and
 read by `colvane-model sweep`, on the
 schematics with estimated wire loads. No figure here comes from an
 extracted layout. t_f is the fixed path (in_buffer, line_input, tap_convert,
@@ -171,34 +171,32 @@ t_slow(f) the slowest cell delay that still carries full-swing edges at f.
      - tt_027C_1v80
      - ff_n40C_1v89
    * - t_f (ps)
-     - 1046.7
-     - 814.4
-     - 633.8
+     - 774.4
+     - 607.4
+     - 486.8
    * - t_min at vtop, 250 / 500 MHz (ps)
-     - 257.3 / 243.4
-     - 160.0 / 156.8
-     - 101.6 / 100.8
+     - 267.0 / 250.2
+     - 164.9 / 163.3
+     - 104.8 / 104.5
    * - t_max (ps)
-     - 602.6
-     - 435.5
-     - 306.0
+     - 576.3
+     - 509.0
+     - 430.8
    * - t_slow at 250 / 375 / 500 MHz (ps)
-     - 715.6 / 457.7 / 311.0
-     - 724.1 / 480.8 / 361.2
-     - 657.5 / 463.7 / 350.7
+     - 771.7 / 488.6 / 314.4
+     - 760.4 / 491.7 / 371.0
+     - 714.1 / 466.5 / 356.2
    * - Tap at 250 / 500 MHz
-     - 10 / none
-     - 10 / 6
+     - 10 / 4
+     - 10 / 7
      - 10 / 10
 
 A tap k below 6 is safe at the frequency where tap k + 1 is just rejected
 only if its need, t_min (k + 1)/k + t_gv/k, lies below t_slow there. At
-ss_125C_1v71 tap 4 needs 344.8 ps against a t_slow of 414.0 ps at its
-boundary (412 MHz), and tap 5 needs 328.2 ps against 463.7 ps. Tap 4 is
-rejected at 500 MHz, and from 462 to 500 MHz tap 3 would need cells slower
-than t_slow, so the model finds no lock there. At ff_n40C_1v89 t_max is
-306 ps against the 400 ps that the range budget asks for, and the loop locks
-at 250 MHz only 30 mV above the rail_lo trip.
+ss_125C_1v71 tap 4 needs 350.7 ps against a t_slow of 371.1 ps at its
+boundary (459 MHz), and tap 5 needs 335.3 ps against 442.6 ps, so tap 4
+holds up to 500 MHz. At ff_n40C_1v89 t_max is 430.8 ps, above the 400 ps
+that the range budget asks for.
 
 4. Model
 ========
@@ -239,26 +237,25 @@ same runs as the range table.
      - tt_027C_1v80
      - ff_n40C_1v89
    * - false_locks (cold starts, 250 to 500 MHz, 1 MHz grid)
-     - 39
+     - 0
      - 0
      - 0
    * - relock_failures (steps of the 5 MHz grid and across boundaries)
-     - 671 of 2562
-     - 0 of 2558
+     - 0 of 2562
+     - 0 of 2556
      - 0 of 2550
    * - lock_cycles from reset (from startb)
-     - 501 (501)
-     - 234 (97)
+     - 234 (81)
+     - 218 (97)
      - 186 (97)
    * - Bandwidth, least and greatest (% of fref)
-     - 3.05 / 4.07
-     - 3.52 / 6.86
-     - 4.68 / 11.72
+     - 3.29 / 4.21
+     - 3.88 / 6.86
+     - 5.26 / 12.31
 
-Every cold start at ss_125C_1v71 from 462 to 500 MHz fails (edges die at the
-operating point, or the lock is lost after it was declared), and every
-failed step has one end in that band. At ff_n40C_1v89 the bandwidth reaches
-11.7 % at 270 MHz on tap 10, above the 10 % limit.
+Every cold start and every step locks at one period at each corner. At
+ff_n40C_1v89 the bandwidth reaches 12.3 % on tap 10 at 255 MHz, above the
+10 % limit.
 
 5. Static phase error
 =====================
@@ -292,7 +289,8 @@ sample.
 The figures of one nominal run and of the 20 fixed-seed mismatch samples
 of the static_phase_error_mismatch row, from `signoff sim
 signoff/colvane.toml pfd_cp --corner tt_027C_1v80` with `--samples 0` and
-`--samples 20` on the schematics, are given in the table below. A
+`--samples 20` on the schematics of commit 40b6010, are given in the table
+below. A
 negative offset means that fb leads ref at zero charge.
 
 .. list-table::
@@ -304,16 +302,16 @@ negative offset means that fb leads ref at zero charge.
      - 20 samples
    * - Offset at zero charge, range (ps)
      - -17.0
-     - -40.3 to +0.1
+     - -40.4 to +0.1
    * - Offset, mean and standard deviation (ps)
      - -17.0
-     - -15.8 and 11.7
+     - -15.7 and 11.7
    * - static_phase_error_ps, worst (limit 100)
      - 17.0
-     - 40.3 (sample 18)
+     - 40.4 (sample 18)
    * - Pump gain, slope of the net charge (uA)
-     - 119.8
-     - 95.4 to 138.9
+     - 120.0
+     - 96.4 to 143.7
 
 A run of the bench takes about 12 CPU-seconds, most of it in three
 transients of 5.1 ns each.

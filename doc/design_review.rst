@@ -367,3 +367,67 @@ benches/logic.sh (bench logic). Each result is given as run, a miss too.
        vctrl near the rail_lo trip, so the loss comes by rail_lo and the
        second restart on the same tap raises no_fit
        (doc/notes/logic-bench-no-fit-below-range.md).
+
+4. Results of the corner repairs
+================================
+
+The loop and model figures below come from a whole `signoff run
+signoff/colvane.toml` of commit 40b6010 on a clean clone (benches loop and
+model at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89), on the schematics with
+estimated wire loads. The block figures come from `signoff sim
+signoff/colvane.toml BENCH --corner CORNER` on the same circuits, with
+`--samples 6` where mismatch is named. Each result is given as run, a miss
+too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Item
+     - Testbench and corner
+     - Result
+   * - R7
+     - in_buffer, tt, ss, ff
+     - The receivers differ by 1.86, 5.8 and 5.5 ps, a miss at ss and ff. A
+       four-stage receiver gave 2.39, 2.46 and 2.86 ps but added 60 to 77 ps
+       to t_f and was not taken (doc/notes/receivers-four-stage-attempt.md).
+   * - R10
+     - Loop deck at ss with each servo output held in turn; replica_bias
+       and loop at tt, ss, ff
+     - Holding vbp removed the oscillation (dj 1.7 ps against 120.5), and
+       holding the pump's bias did not, so the replica-bias servo was the
+       element. The one-stage servo settles vbp within 1.15, 1.58 and
+       0.86 ns at tt, ss and ff. The loop's final-window spread is 0.38 ps
+       at tt and 0.44 ps at ss.
+   * - R11
+     - characterise (path deck), tt, ss, ff
+     - With the tap converters biased from vbp, t_f is 607.4, 774.4 and
+       486.8 ps, inside about 600 ps at tt and at most 950 ps at ss. The ten
+       converters draw 1.76 mW at tt against a 1.2 mW share, a miss that
+       stands on signoff/pending.
+   * - R12
+     - characterise and rail_detect, tt, ss, ff, six mismatch samples
+     - rail_lo's reference is a load copy fed from a constant-gm current.
+       t_max is 509.0, 576.3 and 430.8 ps, at least 400 ps at ff. Six
+       samples move the trip by -19 to +45 mV, so one ff sample's t_max
+       falls under 400 ps and one ss sample trips below the vctrl where
+       edges die at 250 MHz: a miss on signoff/pending.
+   * - R13, R17
+     - model sweep, tt, ss, ff
+     - At ss tap 4 fits at 500 MHz, and at its boundary (459 MHz) it needs
+       350.7 ps against a t_slow of 371.1 ps. Tap 5 needs 335.3 ps against
+       442.6 ps. No cold start or step fails at any corner.
+   * - R14
+     - loop, tt, ss
+     - soft_error_ps is -37.3 ps at tt and -60.6 ps at ss, and the handover
+       moves the latency by 67.4 and 97.4 ps: a miss. A reworked pump cut
+       the handover shift in its own bench to 5 to 6 ps but gave 108.7 ps in
+       the pfd_cp mismatch bench and was not taken
+       (doc/notes/pump-rework-mismatch.md).
+   * - R18
+     - model sweep, tt, ss, ff
+     - With an edge beyond t_slow counted as dead, every step of the 5 MHz
+       grid and across the tap boundaries relocks at one period.
+   * - R20
+     - loop_250_ff
+     - Not built; it stands on signoff/pending.

@@ -31,7 +31,7 @@ can only grow towards one period.
 ## 2. Results
 
 The loop figures come from a whole `signoff run signoff/colvane.toml`
-(bench loop) of commit b1897d8 on a clean clone. They are on the schematics of every block with estimated wire loads and no
+(bench loop) of commit 40b6010 on a clean clone. They are on the schematics of every block with estimated wire loads and no
 extracted layout, with the logic in the transistor run (d_cosim). The loop
 runs at 500 MHz from the tap and code that the bench's DETECT and VERIFY
 runs chose, loaded through the register port with release_entry, with a
@@ -42,24 +42,27 @@ if lock was declared and held to the end. The model figures come from the
 same whole run (bench model: the characterisation of every block at the
 corner, then `colvane-model sweep`). Every row not met stands on
 signoff/pending with its reason, and so does every part that is not built
-yet (the logic's flow, the jitter, mismatch and ripple benches, the drawn
-line, loop_250_ff, and two faults). The logic rows come from the same run
-(bench logic).
+yet (the logic's flow, the jitter and ripple benches, the drawn line,
+loop_250_ff, and the layout fault). The logic rows and the mismatch row come
+from the same run (benches logic and pfd_cp). deterministic_jitter is met on
+the schematic line; the specification judges it on the extracted line, which
+is not drawn yet.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
 | lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
 | one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps, schematic) | at most 60 | 19.9 | 24.8 | 4.8 | met |
-| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 21.8 | 120.5 | 7.6 | open: oscillation after soft mode (R10), line not drawn |
-| power (mW, schematic) | at most 8, tt | 6.25 | 4.77 | 7.86 | met |
-| model_agreement (%, model against schematic) | at most 20 | 93.3 | none | 43.2 | open: the transistor settling holds the R10 ringing; the model does not lock at ss 500 MHz |
-| lock_range_model (false locks, model) | 0 | 0 | 39 | 0 | open at ss, 462 to 500 MHz |
-| relock_steps_model (failures, model) | 0 | 0 | 671 | 0 | open at ss |
-| lock_time (cycles from reset, model) | at most 500 | 234 | 501 | 186 | open at ss |
-| bandwidth_low (% of fref, model) | at least 2.5 | 3.52 | 3.05 | 4.68 | met |
-| bandwidth_high (% of fref, model) | at most 10 | 6.86 | 4.07 | 11.72 | open at ff |
+| static_phase_error (ps, schematic) | at most 60 | 17.7 | 22.0 | 1.8 | met |
+| static_phase_error_mismatch (ps, schematic, 20 samples) | at most 100 | 40.4 | | | met |
+| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 0.38 | 0.44 | 0.69 | met on the schematic line |
+| power (mW, schematic) | at most 8, tt | 7.04 | 5.42 | 8.32 | met |
+| model_agreement (%, model against schematic) | at most 20 | 23.8 | 298.4 | 4.1 | open at tt and ss: the transistor loop settles faster than the model |
+| lock_range_model (false locks, model) | 0 | 0 | 0 | 0 | met |
+| relock_steps_model (failures, model) | 0 | 0 | 0 | 0 | met |
+| lock_time (cycles from reset, model) | at most 500 | 218 | 234 | 186 | met |
+| bandwidth_low (% of fref, model) | at least 2.5 | 3.88 | 3.29 | 5.26 | met |
+| bandwidth_high (% of fref, model) | at most 10 | 6.86 | 4.21 | 12.31 | open at ff |
 | logic_bench (failures, logic on the model) | 0 | 0 | | | met |
 | logic_no_fit (model) | 1 | 1 | | | met |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
@@ -68,12 +71,12 @@ The loop bench also reports the figures below, which no row holds.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Tap and capacitor code | 6, 3 | 3, 0 | 10, 7 |
+| Tap and capacitor code | 7, 4 | 4, 1 | 10, 7 |
 | First pulse after release | DOWN | DOWN | DOWN |
 | Lock declared after release (ns) | 160 | 128 | 160 |
-| Soft-mode error before the handover (ps) | -40.9 | -74.3 | -21.6 |
-| Largest error after the handover (ps) | 79.6 | 169.1 | 58.9 |
-| Lock vctrl and vtop (mV) | 1300, 1449 | 1218, 1377 | 1294, 1521 |
+| Soft-mode error before the handover (ps) | -37.3 | -60.6 | -21.1 |
+| Largest error after the handover (ps) | 67.4 | 97.4 | 67.4 |
+| Lock vctrl and vtop (mV) | 1325, 1449 | 1258, 1377 | 1264, 1521 |
 
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
