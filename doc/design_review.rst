@@ -431,3 +431,9 @@ too.
    * - R20
      - loop_250_ff
      - Not built; it stands on signoff/pending.
+   * - R22
+     - .ci/run on a clean clone, 8 cores
+     - The run of 40b6010 took 60.6 minutes and 159.5 CPU-minutes, over the
+       150 CPU-minute budget. The loop bench took 39.2, 31.5 and 53.1
+       minutes at tt, ss and ff, the model bench 4.4 to 6.2, and the faults
+       6.2 minutes of wall time. The miss stands on signoff/pending.

@@ -10,3 +10,5 @@ Tried, with the run that showed each result:
 5. The logic's reset and its first SETUP cycles run on the co-simulation wrapper's own clock before the macro's first clk_div8 edges, and the wrapper hands the logic to clk_div8 while it is low, so RELEASE still starts on the macro's own clock edge (18.5 ns at tt instead of 114.5 ns). The phase step moved from 332 to 216 ns, about 40 ns after lock at tt and ff (60 ns before), and the run from 402 to 286 ns. vctrl at the release was 1.1 mV from its value after the full SETUP at tt (1453.9 against 1455.0 mV).
 
 The tt loop simulation took 33 minutes in the CI run of 536e8c3 and 39 minutes in that of b1897d8 with the same number of time points. Eight copies of a 30 ns loop deck run at once took 131 to 140 s each against 101 to 120 s for one alone, so part of the spread is the load of the other benches.
+
+The whole .ci/run of 40b6010 on a clean clone took 60.6 minutes and 159.5 CPU-minutes on 8 cores, with about 34 000 time points in the tt loop. Its first 15 minutes shared the machine with one other loop simulation. The pfd_cp bench and its fault came in with it (about 10 CPU-minutes), so the budget is still missed by about 10 CPU-minutes. Open.
