@@ -35,29 +35,30 @@ Vs10 s10 0 {sel10*vdd}
 * ---------------------------------------------------------------
 * Every tap edge comes 150 ps after the one before, as along the line
 * at vtop. Each tap sees 8 kohm and a next-cell gate load.
-.subckt tap_mux_bench_tap ph vdd vss vctrl=1.3 td=0
+.subckt tap_mux_bench_tap ph vbp vdd vss vctrl=1.3 td=0
 Vp sp 0 pulse(0 {vctrl} {td} 150p 150p 850p 2n)
 Vn sn 0 pulse({vctrl} 0 {td} 150p 150p 850p 2n)
 Rp sp tp 8k
 Rn sn tn 8k
 Cp tp vss 15f
 Cn tn vss 15f
-* converter tail bias from a replica held at the line's control voltage
-Vctrl vctrl_bias 0 {vctrl}
-Xbias vctrl_bias vbp vtop vdd vss replica_bias
 Xconv tp tn ph lat vbp vdd vss tap_convert
 Clat lat vss 14f
 Cw ph vss 15f
 .ends tap_mux_bench_tap
 
-Xtap3  ph3  vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.5n
-Xtap4  ph4  vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.65n
-Xtap5  ph5  vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.8n
-Xtap6  ph6  vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.95n
-Xtap7  ph7  vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.1n
-Xtap8  ph8  vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.25n
-Xtap9  ph9  vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.4n
-Xtap10 ph10 vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.55n
+* converter tail bias from one replica held at the line's control voltage
+Vctrl vctrl_bias 0 {vctrl}
+Xbias vctrl_bias vbp vtop vdd vss replica_bias
+
+Xtap3  ph3 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.5n
+Xtap4  ph4 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.65n
+Xtap5  ph5 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.8n
+Xtap6  ph6 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=0.95n
+Xtap7  ph7 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.1n
+Xtap8  ph8 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.25n
+Xtap9  ph9 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.4n
+Xtap10 ph10 vbp vdd vss tap_mux_bench_tap vctrl={vctrl} td=1.55n
 
 * ---------------------------------------------------------------
 * Mux, spine driver, spine and feedback receiver
