@@ -548,6 +548,16 @@ void whole_periods_rounds_to_nearest()
     CHECK_THROWS(whole_periods(2 * ns, -2 * ns), "period");
 }
 
+void largest_error_keeps_sign_in_both_orders()
+{
+    CHECK_NEAR(largest_error({2.03 * ns, 1.94 * ns, 2.01 * ns}, 2 * ns), -60 * ps, 1e-6 * ps);
+    CHECK_NEAR(largest_error({1.94 * ns, 2.03 * ns, 2.07 * ns}, 2 * ns), 70 * ps, 1e-6 * ps);
+    CHECK_NEAR(largest_error({2.07 * ns, 2.03 * ns, 1.94 * ns}, 2 * ns), 70 * ps, 1e-6 * ps);
+    CHECK_NEAR(largest_error({4.05 * ns, 4.01 * ns}, 2 * ns), 50 * ps, 1e-6 * ps);
+    CHECK_THROWS(largest_error({}, 2 * ns), "empty");
+    CHECK_THROWS(largest_error({2 * ns}, 0.0), "period");
+}
+
 void static_phase_error_has_sign_and_size()
 {
     CHECK_NEAR(static_phase_error({2.03 * ns, 2.05 * ns, 2.01 * ns}, 2 * ns), 30 * ps, 1e-6 * ps);
@@ -626,6 +636,7 @@ void command_measures_latency()
     CHECK(table["latency_periods"] == "1");
     CHECK_NEAR(figure(table, "static_phase_error_ps"), 37.0, 0.01);
     CHECK_NEAR(figure(table, "dj_pp_ps"), 3.0, 0.01);
+    CHECK_NEAR(figure(table, "largest_error_ps"), 38.5, 0.01);
     CHECK(table["edges"] == "10");
     CHECK(table.count("settling_ps") == 0);
 }
@@ -770,6 +781,7 @@ void tool_runs_on_ngspice_case()
                   "latency_periods = 1\n"
                   "static_phase_error_ps = 125.000\n"
                   "dj_pp_ps = 0.000\n"
+                  "largest_error_ps = 125.000\n"
                   "edges = 2\n");
 
     int failure = std::system((tool + " latency " + (scratch / "none.txt").string() +
@@ -818,6 +830,7 @@ int main(int argc, char** argv)
         {"latency_leaves_edges_in_flight", latency_leaves_edges_in_flight},
         {"whole_periods_rounds_to_nearest", whole_periods_rounds_to_nearest},
         {"static_phase_error_has_sign_and_size", static_phase_error_has_sign_and_size},
+        {"largest_error_keeps_sign_in_both_orders", largest_error_keeps_sign_in_both_orders},
         {"mean_and_peak_to_peak", mean_and_peak_to_peak},
         {"worst_picks_largest_magnitude", worst_picks_largest_magnitude},
         {"settling_index_finds_last_entry", settling_index_finds_last_entry},

@@ -162,6 +162,7 @@ void latency_command(const std::vector<std::string>& arguments, std::ostream& ou
     print_count(out, "latency_periods", whole_periods(average, period));
     print_ps(out, "static_phase_error_ps", static_phase_error(latency, period));
     print_ps(out, "dj_pp_ps", peak_to_peak(latency));
+    print_ps(out, "largest_error_ps", largest_error(latency, period));
     print_count(out, "edges", static_cast<long>(latency.size()));
     if (options.given("band"))
         print_ps(out, "settling_ps",

@@ -329,6 +329,16 @@ double static_phase_error(const std::vector<double>& latency, double period)
     return average - static_cast<double>(whole_periods(average, period)) * period;
 }
 
+double largest_error(const std::vector<double>& latency, double period)
+{
+    double periods = static_cast<double>(whole_periods(mean(latency), period)) * period;
+    double largest = 0.0;
+    for (double x : latency)
+        if (std::fabs(x - periods) > std::fabs(largest))
+            largest = x - periods;
+    return largest;
+}
+
 double peak_to_peak(const std::vector<double>& series)
 {
     if (series.empty())

@@ -74,6 +74,8 @@ long whole_periods(double latency, double period);
 double mean(const std::vector<double>& series);
 double static_phase_error(const std::vector<double>& latency, double period);
 double peak_to_peak(const std::vector<double>& series);
+// Error of largest magnitude against the window's whole-period count, with its sign
+double largest_error(const std::vector<double>& latency, double period);
 
 struct Worst {
     double value;
