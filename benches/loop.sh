@@ -408,23 +408,32 @@ if [ -n "$declared" ]; then
     soft_mode=$(latency "$(awk -v t="$handover" -v w="$soft_window" 'BEGIN { printf "%.6e", t - w }')" "$handover")
     soft_error_ps=$(field "$soft_mode" static_phase_error_ps)
     echo "soft_error_ps = $soft_error_ps"
+    echo "handover_to_lock_ns = $(awk -v h="$handover" -v d="$declared" 'BEGIN { printf "%.1f", (d - h) * 1e9 }')"
 
-    # One reference edge a call, the largest error kept with its sign
-    if awk -v h="$handover" -v s="$step" 'BEGIN { exit !(h < s) }'; then
-        excursion=""
-        for at in $(awk -v from="$handover" -v to="$step" -v t0="$first_edge" -v p="$period" 'BEGIN {
-                for (t = t0; t < to; t += p) if (t > from) printf "%.6e ", t }'); do
-            one=$(latency "$(awk -v t="$at" -v p="$period" 'BEGIN { printf "%.6e", t - p / 4 }')" \
-                          "$(awk -v t="$at" -v p="$period" 'BEGIN { printf "%.6e", t + p / 4 }')")
-            error=$(field "$one" static_phase_error_ps)
-            excursion=$(awk -v a="$excursion" -v b="$error" \
-                'BEGIN { if (a == "" || (b < 0 ? -b : b) > (a < 0 ? -a : a)) print b; else print a }')
-        done
-        echo "handover_excursion_ps = $excursion"
+    # Largest error of any edge from the handover, and from the rise of
+    # locked, up to the last edge before the phase step
+    before_step=$(awk -v s="$step" -v p="$period" 'BEGIN { printf "%.6e", s - p / 2 }')
+    if awk -v d="$declared" -v b="$before_step" 'BEGIN { exit !(d < b) }'; then
+        after_handover=$(latency "$handover" "$before_step")
+        echo "handover_excursion_ps = $(field "$after_handover" largest_error_ps)"
+        after_lock=$(latency "$declared" "$before_step")
+        echo "lock_error_max_ps = $(field "$after_lock" largest_error_ps |
+            awk '{ printf "%.2f", ($1 < 0) ? -$1 : $1 }')"
+
+        # Settled before the step: the last eight edges within 4 ps peak to peak
+        settle_from=$(awk -v b="$before_step" -v p="$period" 'BEGIN { printf "%.6e", b - 7.5 * p }')
+        settled=$(latency "$settle_from" "$before_step")
+        spread=$(field "$settled" dj_pp_ps)
+        echo "pre_step_spread_ps = $spread"
+        step_settled=$(awk -v x="$spread" 'BEGIN { print (x <= 4) ? 1 : 0 }')
     else
-        echo "lock was declared after the phase step: no handover_excursion_ps"
+        echo "lock was declared after the phase step: no handover_excursion_ps or lock_error_max_ps"
+        step_settled=0
     fi
+else
+    step_settled=0
 fi
+echo "step_settled = $step_settled"
 
 final=$(latency "$from" "$stop")
 periods=$(field "$final" latency_periods)
@@ -454,7 +463,9 @@ echo "power_mw = $(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { print
 step_between=$(awk -v s="$step" -v p="$period" 'BEGIN { printf "%.6e", s - p / 4 }')
 # A model that does not lock on this tap and code is a result, not a failed
 # run: the bench then prints no settling_error_pct, and model_agreement fails.
-if "$model" agree "$params" "$data" --ref "v(ref_in)" --out "v(spine_fb)" --threshold "$threshold" \
+if [ "$step_settled" != 1 ]; then
+    echo "no settling_error_pct: the loop had not settled or not locked before the phase step"
+elif "$model" agree "$params" "$work/latency.txt" --ref "v(ref_in)" --out "v(spine_fb)" --threshold "$threshold" \
         --period "$period" --step-at "$step_between" --tap "$chosen" --code "$code" \
         > "$work/agree.txt" 2> "$work/agree.err"; then
     cat "$work/agree.txt"
