@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 # Runs under signoff as bench logic, with no corner. Prints every scenario
 # with PASS or MISS, then failures, no_fit_flagged and unknown_outputs as
-# "name = number". A missed scenario is a figure, not an error.
+# "name = number". A missed scenario is a figure, not an error. failures
+# counts the model-closed scenarios and the check of the loop bench's wrapper.
 set -euo pipefail
 shopt -s inherit_errexit
 
@@ -56,6 +57,31 @@ fi
 unknown=$(figure unknown_outputs "$work/reset.log")
 
 # ----------------------------------------------------------------------------
+# Loop bench's wrapper, which stops pclk once its presets are loaded
+# ----------------------------------------------------------------------------
+cosim=$root/build/logic/cosim_tb.vvp
+mkdir -p "$(dirname "$cosim")"
+if ! iverilog -g2012 -s cosim_tb -o "$cosim" "$root/benches/cosim/colvane_loop_cosim.sv" \
+        $(sed "s|^|$root/|" "$root/rtl/files.f") "$root/tests/logic/cosim_tb.sv" > "$work/cosim.log" 2>&1 ||
+    ! vvp -n "$cosim" >> "$work/cosim.log" 2>&1; then
+    echo "error: the wrapper check did not run, see $work/cosim.log" >&2
+    tail -n 20 "$work/cosim.log" >&2
+    exit 1
+fi
+grep -q '^cosim check: \(pass\|miss\)$' "$work/cosim.log" || {
+    echo "error: the wrapper check gave no verdict, see $work/cosim.log" >&2
+    exit 1
+}
+cosim_summary=$(grep -m1 '^cosim check: RELEASE' "$work/cosim.log" | sed 's/^cosim check: //')
+if grep -q '^cosim check: pass$' "$work/cosim.log" && ! grep -q '^cosim: error' "$work/cosim.log"; then
+    cosim_missed=0
+    cosim_line=$(printf '%-28s PASS  %s' cosim_wrapper "$cosim_summary")
+else
+    cosim_missed=1
+    cosim_line=$(printf '%-28s MISS  %s' cosim_wrapper "$cosim_summary")
+fi
+
+# ----------------------------------------------------------------------------
 # Scenarios
 # ----------------------------------------------------------------------------
 if ! "$bench" --typical "$typical" --slow "$slow" > "$work/scenarios.txt" 2> "$work/scenarios.err"; then
@@ -67,4 +93,6 @@ failures=$(figure failures "$work/scenarios.txt")
 flagged=$(figure no_fit_flagged "$work/scenarios.txt")
 
 grep -Ev '^(failures|no_fit_flagged) = ' "$work/scenarios.txt"
-printf '%s\n' "$failures" "$flagged" "$unknown"
+echo "$cosim_line"
+echo "failures = $(( ${failures#failures = } + cosim_missed ))"
+printf '%s\n' "$flagged" "$unknown"

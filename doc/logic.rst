@@ -26,6 +26,8 @@ its own clock (pclk). The files are listed in rtl/files.f in compile order.
      - Two-stage synchroniser whose first stage takes the falling edge
    * - colvane_reset_sync.sv
      - Reset release in step with clk_div8
+   * - colvane_stop_detect.sv
+     - Reference stop detector on pclk and its handshake
    * - colvane_regs.sv
      - Registers and both clock crossings
    * - colvane_sequencer.sv
@@ -34,10 +36,11 @@ its own clock (pclk). The files are listed in rtl/files.f in compile order.
      - Top level
 
 rst_n clears every clk_div8 flip-flop at once and is released two clk_div8
-edges later. presetn clears the pclk side. Every output is a flip-flop or a
-decode of flip-flops, so each output is known from reset on, and the outputs
-to the macro (setupb, startb, soft, arm, sel and cap) come straight from
-flip-flops.
+edges later. presetn clears the register port. Every output is a flip-flop
+or a decode of flip-flops, so each output is known from reset on, and the
+outputs to the macro (setupb, startb, soft, arm, sel and cap) come straight
+from flip-flops. locked is the sequencer's lock flip-flop gated by the stop
+detector's flip-flop on pclk (section 7).
 
 2. Ports
 ========
@@ -107,7 +110,7 @@ The ports of colvane_logic are listed below in their order.
    * - locked
      - out
      - 1
-     - Lock declared and held
+     - Lock declared and held, low while the reference is stopped
    * - no_fit
      - out
      - 1
@@ -164,9 +167,10 @@ TAP and CODE registers.
 3. Sequence
 ===========
 
-The sequence below runs after reset, on a restart request and on every loss
-of lock. Counts are in clk_div8 cycles, and every output changes on a rising
-edge of clk_div8.
+The sequence below runs after reset, on a restart request, on every loss of
+lock and when the reference returns after a stop. Counts are in clk_div8
+cycles, and every output changes on a rising edge of clk_div8, except that
+the stop detector lowers locked on a pclk edge (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +195,10 @@ edge of clk_div8.
      - RELEASE on the largest accepted tap, SETUP with no_fit raised when
        tap 3 is rejected
    * - RELEASE
-     - setupb = 1, startb = 1, soft = 1, audit every 2 cycles
-     - until lock
-     - LOCKED after four good audits in a row
+     - setupb = 1, startb = 1, audit every 2 cycles, soft = 1 until the
+       second good audit in a row and 0 after it
+     - 12 or more
+     - LOCKED on the fourth good audit in a row at full current
    * - LOCKED
      - soft = 0, audit every 2 cycles
      -
@@ -231,15 +236,80 @@ cannot act as the first fb edge. A search upwards from tap 3 that is rejected
 at tap 10 is the longest, at 17 cycles. The lock-time budget of 16 VERIFY
 cycles grows by one clk_div8 cycle (eight reference cycles) in that case.
 
-5. Lock and loss of lock
-========================
+5. Lock and handover
+====================
 
-An audit arms the edge detector for one cycle and decides at the end of the
-next, so audits run every two cycles from the first cycle of RELEASE. An
-audit is good when the selected tap is captured (d_k = 1) and the audit spine
-latch is not (d_audit = 0). Four good audits in a row declare lock, which
-sets locked, clears no_fit and clears the railed-tap record. An audit that is
-neither good nor a loss restarts the count.
+An audit arms the edge detector for one cycle and is judged at the end of the
+next, so audits run every two cycles from the first cycle of RELEASE, and the
+edge that judges one audit arms the next. An audit is good when the selected
+tap is captured (d_k = 1) and the audit spine latch is not (d_audit = 0). The
+pump runs at quarter current (soft = 1) from RELEASE until the handover.
+
+The handover and lock follow the rules below.
+
+* soft falls on the edge that judges the second good audit in a row in
+  RELEASE, at the earliest four cycles (32 reference cycles) into RELEASE.
+* Lock is declared on the fourth good audit in a row at full current, at the
+  earliest twelve cycles (96 reference cycles) into RELEASE. Declaring lock
+  sets locked, clears no_fit and clears the railed-tap record.
+* A bad audit (d_k = 1, d_audit = 1) restarts the count in force, and after
+  the handover soft stays low.
+* An audit with d_k = 0 is a loss of lock (section 6).
+
+The audit armed on the edge on which soft falls counts as the first at full
+current. arm is taken into the macro on a falling reference edge, so that
+audit's window opens on a later rising reference edge and judges the spine
+edge launched by that edge, after soft fell. Three more good audits, 16, 32
+and 48 reference cycles later, must follow, so lock is declared 64
+reference cycles after the handover at the earliest.
+
+soft does not rise again after a bad audit. Switching back to quarter
+current would be a second handover with its own disturbance of the pump's
+bias nodes, the cause of the excursion in the design review (R25), and that
+disturbance could make the next audit bad in turn. A bad audit that is not a
+loss leaves the phase error within the band that d_k still holds, and the
+full-current loop, the one that runs in LOCKED, corrects it.
+
+soft_override changes only the soft pin. The audits are counted as if soft
+followed the sequence, so lock is declared on the same audits whatever
+soft_value holds. The first audit after hold is skipped (section 8) and
+neither counts nor restarts the count.
+
+Compared with lock on four good audits from the start of RELEASE, the
+handover adds two audits (32 reference cycles) to every lock. The table below
+gives the worst cold start (lock_cycles) and the slowest relock of
+`colvane-model sweep`, in reference cycles, with the earlier rule and with
+the handover. The corner sets are the parameters that the model bench
+characterised at each corner, with the line-lag and pump-memory entries set
+to zero. The limit is 500 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter set
+     - Lock, four audits
+     - Lock, handover
+     - Relock, handover
+   * - tt_027C_1v80
+     - 218
+     - 250
+     - 279
+   * - ss_125C_1v71
+     - 234
+     - 266
+     - 303
+   * - ff_n40C_1v89
+     - 186
+     - 218
+     - 0 (no step lost the lock)
+   * - tests/cases/model/typical.txt
+     - 218
+     - 250
+     - 391
+
+6. Loss of lock
+===============
 
 In RELEASE and LOCKED, each of the events below is a loss of lock. It adds one
 to the loss-of-lock count (saturating at 255) and returns to SETUP.
@@ -249,6 +319,7 @@ to the loss-of-lock count (saturating at 255) and returns to SETUP.
 * rail_hi or rail_lo, synchronised, high in two cycles in a row, both outside
   the first 8 cycles after entry into RELEASE. The first possible loss by a
   rail is at the end of the tenth cycle of RELEASE.
+* A reference stop, taken when clk_div8 returns (section 7).
 
 A loss by rail_lo records the selected tap, and so does a loss by the audit
 or by rail_hi while the synchronised rail_lo is high. The start gate holds the
@@ -256,19 +327,79 @@ PFD in reset while rail_lo is high, so vctrl stops near the rail_lo trip, but
 the comparator's delay lets it run on past the trip for a short while. If the
 line's edges die there, the audit can see the loss before the rail filter
 does, and the rail is still the cause. If the record already holds that tap,
-no_fit is raised. Lock, reset, a restart request, hold and an entry into
-RELEASE through release_entry clear the record. no_fit clears only on reset
-and on the next declared lock, and the sequencer goes on retrying while it is
-raised. A loop stepped between two valid frequencies, or whose reference
-stops and returns, therefore relocks every time with no_fit low, while a tap
-that rails low on two restarts in a row with no lock between raises it.
+no_fit is raised. Lock, reset, a restart request, a reference stop, hold and
+an entry into RELEASE through release_entry clear the record. no_fit clears
+only on reset and on the next declared lock, and the sequencer goes on
+retrying while it is raised. A loop stepped between two valid frequencies,
+or whose reference stops and returns, therefore relocks every time with
+no_fit low, while a tap that rails low on two restarts in a row with no lock
+between raises it.
 
-When the reference stops, the last fb edge leaves DN on and the pump pulls
-vctrl down to rail_lo, where the start gate holds the PFD in reset. The logic
-stops with its clock. When the reference returns, vctrl is still below the
-trip, and rail_lo held for two cycles restarts the sequence.
+7. Reference stop
+=================
 
-6. Overrides
+The logic stops with clk_div8 when the reference stops, so the stop is
+detected on pclk, which keeps running. Two toggle flip-flops, one on each edge
+of clk_div8, pass two-stage synchronisers into pclk. Each toggle runs at a
+sixteenth of the reference, so pclk samples it without aliasing, and together
+they change every four reference cycles. A counter on pclk clears whenever
+either toggle changes, and when it reaches 8 the flag stopped is set and a
+request toggle flips.
+
+The locked pin is the sequencer's lock flip-flop AND NOT stopped, and
+STATUS.locked is its synchronised copy AND NOT stopped, so both fall on the
+pclk edge that sets stopped. STATUS.stopped (bit 14) reads the flag. The
+request crosses into clk_div8 through two stages. When clk_div8 returns, the
+sequencer takes it on its third edge, outside hold, as it takes a restart
+request: it returns to SETUP, counts one loss of lock if it was in RELEASE or
+LOCKED, and clears the railed-tap record, so a stop never raises no_fit. On
+the same edge its lock flip-flop falls and its own toggle copies the request.
+That toggle returns to pclk through two stages, and stopped clears once it
+matches the request, so the pin cannot rise before the next declared lock.
+Stops that follow one another before the sequencer has taken the first are
+taken as one.
+
+The bound and the limits at pclk = 100 MHz are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Quantity
+     - pclk cycles
+     - At 100 MHz
+   * - locked and STATUS.locked low after the last clk_div8 edge, at most
+     - 11
+     - 110 ns
+   * - Longest gap between toggle changes at 250 MHz
+     - 2
+     - 20 ns
+   * - Gap after which a running reference reads as stopped
+     - 8
+     - 80 ns
+
+The last clk_div8 edge follows the last reference edge by the divider's
+delay (100 ps in the model), so locked falls at most 110 ns and that delay
+after the last reference edge. A
+running reference slower than about 57 MHz reads as stopped, and one below
+the range, such as the 100 MHz case of the logic bench, does not. pclk must
+run above 62.5 MHz, twice the toggles' rate at 500 MHz, and below about
+400 MHz, where a gap at 250 MHz reaches 8 pclk cycles.
+
+A stop shorter than the bound can end before the detector fires. In the
+model a 50 ns stop at 500 MHz still let the held DOWN pulse trip rail_lo,
+and rail_lo held for two cycles after the return restarted the sequence as a
+loss of lock.
+
+The pclk side is held in reset by the logic's own reset, through a two-stage
+release on pclk, so both toggles start equal and nothing counts while the
+logic is held. A stop under hold lowers locked, and the sequencer takes it
+only once hold clears, so locked stays low until the lock that follows. If
+pclk stops, the detector stops with it and locked follows the sequencer
+alone. The transistor loop bench's co-simulation wrapper stops pclk before
+it releases rst_n, so there the detector stays in reset.
+
+8. Overrides
 ============
 
 The control bits take effect on clk_div8 as listed below.
@@ -286,13 +417,15 @@ The control bits take effect on clk_div8 as listed below.
    * - code_override
      - cap takes the CODE register in place of code(k) on every try.
    * - soft_override
-     - soft follows soft_value in every state.
+     - soft follows soft_value in every state. The audits are counted as
+       without it (section 5).
    * - hold
      - The sequencer stays in its state and step, arm stays low, and no
        audit, rail or restart request moves it. The railed-tap record is
        cleared. A restart request made during hold is dropped. In RELEASE
        and LOCKED the first audit after hold only re-arms the window, since
-       the latches cleared while arm was low.
+       the latches cleared while arm was low. A reference stop during hold
+       is taken once hold clears (section 7).
    * - release_entry
      - SETUP loads sel from TAP and cap from CODE in each of its cycles and
        goes straight to RELEASE after its four cycles, with the outputs of
@@ -301,7 +434,7 @@ The control bits take effect on clk_div8 as listed below.
    * - restart
      - A new sequence starts from SETUP, from any state.
 
-7. Clock crossings
+9. Clock crossings
 ==================
 
 CTRL, TAP, CODE and VERIFY_OFFSET cross from pclk as one word through two
@@ -313,12 +446,13 @@ write flips a toggle, and each change of the synchronised toggle is one
 restart request. The toggle is ignored in the first three cycles after
 reset, while its synchroniser fills.
 
-state, tap and cap return to pclk the same way as the fields, and locked and
-no_fit through two-stage synchronisers. The loss-of-lock count is registered
-in Gray code on clk_div8 and returns through two stages.
+state, tap and cap return to pclk the same way as the fields, and the lock
+flip-flop and no_fit through two-stage synchronisers. The loss-of-lock count
+is registered in Gray code on clk_div8 and returns through two stages. The
+stop detector's own crossings are described in section 7.
 
-8. Verification
-===============
+10. Verification
+================
 
 The checks below were run on the sources in rtl/.
 
@@ -334,13 +468,16 @@ The checks below were run on the sources in rtl/.
      - No warning and no waiver
    * - Synthesis
      - make rtl-synth (Yosys 0.69, read_slang, synth)
-     - 853 cells, no latch, check clean
+     - 951 cells, no latch, check clean
    * - Reset test
      - make logic-reset (Icarus Verilog 13.0)
      - unknown_outputs = 0
    * - Sequence smoke test
      - make logic-smoke (Icarus Verilog 13.0)
-     - 100 checks, no miss
+     - 255 checks, no miss
+   * - Loop bench wrapper
+     - tests/logic/cosim_tb.sv, run by benches/logic.sh
+     - Lock with pclk stopped, no stop seen
 
 The reset test drives every input unknown with both clocks running, asserts
 and releases rst_n and presetn, runs 24 clk_div8 cycles with the latch and
@@ -359,9 +496,13 @@ unknown_outputs = 3.
 
 The smoke test drives the same kind of stand-in. It covers the search in
 both directions, the clamp at tap 3, loss by audit and by each rail, the
-blanking, both no_fit rules, the record cleared by lock, every override, the
-register port's error response, a one-hot sel at every edge, and sel and cap
-changing only in SETUP and VERIFY. Because its stand-in holds the latches
+blanking, both no_fit rules, the record cleared by lock, the handover with
+and without a bad audit at full current, clk_div8 stopped high and low for
+400 ns in lock and under hold, a pause shorter than the detector's count,
+every override, the register port's error response, a one-hot sel at every
+edge, and sel and cap changing only in SETUP and VERIFY. With pclk at
+135 MHz in that test, locked fell within 11 pclk cycles of the last clk_div8
+edge at each stop. Because its stand-in holds the latches
 steady, it did not show that DETECT read latches already cleared, which the
 model found (doc/notes/model-detect-cleared-latches.md).
 
@@ -369,8 +510,24 @@ The logic bench (benches/logic.sh, bench logic) closes the Verilated logic
 around the event-driven model with two hand-written parameter sets, a
 typical one (tests/cases/model/typical.txt) and a slow one whose line fits
 at 500 MHz (tests/cases/logic/slow.txt), and checks every output against the state at
-every reference edge. Its 28 scenarios cover cold starts at 250, 375 and
+every reference edge. Its 30 scenarios cover cold starts at 250, 375 and
 500 MHz, the four-frequency sequence at the slow set, reference stops and a
 second stop in RELEASE, VERIFY at the slow set at 500 MHz, references above
 and below the range, every override, STATUS, reset in lock and the PFD
-forced to UP. doc/design_review.rst gives the result of each case.
+forced to UP. At every edge locked may be high only in LOCKED, and low in
+LOCKED only from a reference stop until the sequencer leaves LOCKED. Every
+lock must come at least six audits into RELEASE with soft fallen at least
+four audits before it. handover_order reads each audit's window and checks
+the handover rule audit by audit, once from a cold start and once with a
+phase step of t_ga + 150 ps as soft falls, which makes the first audit at
+full current bad. stop_while_locked stops the reference for 1 us at each of
+the eight clk_div8 phases of the last edge, and for 200 ns, 10 us and 50 ns,
+and checks the bound, STATUS during the stop, one loss, no_fit and the
+relock. doc/design_review.rst gives the result of each case.
+
+The wrapper check compiles the transistor loop bench's co-simulation wrapper
+(benches/cosim/colvane_loop_cosim.sv) with a stand-in for the macro and runs
+it as the loop bench does, with pclk stopped once the presets are loaded. The
+logic entered RELEASE at 26 ns, lowered soft at 90 ns and declared lock at
+218 ns, and the stop detector never fired. benches/logic.sh adds a miss of
+this check to failures.

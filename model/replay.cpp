@@ -178,16 +178,22 @@ Sequence read_sequence(const std::string& path)
 
 namespace {
 
+constexpr unsigned status_address = 0x10;
+
 struct Mark {
     long cycle;
     std::size_t changes;
     long no_fit_rises;
     std::size_t pulses;
+    bool stop;
+    bool locked;
+    double time_ps;
 };
 
-Mark mark_of(const Loop& loop)
+Mark mark_of(const Loop& loop, bool stop = false)
 {
-    return Mark{loop.cycle(), loop.lock_changes().size(), loop.no_fit_rises(), loop.first_pulses().size()};
+    return Mark{loop.cycle(), loop.lock_changes().size(), loop.no_fit_rises(), loop.first_pulses().size(),
+                stop,         loop.locked(),              loop.now()};
 }
 
 StepOutcome outcome(const Loop& loop, const std::string& label, const Mark& mark)
@@ -207,6 +213,14 @@ StepOutcome outcome(const Loop& loop, const std::string& label, const Mark& mark
             last_lock = changes[i].cycle;
         else
             ++result.losses;
+    }
+
+    if (mark.stop) {
+        result.stop = true;
+        result.locked_at_stop = mark.locked;
+        for (std::size_t i = mark.changes; i < changes.size() && result.lock_fall_ns < 0.0; ++i)
+            if (!changes[i].locked)
+                result.lock_fall_ns = (changes[i].time_ps - mark.time_ps) / 1000.0;
     }
     if (result.locked)
         result.cycles_to_lock = last_lock >= 0 ? last_lock - mark.cycle : 0;
@@ -234,6 +248,7 @@ std::vector<StepOutcome> replay(const Parameters& parameters, const LogicFactory
 {
     Loop loop(parameters, factory(), sequence.start_mhz, sequence.start_duty);
     loop.set_trace(trace);
+    loop.apb_read(status_address);
     loop.run_cycles(reset_cycles);
     loop.release_reset();
     double release_ps = loop.now();
@@ -249,7 +264,7 @@ std::vector<StepOutcome> replay(const Parameters& parameters, const LogicFactory
         loop.run_until(release_ps + 1000.0 * step.at_ns);
         outcomes.push_back(outcome(loop, current, mark));
 
-        mark = mark_of(loop);
+        mark = mark_of(loop, step.action == SequenceStep::Action::stop);
         std::snprintf(label, sizeof label, "at %g ns ", step.at_ns);
         current = label + step.text;
         switch (step.action) {
@@ -301,6 +316,14 @@ void print_outcomes(std::ostream& out, const std::vector<StepOutcome>& outcomes)
                 out << "none";
             else
                 out << (o.first_down ? "DOWN " : "UP ") << fixed_text(o.first_width_ps) << " ps";
+        }
+        if (o.stop) {
+            if (!o.locked_at_stop)
+                out << ", not locked at the stop";
+            else if (o.lock_fall_ns < 0.0)
+                out << ", locked never fell";
+            else
+                out << ", locked fell " << fixed_text(o.lock_fall_ns) << " ns after the stop";
         }
         out << "\n";
     }

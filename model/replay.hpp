@@ -64,9 +64,15 @@ struct StepOutcome {
     bool released = false;        // startb rose during the step
     bool first_down = false;      // first PFD pulse after the last rise of startb
     double first_width_ps = -1.0;
+
+    // a stop step: locked when it began, and when locked first fell after it
+    bool stop = false;
+    bool locked_at_stop = false;
+    double lock_fall_ns = -1.0;   // from the stop, -1 if locked never fell
 };
 
-// trace, when given, receives every change of the logic's outputs.
+// pclk runs from power-up, as in the macro, so the logic's stop detector
+// works. trace, when given, receives every change of the logic's outputs.
 std::vector<StepOutcome> replay(const Parameters& parameters, const LogicFactory& factory,
                                 const Sequence& sequence, std::ostream* trace = nullptr);
 

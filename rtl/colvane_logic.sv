@@ -97,6 +97,23 @@ module colvane_logic (
     );
 
     // ------------------------------------------------------------------------
+    // Reference stop
+    // ------------------------------------------------------------------------
+
+    logic stop_request;
+    logic stop_taken;
+    logic stopped;
+
+    colvane_stop_detect stop_detect (
+        .clk          (clk_div8),
+        .rst_n        (rst_sync_n),
+        .pclk         (pclk),
+        .stop_taken   (stop_taken),
+        .stop_request (stop_request),
+        .stopped      (stopped)
+    );
+
+    // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
 
@@ -112,6 +129,7 @@ module colvane_logic (
     logic [2:0] preset_code;
     logic [3:0] verify_offset;
     logic [7:0] loss_count;
+    logic       lock_declared;
 
     colvane_regs regs (
         .pclk          (pclk),
@@ -140,7 +158,8 @@ module colvane_logic (
         .state         (state),
         .tap           (tap),
         .code          (cap),
-        .locked        (locked),
+        .locked        (lock_declared),
+        .stopped       (stopped),
         .no_fit        (no_fit),
         .loss_count    (loss_count)
     );
@@ -157,6 +176,7 @@ module colvane_logic (
         .d_audit_sync  (d_audit_sync),
         .rail_hi_sync  (rail_hi_sync),
         .rail_lo_sync  (rail_lo_sync),
+        .stop_request  (stop_request),
         .tap_override  (tap_override),
         .code_override (code_override),
         .soft_override (soft_override),
@@ -174,12 +194,17 @@ module colvane_logic (
         .arm           (arm),
         .sel           (sel),
         .cap           (cap),
-        .locked        (locked),
+        .locked        (lock_declared),
+        .stop_taken    (stop_taken),
         .no_fit        (no_fit),
         .state         (state),
         .tap           (tap),
         .loss_count    (loss_count)
     );
+
+    // stopped clears only after lock_declared has fallen, and lock_declared
+    // rises only while clk_div8 runs, so the pin never pulses high between.
+    assign locked = lock_declared && !stopped;
 
 endmodule
 

@@ -34,6 +34,7 @@ module colvane_regs (
     input  logic [3:0]  tap,
     input  logic [2:0]  code,
     input  logic        locked,
+    input  logic        stopped,
     input  logic        no_fit,
     input  logic [7:0]  loss_count
 );
@@ -253,8 +254,9 @@ module colvane_regs (
                 ADDR_TAP:           prdata[3:0] = tap_q;
                 ADDR_CODE:          prdata[2:0] = code_q;
                 ADDR_VERIFY_OFFSET: prdata[3:0] = offset_q;
-                ADDR_STATUS:        prdata = {8'd0, loss_binary, 2'd0, no_fit_sync, locked_sync,
-                                              1'b0, code_sync, tap_sync, 1'b0, state_sync};
+                ADDR_STATUS:        prdata = {8'd0, loss_binary, 1'b0, stopped, no_fit_sync,
+                                              locked_sync && !stopped, 1'b0, code_sync, tap_sync,
+                                              1'b0, state_sync};
                 default: ;
             endcase
         end

@@ -16,6 +16,7 @@ module colvane_sequencer (
     input  logic        d_audit_sync,
     input  logic        rail_hi_sync,
     input  logic        rail_lo_sync,
+    input  logic        stop_request,
 
     input  logic        tap_override,
     input  logic        code_override,
@@ -36,6 +37,7 @@ module colvane_sequencer (
     output logic [10:3] sel,
     output logic [2:0]  cap,
     output logic        locked,
+    output logic        stop_taken,
     output logic        no_fit,
     output logic [2:0]  state,
     output logic [3:0]  tap,
@@ -52,12 +54,13 @@ module colvane_sequencer (
     localparam logic [2:0] RELEASE = 3'd3;
     localparam logic [2:0] LOCKED  = 3'd4;
 
-    localparam logic [3:0] TAP_MIN     = 4'd3;
-    localparam logic [3:0] TAP_MAX     = 4'd10;
-    localparam logic [3:0] TAP_RESET   = 4'd7;
-    localparam logic [2:0] CODE_RESET  = 3'd4;
-    localparam logic [3:0] BLANK_COUNT = 4'd8;
-    localparam logic [2:0] LOCK_AUDITS = 3'd4;
+    localparam logic [3:0] TAP_MIN         = 4'd3;
+    localparam logic [3:0] TAP_MAX         = 4'd10;
+    localparam logic [3:0] TAP_RESET       = 4'd7;
+    localparam logic [2:0] CODE_RESET      = 3'd4;
+    localparam logic [3:0] BLANK_COUNT     = 4'd8;
+    localparam logic [2:0] HANDOVER_AUDITS = 3'd2;
+    localparam logic [2:0] LOCK_AUDITS     = 3'd4;
 
     function automatic logic [3:0] clamp_tap(input logic [3:0] value);
         if (value < TAP_MIN)      clamp_tap = TAP_MIN;
@@ -84,6 +87,7 @@ module colvane_sequencer (
     logic       arm_n;
     logic       no_fit_q, no_fit_n;
     logic [2:0] good_q,   good_n;
+    logic       full_q,   full_n;
     logic [3:0] blank_q,  blank_n;
     logic       hi_run_q, hi_run_n;
     logic       lo_run_q, lo_run_n;
@@ -91,6 +95,7 @@ module colvane_sequencer (
     logic [3:0] record_tap_q, record_tap_n;
     logic [7:0] loss_q,   loss_n;
     logic       skip_q,   skip_n;
+    logic       taken_q,  taken_n;
 
     // ------------------------------------------------------------------------
     // Decoding
@@ -125,6 +130,7 @@ module colvane_sequencer (
     logic hi_held;
     logic lo_held;
     logic audit_lost;
+    logic stop_event;
 
     always_comb begin
         audit_phase = (state_q == RELEASE || state_q == LOCKED);
@@ -135,6 +141,7 @@ module colvane_sequencer (
         if (unblanked && rail_hi_sync && hi_run_q) hi_held = 1'b1;
         if (unblanked && rail_lo_sync && lo_run_q) lo_held = 1'b1;
         if (audit_phase && step_q == 2'd1 && !skip_q && !d_sync[tap_q]) audit_lost = 1'b1;
+        stop_event  = stop_request != taken_q;
     end
 
     // ------------------------------------------------------------------------
@@ -151,6 +158,7 @@ module colvane_sequencer (
         arm_n        = 1'b0;
         no_fit_n     = no_fit_q;
         good_n       = good_q;
+        full_n       = full_q;
         blank_n      = blank_q;
         hi_run_n     = hi_run_q;
         lo_run_n     = lo_run_q;
@@ -158,6 +166,7 @@ module colvane_sequencer (
         record_tap_n = record_tap_q;
         loss_n       = loss_q;
         skip_n       = skip_q;
+        taken_n      = taken_q;
 
         if (hold) begin
             // Frozen in place, with no window armed. The latches clear while
@@ -174,7 +183,14 @@ module colvane_sequencer (
             if (unblanked && rail_hi_sync) hi_run_n = 1'b1;
             if (unblanked && rail_lo_sync) lo_run_n = 1'b1;
 
-            if (restart) begin
+            if (restart || stop_event) begin
+                // A stop counts as a loss of lock, unless a restart request
+                // comes with it. It records no tap, since the sequence it
+                // broke off says nothing about the tap.
+                if (stop_event) begin
+                    taken_n = stop_request;
+                    if (audit_phase && !restart && loss_q != 8'hff) loss_n = loss_q + 8'd1;
+                end
                 state_n  = SETUP;
                 step_n   = '0;
                 record_n = 1'b0;
@@ -295,9 +311,18 @@ module colvane_sequencer (
                             if (skip_q) begin
                                 // Window cleared during hold, nothing to judge
                             end else if (state_q == RELEASE) begin
+                                // soft falls after two good audits, and lock
+                                // takes four more at full current, counted
+                                // from the audit armed as soft falls. A bad
+                                // audit restarts the count and leaves soft low.
                                 if (d_sync[tap_q] && !d_audit_sync) begin
                                     good_n = good_q + 3'd1;
-                                    if (good_q == LOCK_AUDITS - 3'd1) begin
+                                    if (!full_q) begin
+                                        if (good_q == HANDOVER_AUDITS - 3'd1) begin
+                                            full_n = 1'b1;
+                                            good_n = '0;
+                                        end
+                                    end else if (good_q == LOCK_AUDITS - 3'd1) begin
                                         state_n  = LOCKED;
                                         no_fit_n = 1'b0;
                                         record_n = 1'b0;
@@ -316,6 +341,8 @@ module colvane_sequencer (
                 endcase
             end
         end
+
+        if (state_n != RELEASE) full_n = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -332,6 +359,7 @@ module colvane_sequencer (
             cap_q        <= CODE_RESET;
             no_fit_q     <= 1'b0;
             good_q       <= '0;
+            full_q       <= 1'b0;
             blank_q      <= '0;
             hi_run_q     <= 1'b0;
             lo_run_q     <= 1'b0;
@@ -339,6 +367,7 @@ module colvane_sequencer (
             record_tap_q <= TAP_RESET;
             loss_q       <= '0;
             skip_q       <= 1'b0;
+            taken_q      <= 1'b0;
             setupb       <= 1'b0;
             startb       <= 1'b0;
             soft         <= 1'b1;
@@ -354,6 +383,7 @@ module colvane_sequencer (
             cap_q        <= cap_n;
             no_fit_q     <= no_fit_n;
             good_q       <= good_n;
+            full_q       <= full_n;
             blank_q      <= blank_n;
             hi_run_q     <= hi_run_n;
             lo_run_q     <= lo_run_n;
@@ -361,9 +391,10 @@ module colvane_sequencer (
             record_tap_q <= record_tap_n;
             loss_q       <= loss_n;
             skip_q       <= skip_n;
+            taken_q      <= taken_n;
             setupb       <= state_n == RELEASE || state_n == LOCKED;
             startb       <= state_n == RELEASE || state_n == LOCKED;
-            soft         <= soft_override ? soft_value : state_n != LOCKED;
+            soft         <= soft_override ? soft_value : !(state_n == LOCKED || full_n);
             arm          <= arm_n;
             sel          <= one_hot(tap_n);
             locked       <= state_n == LOCKED;
@@ -375,6 +406,7 @@ module colvane_sequencer (
     assign state      = state_q;
     assign tap        = tap_q;
     assign loss_count = loss_q;
+    assign stop_taken = taken_q;
 
 endmodule
 

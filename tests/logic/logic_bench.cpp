@@ -36,6 +36,9 @@ constexpr unsigned code_address   = 0x08;
 constexpr unsigned offset_address = 0x0c;
 constexpr unsigned status_address = 0x10;
 
+constexpr std::uint32_t status_locked_bit  = 1u << 12;
+constexpr std::uint32_t status_stopped_bit = 1u << 14;
+
 constexpr std::uint32_t tap_override_bit  = 1u << 0;
 constexpr std::uint32_t code_override_bit = 1u << 1;
 constexpr std::uint32_t soft_override_bit = 1u << 2;
@@ -62,7 +65,9 @@ constexpr long detect_length       = 3 * clock_cycle;
 constexpr long detect_arm_cycles   = 2;
 constexpr long try_length          = 2 * clock_cycle;
 constexpr long audit_length        = 2 * clock_cycle;
+constexpr long handover_audits     = 2;
 constexpr long lock_audits         = 4;
+constexpr long audit_read_delay    = 5;    // from the arm rise to a settled window
 constexpr long blank_length        = 8 * clock_cycle;
 constexpr long first_rail_loss     = blank_length + 2 * clock_cycle;
 constexpr long loss_window         = 4 * clock_cycle;
@@ -76,6 +81,11 @@ constexpr long no_fit_limit        = 1000;
 constexpr long first_step_limit = 7 * clock_cycle + 1;
 
 constexpr double stop_ps = 1.0e6;          // 1 us without a reference
+
+// locked falls at most 11 pclk cycles after the last clk_div8 edge: two
+// synchroniser stages, one compare and eight cycles with no change
+constexpr long stop_count = 8;
+constexpr double stop_bound_ps = (stop_count + 3) * Loop::pclk_period_ps + Loop::divider_delay_ps;
 
 std::string text(const char* format, ...) __attribute__((format(printf, 1, 2)));
 
@@ -193,6 +203,21 @@ struct StateEntry {
     bool exact = true;
 };
 
+// One audit in RELEASE or LOCKED: the outputs on the clk_div8 edge that armed
+// it, which is also the edge that judged the audit before it, and the window
+// as the logic reads it
+struct Audit {
+    long cycle = 0;
+    int state = 0;
+    bool soft = true;
+    int tap = 0;
+    bool read = false;
+    bool tap_captured = false;
+    bool spine_early = false;
+
+    bool good() const { return tap_captured && !spine_early; }
+};
+
 enum class Mode { automatic, fixed, free };
 
 // An edge poll follows a reference rising edge, before the clk_div8 edge that
@@ -230,6 +255,8 @@ public:
     const std::vector<StateEntry>& entries() const { return entries_; }
     long losses() const { return losses_; }
     const std::vector<Loss>& loss_list() const { return loss_list_; }
+    const std::vector<Audit>& audits() const { return audits_; }
+    double stop_started_ps() const { return stop_started_ps_; }
 
     void fault(const std::string& what)
     {
@@ -313,13 +340,27 @@ public:
         mark_disturbance();
     }
 
-    void stop_for(double ps)
+    // Called right after an edge poll, so the last reference edge is now
+    void stop()
     {
         mark_disturbance();
+        stop_started_ps_ = loop_.now();
         loop_.stop_reference();
-        span(ps);
-        loop_.resume_reference();
         poll(Poll::coarse);
+    }
+
+    void resume()
+    {
+        loop_.resume_reference();
+        resumed_ps_ = loop_.now();
+        poll(Poll::coarse);
+    }
+
+    void stop_for(double ps)
+    {
+        stop();
+        span(ps);
+        resume();
     }
 
     // ------------------------------------------------------------------------
@@ -600,6 +641,7 @@ private:
         if (restart_pending_ && loop_.now() > restart_deadline_ps_)
             restart_pending_ = false;
         check_pins(now);
+        follow_audits(now, cycle, edge);
         check_changes(now, cycle, edge);
         follow_states(now, cycle, exact);
         follow_search(now, cycle, exact);
@@ -638,13 +680,19 @@ private:
             fault(text("cycle %ld: sel 0x%02x does not select tap %d alone", cycle, now.sel, now.tap));
         if (now.setupb != running || now.startb != running)
             fault(text("cycle %ld: setupb %d startb %d in %s", cycle, now.setupb, now.startb, state_name(state)));
-        if (now.locked != (state == locked_state))
-            fault(text("cycle %ld: locked %d in %s", cycle, now.locked, state_name(state)));
+        check_locked(now, cycle);
         if (now.arm && state == setup_state)
             fault(text("cycle %ld: arm high in SETUP", cycle));
 
-        if (soft_mode_ == Mode::automatic && now.soft != (state != locked_state))
-            fault(text("cycle %ld: soft %d in %s", cycle, now.soft, state_name(state)));
+        // In RELEASE soft may fall once, on the handover, and stays low.
+        if (soft_mode_ == Mode::automatic) {
+            if (state == locked_state ? now.soft : state != release_state && !now.soft)
+                fault(text("cycle %ld: soft %d in %s", cycle, now.soft, state_name(state)));
+            if (state == release_state && previous_.state == release_state && now.soft && !previous_.soft &&
+                previous_soft_automatic_)
+                fault(text("cycle %ld: soft rose again in RELEASE", cycle));
+        }
+        previous_soft_automatic_ = soft_mode_ == Mode::automatic;
         if (soft_mode_ == Mode::fixed && now.soft != soft_value_)
             fault(text("cycle %ld: soft %d under soft_override with soft_value %d", cycle, now.soft, soft_value_));
 
@@ -653,6 +701,50 @@ private:
         if (code_mode_ == Mode::fixed && (state == verify_state || running) && now.cap != code_value_)
             fault(text("cycle %ld: cap %d under a preset code %d in %s", cycle, now.cap, code_value_,
                        state_name(state)));
+    }
+
+    // locked only in LOCKED. Low in LOCKED only once a reference stop has
+    // been seen, and then until the sequencer leaves LOCKED.
+    void check_locked(const LogicOutputs& now, long cycle)
+    {
+        int state = now.state;
+        if (now.locked && state != locked_state)
+            fault(text("cycle %ld: locked in %s", cycle, state_name(state)));
+        if (state != locked_state) {
+            gated_ = false;
+            return;
+        }
+        if (gated_ && now.locked)
+            fault(text("cycle %ld: locked rose again in LOCKED after a stop, with no new lock", cycle));
+        if (!now.locked && !gated_) {
+            gated_ = true;
+            bool stopping = !loop_.reference_running() ||
+                            loop_.now() - resumed_ps_ < 4 * clock_cycle * loop_.period_ps();
+            if (!stopping)
+                fault(text("cycle %ld: locked low in LOCKED with the reference running", cycle));
+        }
+    }
+
+    // Each audit in RELEASE and LOCKED, with its window read after it closed
+    void follow_audits(const LogicOutputs& now, long cycle, bool edge)
+    {
+        bool auditing = now.state == release_state || now.state == locked_state;
+        if (auditing && now.arm && !previous_.arm) {
+            Audit audit;
+            audit.cycle = cycle;
+            audit.state = now.state;
+            audit.soft = now.soft;
+            audit.tap = now.tap;
+            audits_.push_back(audit);
+        }
+        if (audits_.empty() || !edge)
+            return;
+        Audit& last = audits_.back();
+        if (!last.read && cycle == last.cycle + audit_read_delay && now.arm && now.tap == last.tap) {
+            last.read = true;
+            last.tap_captured = loop_.window_bits() & (1u << (last.tap - 1));
+            last.spine_early = loop_.window_audit();
+        }
     }
 
     // sel and cap move only in SETUP and VERIFY. arm lasts two clk_div8
@@ -665,11 +757,14 @@ private:
             (before == release_state || before == locked_state))
             fault(text("cycle %ld: sel or cap changed in %s (tap %d to %d, cap %d to %d)", cycle,
                        state_name(before), previous_.tap, now.tap, previous_.cap, now.cap));
+        // A rise first seen by a poll between edges, as after a register
+        // access, may have come one edge earlier than its cycle says.
         if (now.arm && !previous_.arm) {
             arm_rise_ = cycle;
             arm_cycles_ = now.state == detect_state ? detect_arm_cycles : 1;
+            arm_timed_ = edge;
         }
-        if (now.arm && edge && cycle - arm_rise_ >= arm_cycles_ * clock_cycle && exact_)
+        if (now.arm && edge && arm_timed_ && cycle - arm_rise_ >= arm_cycles_ * clock_cycle && exact_)
             fault(text("cycle %ld: arm high for more than %ld clk_div8 cycles", cycle, arm_cycles_));
         bool auditing = now.state == release_state || now.state == locked_state;
         bool exempt = held_ || loop_.now() < exempt_until_ps_;
@@ -705,6 +800,11 @@ private:
             }
             bool exempt = held_ || loop_.now() < exempt_until_ps_;
             entries_.push_back(StateEntry{state, cycle, exact_ && exact && !exempt});
+            soft_fall_ = -1;
+        }
+        if (state == release_state && soft_fall_ < 0 && !now.soft) {
+            soft_fall_ = cycle;
+            soft_fall_timed_ = soft_mode_ == Mode::automatic && exact;
         }
     }
 
@@ -744,8 +844,19 @@ private:
                 fault(text("cycle %ld: DETECT lasted %ld reference cycles", entry.cycle, length));
             break;
         case release_state:
-            if (next == locked_state && (length < lock_audits * audit_length || length % audit_length != 0))
+            if (next != locked_state)
+                break;
+            if (length < (handover_audits + lock_audits) * audit_length || length % audit_length != 0)
                 fault(text("cycle %ld: RELEASE declared lock after %ld reference cycles", entry.cycle, length));
+            // soft falls on an audit, at least two in, and lock comes at
+            // least four audits after it
+            if (soft_mode_ == Mode::automatic && (soft_fall_ < 0 || soft_fall_timed_)) {
+                long handover = soft_fall_ - entry.cycle;
+                if (soft_fall_ < 0 || handover < handover_audits * audit_length || handover % audit_length != 0 ||
+                    length - handover < lock_audits * audit_length)
+                    fault(text("cycle %ld: RELEASE with soft falling %ld and lock %ld reference cycles in",
+                               entry.cycle, soft_fall_ < 0 ? -1 : handover, length));
+            }
             break;
         default:
             break;
@@ -916,6 +1027,7 @@ private:
     std::vector<double> disturbances_;
     long arm_rise_ = 0;
     long arm_cycles_ = 1;
+    bool arm_timed_ = true;
     bool exact_ = true;
     std::size_t pulses_seen_ = 0;
     long losses_ = 0;
@@ -924,6 +1036,13 @@ private:
     double rail_hi_seen_ps_ = -1.0e12;
     bool restart_pending_ = false;
     double restart_deadline_ps_ = 0.0;
+    std::vector<Audit> audits_;
+    long soft_fall_ = -1;
+    bool soft_fall_timed_ = false;
+    bool previous_soft_automatic_ = true;
+    bool gated_ = false;
+    double stop_started_ps_ = -1.0e12;
+    double resumed_ps_ = -1.0e12;
 
     std::uint32_t ctrl_ = 0;
     int tap_ = reset_tap;
@@ -1178,6 +1297,222 @@ Outcome second_stop_case(const Sets& sets)
     checks.note(text("no_fit rose %ld times", loop.no_fit_rises()));
     run.cycles(settle_length);
     check_settled(run, checks, mhz, "after the second stop");
+    checks.close(run);
+    return outcome;
+}
+
+// ============================================================================
+// Reference stop while locked (R27)
+// ============================================================================
+
+// Stops of several lengths at every clk_div8 phase of the last reference
+// edge. locked and STATUS.locked must fall within the bound of the last edge
+// and rise only at the next declared lock, with one loss counted and no_fit
+// low. A stop shorter than the bound may end before the detector fires.
+Outcome stop_while_locked_case(const Sets& sets)
+{
+    Outcome outcome;
+    outcome.name = "stop_while_locked";
+    Checks checks(outcome);
+    constexpr double mhz = 500.0;
+    Run run(sets.typical, mhz, outcome.name);
+    Loop& loop = run.loop();
+
+    if (!cold_lock(run, checks, "500 MHz")) {
+        checks.close(run);
+        return outcome;
+    }
+    run.cycles(step_settle_cycles);
+    long lock_phase = run.entries().back().cycle % clock_cycle;
+
+    struct Stop {
+        double ns;
+        long phase;
+    };
+    std::vector<Stop> stops;
+    for (long phase = 0; phase < clock_cycle; ++phase)
+        stops.push_back(Stop{1000.0, phase});
+    stops.push_back(Stop{200.0, 0});
+    stops.push_back(Stop{10000.0, 3});
+    stops.push_back(Stop{50.0, 0});
+
+    double slowest = 0.0;
+    for (const Stop& stop : stops) {
+        std::string where = text("%.0f ns stop at phase %ld", stop.ns, stop.phase);
+        while (((loop.cycle() - lock_phase - stop.phase) % clock_cycle + clock_cycle) % clock_cycle != 0)
+            run.cycles(1);
+        checks.require(loop.locked(), where + ": not locked before the stop");
+        std::size_t changes = loop.lock_changes().size();
+        long losses = run.losses();
+        long rises = loop.no_fit_rises();
+
+        run.stop();
+        double start = run.stop_started_ps();
+        double length = 1000.0 * stop.ns;
+        bool long_stop = length > stop_bound_ps + 20000.0;
+        if (long_stop) {
+            run.span(stop_bound_ps + 10000.0);
+            std::uint32_t status = run.read(status_address);
+            checks.require((status & 0x7) == locked_state && !(status & status_locked_bit) &&
+                               (status & status_stopped_bit),
+                           text("%s: STATUS 0x%08x during the stop, not LOCKED with locked 0 and stopped 1",
+                                where.c_str(), status));
+        }
+        run.span(start + length - loop.now());
+        run.resume();
+
+        const std::vector<LockChange>& log = loop.lock_changes();
+        double fell = log.size() > changes && !log[changes].locked ? log[changes].time_ps - start : -1.0;
+        if (long_stop) {
+            if (fell < 0.0)
+                checks.require(false, where + ": locked did not fall during the stop");
+            else
+                checks.require(fell <= stop_bound_ps,
+                               text("%s: locked fell %.1f ns after the last reference edge, the bound is %.1f ns",
+                                    where.c_str(), fell / 1000.0, stop_bound_ps / 1000.0));
+            slowest = std::max(slowest, fell);
+        }
+
+        long took = relock(run, checks, changes, where);
+        run.cycles(step_settle_cycles);
+        bool dropped = run.lock_falls_since(changes) > 0;
+        checks.require(!long_stop || dropped, where + ": lock never dropped");
+        if (dropped) {
+            checks.require(run.lock_falls_since(changes) == 1 && run.lock_rises_since(changes) == 1,
+                           text("%s: %ld falls and %ld rises of locked", where.c_str(),
+                                run.lock_falls_since(changes), run.lock_rises_since(changes)));
+            checks.require(run.losses() == losses + 1,
+                           text("%s: loss count rose by %ld, not 1", where.c_str(), run.losses() - losses));
+        }
+        checks.require(loop.no_fit_rises() == rises, where + ": no_fit rose");
+        check_settled(run, checks, mhz, where);
+        if (stop.ns < 100.0)
+            checks.note(text("%.0f ns stop %s", stop.ns, dropped ? text("relocked in %ld cycles", took).c_str()
+                                                               : "held the lock"));
+    }
+    checks.note(text("locked fell at most %.1f ns after the last edge (bound %.1f ns)", slowest / 1000.0,
+                     stop_bound_ps / 1000.0));
+    run.check_status("end");
+    checks.close(run);
+    return outcome;
+}
+
+// ============================================================================
+// Handover from soft to full current (R25)
+// ============================================================================
+
+struct Handover {
+    long release_cycle = -1;
+    long soft_fall = -1;        // reference cycles into RELEASE
+    long lock = -1;
+    long bad_at_full = 0;
+};
+
+// The audits of one RELEASE, from its first, against the rule: soft falls
+// on the second good audit in a row, and lock on the fourth good audit in a
+// row counted from the one armed as soft falls. Each audit's judgement shows
+// on the outputs of the edge that arms the next.
+Handover check_handover(Run& run, Checks& checks, std::size_t first, const std::string& where)
+{
+    const std::vector<Audit>& audits = run.audits();
+    Handover result;
+    if (first >= audits.size() || audits[first].state != release_state) {
+        checks.require(false, where + ": no audit in RELEASE");
+        return result;
+    }
+    result.release_cycle = audits[first].cycle;
+    long good = 0;
+    bool full = false;
+    for (std::size_t i = first; i + 1 < audits.size(); ++i) {
+        const Audit& audit = audits[i];
+        const Audit& next = audits[i + 1];
+        long at = audit.cycle - result.release_cycle;
+        if (!audit.read || next.cycle != audit.cycle + audit_length || next.tap != audit.tap ||
+            !audit.tap_captured) {
+            checks.require(false, text("%s: audit %ld cycles into RELEASE was %s", where.c_str(), at,
+                                       !audit.read ? "not read" : !audit.tap_captured ? "a loss"
+                                                                                      : "not followed by the next"));
+            return result;
+        }
+        bool lock = false;
+        if (audit.good()) {
+            if (full)
+                checks.require(!audit.soft, text("%s: audit %ld cycles in counted at full current with soft high",
+                                                 where.c_str(), at));
+            ++good;
+            if (!full && good == handover_audits) {
+                full = true;
+                good = 0;
+            } else if (full && good == lock_audits) {
+                lock = true;
+            }
+        } else {
+            good = 0;
+            result.bad_at_full += full ? 1 : 0;
+        }
+        long judged = next.cycle - result.release_cycle;
+        checks.require(next.soft == !full, text("%s: soft %d %ld cycles into RELEASE, the rule gives %d",
+                                                where.c_str(), next.soft, judged, !full));
+        checks.require((next.state == locked_state) == lock,
+                       text("%s: %s %ld cycles into RELEASE, the rule gives %s", where.c_str(),
+                            state_name(next.state), judged, lock ? "LOCKED" : "RELEASE"));
+        if (full && result.soft_fall < 0)
+            result.soft_fall = judged;
+        if (lock || next.state != release_state) {
+            result.lock = lock ? judged : -1;
+            return result;
+        }
+    }
+    checks.require(false, where + ": RELEASE ran to the end of the record");
+    return result;
+}
+
+std::size_t first_release_audit(const Run& run, std::size_t from)
+{
+    const std::vector<Audit>& audits = run.audits();
+    for (std::size_t i = from; i < audits.size(); ++i)
+        if (audits[i].state == release_state)
+            return i;
+    return audits.size();
+}
+
+Outcome handover_case(const Sets& sets)
+{
+    Outcome outcome;
+    outcome.name = "handover_order";
+    Checks checks(outcome);
+    constexpr double mhz = 500.0;
+    const Parameters& p = sets.typical;
+    Run run(p, mhz, outcome.name);
+    Loop& loop = run.loop();
+
+    // Cold start: every audit in RELEASE against the rule
+    if (cold_lock(run, checks, "cold start")) {
+        Handover handover = check_handover(run, checks, first_release_audit(run, 0), "cold start");
+        checks.note(text("soft fell %ld and lock %ld cycles into RELEASE", handover.soft_fall, handover.lock));
+    }
+    run.cycles(settle_length);
+
+    // A phase step as soft falls makes the audit armed with it bad: soft
+    // stays low, and lock takes four good audits after it.
+    std::size_t mark = run.audits().size();
+    std::size_t changes = loop.lock_changes().size();
+    run.restart();
+    bool released = run.until_state(release_state, lock_limit_cycles);
+    for (long i = 0; released && i < 4 * audit_length && loop.logic_outputs().soft; ++i)
+        run.cycles(1);
+    checks.require(released && !loop.logic_outputs().soft, "no handover after the restart");
+    double step = p.t_ga_ps + 150.0;
+    run.mark_disturbance();
+    loop.phase_step(step);
+    long took = relock(run, checks, changes, "phase step at the handover");
+    Handover handover = check_handover(run, checks, first_release_audit(run, mark), "phase step");
+    checks.require(handover.bad_at_full >= 1, text("a %.0f ps step as soft fell gave no bad audit", step));
+    if (took >= 0)
+        checks.note(text("%.0f ps step: %ld bad audits at full current, lock %ld cycles into RELEASE", step,
+                         handover.bad_at_full, handover.lock));
+    run.cycles(settle_length);
+    check_settled(run, checks, mhz, "after the step");
     checks.close(run);
     return outcome;
 }
@@ -2156,6 +2491,8 @@ int main(int argc, char** argv)
         {"reference_stops", [&] { return stops_case(sets, "reference_stops", 500.0); }},
         {"stop_resume_250", [&] { return stops_case(sets, "stop_resume_250", 250.0); }},
         {"second_stop_in_relock", [&] { return second_stop_case(sets); }},
+        {"stop_while_locked", [&] { return stop_while_locked_case(sets); }},
+        {"handover_order", [&] { return handover_case(sets); }},
         {"verify_slow_500", [&] { return verify_slow_case(sets); }},
         {"verify_three_below", [&] { return three_below_case(sets); }},
         {"no_fit_above_typical", [&] { return out_of_range_case(sets.typical, "typical", true); }},

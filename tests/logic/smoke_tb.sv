@@ -84,8 +84,15 @@ module smoke_tb;
         .pslverr  (pslverr)
     );
 
-    always #8.0 clk_div8 = !clk_div8;
-    always #3.7 pclk     = !pclk;
+    // clk_div8 stops at its present level while div8_running is low
+    logic div8_running = 1'b1;
+
+    always #8.0 if (div8_running) clk_div8 = !clk_div8;
+    always #3.7 pclk = !pclk;
+
+    realtime div8_edge_time = 0.0;
+
+    always @(clk_div8) div8_edge_time = $realtime;
 
     // ------------------------------------------------------------------------
     // Stand-in for the edge detector
@@ -111,8 +118,8 @@ module smoke_tb;
         checks++;
         if (condition !== 1'b1) begin
             failures++;
-            $display("smoke test: miss at %0t ns: %s (state %0d, tap %0d, cap %0d, no_fit %b)",
-                     $time / 1000, what, state, tap, cap, no_fit);
+            $display("smoke test: miss at %.1f ns: %s (state %0d, tap %0d, cap %0d, no_fit %b)",
+                     $realtime, what, state, tap, cap, no_fit);
         end
     endtask
 
@@ -197,6 +204,95 @@ module smoke_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Handover and reference stops
+    // ------------------------------------------------------------------------
+
+    // From the first cycle of RELEASE, with every audit good but, when bad
+    // is set, the one armed two cycles after soft falls
+    task automatic handover(input logic bad);
+        int since = 0;
+        int fell  = -1;
+        check(soft, "soft high as RELEASE starts");
+        while (state == RELEASE && since < 40) begin
+            if (fell < 0 && !soft) fell = since;
+            if (fell >= 0) check(!soft, "soft stays low once it has fallen in RELEASE");
+            if (bad && fell >= 0 && since == fell + 2) d_audit = 1'b1;
+            if (bad && fell >= 0 && since == fell + 3) d_audit = 1'b0;
+            cycles(1);
+            since++;
+        end
+        check(fell == 4, $sformatf("soft falls on the second good audit, 4 cycles into RELEASE (%0d)", fell));
+        check(state == LOCKED && locked && !soft, "LOCKED after the handover");
+        check(since == (bad ? 16 : 12), $sformatf("lock %0d cycles into RELEASE, %0d expected", since,
+                                                  bad ? 16 : 12));
+    endtask
+
+    // Stops clk_div8 at one level for 400 ns while locked, and checks that
+    // locked and STATUS.locked fall within 11 pclk cycles of its last edge and
+    // rise only with the next lock. With held set, hold is on and is cleared
+    // after the stop.
+    task automatic stop_clock(input logic level, input logic held);
+        realtime     last;
+        realtime     fell = -1.0;
+        logic [31:0] status_start;
+        logic [31:0] status_stop;
+        logic [31:0] status_end;
+        int          relock;
+        read(STATUS, status_start);
+        check(state == LOCKED && locked, "locked before the stop");
+        if (level) @(posedge clk_div8);
+        else       @(negedge clk_div8);
+        #0.1;
+        div8_running = 1'b0;
+        last = div8_edge_time;
+        while ($realtime - last < 400.0) begin
+            #0.1;
+            if (fell < 0.0 && !locked) fell = $realtime;
+        end
+        check(fell > 0.0 && fell - last <= 11 * 7.4,
+              $sformatf("locked fell %.1f ns after the last clk_div8 edge", fell - last));
+        check(fell - last > 8 * 7.4, $sformatf("locked fell only %.1f ns after the last edge", fell - last));
+        read(STATUS, status_stop);
+        check(status_stop[2:0] == LOCKED && !status_stop[12] && status_stop[14],
+              $sformatf("STATUS %h during the stop: LOCKED, locked 0, stopped 1", status_stop));
+        #3.0;
+        div8_running = 1'b1;
+
+        relock = 0;
+        while (state == LOCKED && relock < 8) begin
+            @(posedge clk_div8);
+            #1;
+            relock++;
+            if (state == LOCKED) check(!locked, "locked low in LOCKED after the stop");
+        end
+        check(held ? state == LOCKED : state == SETUP, $sformatf("%s after the return of clk_div8",
+                                                                 held ? "still LOCKED under hold" : "SETUP"));
+        if (held) begin
+            cycles(4);
+            check(!locked, "locked low under hold after a stop");
+            write(CTRL, 0);
+            relock = 0;
+            while (state == LOCKED && relock < 8) begin
+                check(!locked, "locked low in LOCKED once the hold clears");
+                cycles(1);
+                relock++;
+            end
+            check(state == SETUP, "SETUP once the hold clears");
+        end
+        relock = 0;
+        while (state != LOCKED && relock < 60) begin
+            check(!locked, "locked low until the next lock");
+            cycles(1);
+            relock++;
+        end
+        check(state == LOCKED && locked && !no_fit, "relocked after the stop, no_fit low");
+        cycles(2);
+        read(STATUS, status_end);
+        check(status_end[12] && !status_end[14] && status_end[23:16] == status_start[23:16] + 8'd1,
+              $sformatf("STATUS %h after the relock: locked, one more loss", status_end));
+    endtask
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
@@ -215,7 +311,7 @@ module smoke_tb;
         check(tried() == "5 6 7", $sformatf("tries 5, 6, 7 (got %s)", tried()));
         check(tap == 6 && cap == 3 && sel == 8'b0000_1000, "locked on tap 6, code 3");
         check(locked && !soft && setupb && startb && !no_fit, "LOCKED outputs");
-        check(taken <= 26, $sformatf("lock within 26 cycles of reset (%0d)", taken));
+        check(taken <= 30, $sformatf("lock within 30 cycles of reset (%0d)", taken));
         cycles(2);
         read(STATUS, value);
         check(value == {8'd0, 8'd0, 2'd0, 1'b0, 1'b1, 1'b0, 3'd3, 4'd6, 1'b0, LOCKED},
@@ -382,6 +478,33 @@ module smoke_tb;
         check(state != LOCKED, "rail_lo loses lock once hold is released");
         rail_lo = 1'b0;
         wait_state(LOCKED, 40, taken);
+
+        // Handover: soft falls on the second good audit, lock four audits later
+        restart_with(0);
+        wait_state(RELEASE, 40, taken);
+        handover(1'b0);
+
+        // A bad audit at full current restarts the count with soft held low
+        restart_with(0);
+        wait_state(RELEASE, 40, taken);
+        handover(1'b1);
+
+        // Reference stops while locked, clk_div8 held high and then low
+        for (int level = 1; level >= 0; level--) stop_clock(level[0], 1'b0);
+
+        // A stop under hold keeps locked low until the relock after the hold
+        write(CTRL, 32'h10);
+        cycles(4);
+        stop_clock(1'b0, 1'b1);
+
+        // A stop shorter than the detector's count is no stop
+        cycles(3);
+        @(posedge clk_div8);
+        div8_running = 1'b0;
+        #(5 * 7.4);
+        div8_running = 1'b1;
+        cycles(8);
+        check(state == LOCKED && locked && !no_fit, "a 45 ns pause of clk_div8 keeps the lock");
 
         // Register port
         apb(1'b0, 5'h14, '0, value, error);
