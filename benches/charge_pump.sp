@@ -30,11 +30,9 @@ Cw_vbp vbp vss 30f
 * ---------------------------------------------------------------
 * Switch drive
 * ---------------------------------------------------------------
-* Both on from 2 to 3 ns (the replica node floats and holds, so the net
-* current is I_up - I_dn at the trimmed bias), DN alone from 5 to 5.5 ns,
-* UP alone from 8 to 8.5 ns, then both for 100 ps at 12 ns like a reset
-* overlap in lock. UP alone does not depend on the trim, so it may follow
-* the disturbance that DN alone leaves on the replica node.
+* Both on from 2 to 3 ns (the net current is I_up - I_dn), DN alone from
+* 5 to 5.5 ns, UP alone from 8 to 8.5 ns, then both for 100 ps at 12 ns
+* like a reset overlap in lock.
 Vdn_s  dn_s  0 pwl(0 0 2n 0 {2n+edge} {vdd} 3n {vdd} {3n+edge} 0 5n 0 {5n+edge} {vdd} 5.5n {vdd} {5.5n+edge} 0 12n 0 {12n+edge} {vdd} 12.1n {vdd} {12.1n+edge} 0)
 Vdnb_s dnb_s 0 pwl(0 {vdd} 2n {vdd} {2n+edge} 0 3n 0 {3n+edge} {vdd} 5n {vdd} {5n+edge} 0 5.5n 0 {5.5n+edge} {vdd} 12n {vdd} {12n+edge} 0 12.1n 0 {12.1n+edge} {vdd})
 Vup_s  up_s  0 pwl(0 0 2n 0 {2n+edge} {vdd} 3n {vdd} {3n+edge} 0 8n 0 {8n+edge} {vdd} 8.5n {vdd} {8.5n+edge} 0 12n 0 {12n+edge} {vdd} 12.1n {vdd} {12.1n+edge} 0)
@@ -123,7 +121,7 @@ foreach sv 0 1
       let const.failures = failures + 1
     end
 
-    * I_dn at the trimmed bias is taken from the both-on difference
+    * I_dn from the both-on difference
     let i_dn = iup - idiff
     let mism = idiff/((iup + i_dn)/2)*100
     let iup_ua = iup*1e6

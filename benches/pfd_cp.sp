@@ -89,9 +89,8 @@ Fq   vss qint Vmeas 1
 Cq   qint vss 1p
 Rq   qint vss 1g
 
-* The run starts in lock rather than through the start sequence, whose
-* first DOWN pulse would leave the pump's replica node off balance for
-* about 150 ns. The hold flop and both PFD sides start idle.
+* The run starts in lock rather than through the start sequence. The
+* hold flop and both PFD sides start idle.
 .ic v(up_hold)=0 v(xpfd.xup.b)=1.8 v(xpfd.xdn.b)=1.8
 
 * A reltol of 3e-4 moves the nominal offset by 2.8 ps, so 1e-4 is used.
@@ -108,11 +107,9 @@ let failed = 0
 * ---------------------------------------------------------------
 * Search settings
 * ---------------------------------------------------------------
-* The window holds the third reference edge (4.2 ns). After the first
-* edge the pump's trim loop takes about two periods to settle, and the
-* second edge still reads 0.1 fC (0.9 ps) off the settled charge. The
-* window ends 0.1 ns before the run does, because the last step of a run
-* integrates less exactly.
+* The window holds the third reference edge (4.2 ns). It ends 0.1 ns
+* before the run does, because the last step of a run integrates less
+* exactly.
 let tfrom = 3.0e-9
 let tto = 5.0e-9
 let tstop = 5.1e-9
