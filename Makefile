@@ -11,7 +11,7 @@ include mk/rtl.mk
 include mk/model.mk
 include mk/logic.mk
 
-.PHONY: all check loop signoff behavioural review plots pending clean
+.PHONY: all check loop quick quick-parameters signoff behavioural review plots pending clean
 
 all: build/bin/colvane-measure build/bin/colvane-model
 
@@ -20,6 +20,17 @@ all: build/bin/colvane-measure build/bin/colvane-model
 # ----------------------------------------------------------------------------
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# Model lock map at the typical corner from the committed parameter file
+QUICK_PARAMS := model/corners/tt_027C_1v80.txt
+
+quick: build/bin/colvane-model
+	build/bin/colvane-model sweep $(QUICK_PARAMS)
+
+# Writes QUICK_PARAMS again from the block benches at the typical corner
+quick-parameters: all
+	$(SIGNOFF) sim $(CONFIG) characterise --corner tt_027C_1v80 --out build/quick-parameters
+	scripts/parameters_header.sh build/quick-parameters/spec/characterise/tt_027C_1v80/params.txt > $(QUICK_PARAMS)
 
 check: all test-measure test-model signoff pending
 

@@ -113,12 +113,14 @@ rail_hi_release_mv=$(value_of bias rail_hi_release_mv)
 # ----------------------------------------------------------------------------
 # Pump currents
 # ----------------------------------------------------------------------------
-# Below the rail_lo trip the currents fall to a floor of a few microamps
-# from about 700 mV down, which points at 200 and 100 mV below the trip
-# and at 200 mV follow.
+# Below the rail_lo trip the currents fall towards a floor of a few
+# microamps, which points at 300, 200 and 100 mV below the trip follow. The
+# grid stops there because rail_lo holds the PFD in reset below the trip,
+# and at 200 mV the pump's idle follower is cut off, so the net DN current
+# it reads there (-1.2 uA at ss) says nothing about the loop.
 pump_step_mv=100
 pump_grid=$(awk -v trip="$rail_lo_trip_mv" -v vdd="$vdd" -v step="$pump_step_mv" 'BEGIN {
-    n = 0; v[n++] = 200; v[n++] = trip - 200; v[n++] = trip - 100
+    n = 0; v[n++] = trip - 300; v[n++] = trip - 200; v[n++] = trip - 100
     last = 1000 * vdd - 50
     for (m = 0; trip + step * m < last - 10; m++) v[n++] = trip + step * m
     v[n++] = last
@@ -128,6 +130,10 @@ pump_grid=$(awk -v trip="$rail_lo_trip_mv" -v vdd="$vdd" -v step="$pump_step_mv"
 render pump.sp pump.sp "GRID=$pump_grid" PUMP_STEP_MV=$pump_step_mv
 run_deck pump
 pump_points=$(value_of pump pump_points)
+pump_up_extra=$(value_of pump pump_up_extra_ps)
+pump_dn_extra=$(value_of pump pump_dn_extra_ps)
+pump_memory=$(value_of pump pump_memory_pct)
+pump_memory_tau=$(value_of pump pump_memory_tau_ps)
 
 
 # ----------------------------------------------------------------------------
@@ -191,6 +197,16 @@ table_at() {
     done
     fail "vctrl $1 mV lies outside the table"
 }
+
+# ----------------------------------------------------------------------------
+# Lag of the line behind vctrl
+# ----------------------------------------------------------------------------
+# The deck runs at 500 MHz, so vctrl is set midway between vtop and the
+# 500 MHz swing limit, within the span where the loop locks at that frequency.
+lag_vctrl_mv=$(awk -v top="$vtop_mv" -v low="$v_slow_500" 'BEGIN { printf "%.1f", (top + low) / 2 }')
+render line_lag.sp line_lag.sp VCTRL_MV=$lag_vctrl_mv
+run_deck line_lag
+line_lag=$(value_of line_lag line_lag_ps)
 
 # ----------------------------------------------------------------------------
 # Fixed path and the latch clock of a tap
@@ -293,7 +309,9 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
         echo "# The line carries no edges, or no full-swing edges, at 250 MHz at table index$slow_points,"
         echo "# taken at 125 MHz instead."
     fi
-    echo "# Pump currents are taken from 200 mV, in coarse steps below the rail_lo trip."
+    echo "# Pump currents are taken from 300 mV below the rail_lo trip, in coarse steps up to it."
+    echo "# line_lag_ps comes from the line_lag deck at vctrl $lag_vctrl_mv mV and 500 MHz, the pump's extra charge"
+    echo "# and memory from the pump deck."
     echo "vdd_v = $vdd"
     echo "freq_lo_mhz = 250"
     echo "freq_hi_mhz = 500"
@@ -332,6 +350,11 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
     for ((c = 0; c < 8; c++)); do
         echo "c_code_ff_$c = $(number "${c_code[c]}")"
     done
+    echo "line_lag_ps = $(number "$line_lag")"
+    echo "pump_up_extra_ps = $(number "$pump_up_extra")"
+    echo "pump_dn_extra_ps = $(number "$pump_dn_extra")"
+    echo "pump_memory_pct = $(number "$pump_memory" %.2f)"
+    echo "pump_memory_tau_ps = $(number "$pump_memory_tau")"
 } > "$out_file.tmp"
 mv "$out_file.tmp" "$out_file"
 

@@ -33,12 +33,17 @@ Xnb  y    b    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * ---------------------------------------------------------------
 * Reference from the delay cells' tail
 * ---------------------------------------------------------------
-* I_cp = 4 x (W of Xpc / W of the cell tail) x the tail current. Xpc is
-* 18 um against the 60 um tail, so I_cp is 1.2 of one tail current, which
-* puts the loop gain near 0.3 a cycle at tap 6 and tt.
-Xpc  nref vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58    ; tail copy, one unit, 0.3 of the tail
+* The units' current is a copy of the cell tail current through an lvt
+* diode into a standard mirror. The threshold offset makes the mirror's
+* ratio grow with the tail current, so I_cp falls faster than the tail
+* current towards the slow end of the line, where the line's gain rises
+* faster than the tail current falls. The followers keep a plain copy.
+Xpcs nrefs vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58    ; tail copy, 0.3 of the tail
+Xncs nrefs nrefs vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; lvt diode, ratio 0.16 to 0.42 over the tt lock range
+Xnp  vbp2 nrefs vss  vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.5 ad=1.537 as=1.537 pd=11.18 ps=11.18 ; into the vbp2 diode, 1.1 units at vtop, centres the bandwidth on 5 %
+
+Xpc  nref vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58    ; tail copy for the followers, one unit
 Xnc  nref nref vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; diode, gm/ID 9
-Xnp  vbp2 nref vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; one unit into the vbp2 diode
 Xnl  vbn  nref vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; quarter unit, bias of the vbn follower
 Xnf  ftail nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58    ; idle follower tail, six units so vrep recovers within a cycle at ss
 

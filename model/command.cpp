@@ -25,7 +25,9 @@ const char* const usage =
     "       colvane-model agree PARAMS WRDATA --ref VEC --out VEC --threshold V --period T\n"
     "                          --step-at T --tap K --code C [--step-ps PS]\n"
     "step and agree start in RELEASE with the preset tap and code. agree takes\n"
-    "times in seconds, as colvane-measure does; everything printed is in ps.\n";
+    "times in seconds, as colvane-measure does; everything printed is in ps.\n"
+    "agree pairs the n-th spine edge of WRDATA with its n-th reference edge, so\n"
+    "the file must start just before a reference edge whose spine edge follows.\n";
 
 class UsageError : public ModelError {
 public:
@@ -155,12 +157,16 @@ void step_command(const std::vector<std::string>& arguments, std::ostream& out, 
     int code = static_cast<int>(options.whole("code", 0, 7));
     double step_ps = options.number("step-ps", 100.0);
     long at_cycle = options.whole("at-cycle", 1, 100000, 0);
-    long cycles = options.whole("cycles", 12, 100000, 64);
+    long cycles = options.whole("cycles", settling_cycles, 100000, 64);
 
     Loop loop(parameters, factory(), mhz);
     StepRun run = release_entry_step(loop, tap, code, step_ps, at_cycle, cycles);
+    if (at_cycle == 0 && !run.settled)
+        throw ModelError(run.locked ? "the lock did not settle" : "no lock on tap " + std::to_string(tap) +
+                                                                      ", code " + std::to_string(code));
 
     out << "locked = " << run.locked << "\n";
+    out << "settled = " << run.settled << "\n";
     out << "lock_cycle = " << run.lock_cycle << "\n";
     out << "step_cycle = " << run.step_cycle << "\n";
     out << "tap = " << run.tap << "\n";
@@ -169,18 +175,18 @@ void step_command(const std::vector<std::string>& arguments, std::ostream& out, 
         out << "cycle " << run.step_cycle + 1 + static_cast<long>(n) << " error_ps " << fixed(run.error_ps[n], 3)
             << "\n";
 
-    Settling settling = settling_time_constant(run.error_ps, step_ps);
-    if (settling.valid)
-        out << "tau_cycles = " << fixed(settling.tau_cycles, 3) << "\n";
-    else
-        out << "tau not fitted: " << settling.problem << "\n";
+    Settling result = settling(run.before_ps, run.error_ps, step_ps);
+    if (!result.valid)
+        throw ModelError("settling: " + result.problem);
+    out << "settled_error_ps = " << fixed(result.settled_error_ps, 3) << "\n";
+    out << "settling_cycles = " << fixed(result.cycles, 3) << "\n";
+    out << "centroid_cycles = " << fixed(result.centroid_cycles, 3) << "\n";
 }
 
-// Settling time constant of both loops on the same phase step. The
-// transistor loop's error is latency - period of each ref_in edge from
-// --step-at on; the model runs the same frequency, tap, code and step from a
-// settled lock for the same number of cycles. settling_error_pct is
-// 100 |tau_model - tau_transistor| / tau_transistor (settling_time_constant).
+// Settling of both loops on the same phase step, from each loop's own
+// settled error. The transistor loop's errors are latency - period of the
+// ref_in edges of WRDATA; the model runs the same frequency, tap, code and
+// step from a settled lock.
 void agree_command(const std::vector<std::string>& arguments, std::ostream& out, const LogicFactory& factory)
 {
     require_arguments(arguments, 3);
@@ -196,7 +202,8 @@ void agree_command(const std::vector<std::string>& arguments, std::ostream& out,
         throw UsageError("--period must be positive");
 
     // transistor loop
-    Waveform waveform = read_wrdata(arguments[2]);
+    const std::string& source = arguments[2];
+    Waveform waveform = read_wrdata(source);
     std::vector<double> reference =
         crossings(waveform.time(), waveform.vector(options.text("ref")), threshold, Edge::rise);
     std::vector<double> output =
@@ -206,39 +213,75 @@ void agree_command(const std::vector<std::string>& arguments, std::ostream& out,
     std::size_t first = 0;
     while (first < reference.size() && 1e12 * reference[first] < step_at_ps)
         ++first;
-    if (first == 0 || first >= latency.size())
-        throw ModelError(arguments[2] + ": no paired reference edges on both sides of --step-at");
+    if (first >= latency.size())
+        throw ModelError(source + ": no paired reference edge after --step-at");
+    if (first < static_cast<std::size_t>(settled_cycles) + 1)
+        throw ModelError(source + ": only " + std::to_string(first) + " reference edges before --step-at, " +
+                         std::to_string(settled_cycles + 1) + " are needed");
+    std::size_t following = latency.size() - first;
+    if (following < static_cast<std::size_t>(settling_cycles))
+        throw ModelError(source + ": only " + std::to_string(following) + " paired edges after --step-at, " +
+                         std::to_string(settling_cycles) + " are needed");
 
+    // The edges before the step must be at the stated period, and the step
+    // must show in the spacing at --step-at.
+    for (std::size_t j = first - settled_cycles; j < first; ++j) {
+        double spacing = 1e12 * (reference[j] - reference[j - 1]);
+        if (std::fabs(spacing - period_ps) > 0.02 * period_ps)
+            throw ModelError(source + ": reference edges " + fixed(spacing, 1) + " ps apart before the step, not " +
+                             "at --period " + fixed(period_ps, 1) + " ps");
+    }
     double found_step_ps = 1e12 * (reference[first] - reference[first - 1]) - period_ps;
-    double step_ps = options.number("step-ps", found_step_ps);
-    if (!(std::fabs(step_ps) > 1.0))
-        throw ModelError(arguments[2] + ": no phase step at --step-at (edge spacing " +
+    if (!(std::fabs(found_step_ps) >= 5.0))
+        throw ModelError(source + ": no phase step at --step-at (edge spacing " +
                          fixed(1e12 * (reference[first] - reference[first - 1]), 1) + " ps)");
+    double step_ps = options.number("step-ps", found_step_ps);
+    if (std::fabs(step_ps - found_step_ps) > 0.1 * std::fabs(found_step_ps))
+        throw ModelError(source + ": --step-ps " + fixed(step_ps, 1) + " disagrees with the step of " +
+                         fixed(found_step_ps, 1) + " ps in the reference edges");
 
-    std::vector<double> transistor;
-    for (std::size_t j = first; j < latency.size(); ++j)
-        transistor.push_back(1e12 * latency[j] - period_ps);
-    Settling measured = settling_time_constant(transistor, step_ps);
+    std::vector<double> before;
+    std::vector<double> after;
+    for (std::size_t j = first - settled_cycles; j < first; ++j)
+        before.push_back(1e12 * latency[j] - period_ps);
+    for (std::size_t j = first; j < first + settling_cycles; ++j)
+        after.push_back(1e12 * latency[j] - period_ps);
+    Settling measured = settling(before, after, step_ps);
     if (!measured.valid)
         throw ModelError("transistor loop: " + measured.problem);
+    if (!(measured.cycles > 0.0))
+        throw ModelError("transistor loop: no response to the step");
 
     // model on the same step
     Loop loop(parameters, factory(), 1e6 / period_ps);
-    StepRun run = release_entry_step(loop, tap, code, step_ps, 0, static_cast<long>(transistor.size()));
+    StepRun run = release_entry_step(loop, tap, code, step_ps, 0, settling_cycles);
     if (!run.locked)
-        throw ModelError("model: no lock before the step");
-    Settling modelled = settling_time_constant(run.error_ps, step_ps);
+        throw ModelError("model: no lock on tap " + std::to_string(tap) + ", code " + std::to_string(code));
+    if (!run.settled)
+        throw ModelError("model: the lock did not settle before the step");
+    if (run.tap != tap || run.code != code)
+        throw ModelError("model: locked on tap " + std::to_string(run.tap) + ", code " + std::to_string(run.code) +
+                         ", not on tap " + std::to_string(tap) + ", code " + std::to_string(code));
+    Settling modelled = settling(run.before_ps, run.error_ps, step_ps);
     if (!modelled.valid)
         throw ModelError("model: " + modelled.problem);
 
     out << "step_ps = " << fixed(step_ps, 1) << "\n";
-    out << "cycles = " << transistor.size() << "\n";
-    out << "tau_transistor_cycles = " << fixed(measured.tau_cycles, 3) << "\n";
-    out << "tau_model_cycles = " << fixed(modelled.tau_cycles, 3) << "\n";
-    out << "fit_points_transistor = " << measured.points << "\n";
-    out << "fit_points_model = " << modelled.points << "\n";
-    out << "settling_error_pct = "
-        << fixed(100.0 * std::fabs(modelled.tau_cycles - measured.tau_cycles) / measured.tau_cycles, 2) << "\n";
+    out << "settled_error_transistor_ps = " << fixed(measured.settled_error_ps, 2) << "\n";
+    out << "settled_error_model_ps = " << fixed(modelled.settled_error_ps, 2) << "\n";
+    for (long n = 0; n < settling_cycles; ++n) {
+        std::size_t i = static_cast<std::size_t>(n);
+        out << "cycle " << n + 1 << " transistor_ps " << fixed(measured.relative_ps[i], 2) << " model_ps "
+            << fixed(modelled.relative_ps[i], 2) << "\n";
+    }
+    out << "settling_transistor = " << fixed(measured.cycles, 3) << "\n";
+    out << "settling_model = " << fixed(modelled.cycles, 3) << "\n";
+    out << "settling_error_pct = " << fixed(100.0 * std::fabs(modelled.cycles - measured.cycles) / measured.cycles, 2)
+        << "\n";
+
+    // Centroids, which follow the loop's speed where S does not
+    out << "centroid_transistor_cycles = " << fixed(measured.centroid_cycles, 3) << "\n";
+    out << "centroid_model_cycles = " << fixed(modelled.centroid_cycles, 3) << "\n";
 }
 
 }  // namespace
@@ -265,7 +308,25 @@ void release_entry(Loop& loop, int tap, int code)
         throw ModelError("register write returned pslverr");
 }
 
-// step_cycle 0 steps after the lock has settled for settle_cycles.
+bool run_until_settled(Loop& loop, long limit_cycles)
+{
+    long start = loop.cycle();
+    loop.run_cycles(settle_least_cycles);
+    while (loop.locked()) {
+        long last = loop.cycle() - 2;
+        LatencyWindow recent = latency_window(loop, last - settled_cycles + 1, last);
+        LatencyWindow earlier = latency_window(loop, last - 2 * settled_cycles + 1, last - settled_cycles);
+        if (recent.samples == settled_cycles && earlier.samples == settled_cycles &&
+            std::fabs(recent.mean_latency_ps - earlier.mean_latency_ps) <= settled_drift_ps &&
+            recent.spread_ps <= settled_spread_ps && earlier.spread_ps <= settled_spread_ps)
+            return true;
+        if (loop.cycle() - start >= limit_cycles)
+            return false;
+        loop.run_cycles(1);
+    }
+    return false;
+}
+
 StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long step_cycle, long cycles)
 {
     StepRun run;
@@ -275,9 +336,8 @@ StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long s
         if (step_cycle <= loop.cycle())
             throw ModelError("the step cycle has passed before the release of reset");
         loop.run_cycles(step_cycle - loop.cycle());
-    } else {
-        if (loop.run_until_locked(lock_limit_cycles))
-            loop.run_cycles(settle_cycles);
+    } else if (loop.run_until_locked(lock_limit_cycles)) {
+        run.settled = run_until_settled(loop, lock_limit_cycles);
     }
     run.locked = loop.locked();
     for (const LockChange& change : loop.lock_changes())
@@ -288,14 +348,30 @@ StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long s
     run.step_cycle = loop.cycle();
     run.tap = loop.selected_tap();
     run.code = loop.code();
+    if (step_cycle == 0 && !run.settled)
+        return run;
 
-    // errors against the period, not the settled latency
-    std::vector<double> relative = phase_step_response(loop, step_ps, cycles);
-    long last = run.step_cycle - 2;
-    LatencyWindow before = latency_window(loop, last - 15, last);
-    double offset = before.mean_latency_ps - loop.period_ps();
-    for (double e : relative)
-        run.error_ps.push_back(e + offset);
+    // Edges launched up to the step keep their latency; the last two may
+    // still be in flight.
+    loop.phase_step(step_ps);
+    loop.run_cycles(cycles + 3);
+    std::vector<double> before(static_cast<std::size_t>(settled_cycles), std::nan(""));
+    std::vector<double> after(static_cast<std::size_t>(cycles), std::nan(""));
+    for (const LatencySample& sample : loop.latencies()) {
+        long n = sample.cycle - run.step_cycle;
+        if (n > -settled_cycles && n <= 0)
+            before[static_cast<std::size_t>(n + settled_cycles - 1)] = sample.error_ps();
+        else if (n >= 1 && n <= cycles)
+            after[static_cast<std::size_t>(n - 1)] = sample.error_ps();
+    }
+    for (double e : before)
+        if (std::isnan(e))
+            throw ModelError("an edge before the phase step gave no fb edge");
+    for (double e : after)
+        if (std::isnan(e))
+            throw ModelError("an edge after the phase step gave no fb edge");
+    run.before_ps = before;
+    run.error_ps = after;
     return run;
 }
 

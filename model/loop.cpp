@@ -40,7 +40,8 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Logic> logic, double mh
       duty_(duty),
       next_frequency_mhz_(mhz),
       next_duty_(duty),
-      vctrl_(parameters.vtop_mv)
+      vctrl_(parameters.vtop_mv),
+      line_vctrl_(parameters.vtop_mv)
 {
     if (!logic_)
         throw ModelError("loop: no logic");
@@ -201,6 +202,7 @@ void Loop::handle(const Event& event)
     case Kind::pfd_reset:
         if (event.generation == pfd_generation_) {
             note_pulse_end(t);
+            end_pulses();
             up_ = false;
             down_ = false;
             resetting_ = false;
@@ -245,9 +247,9 @@ bool Loop::run_until_locked(long limit_cycles)
 // Line and tap mux
 // ============================================================================
 
-// The cell's delay is taken at vctrl and the running frequency as the edge
-// enters it. A cell slower than t_slow at that frequency, or on a dead line,
-// loses the edge.
+// The cell's delay is taken at the line's lagged vctrl and the running
+// frequency as the edge enters it. A cell slower than t_slow at that
+// frequency, or on a dead line, loses the edge.
 void Loop::on_tap(double t, int tap, long edge)
 {
     if (tap >= 1) {
@@ -258,7 +260,7 @@ void Loop::on_tap(double t, int tap, long edge)
     if (tap == taps)
         return;
 
-    double delay = parameters_.cell_delay_at(vctrl_, frequency_mhz_);
+    double delay = parameters_.cell_delay_at(line_vctrl_, frequency_mhz_);
     double slow = parameters_.t_slow_ps(frequency_mhz_, duty_);
     if (delay > slow) {
         deaths_.push_back(EdgeDeath{edge + 1 - release_edge_, tap + 1, delay, slow});
@@ -391,6 +393,8 @@ void Loop::pfd_clear()
     up_ = false;
     down_ = false;
     resetting_ = false;
+    up_charge_uaps_ = 0.0;
+    down_charge_uaps_ = 0.0;
 }
 
 void Loop::note_pulse_start(double t, bool down)
@@ -430,6 +434,16 @@ void Loop::force_pfd(bool up, bool down)
 // Pump, loop capacitor and rail detectors
 // ============================================================================
 
+double Loop::up_current_ua(double mv) const
+{
+    return started() && up_ ? parameters_.up_current_ua(mv, outputs_.soft) : 0.0;
+}
+
+double Loop::down_current_ua(double mv) const
+{
+    return started() && down_ ? parameters_.down_current_ua(mv, outputs_.soft) : 0.0;
+}
+
 double Loop::net_current_ua(double mv) const
 {
     if (!started())
@@ -443,7 +457,8 @@ double Loop::net_current_ua(double mv) const
 }
 
 // uA x ps / fF = mV. Midpoint steps of at most 20 ps and about 1 mV follow
-// the pump's dependence on vctrl.
+// the pump's dependence on vctrl. Between pulses vctrl moves only by the
+// pump's memory, which is taken in one exact step.
 void Loop::advance(double t)
 {
     if (!(t > now_))
@@ -451,6 +466,9 @@ void Loop::advance(double t)
     if (!outputs_.setupb && !vctrl_forced_)
         vctrl_ = parameters_.vtop_mv;
     if (!outputs_.setupb || vctrl_forced_) {
+        // a held node takes up the memory's charge
+        release_memory(t - now_);
+        follow_line(vctrl_, vctrl_, t - now_);
         now_ = t;
         update_rails();
         return;
@@ -459,8 +477,14 @@ void Loop::advance(double t)
     double capacitance = parameters_.c_code_ff[static_cast<std::size_t>(code_)];
     double top = parameters_.vdd_mv();
     while (now_ < t) {
+        double start = vctrl_;
         double current = net_current_ua(vctrl_);
         if (current == 0.0) {
+            double span = t - now_;
+            double pending_mv = memory_uaps_ / capacitance;
+            double released = release_memory(span);
+            vctrl_ = std::clamp(vctrl_ + released / capacitance, 0.0, top);
+            follow_memory(start, pending_mv, span);
             now_ = t;
             update_rails();
             break;
@@ -470,10 +494,89 @@ void Loop::advance(double t)
         if (last)
             step = t - now_;
         double middle = std::clamp(vctrl_ + 0.5 * current * step / capacitance, 0.0, top);
-        vctrl_ = std::clamp(vctrl_ + net_current_ua(middle) * step / capacitance, 0.0, top);
+        up_charge_uaps_ += up_current_ua(middle) * step;
+        down_charge_uaps_ += down_current_ua(middle) * step;
+        double released = release_memory(step);
+        vctrl_ = std::clamp(vctrl_ + net_current_ua(middle) * step / capacitance + released / capacitance, 0.0, top);
+        follow_line(start, vctrl_, step);
         now_ = last ? t : now_ + step;
         update_rails();
     }
+}
+
+// Both pulses end on the PFD's reset. Each adds its extra charge at once and
+// leaves its memory share to follow.
+void Loop::end_pulses()
+{
+    bool pumping = started() && outputs_.setupb && !vctrl_forced_;
+    double extra = 0.0;
+    if (pumping && up_) {
+        double charge = parameters_.up_current_ua(vctrl_, outputs_.soft) * parameters_.pump_up_extra_ps;
+        up_charge_uaps_ += charge;
+        extra += charge;
+    }
+    if (pumping && down_) {
+        double charge = parameters_.down_current_ua(vctrl_, outputs_.soft) * parameters_.pump_dn_extra_ps;
+        down_charge_uaps_ += charge;
+        extra -= charge;
+    }
+    if (pumping) {
+        double capacitance = parameters_.c_code_ff[static_cast<std::size_t>(code_)];
+        vctrl_ = std::clamp(vctrl_ + extra / capacitance, 0.0, parameters_.vdd_mv());
+        memory_uaps_ += 0.01 * parameters_.pump_memory_pct * (up_charge_uaps_ - down_charge_uaps_);
+        update_rails();
+    }
+    up_charge_uaps_ = 0.0;
+    down_charge_uaps_ = 0.0;
+}
+
+// Charge of the memory that reaches vctrl within span (uA ps)
+double Loop::release_memory(double span)
+{
+    if (memory_uaps_ == 0.0)
+        return 0.0;
+    double left = memory_uaps_ * std::exp(-span / parameters_.pump_memory_tau_ps);
+    double released = memory_uaps_ - left;
+    memory_uaps_ = left;
+    return released;
+}
+
+// First-order lag behind vctrl moving linearly from from_mv to to_mv
+void Loop::follow_line(double from_mv, double to_mv, double span)
+{
+    double tau = parameters_.line_lag_ps;
+    if (!(tau > 0.0)) {
+        line_vctrl_ = vctrl_;
+        return;
+    }
+    double decay = std::exp(-span / tau);
+    double slope = (to_mv - from_mv) / span;
+    line_vctrl_ = to_mv - slope * tau + (line_vctrl_ - from_mv + slope * tau) * decay;
+}
+
+// The same lag behind vctrl = from + pending (1 - exp(-s / tau_m)), the
+// memory's own release
+void Loop::follow_memory(double from_mv, double pending_mv, double span)
+{
+    double lag = parameters_.line_lag_ps;
+    if (!(lag > 0.0)) {
+        line_vctrl_ = vctrl_;
+        return;
+    }
+    double line_decay = std::exp(-span / lag);
+    if (pending_mv == 0.0) {
+        line_vctrl_ = from_mv + (line_vctrl_ - from_mv) * line_decay;
+        return;
+    }
+    double memory_tau = parameters_.pump_memory_tau_ps;
+    double memory_decay = std::exp(-span / memory_tau);
+    double final_mv = from_mv + pending_mv;
+    double shape;
+    if (std::fabs(memory_tau - lag) < 1e-6 * memory_tau)
+        shape = span / lag * line_decay;
+    else
+        shape = memory_tau / (memory_tau - lag) * (memory_decay - line_decay);
+    line_vctrl_ = final_mv + (line_vctrl_ - final_mv) * line_decay - pending_mv * shape;
 }
 
 // The start gate takes startb and rail_lo: while rail_lo is high the PFD is
@@ -516,13 +619,15 @@ void Loop::update_rails()
 void Loop::preset_vctrl(double mv)
 {
     vctrl_ = std::clamp(mv, 0.0, parameters_.vdd_mv());
+    line_vctrl_ = vctrl_;
     update_rails();
 }
 
 void Loop::force_vctrl(double mv)
 {
-    preset_vctrl(mv);
+    vctrl_ = std::clamp(mv, 0.0, parameters_.vdd_mv());
     vctrl_forced_ = true;
+    update_rails();
 }
 
 void Loop::release_vctrl()

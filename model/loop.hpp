@@ -108,9 +108,11 @@ public:
     // Analog presets, for scenarios and tests
     // ------------------------------------------------------------------------
 
+    // Sets vctrl and the line's lagged copy of it, as at a settled point
     void preset_vctrl(double mv);
     // Holds vctrl at a level, as a stiff source on the node would, until
-    // release_vctrl(); the pump has no effect meanwhile
+    // release_vctrl(); the pump has no effect meanwhile. The line follows
+    // through its lag.
     void force_vctrl(double mv);
     void release_vctrl();
     // Sets the PFD's state now. While startb = 0 the start gate clears it at once.
@@ -134,6 +136,10 @@ public:
     int selected_tap() const { return selected_tap_; }
     int code() const { return code_; }
     double vctrl_mv() const { return vctrl_; }
+    // vctrl as the cells see it, behind vctrl by line_lag_ps
+    double line_vctrl_mv() const { return line_vctrl_; }
+    // Pump charge still to reach vctrl (uA ps, positive raises vctrl)
+    double pump_memory_uaps() const { return memory_uaps_; }
     bool up() const { return up_; }
     bool down() const { return down_; }
     bool rail_hi() const { return rail_hi_; }
@@ -220,9 +226,15 @@ private:
     void note_pulse_start(double t, bool down);
     void note_pulse_end(double t);
 
-    // pump and rails
+    // pump, line lag and rails
     void advance(double t);
     double net_current_ua(double mv) const;
+    double up_current_ua(double mv) const;
+    double down_current_ua(double mv) const;
+    void end_pulses();
+    double release_memory(double span);
+    void follow_line(double from_mv, double to_mv, double span);
+    void follow_memory(double from_mv, double released_mv, double span);
     void update_rails();
 
     // logic
@@ -263,6 +275,10 @@ private:
 
     // analog state
     double vctrl_;
+    double line_vctrl_;
+    double memory_uaps_ = 0.0;
+    double up_charge_uaps_ = 0.0;
+    double down_charge_uaps_ = 0.0;
     int code_ = 0;
     bool up_ = false;
     bool down_ = false;

@@ -21,9 +21,16 @@
 //                        vtop and 500 MHz, so tap k comes t_in_ps + k cells
 //                        after ref_in (line_input drives the first cell
 //                        faster than a cell drives the next)
-//   pump_vctrl_mv_J      from about 200 mV, coarse below the rail_lo trip;
+//   pump_vctrl_mv_J      from 300 mV below the rail_lo trip, coarse up to it;
 //                        below the first point the currents fall linearly to
 //                        zero at 0 V
+//   line_lag_ps          the cells see vctrl through a first-order lag of
+//                        this time constant (vbp behind vctrl); 0 for none
+//   pump_up_extra_ps     a pulse of width w delivers I(vctrl) (w + extra);
+//   pump_dn_extra_ps     the extra charge is placed at the pulse's end
+//   pump_memory_pct      share of each pulse's charge, signed (positive in
+//                        the pulse's own direction), that reaches vctrl after
+//                        the pulse with time constant pump_memory_tau_ps
 //
 // A cell's delay at a reference frequency f between 250 and 500 MHz is linear
 // in f between the two tables, and held at the nearer table outside that
@@ -100,6 +107,13 @@ struct Parameters {
 
     double t_reset_ps = 0.0;
     std::array<double, 8> c_code_ff{};
+
+    // dynamics beyond the static tables
+    double line_lag_ps = 0.0;
+    double pump_up_extra_ps = 0.0;
+    double pump_dn_extra_ps = 0.0;
+    double pump_memory_pct = 0.0;
+    double pump_memory_tau_ps = 0.0;
 
     double vdd_mv() const { return 1000.0 * vdd_v; }
     double t_fixed_ps() const { return t_in_ps + t_post_ps; }

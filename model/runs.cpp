@@ -286,45 +286,45 @@ bool beta_matches(const Decay& decay, double expected_beta, double relative_tole
     return decay.valid && std::fabs(decay.beta - expected_beta) <= relative_tolerance * std::fabs(expected_beta);
 }
 
-Settling settling_time_constant(const std::vector<double>& error_ps, double step_ps)
+Settling settling(const std::vector<double>& before_ps, const std::vector<double>& after_ps, double step_ps)
 {
-    Settling settling;
-    if (error_ps.size() < 12) {
-        settling.problem = "fewer than twelve cycles after the step";
-        return settling;
+    Settling result;
+    if (static_cast<long>(before_ps.size()) < settled_cycles) {
+        result.problem = "only " + std::to_string(before_ps.size()) + " edges before the step, " +
+                         std::to_string(settled_cycles) + " are needed";
+        return result;
     }
-    if (!(std::fabs(step_ps) > 0.0)) {
-        settling.problem = "zero step";
-        return settling;
+    if (static_cast<long>(after_ps.size()) < settling_cycles) {
+        result.problem = "only " + std::to_string(after_ps.size()) + " edges after the step, " +
+                         std::to_string(settling_cycles) + " are needed";
+        return result;
+    }
+    if (!(std::fabs(step_ps) > 0.0) || !std::isfinite(step_ps)) {
+        result.problem = "no phase step";
+        return result;
     }
 
     double sum = 0.0;
-    for (std::size_t i = error_ps.size() - 10; i < error_ps.size(); ++i)
-        sum += error_ps[i];
-    settling.final_error_ps = sum / 10.0;
+    for (std::size_t i = before_ps.size() - settled_cycles; i < before_ps.size(); ++i)
+        sum += before_ps[i];
+    result.settled_error_ps = sum / static_cast<double>(settled_cycles);
 
-    std::vector<double> x;
-    std::vector<double> y;
-    for (std::size_t i = 0; i < error_ps.size(); ++i) {
-        double distance = std::fabs(error_ps[i] - settling.final_error_ps);
-        if (distance > 0.1 * std::fabs(step_ps)) {
-            x.push_back(static_cast<double>(i));
-            y.push_back(std::log(distance));
-        }
+    double total = 0.0;
+    double moment = 0.0;
+    for (long n = 1; n <= settling_cycles; ++n) {
+        double relative = after_ps[static_cast<std::size_t>(n - 1)] - result.settled_error_ps;
+        result.relative_ps.push_back(relative);
+        total += std::fabs(relative);
+        moment += static_cast<double>(n) * std::fabs(relative);
     }
-    settling.points = static_cast<long>(x.size());
-    if (x.size() < 2) {
-        settling.problem = "fewer than two cycles above 10 % of the step";
-        return settling;
+    if (!std::isfinite(total)) {
+        result.problem = "an error is not a number";
+        return result;
     }
-    double slope = least_squares_slope(x, y);
-    if (!(slope < 0.0)) {
-        settling.problem = "the error does not decay";
-        return settling;
-    }
-    settling.valid = true;
-    settling.tau_cycles = -1.0 / slope;
-    return settling;
+    result.valid = true;
+    result.cycles = total / std::fabs(step_ps);
+    result.centroid_cycles = total > 0.0 ? moment / total : 0.0;
+    return result;
 }
 
 // ============================================================================

@@ -109,18 +109,26 @@ Decay measure_bandwidth(Loop& loop, double step_ps = 20.0, long cycles = 48);
 
 bool beta_matches(const Decay& decay, double expected_beta, double relative_tolerance);
 
-// Settling time constant in cycles. e_final is the mean of the last ten
-// errors; the fit of ln|e_n - e_final| against n (least squares, slope
-// -1/tau) takes every cycle where |e_n - e_final| exceeds 10 % of the step.
+// ----------------------------------------------------------------------------
+// Settling of a phase step
+// ----------------------------------------------------------------------------
+
+constexpr long settling_cycles = 30;      // edges after the step
+constexpr long settled_cycles = 8;        // edges before it, for e_inf
+
+// S = sum over the first 30 edges after the step of |e_n - e_inf| / |step|,
+// e_inf being the mean error of the last 8 edges before it. The centroid is
+// sum n |e_n - e_inf| / sum |e_n - e_inf| over the same edges.
 struct Settling {
     bool valid = false;
-    double tau_cycles = 0.0;
-    double final_error_ps = 0.0;
-    long points = 0;
+    double settled_error_ps = 0.0;
+    std::vector<double> relative_ps;      // e_n - e_inf, n = 1..30
+    double cycles = 0.0;
+    double centroid_cycles = 0.0;
     std::string problem;
 };
 
-Settling settling_time_constant(const std::vector<double>& error_ps, double step_ps);
+Settling settling(const std::vector<double>& before_ps, const std::vector<double>& after_ps, double step_ps);
 
 // ----------------------------------------------------------------------------
 // Worst-of picking

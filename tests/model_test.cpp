@@ -625,6 +625,132 @@ void reference_stop_holds_vctrl_at_rail_lo()
 }  // namespace
 
 // ============================================================================
+// Line lag and pump dynamics
+// ============================================================================
+
+namespace {
+
+void reader_needs_the_dynamic_terms()
+{
+    for (const char* name :
+         {"line_lag_ps", "pump_up_extra_ps", "pump_dn_extra_ps", "pump_memory_pct", "pump_memory_tau_ps"})
+        CHECK_THROWS(parse(without_line(linear_text(), name)), "missing '", name);
+    CHECK_THROWS(parse(with_values(linear_text(), "line_lag_ps", [](double) { return -1.0; })),
+                 "'line_lag_ps' must not be negative");
+    CHECK_THROWS(parse(with_values(linear_text(), "pump_memory_pct", [](double) { return 100.0; })),
+                 "'pump_memory_pct' must lie between -100 and 100");
+    std::string text = with_values(linear_text(), "pump_memory_pct", [](double) { return 5.0; });
+    CHECK_THROWS(parse(with_values(text, "pump_memory_tau_ps", [](double) { return 0.0; })),
+                 "'pump_memory_tau_ps' must be positive");
+    Parameters p = read_parameters((cases / "typical.txt").string());
+    CHECK_NEAR(p.line_lag_ps, 400.0, 1e-12);
+    CHECK_NEAR(p.pump_memory_pct, 5.0, 1e-12);
+}
+
+// vctrl forced from 1450 to 1250 mV on a reference edge at 250 MHz, line lag
+// 500 ps: the cells see 1250 + 200 exp(-s / 500) at s after the step, so the
+// edge launched then enters cell i at s_i = s_(i-1) + d_(i-1) from s_1 = t_in,
+// each cell taking 150 + 0.5 (1450 - v(s_i)).
+void line_lags_vctrl()
+{
+    const double lag = 500.0;
+    Parameters p = parse(with_values(linear_text(), "line_lag_ps", [=](double) { return lag; }));
+    Loop loop(p, [] { return std::make_unique<HeldLogic>(4, 1, true, 2, false, false); }(), 250.0);
+    loop.release_reset();
+    loop.run_cycles(24);
+    loop.preset_vctrl(1450.0);
+    loop.run_cycles(1);
+    double t_step = loop.now();
+    loop.force_vctrl(1250.0);
+    CHECK_NEAR(loop.line_vctrl_mv(), 1450.0, 1e-12);
+
+    auto seen = [&](double s) { return 1250.0 + 200.0 * std::exp(-s / lag); };
+    loop.run_until(t_step + 300.0);
+    CHECK_NEAR(loop.line_vctrl_mv(), seen(300.0), 1e-9);
+    loop.run_until(t_step + 1200.0);
+    CHECK_NEAR(loop.line_vctrl_mv(), seen(1200.0), 1e-9);
+
+    double s = 500.0;
+    for (int cell = 1; cell <= 4; ++cell)
+        s += 150.0 + 0.5 * (1450.0 - seen(s));
+    double expected = s + 400.0;
+    loop.run_cycles(3);
+    bool found = false;
+    for (const LatencySample& sample : loop.latencies())
+        if (sample.t_ref_ps == t_step) {
+            found = true;
+            CHECK_NEAR(sample.latency_ps(), expected, 1e-6);
+        }
+    CHECK(found);
+
+    // with twice the lag the same edge is more than 10 ps faster
+    double slow = 500.0;
+    for (int cell = 1; cell <= 4; ++cell)
+        slow += 150.0 + 0.5 * (1450.0 - (1250.0 + 200.0 * std::exp(-slow / (2.0 * lag))));
+    CHECK(expected - (slow + 400.0) > 10.0);
+}
+
+// Flat line of 750 ps cells at tap 4 and 250 MHz: fb leads the next reference
+// by 100 ps on every cycle whatever vctrl does, so each cycle has DOWN for
+// 300 ps and UP for 200 ps at 100 uA. With extras of 30 and 10 ps a cycle
+// nets 100 (230 - 310) = -8000 uA ps, of which the memory adds its share
+// later. Over N cycles C dv = N q (1 + m) + p0 - p1, p being the charge the
+// memory still holds, and between pulses p decays with tau_m. The line's
+// lagged vctrl is checked there against a fine numerical integration.
+void pump_delivers_extra_and_memory()
+{
+    const std::pair<double, double> cases_[] = {{0.0, 0.0}, {20.0, 500.0}, {20.0, 1000.0}};
+    for (const auto& [memory_pct, lag] : cases_) {
+        std::string text = with_values(linear_text(), "cell_delay_ps_[01]|cell_delay_500_ps_0", [](double) { return 750.0; });
+        text = with_values(text, "pump_up_extra_ps", [](double) { return 30.0; });
+        text = with_values(text, "pump_dn_extra_ps", [](double) { return 10.0; });
+        text = with_values(text, "pump_memory_pct", [=](double) { return memory_pct; });
+        text = with_values(text, "line_lag_ps", [=](double) { return lag; });
+        Parameters p = parse(text);
+        const double capacitance = p.c_code_ff[1];
+        const double tau = p.pump_memory_tau_ps;
+        const double cycle_charge = 100.0 * (200.0 + 30.0) - 100.0 * (300.0 + 10.0);
+        const double m = 0.01 * memory_pct;
+
+        Loop loop(p, held(4, 1)(), 250.0);
+        loop.release_reset();
+        loop.run_cycles(30);
+        double t0 = loop.now() + 1000.0;
+        loop.run_until(t0);
+        double v0 = loop.vctrl_mv();
+        double p0 = loop.pump_memory_uaps();
+        double line = loop.line_vctrl_mv();
+        CHECK(memory_pct == 0.0 ? p0 == 0.0 : p0 < 0.0);
+
+        loop.run_until(t0 + 2800.0);
+        CHECK_NEAR(loop.pump_memory_uaps(), p0 * std::exp(-2800.0 / tau), 1e-6);
+        CHECK_NEAR(capacitance * (loop.vctrl_mv() - v0), p0 * (1.0 - std::exp(-2800.0 / tau)), 1e-6);
+        if (lag > 0.0) {
+            auto slope = [&](double s, double y) {
+                return (v0 + p0 / capacitance * (1.0 - std::exp(-s / tau)) - y) / lag;
+            };
+            const double h = 0.5;
+            for (double s = 0.0; s < 2800.0 - 1e-9; s += h) {
+                double k1 = slope(s, line);
+                double k2 = slope(s + 0.5 * h, line + 0.5 * h * k1);
+                double k3 = slope(s + 0.5 * h, line + 0.5 * h * k2);
+                double k4 = slope(s + h, line + h * k3);
+                line += h * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+            }
+            CHECK_NEAR(loop.line_vctrl_mv(), line, 1e-6);
+        }
+
+        const int cycles = 10;
+        loop.run_until(t0 + cycles * 4000.0);
+        double p1 = loop.pump_memory_uaps();
+        CHECK_NEAR(capacitance * (loop.vctrl_mv() - v0), cycles * cycle_charge * (1.0 + m) + p0 - p1, 1e-5);
+        CHECK(loop.vctrl_mv() > p.rail_lo_release_mv);
+    }
+}
+
+}  // namespace
+
+// ============================================================================
 // Loop gain
 // ============================================================================
 
@@ -736,25 +862,98 @@ void fit_decay_on_known_sequences()
     CHECK(!fit_decay({1.0, 0.5}).valid);
 }
 
-// e_n = final + A exp(-n / tau)
-void settling_fit_recovers_tau()
+}  // namespace
+
+// ============================================================================
+// Settling of a phase step
+// ============================================================================
+
+namespace {
+
+// r + r^2 + ... + r^count
+double geometric_sum(double r, int count)
 {
-    std::vector<double> error;
-    for (int n = 0; n < 80; ++n)
-        error.push_back(4.0 + 30.0 * std::exp(-n / 2.5));
-    Settling s = settling_time_constant(error, 100.0);
+    return r * (1.0 - std::pow(r, count)) / (1.0 - r);
+}
+
+// e_n = settled + step r^n: S = r (1 - r^30) / (1 - r), and the centroid
+// is (1 - 31 r^30 + 30 r^31) / ((1 - r) (1 - r^30)). Only the last 8 edges
+// before the step set the settled error.
+void settling_of_first_order_response()
+{
+    for (double step : {100.0, -100.0}) {
+        for (double tau : {2.5, 5.0}) {
+            double r = std::exp(-1.0 / tau);
+            double settled = step > 0.0 ? 4.0 : -4.0;
+            std::vector<double> before = {999.0, 999.0, 999.0, 999.0};
+            before.insert(before.end(), 8, settled);
+            std::vector<double> after;
+            for (int n = 1; n <= 40; ++n)
+                after.push_back(settled + step * std::pow(r, n));
+            Settling s = settling(before, after, step);
+            CHECK(s.valid);
+            CHECK_NEAR(s.settled_error_ps, settled, 1e-12);
+            CHECK_NEAR(s.cycles, geometric_sum(r, 30), 1e-9);
+            CHECK_NEAR(s.centroid_cycles,
+                       (1.0 - 31.0 * std::pow(r, 30) + 30.0 * std::pow(r, 31)) / ((1.0 - r) * (1.0 - std::pow(r, 30))),
+                       1e-9);
+            CHECK(s.relative_ps.size() == 30);
+            CHECK_NEAR(s.cycles, tau - 0.5, 0.05);
+        }
+    }
+}
+
+// e_n = a r1^n + b r2^n, of one sign, then with a sign change after n = 2
+void settling_of_two_pole_response()
+{
+    std::vector<double> before(8, 0.0);
+    std::vector<double> after;
+    for (int n = 1; n <= 30; ++n)
+        after.push_back(60.0 * std::pow(0.8, n) + 40.0 * std::pow(0.3, n));
+    Settling s = settling(before, after, 100.0);
     CHECK(s.valid);
-    CHECK_NEAR(s.tau_cycles, 2.5, 1e-6);
-    CHECK_NEAR(s.final_error_ps, 4.0, 1e-6);
-    CHECK(s.points == 3);
+    CHECK_NEAR(s.cycles, (60.0 * geometric_sum(0.8, 30) + 40.0 * geometric_sum(0.3, 30)) / 100.0, 1e-9);
 
-    std::vector<double> slower;
-    for (int n = 0; n < 80; ++n)
-        slower.push_back(-4.0 - 30.0 * std::exp(-n / 5.0));
-    CHECK_NEAR(settling_time_constant(slower, 100.0).tau_cycles, 5.0, 1e-4);
+    auto partial = [](int count) { return 80.0 * geometric_sum(0.5, count) - 30.0 * geometric_sum(0.8, count); };
+    after.clear();
+    for (int n = 1; n <= 30; ++n)
+        after.push_back(80.0 * std::pow(0.5, n) - 30.0 * std::pow(0.8, n));
+    CHECK(after[1] > 0.0 && after[2] < 0.0);
+    s = settling(before, after, 100.0);
+    CHECK(s.valid);
+    CHECK_NEAR(s.cycles, (2.0 * partial(2) - partial(30)) / 100.0, 1e-9);
+}
 
-    CHECK(!settling_time_constant(std::vector<double>(40, 1.0), 100.0).valid);
-    CHECK(!settling_time_constant({30.0, 20.0, 10.0}, 100.0).valid);
+// A response twice as large, or twice as slow, is more than 20 % away.
+void settling_catches_a_factor_of_two()
+{
+    std::vector<double> before(8, 0.0);
+    auto response = [](double amplitude, double tau) {
+        std::vector<double> after;
+        for (int n = 1; n <= 30; ++n)
+            after.push_back(amplitude * std::exp(-n / tau));
+        return after;
+    };
+    double right = settling(before, response(100.0, 3.0), 100.0).cycles;
+    double large = settling(before, response(200.0, 3.0), 100.0).cycles;
+    double slow = settling(before, response(100.0, 6.0), 100.0).cycles;
+    CHECK_NEAR(large, 2.0 * right, 1e-9);
+    CHECK(100.0 * std::fabs(large - right) / right > 20.0);
+    CHECK(100.0 * std::fabs(slow - right) / right > 20.0);
+    CHECK(100.0 * std::fabs(right - large) / large > 20.0);
+}
+
+void settling_rejects_short_records()
+{
+    std::vector<double> after(30, 1.0);
+    CHECK(settling(std::vector<double>(8, 0.0), after, 100.0).valid);
+    Settling s = settling(std::vector<double>(7, 0.0), after, 100.0);
+    CHECK(!s.valid && s.problem.find("only 7 edges before") != std::string::npos);
+    s = settling(std::vector<double>(8, 0.0), std::vector<double>(29, 1.0), 100.0);
+    CHECK(!s.valid && s.problem.find("only 29 edges after") != std::string::npos);
+    CHECK(!settling(std::vector<double>(8, 0.0), after, 0.0).valid);
+    after[12] = std::nan("");
+    CHECK(!settling(std::vector<double>(8, 0.0), after, 100.0).valid);
 }
 
 }  // namespace
@@ -947,42 +1146,42 @@ void out_of_range_raises_no_fit()
 
 namespace {
 
-// Reference and output waveforms: a 100 ps phase step at 201 ns, after which
-// the latency error is 30 exp(-n / tau) ps.
-std::string step_waveform(const std::string& name, double tau)
+// Reference and spine at period_ps, with every reference edge from index
+// `before` on moved by step_ps. Edge k's spine edge follows it by
+// period + settled + error(n), n = k - before + 1 counting from the step.
+std::string step_waveform(const std::string& name, const std::function<double(int)>& error, double step_ps = 100.0,
+                          int before = 100, int after = 60, double period = 2000.0, double settled = 0.0)
 {
-    const double period = 2000.0;
-    std::vector<std::pair<double, double>> reference;
-    std::vector<std::pair<double, double>> output;
-    std::vector<double> times;
-    for (int k = 0; k < 160; ++k) {
-        double t = 1000.0 + k * period + (k >= 100 ? 100.0 : 0.0);
-        double error = k >= 100 ? 30.0 * std::exp(-(k - 100) / tau) : 0.0;
-        reference.emplace_back(t, 0.0);
-        output.emplace_back(t + period + error, 0.0);
+    std::vector<double> reference;
+    std::vector<double> output;
+    for (int k = 0; k < before + after; ++k) {
+        bool stepped = k >= before;
+        double t = 1000.0 + k * period + (stepped ? step_ps : 0.0);
+        reference.push_back(t);
+        output.push_back(t + period + settled + (stepped ? error(k - before + 1) : 0.0));
     }
-    auto level = [&](const std::vector<std::pair<double, double>>& edges, double t) {
+    auto level = [&](const std::vector<double>& rises, double t) {
         double value = 0.0;
-        for (const auto& edge : edges) {
-            double rise = edge.first;
+        for (double rise : rises) {
+            double fall = rise + 0.5 * period;
             if (t < rise - 50.0)
                 break;
             if (t <= rise + 50.0)
                 value = 1.8 * (t - rise + 50.0) / 100.0;
-            else if (t <= rise + 950.0)
+            else if (t <= fall - 50.0)
                 value = 1.8;
-            else if (t <= rise + 1050.0)
-                value = 1.8 * (1.0 - (t - rise - 950.0) / 100.0);
+            else if (t <= fall + 50.0)
+                value = 1.8 * (1.0 - (t - fall + 50.0) / 100.0);
             else
                 value = 0.0;
         }
         return value;
     };
-    for (const auto& edge_list : {reference, output})
-        for (const auto& edge : edge_list)
-            for (double offset : {-50.0, 50.0, 950.0, 1050.0})
-                times.push_back(edge.first + offset);
-    times.push_back(0.0);
+    std::vector<double> times = {0.0};
+    for (const auto* rises : {&reference, &output})
+        for (double rise : *rises)
+            for (double offset : {-50.0, 50.0, 0.5 * period - 50.0, 0.5 * period + 50.0})
+                times.push_back(rise + offset);
     std::sort(times.begin(), times.end());
     times.erase(std::unique(times.begin(), times.end(), [](double a, double b) { return std::fabs(a - b) < 1e-3; }),
                 times.end());
@@ -997,30 +1196,102 @@ std::string step_waveform(const std::string& name, double tau)
     return path.string();
 }
 
+// Response of a first-order DLL to a reference step: beta step (1 - beta)^(n-1)
+std::function<double(int)> first_order(double beta, double scale = 1.0)
+{
+    return [=](int n) { return scale * beta * 100.0 * std::pow(1.0 - beta, n - 1); };
+}
+
+std::vector<std::string> agree_arguments(const std::string& params, const std::string& waveform,
+                                         const std::string& step_at = "200.9e-9", const std::string& period = "2e-9",
+                                         const std::string& tap = "6", const std::string& code = "3")
+{
+    return {"agree", params, waveform, "--ref", "v(ref_in)", "--out", "v(spine_fb)", "--threshold", "0.9",
+            "--period", period, "--step-at", step_at, "--tap", tap, "--code", code};
+}
+
+// cycle N transistor_ps X model_ps Y lines
+std::vector<std::pair<double, double>> side_by_side(const std::string& text)
+{
+    std::vector<std::pair<double, double>> rows;
+    std::regex line("^cycle ([0-9]+) transistor_ps ([-0-9.]+) model_ps ([-0-9.]+)$");
+    std::istringstream input(text);
+    for (std::string row; std::getline(input, row);) {
+        std::smatch match;
+        if (std::regex_match(row, match, line) && std::stol(match[1].str()) == static_cast<long>(rows.size()) + 1)
+            rows.emplace_back(std::stod(match[2].str()), std::stod(match[3].str()));
+    }
+    return rows;
+}
+
+// The linear set at tap 6, code 3 answers a reference step with
+// 37.5 x 0.625^(n-1) ps, so S = 1 - 0.625^30 for both loops. S follows the
+// size of the response and not the loop's speed: a loop twice as slow has
+// nearly the same S and twice the centroid.
 void tool_agrees_with_matching_loop()
 {
-    // linear set at tap 6, code 3 settles with 1 - beta = 0.625 a cycle
-    double tau = -1.0 / std::log(1.0 - linear_beta(6, 3));
+    double beta = linear_beta(6, 3);
     std::string params = (cases / "linear.txt").string();
-    const std::vector<std::string> common = {"--ref", "v(ref_in)", "--out", "v(spine_fb)", "--threshold", "0.9",
-                                             "--period", "2e-9", "--step-at", "200.9e-9", "--tap", "6", "--code", "3"};
-
-    std::vector<std::string> arguments = {"agree", params, step_waveform("same.txt", tau)};
-    arguments.insert(arguments.end(), common.begin(), common.end());
     std::string output;
-    CHECK(run_tool(arguments, output) == 0);
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("same.txt", first_order(beta))), output) == 0);
     std::map<std::string, double> f = figures(output);
-    CHECK(f.count("settling_error_pct") == 1);
     CHECK_NEAR(f["step_ps"], 100.0, 0.01);
-    CHECK_NEAR(f["tau_transistor_cycles"], tau, 1e-3);
-    CHECK(f["settling_error_pct"] < 5.0);
-    if (f["settling_error_pct"] >= 5.0)
+    CHECK_NEAR(f["settling_transistor"], 1.0 - std::pow(1.0 - beta, 30), 1e-3);
+    CHECK_NEAR(f["settling_model"], 1.0 - std::pow(1.0 - beta, 30), 1e-3);
+    CHECK(f.count("settling_error_pct") == 1 && f["settling_error_pct"] < 1.0);
+    std::vector<std::pair<double, double>> rows = side_by_side(output);
+    CHECK(rows.size() == 30);
+    for (const auto& [transistor, model] : rows)
+        CHECK_NEAR(model, transistor, 0.05);
+    if (rows.size() != 30 || f["settling_error_pct"] >= 1.0)
         std::cerr << output;
 
-    arguments[2] = step_waveform("slow.txt", 2.0 * tau);
-    CHECK(run_tool(arguments, output) == 0);
+    CHECK(run_tool(agree_arguments(params, step_waveform("large.txt", first_order(beta, 2.0))), output) == 0);
     f = figures(output);
-    CHECK_NEAR(f["settling_error_pct"], 50.0, 5.0);
+    CHECK_NEAR(f["settling_transistor"], 2.0, 1e-2);
+    CHECK_NEAR(f["settling_error_pct"], 50.0, 0.5);
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("slow.txt", first_order(0.5 * beta))), output) == 0);
+    f = figures(output);
+    CHECK(f["settling_error_pct"] < 1.0);
+    CHECK_NEAR(f["centroid_transistor_cycles"] / f["centroid_model_cycles"], 2.0, 0.1);
+}
+
+// Short, stepless, garbled or missing records fail, and so does a model that
+// does not lock.
+void tool_agree_rejects_bad_records()
+{
+    std::string params = (cases / "linear.txt").string();
+    std::string output;
+    auto response = first_order(linear_beta(6, 3));
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("short.txt", response, 100.0, 100, 29)), output) == 1);
+    CHECK(output.find("only 29 paired edges after --step-at, 30 are needed") != std::string::npos);
+    CHECK(run_tool(agree_arguments(params, step_waveform("thirty.txt", response, 100.0, 100, 30)), output) == 0);
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("early.txt", response, 100.0, 5), "10.9e-9"), output) == 1);
+    CHECK(output.find("only 5 reference edges before --step-at") != std::string::npos);
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("flat.txt", response, 0.0)), output) == 1);
+    CHECK(output.find("no phase step") != std::string::npos);
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("late.txt", response), "400e-9"), output) == 1);
+    CHECK(output.find("no paired reference edge after --step-at") != std::string::npos);
+
+    std::string text = read_text(step_waveform("garbled.txt", response));
+    std::size_t middle = text.find('\n', text.size() / 2);
+    text.insert(middle + 1, " 1.2e-7 x 0.3\n");
+    std::ofstream(scratch / "garbled.txt") << text;
+    CHECK(run_tool(agree_arguments(params, (scratch / "garbled.txt").string()), output) == 1);
+    CHECK(run_tool(agree_arguments(params, (scratch / "missing.txt").string()), output) == 1);
+
+    // 833 MHz lies beyond tap 3 of the typical set at vtop
+    std::string fast = step_waveform("fast.txt", response, 100.0, 100, 60, 1200.0);
+    CHECK(run_tool(agree_arguments((cases / "typical.txt").string(), fast, "120.9e-9", "1.2e-9", "3", "0"), output) == 1);
+    CHECK(output.find("model: no lock") != std::string::npos);
+    if (output.find("model: no lock") == std::string::npos)
+        std::cerr << output;
 }
 
 void tool_rejects_bad_input()
@@ -1088,11 +1359,17 @@ int main(int argc, char** argv)
         {"rail_lo_answers_after_its_delay", rail_lo_answers_after_its_delay},
         {"pump_falls_to_zero_below_its_table", pump_falls_to_zero_below_its_table},
         {"reference_stop_holds_vctrl_at_rail_lo", reference_stop_holds_vctrl_at_rail_lo},
+        {"reader_needs_the_dynamic_terms", reader_needs_the_dynamic_terms},
+        {"line_lags_vctrl", line_lags_vctrl},
+        {"pump_delivers_extra_and_memory", pump_delivers_extra_and_memory},
         {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
         {"bandwidth_recovers_beta", bandwidth_recovers_beta},
         {"gain_checks_catch_wrong_loops", gain_checks_catch_wrong_loops},
         {"fit_decay_on_known_sequences", fit_decay_on_known_sequences},
-        {"settling_fit_recovers_tau", settling_fit_recovers_tau},
+        {"settling_of_first_order_response", settling_of_first_order_response},
+        {"settling_of_two_pole_response", settling_of_two_pole_response},
+        {"settling_catches_a_factor_of_two", settling_catches_a_factor_of_two},
+        {"settling_rejects_short_records", settling_rejects_short_records},
         {"extreme_picks_in_both_orders", extreme_picks_in_both_orders},
         {"sweep_report_picks_worst", sweep_report_picks_worst},
         {"sequence_parses_example", sequence_parses_example},
@@ -1102,6 +1379,7 @@ int main(int argc, char** argv)
         {"cold_start_locks_at_one_period", cold_start_locks_at_one_period},
         {"out_of_range_raises_no_fit", out_of_range_raises_no_fit},
         {"tool_agrees_with_matching_loop", tool_agrees_with_matching_loop},
+        {"tool_agree_rejects_bad_records", tool_agree_rejects_bad_records},
         {"tool_rejects_bad_input", tool_rejects_bad_input},
         {"tool_replays_example", tool_replays_example},
     };

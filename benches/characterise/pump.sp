@@ -218,7 +218,7 @@ let j = 0
 * ---------------------------------------------------------------
 * Pump currents against vctrl, full and quarter current
 * ---------------------------------------------------------------
-* The grid runs from 200 mV in coarse steps to the rail_lo trip, then
+* The grid runs from 300 mV below the rail_lo trip in coarse steps to it, then
 * in steps of @PUMP_STEP_MV@ mV, and VDD - 50 mV last.
 echo "pump_points = $&npump"
 foreach sv 0 1
