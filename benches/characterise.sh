@@ -207,6 +207,8 @@ lag_vctrl_mv=$(awk -v top="$vtop_mv" -v low="$v_slow_500" 'BEGIN { printf "%.1f"
 render line_lag.sp line_lag.sp VCTRL_MV=$lag_vctrl_mv
 run_deck line_lag
 line_lag=$(value_of line_lag line_lag_ps)
+line_instant=$(value_of line_lag line_instant_fraction)
+line_gap_gain=$(value_of line_lag line_gap_gain)
 
 # ----------------------------------------------------------------------------
 # Fixed path and the latch clock of a tap
@@ -310,8 +312,8 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
         echo "# taken at 125 MHz instead."
     fi
     echo "# Pump currents are taken from 300 mV below the rail_lo trip, in coarse steps up to it."
-    echo "# line_lag_ps comes from the line_lag deck at vctrl $lag_vctrl_mv mV and 500 MHz, the pump's extra charge"
-    echo "# and memory from the pump deck."
+    echo "# line_lag_ps, line_instant_fraction and line_gap_gain come from the line_lag deck at vctrl $lag_vctrl_mv mV"
+    echo "# and 500 MHz, the pump's extra charge and memory from the pump deck."
     echo "vdd_v = $vdd"
     echo "freq_lo_mhz = 250"
     echo "freq_hi_mhz = 500"
@@ -351,6 +353,8 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
         echo "c_code_ff_$c = $(number "${c_code[c]}")"
     done
     echo "line_lag_ps = $(number "$line_lag")"
+    echo "line_instant_fraction = $(number "$line_instant" %.3f)"
+    echo "line_gap_gain = $(number "$line_gap_gain" %.4f)"
     echo "pump_up_extra_ps = $(number "$pump_up_extra")"
     echo "pump_dn_extra_ps = $(number "$pump_dn_extra")"
     echo "pump_memory_pct = $(number "$pump_memory" %.2f)"

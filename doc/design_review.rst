@@ -12,8 +12,9 @@ Colvane design review
 Before any design work the plan was read by reviewers with no part in it, who
 worked concrete cases through it at the worst corners. A second reading of
 the plan added two cases (S1 and S2). R10 to R16 came from the runs of the
-first transistor loop, R17 to R21 from a review of the revised plan, and R22
-from CI on a clean clone. Each finding that held is listed below
+first transistor loop, R17 to R21 from a review of the revised plan, R22
+from CI on a clean clone, and R23 to R30 from a whole run of the landed loop
+at three corners, read edge by edge. Each finding that held is listed below
 with its failing case, its severity, the fix that the design carries, and the
 testbench or run that covers it. Where the covering part is not built yet, the
 part is named and the item stands on signoff/pending.
@@ -201,6 +202,78 @@ part is named and the item stands on signoff/pending.
      - Each bench's limit at three times its measured time, the whole run
        within 150 CPU-minutes, the VERIFY search of R15.
      - .ci/run on a clean clone, with each bench's CPU time recorded.
+
+   * - R23
+     - Loop bench, 100 ps phase step, ss. The first edge moves 41.6 ps
+       against the model's 21.6 ps, and the fitted time constant kept two
+       points (298 %). agree read the whole run, whose SETUP tap move drops
+       or repeats a spine edge, and the step came while the latency still
+       drifted.
+     - critical
+     - Find the first edge's excess by runs and put what remains in the
+       model with parameters from a block bench at the corner. Settling is
+       summed over 30 cycles, agree reads the copy of the run from the
+       release that led to lock, and the step comes after a settled lock.
+     - benches/line_vctrl_step.sp at three corners, the line_lag deck of
+       the characterisation, the model tests of the settling figure,
+       model_agreement at every corner.
+   * - R24
+     - Same steps, tt. The errors 32.7, 20.8, 17.4 and 10.4 ps moved vctrl
+       by 1.64, 2.37, 3.49 and 2.06 mV instead of 3.7, 2.4, 2.0 and 1.2 mV.
+       The pump's trim amplifier retrimmed vbn after every pulse.
+     - serious
+     - The idle node is held at vctrl by a follower, I_dn comes from an
+       untrimmed copy of one unit pair, and no servo acts inside the loop.
+     - benches/pump_memory.sp and its project row pump_memory at three
+       corners, with the fault pump_follower_bias_tenth.
+   * - R25
+     - Loop bench, ss. The soft error is -60.6 ps and the latency moves
+       97.4 ps after locked rises (67.4 ps at tt). Switching the extra
+       units' gates kicked vbp2 and vbn.
+     - serious
+     - All four units stay biased and soft parks the extra units' drains
+       on the idle node. soft falls after the second good audit, and lock
+       is declared on four good audits at full current.
+     - The loop bench's lock_error_max_ps (a project row, at most 60 ps)
+       and handover_excursion_ps at three corners, the logic bench's
+       handover_order scenario, static_phase_error_mismatch.
+   * - R26
+     - Every tap change moves sel at any phase of the taps, and nothing
+       gates the spine.
+     - serious
+     - Break-before-make tap changes on each tap's low phase, or a spine
+       gate from SETUP to RELEASE.
+     - Not built. It stands on signoff/pending (review-R26-spine-glitch).
+   * - R27
+     - Model, locked, reference stopped for 50 ns to 10 us. locked and
+       STATUS.locked stay 1 through the stop.
+     - serious
+     - A stop detector on pclk drops locked and STATUS.locked within 11
+       pclk cycles of the last clk_div8 edge and restarts the sequence
+       when clk_div8 returns, so locked rises only at the next declared
+       lock.
+     - The logic bench's stop_while_locked scenario, the model sequence
+       r27_stop_while_locked.seq, the Icarus smoke bench.
+   * - R28
+     - ss, 500 MHz. Tap 4 needs 1913 of 2000 ps, so the extracted line has
+       no room.
+     - serious
+     - More low-current gain in the cell before the line is drawn.
+     - Not built. It stands on signoff/pending (review-R28-extraction-room).
+   * - R29
+     - Model bench, ff. Tap 10 serves 250 to 500 MHz and the bandwidth
+       spans 5.3 to 12.3 % of fref.
+     - serious
+     - The pump units' current is a copy of the tail current through an
+       lvt diode into a standard mirror, whose ratio grows with the
+       current, so the loop gain follows the line's curve.
+     - bandwidth_low and bandwidth_high at every corner, the per-tap table
+       in the datasheet, the fault pump_reference_double_width.
+   * - R30
+     - The loop deck's supply is an ideal source.
+     - minor
+     - A stated supply network in the loop and ripple decks.
+     - Not built. It stands on signoff/pending (review-R30-supply-network).
 
 2. Results at the typical corner
 ================================

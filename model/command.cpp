@@ -171,13 +171,15 @@ void step_command(const std::vector<std::string>& arguments, std::ostream& out, 
     out << "step_cycle = " << run.step_cycle << "\n";
     out << "tap = " << run.tap << "\n";
     out << "code = " << run.code << "\n";
-    for (std::size_t n = 0; n < run.error_ps.size(); ++n)
-        out << "cycle " << run.step_cycle + 1 + static_cast<long>(n) << " error_ps " << fixed(run.error_ps[n], 3)
-            << "\n";
-
     Settling result = settling(run.before_ps, run.error_ps, step_ps);
     if (!result.valid)
         throw ModelError("settling: " + result.problem);
+    double residual = step_ps;
+    for (std::size_t n = 0; n < run.error_ps.size(); ++n) {
+        residual -= run.error_ps[n] - result.settled_error_ps;
+        out << "cycle " << run.step_cycle + 1 + static_cast<long>(n) << " error_ps " << fixed(run.error_ps[n], 3)
+            << " residual_ps " << fixed(residual, 3) << "\n";
+    }
     out << "settled_error_ps = " << fixed(result.settled_error_ps, 3) << "\n";
     out << "settling_cycles = " << fixed(result.cycles, 3) << "\n";
     out << "centroid_cycles = " << fixed(result.centroid_cycles, 3) << "\n";
@@ -272,14 +274,15 @@ void agree_command(const std::vector<std::string>& arguments, std::ostream& out,
     for (long n = 0; n < settling_cycles; ++n) {
         std::size_t i = static_cast<std::size_t>(n);
         out << "cycle " << n + 1 << " transistor_ps " << fixed(measured.relative_ps[i], 2) << " model_ps "
-            << fixed(modelled.relative_ps[i], 2) << "\n";
+            << fixed(modelled.relative_ps[i], 2) << " transistor_residual_ps " << fixed(measured.residual_ps[i], 2)
+            << " model_residual_ps " << fixed(modelled.residual_ps[i], 2) << "\n";
     }
     out << "settling_transistor = " << fixed(measured.cycles, 3) << "\n";
     out << "settling_model = " << fixed(modelled.cycles, 3) << "\n";
     out << "settling_error_pct = " << fixed(100.0 * std::fabs(modelled.cycles - measured.cycles) / measured.cycles, 2)
         << "\n";
 
-    // Centroids, which follow the loop's speed where S does not
+    // centroids of the impulse responses
     out << "centroid_transistor_cycles = " << fixed(measured.centroid_cycles, 3) << "\n";
     out << "centroid_model_cycles = " << fixed(modelled.centroid_cycles, 3) << "\n";
 }

@@ -45,6 +45,7 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Logic> logic, double mh
 {
     if (!logic_)
         throw ModelError("loop: no logic");
+    cell_input_ps_.fill(std::nan(""));
     set_frequency(mhz);
     set_duty(duty);
     update_rails();
@@ -247,9 +248,11 @@ bool Loop::run_until_locked(long limit_cycles)
 // Line and tap mux
 // ============================================================================
 
-// The cell's delay is taken at the line's lagged vctrl and the running
-// frequency as the edge enters it. A cell slower than t_slow at that
-// frequency, or on a dead line, loses the edge.
+// The cell's delay is the table at cell_vctrl_mv() and the running frequency
+// as the edge enters it, plus the gap gain's share. A cell whose table delay
+// exceeds t_slow at that frequency, or on a dead line, loses the edge. The
+// gap term is left out of that test because a longer gap means a larger
+// swing, not a smaller one.
 void Loop::on_tap(double t, int tap, long edge)
 {
     if (tap >= 1) {
@@ -260,13 +263,31 @@ void Loop::on_tap(double t, int tap, long edge)
     if (tap == taps)
         return;
 
-    double delay = parameters_.cell_delay_at(line_vctrl_, frequency_mhz_);
+    double growth = gap_growth(t, tap, edge);
+    double delay = parameters_.cell_delay_at(cell_vctrl_mv(), frequency_mhz_);
     double slow = parameters_.t_slow_ps(frequency_mhz_, duty_);
     if (delay > slow) {
         deaths_.push_back(EdgeDeath{edge + 1 - release_edge_, tap + 1, delay, slow});
         return;
     }
-    schedule(t + delay, Kind::tap, tap + 1, edge);
+    schedule(t + delay + parameters_.line_gap_gain * growth, Kind::tap, tap + 1, edge);
+}
+
+// Gap at the input of cell tap + 1 since the previous edge there, less the
+// period that the gap spans, so a change of frequency adds nothing. The law
+// is linear and was characterised on a 100 ps step, so the growth is held at
+// half a period, as after a stopped reference or a lost edge. Receiver and
+// line_input take no gap gain: the line_lag deck measures g between taps 2
+// and 6, and an edge enters cell 1 with the gap it had at ref_in.
+double Loop::gap_growth(double t, int tap, long edge)
+{
+    double& previous = cell_input_ps_[static_cast<std::size_t>(tap)];
+    double last = previous;
+    previous = t;
+    if (edge == 0 || std::isnan(last))
+        return 0.0;
+    double nominal = edge_periods_[static_cast<std::size_t>(edge - 1)];
+    return std::clamp(t - last - nominal, -0.5 * nominal, 0.5 * nominal);
 }
 
 void Loop::on_feedback(double t, long edge)

@@ -136,8 +136,14 @@ public:
     int selected_tap() const { return selected_tap_; }
     int code() const { return code_; }
     double vctrl_mv() const { return vctrl_; }
-    // vctrl as the cells see it, behind vctrl by line_lag_ps
+    // v_lag, vctrl behind a first-order lag of line_lag_ps
     double line_vctrl_mv() const { return line_vctrl_; }
+    // vctrl at which the cells take their table delay
+    double cell_vctrl_mv() const
+    {
+        double share = parameters_.line_instant_fraction;
+        return share * vctrl_ + (1.0 - share) * line_vctrl_;
+    }
     // Pump charge still to reach vctrl (uA ps, positive raises vctrl)
     double pump_memory_uaps() const { return memory_uaps_; }
     bool up() const { return up_; }
@@ -211,6 +217,7 @@ private:
 
     // line, mux and detector
     void on_tap(double t, int tap, long edge);
+    double gap_growth(double t, int tap, long edge);
     void on_latch_clock(double t, int tap);
     void on_feedback(double t, long edge);
     void on_guard(double t, bool audit);
@@ -266,6 +273,7 @@ private:
     std::vector<double> edge_periods_;
     long edges_ = 0;
     long release_edge_ = 0;
+    std::array<double, taps> cell_input_ps_;      // last edge at the input of cells 1..10
 
     // logic pins
     LogicInputs inputs_;

@@ -322,12 +322,18 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     for (std::size_t code = 0; code < p.c_code_ff.size(); ++code)
         p.c_code_ff[code] = entries.positive("c_code_ff_" + std::to_string(code));
 
-    // line lag, pump extra charge and memory
+    // line dynamics, pump extra charge and memory
     p.line_lag_ps = entries.at_least_zero("line_lag_ps");
+    p.line_instant_fraction = entries.take("line_instant_fraction");
+    p.line_gap_gain = entries.take("line_gap_gain");
     p.pump_up_extra_ps = entries.take("pump_up_extra_ps");
     p.pump_dn_extra_ps = entries.take("pump_dn_extra_ps");
     p.pump_memory_pct = entries.take("pump_memory_pct");
     p.pump_memory_tau_ps = entries.at_least_zero("pump_memory_tau_ps");
+    if (!(p.line_instant_fraction >= 0.0 && p.line_instant_fraction <= 1.0))
+        entries.fail(entries.line_of("line_instant_fraction"), "'line_instant_fraction' must lie between 0 and 1");
+    if (!(std::fabs(p.line_gap_gain) < 1.0))
+        entries.fail(entries.line_of("line_gap_gain"), "'line_gap_gain' must lie between -1 and 1");
     if (!(std::fabs(p.pump_memory_pct) < 100.0))
         entries.fail(entries.line_of("pump_memory_pct"), "'pump_memory_pct' must lie between -100 and 100");
     if (p.pump_memory_pct != 0.0 && !(p.pump_memory_tau_ps > 0.0))

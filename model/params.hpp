@@ -24,8 +24,15 @@
 //   pump_vctrl_mv_J      from 300 mV below the rail_lo trip, coarse up to it;
 //                        below the first point the currents fall linearly to
 //                        zero at 0 V
-//   line_lag_ps          the cells see vctrl through a first-order lag of
-//                        this time constant (vbp behind vctrl); 0 for none
+//   line_lag_ps          time constant of v_lag, a first-order lag of vctrl
+//                        (vbp behind vctrl); 0 for none
+//   line_instant_fraction
+//                        f, 0 to 1: a cell's delay is the table at
+//                        f vctrl + (1 - f) v_lag
+//   line_gap_gain        g: a cell's delay grows by g times the growth of
+//                        the gap since the previous edge at its input, so a
+//                        gap longer by x at cell 1 reaches tap k longer by
+//                        x (1 + g)^k. Receiver and line_input take none.
 //   pump_up_extra_ps     a pulse of width w delivers I(vctrl) (w + extra);
 //   pump_dn_extra_ps     the extra charge is placed at the pulse's end
 //   pump_memory_pct      share of each pulse's charge, signed (positive in
@@ -110,6 +117,8 @@ struct Parameters {
 
     // dynamics beyond the static tables
     double line_lag_ps = 0.0;
+    double line_instant_fraction = 1.0;
+    double line_gap_gain = 0.0;
     double pump_up_extra_ps = 0.0;
     double pump_dn_extra_ps = 0.0;
     double pump_memory_pct = 0.0;

@@ -309,20 +309,25 @@ Settling settling(const std::vector<double>& before_ps, const std::vector<double
         sum += before_ps[i];
     result.settled_error_ps = sum / static_cast<double>(settled_cycles);
 
+    double residual = step_ps;
+    double residual_sum = 0.0;
     double total = 0.0;
     double moment = 0.0;
     for (long n = 1; n <= settling_cycles; ++n) {
         double relative = after_ps[static_cast<std::size_t>(n - 1)] - result.settled_error_ps;
+        residual -= relative;
         result.relative_ps.push_back(relative);
+        result.residual_ps.push_back(residual);
+        residual_sum += std::fabs(residual);
         total += std::fabs(relative);
         moment += static_cast<double>(n) * std::fabs(relative);
     }
-    if (!std::isfinite(total)) {
+    if (!std::isfinite(residual_sum) || !std::isfinite(total)) {
         result.problem = "an error is not a number";
         return result;
     }
     result.valid = true;
-    result.cycles = total / std::fabs(step_ps);
+    result.cycles = residual_sum / std::fabs(step_ps);
     result.centroid_cycles = total > 0.0 ? moment / total : 0.0;
     return result;
 }

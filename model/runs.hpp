@@ -116,15 +116,24 @@ bool beta_matches(const Decay& decay, double expected_beta, double relative_tole
 constexpr long settling_cycles = 30;      // edges after the step
 constexpr long settled_cycles = 8;        // edges before it, for e_inf
 
-// S = sum over the first 30 edges after the step of |e_n - e_inf| / |step|,
-// e_inf being the mean error of the last 8 edges before it. The centroid is
-// sum n |e_n - e_inf| / sum |e_n - e_inf| over the same edges.
+// A DLL passes a reference step straight through the line, so e_n - e_inf is
+// the loop's impulse response and sums to the step at any loop gain. The
+// residual r_n = step - sum over m = 1..n of (e_m - e_inf) is the part of the
+// step not yet passed to the spine, a true step response, and
+// S = sum over n = 1..30 of |r_n| / |step| follows the loop's time constant
+// (1 - beta)(1 - (1 - beta)^30) / beta for a first-order loop.
+//
+// An error d in e_inf adds n d to r_n, so about 465 d / step to S. e_inf is
+// therefore the mean of the last 8 edges before the step, one clk_div8
+// cycle, so the ripple of the divider's audits cancels and edge noise is
+// averaged down.
 struct Settling {
     bool valid = false;
     double settled_error_ps = 0.0;
     std::vector<double> relative_ps;      // e_n - e_inf, n = 1..30
+    std::vector<double> residual_ps;      // r_n, n = 1..30
     double cycles = 0.0;
-    double centroid_cycles = 0.0;
+    double centroid_cycles = 0.0;         // of |e_n - e_inf|
     std::string problem;
 };
 

@@ -632,11 +632,16 @@ namespace {
 
 void reader_needs_the_dynamic_terms()
 {
-    for (const char* name :
-         {"line_lag_ps", "pump_up_extra_ps", "pump_dn_extra_ps", "pump_memory_pct", "pump_memory_tau_ps"})
+    for (const char* name : {"line_lag_ps", "line_instant_fraction", "line_gap_gain", "pump_up_extra_ps",
+                             "pump_dn_extra_ps", "pump_memory_pct", "pump_memory_tau_ps"})
         CHECK_THROWS(parse(without_line(linear_text(), name)), "missing '", name);
     CHECK_THROWS(parse(with_values(linear_text(), "line_lag_ps", [](double) { return -1.0; })),
                  "'line_lag_ps' must not be negative");
+    for (double share : {-0.01, 1.01})
+        CHECK_THROWS(parse(with_values(linear_text(), "line_instant_fraction", [=](double) { return share; })),
+                     "'line_instant_fraction' must lie between 0 and 1");
+    CHECK_THROWS(parse(with_values(linear_text(), "line_gap_gain", [](double) { return -1.0; })),
+                 "'line_gap_gain' must lie between -1 and 1");
     CHECK_THROWS(parse(with_values(linear_text(), "pump_memory_pct", [](double) { return 100.0; })),
                  "'pump_memory_pct' must lie between -100 and 100");
     std::string text = with_values(linear_text(), "pump_memory_pct", [](double) { return 5.0; });
@@ -644,50 +649,113 @@ void reader_needs_the_dynamic_terms()
                  "'pump_memory_tau_ps' must be positive");
     Parameters p = read_parameters((cases / "typical.txt").string());
     CHECK_NEAR(p.line_lag_ps, 400.0, 1e-12);
+    CHECK_NEAR(p.line_instant_fraction, 0.55, 1e-12);
+    CHECK_NEAR(p.line_gap_gain, 0.02, 1e-12);
     CHECK_NEAR(p.pump_memory_pct, 5.0, 1e-12);
 }
 
 // vctrl forced from 1450 to 1250 mV on a reference edge at 250 MHz, line lag
-// 500 ps: the cells see 1250 + 200 exp(-s / 500) at s after the step, so the
-// edge launched then enters cell i at s_i = s_(i-1) + d_(i-1) from s_1 = t_in,
-// each cell taking 150 + 0.5 (1450 - v(s_i)).
+// 500 ps, instant share f: v_lag is 1250 + 200 exp(-s / 500) at s after the
+// step and the cells see 1250 + (1 - f) 200 exp(-s / 500). The edge launched
+// then enters cell i at s_i = s_(i-1) + d_(i-1) from s_1 = t_in, each cell
+// taking 150 + 0.5 (1450 - v(s_i)).
 void line_lags_vctrl()
 {
     const double lag = 500.0;
-    Parameters p = parse(with_values(linear_text(), "line_lag_ps", [=](double) { return lag; }));
-    Loop loop(p, [] { return std::make_unique<HeldLogic>(4, 1, true, 2, false, false); }(), 250.0);
-    loop.release_reset();
-    loop.run_cycles(24);
-    loop.preset_vctrl(1450.0);
-    loop.run_cycles(1);
-    double t_step = loop.now();
-    loop.force_vctrl(1250.0);
-    CHECK_NEAR(loop.line_vctrl_mv(), 1450.0, 1e-12);
+    for (double share : {0.0, 0.6, 1.0}) {
+        std::string text = with_values(linear_text(), "line_lag_ps", [=](double) { return lag; });
+        Parameters p = parse(with_values(text, "line_instant_fraction", [=](double) { return share; }));
+        Loop loop(p, std::make_unique<HeldLogic>(4, 1, true, 2, false, false), 250.0);
+        loop.release_reset();
+        loop.run_cycles(24);
+        loop.preset_vctrl(1450.0);
+        loop.run_cycles(1);
+        double t_step = loop.now();
+        loop.force_vctrl(1250.0);
+        CHECK_NEAR(loop.line_vctrl_mv(), 1450.0, 1e-12);
+        CHECK_NEAR(loop.cell_vctrl_mv(), 1450.0 - share * 200.0, 1e-9);
 
-    auto seen = [&](double s) { return 1250.0 + 200.0 * std::exp(-s / lag); };
-    loop.run_until(t_step + 300.0);
-    CHECK_NEAR(loop.line_vctrl_mv(), seen(300.0), 1e-9);
-    loop.run_until(t_step + 1200.0);
-    CHECK_NEAR(loop.line_vctrl_mv(), seen(1200.0), 1e-9);
+        auto lagged = [&](double s, double tau) { return 1250.0 + 200.0 * std::exp(-s / tau); };
+        auto seen = [&](double s, double tau) { return 1250.0 + (1.0 - share) * 200.0 * std::exp(-s / tau); };
+        loop.run_until(t_step + 300.0);
+        CHECK_NEAR(loop.line_vctrl_mv(), lagged(300.0, lag), 1e-9);
+        CHECK_NEAR(loop.cell_vctrl_mv(), seen(300.0, lag), 1e-9);
+        loop.run_until(t_step + 1200.0);
+        CHECK_NEAR(loop.cell_vctrl_mv(), seen(1200.0, lag), 1e-9);
 
-    double s = 500.0;
-    for (int cell = 1; cell <= 4; ++cell)
-        s += 150.0 + 0.5 * (1450.0 - seen(s));
-    double expected = s + 400.0;
-    loop.run_cycles(3);
-    bool found = false;
-    for (const LatencySample& sample : loop.latencies())
-        if (sample.t_ref_ps == t_step) {
-            found = true;
-            CHECK_NEAR(sample.latency_ps(), expected, 1e-6);
+        auto latency = [&](double tau) {
+            double s = 500.0;
+            for (int cell = 1; cell <= 4; ++cell)
+                s += 150.0 + 0.5 * (1450.0 - seen(s, tau));
+            return s + 400.0;
+        };
+        loop.run_cycles(3);
+        bool found = false;
+        for (const LatencySample& sample : loop.latencies())
+            if (sample.t_ref_ps == t_step) {
+                found = true;
+                CHECK_NEAR(sample.latency_ps(), latency(lag), 1e-6);
+            }
+        CHECK(found);
+
+        // with twice the lag the same edge is faster by (1 - f) of the lag's effect
+        double faster = latency(lag) - latency(2.0 * lag);
+        if (share < 1.0)
+            CHECK(faster > 10.0 * (1.0 - share));
+        else
+            CHECK_NEAR(faster, 0.0, 1e-9);
+    }
+}
+
+// Linear line at 250 MHz, pump off: a 100 ps phase step reaches tap k
+// 100 (1 + g)^k ps late, and a stopped reference holds the growth at half a
+// period, so each cell then adds g x 2000 ps.
+void gap_gain_compounds_along_the_line()
+{
+    for (double gain : {0.0, 0.05, -0.03}) {
+        Parameters p = parse(with_values(linear_text(), "line_gap_gain", [=](double) { return gain; }));
+        for (int tap = 3; tap <= 10; ++tap) {
+            Loop loop(p, std::make_unique<HeldLogic>(tap, 1, true, 2, false, false), 250.0);
+            loop.release_reset();
+            loop.run_cycles(24);
+            double t_before = loop.now();
+            loop.phase_step(100.0);
+            loop.run_cycles(1);
+            double t_stepped = loop.now();
+            loop.run_cycles(2);
+
+            auto latency_of = [&](double t_ref) {
+                for (const LatencySample& sample : loop.latencies())
+                    if (sample.t_ref_ps == t_ref)
+                        return sample.latency_ps();
+                return std::nan("");
+            };
+            CHECK_NEAR(t_stepped - t_before, 4100.0, 1e-9);
+            CHECK_NEAR(latency_of(t_stepped) - latency_of(t_before), 100.0 * (std::pow(1.0 + gain, tap) - 1.0),
+                       1e-6);
+            CHECK_NEAR(latency_of(t_before), 500.0 + tap * (150.0 + 0.5 * (1450.0 - p.vtop_mv)) + 400.0, 1e-6);
         }
-    CHECK(found);
 
-    // with twice the lag the same edge is more than 10 ps faster
-    double slow = 500.0;
-    for (int cell = 1; cell <= 4; ++cell)
-        slow += 150.0 + 0.5 * (1450.0 - (1250.0 + 200.0 * std::exp(-slow / (2.0 * lag))));
-    CHECK(expected - (slow + 400.0) > 10.0);
+        Loop loop(p, std::make_unique<HeldLogic>(6, 1, true, 2, false, false), 250.0);
+        loop.release_reset();
+        loop.run_cycles(24);
+        double t_before = loop.now();
+        loop.stop_reference();
+        loop.run_for(20000.0);
+        loop.resume_reference();
+        loop.run_cycles(2);
+        double t_resumed = loop.latencies().back().t_ref_ps;
+        double steady = -1.0;
+        double resumed = -1.0;
+        for (const LatencySample& sample : loop.latencies()) {
+            if (sample.t_ref_ps == t_before)
+                steady = sample.latency_ps();
+            if (sample.t_ref_ps > t_before && resumed < 0.0)
+                resumed = sample.latency_ps();
+        }
+        CHECK(t_resumed >= t_before + 20000.0);
+        CHECK_NEAR(resumed - steady, 6.0 * gain * 2000.0, 1e-6);
+    }
 }
 
 // Flat line of 750 ps cells at tap 4 and 250 MHz: fb leads the next reference
@@ -876,71 +944,94 @@ double geometric_sum(double r, int count)
     return r * (1.0 - std::pow(r, count)) / (1.0 - r);
 }
 
-// e_n = settled + step r^n: S = r (1 - r^30) / (1 - r), and the centroid
-// is (1 - 31 r^30 + 30 r^31) / ((1 - r) (1 - r^30)). Only the last 8 edges
-// before the step set the settled error.
+// Impulse response of a loop whose residual is step (a1 p1^n + a2 p2^n),
+// with a1 + a2 = 1, on a settled error
+std::vector<double> two_pole(double step, double a1, double p1, double p2, double settled = 0.0)
+{
+    double a2 = 1.0 - a1;
+    std::vector<double> after;
+    for (int n = 1; n <= 40; ++n)
+        after.push_back(settled + step * (a1 * std::pow(p1, n - 1) * (1.0 - p1) + a2 * std::pow(p2, n - 1) * (1.0 - p2)));
+    return after;
+}
+
+// e_n = settled + step beta (1 - beta)^(n-1): r_n = step (1 - beta)^n and
+// S = (1 - beta)(1 - (1 - beta)^30) / beta. The centroid of |e_n - e_inf| is
+// (1 - 31 r^30 + 30 r^31) / ((1 - r) (1 - r^30)) with r = 1 - beta. Only the
+// last 8 edges before the step set the settled error.
 void settling_of_first_order_response()
 {
     for (double step : {100.0, -100.0}) {
-        for (double tau : {2.5, 5.0}) {
-            double r = std::exp(-1.0 / tau);
+        for (double beta : {0.4, 0.2}) {
+            double r = 1.0 - beta;
             double settled = step > 0.0 ? 4.0 : -4.0;
             std::vector<double> before = {999.0, 999.0, 999.0, 999.0};
             before.insert(before.end(), 8, settled);
             std::vector<double> after;
             for (int n = 1; n <= 40; ++n)
-                after.push_back(settled + step * std::pow(r, n));
+                after.push_back(settled + step * beta * std::pow(r, n - 1));
             Settling s = settling(before, after, step);
             CHECK(s.valid);
             CHECK_NEAR(s.settled_error_ps, settled, 1e-12);
-            CHECK_NEAR(s.cycles, geometric_sum(r, 30), 1e-9);
+            CHECK_NEAR(s.cycles, r * (1.0 - std::pow(r, 30)) / beta, 1e-9);
+            CHECK_NEAR(s.cycles, 1.0 / beta - 1.0, 0.01);
+            CHECK(s.residual_ps.size() == 30 && s.relative_ps.size() == 30);
+            for (int n = 1; n <= 30; ++n)
+                CHECK_NEAR(s.residual_ps[static_cast<std::size_t>(n - 1)], step * std::pow(r, n), 1e-9);
             CHECK_NEAR(s.centroid_cycles,
                        (1.0 - 31.0 * std::pow(r, 30) + 30.0 * std::pow(r, 31)) / ((1.0 - r) * (1.0 - std::pow(r, 30))),
                        1e-9);
-            CHECK(s.relative_ps.size() == 30);
-            CHECK_NEAR(s.cycles, tau - 0.5, 0.05);
         }
     }
 }
 
-// e_n = a r1^n + b r2^n, of one sign, then with a sign change after n = 2
+// A residual of two real poles, of one sign, then one that changes sign
+// after n = 2 and stays on the other side
 void settling_of_two_pole_response()
 {
     std::vector<double> before(8, 0.0);
-    std::vector<double> after;
-    for (int n = 1; n <= 30; ++n)
-        after.push_back(60.0 * std::pow(0.8, n) + 40.0 * std::pow(0.3, n));
-    Settling s = settling(before, after, 100.0);
+    Settling s = settling(before, two_pole(100.0, 0.6, 0.8, 0.3), 100.0);
     CHECK(s.valid);
-    CHECK_NEAR(s.cycles, (60.0 * geometric_sum(0.8, 30) + 40.0 * geometric_sum(0.3, 30)) / 100.0, 1e-9);
+    CHECK_NEAR(s.cycles, 0.6 * geometric_sum(0.8, 30) + 0.4 * geometric_sum(0.3, 30), 1e-9);
 
-    auto partial = [](int count) { return 80.0 * geometric_sum(0.5, count) - 30.0 * geometric_sum(0.8, count); };
-    after.clear();
-    for (int n = 1; n <= 30; ++n)
-        after.push_back(80.0 * std::pow(0.5, n) - 30.0 * std::pow(0.8, n));
-    CHECK(after[1] > 0.0 && after[2] < 0.0);
-    s = settling(before, after, 100.0);
+    auto partial = [](int count) { return 1.4 * geometric_sum(0.5, count) - 0.4 * geometric_sum(0.8, count); };
+    s = settling(before, two_pole(100.0, 1.4, 0.5, 0.8), 100.0);
     CHECK(s.valid);
-    CHECK_NEAR(s.cycles, (2.0 * partial(2) - partial(30)) / 100.0, 1e-9);
+    CHECK(s.residual_ps[1] > 0.0 && s.residual_ps[2] < 0.0 && s.residual_ps[29] < 0.0);
+    CHECK_NEAR(s.cycles, 2.0 * partial(2) - partial(30), 1e-9);
 }
 
-// A response twice as large, or twice as slow, is more than 20 % away.
+// A loop of half the gain (twice the time constant) is more than 20 % away.
+// The figure is normalised to the step, so twice the step with twice the
+// response gives the same S, while a response that passes only half the step
+// leaves half of it in every residual.
 void settling_catches_a_factor_of_two()
 {
     std::vector<double> before(8, 0.0);
-    auto response = [](double amplitude, double tau) {
+    auto response = [](double total, double beta) {
         std::vector<double> after;
         for (int n = 1; n <= 30; ++n)
-            after.push_back(amplitude * std::exp(-n / tau));
+            after.push_back(total * beta * std::pow(1.0 - beta, n - 1));
         return after;
     };
-    double right = settling(before, response(100.0, 3.0), 100.0).cycles;
-    double large = settling(before, response(200.0, 3.0), 100.0).cycles;
-    double slow = settling(before, response(100.0, 6.0), 100.0).cycles;
-    CHECK_NEAR(large, 2.0 * right, 1e-9);
-    CHECK(100.0 * std::fabs(large - right) / right > 20.0);
+    double right = settling(before, response(100.0, 0.3), 100.0).cycles;
+    double slow = settling(before, response(100.0, 0.15), 100.0).cycles;
+    double large = settling(before, response(200.0, 0.3), 200.0).cycles;
+    double half = settling(before, response(50.0, 0.3), 100.0).cycles;
     CHECK(100.0 * std::fabs(slow - right) / right > 20.0);
-    CHECK(100.0 * std::fabs(right - large) / large > 20.0);
+    CHECK(100.0 * std::fabs(right - slow) / slow > 20.0);
+    CHECK_NEAR(large, right, 1e-9);
+    CHECK_NEAR(half, 0.5 * right + 15.0, 1e-9);
+    CHECK(100.0 * std::fabs(half - right) / right > 20.0);
+}
+
+// An error d in e_inf adds n d to r_n, 465 d over the 30 edges.
+void settling_follows_the_settled_error()
+{
+    std::vector<double> after = two_pole(100.0, 1.0, 0.7, 0.0);
+    double right = settling(std::vector<double>(8, 0.0), after, 100.0).cycles;
+    double off = settling(std::vector<double>(8, 0.2), after, 100.0).cycles;
+    CHECK_NEAR(off - right, 465.0 * 0.2 / 100.0, 1e-9);
 }
 
 void settling_rejects_short_records()
@@ -1210,52 +1301,67 @@ std::vector<std::string> agree_arguments(const std::string& params, const std::s
             "--period", period, "--step-at", step_at, "--tap", tap, "--code", code};
 }
 
-// cycle N transistor_ps X model_ps Y lines
-std::vector<std::pair<double, double>> side_by_side(const std::string& text)
+struct SideBySide {
+    double transistor_ps;
+    double model_ps;
+    double transistor_residual_ps;
+    double model_residual_ps;
+};
+
+// cycle N transistor_ps X model_ps Y transistor_residual_ps R model_residual_ps Q lines
+std::vector<SideBySide> side_by_side(const std::string& text)
 {
-    std::vector<std::pair<double, double>> rows;
-    std::regex line("^cycle ([0-9]+) transistor_ps ([-0-9.]+) model_ps ([-0-9.]+)$");
+    std::vector<SideBySide> rows;
+    std::regex line("^cycle ([0-9]+) transistor_ps ([-0-9.]+) model_ps ([-0-9.]+) "
+                    "transistor_residual_ps ([-0-9.]+) model_residual_ps ([-0-9.]+)$");
     std::istringstream input(text);
     for (std::string row; std::getline(input, row);) {
         std::smatch match;
         if (std::regex_match(row, match, line) && std::stol(match[1].str()) == static_cast<long>(rows.size()) + 1)
-            rows.emplace_back(std::stod(match[2].str()), std::stod(match[3].str()));
+            rows.push_back(SideBySide{std::stod(match[2].str()), std::stod(match[3].str()), std::stod(match[4].str()),
+                                      std::stod(match[5].str())});
     }
     return rows;
 }
 
 // The linear set at tap 6, code 3 answers a reference step with
-// 37.5 x 0.625^(n-1) ps, so S = 1 - 0.625^30 for both loops. S follows the
-// size of the response and not the loop's speed: a loop twice as slow has
-// nearly the same S and twice the centroid.
+// 37.5 x 0.625^(n-1) ps, so r_n = 100 x 0.625^n and S = 0.625 (1 - 0.625^30)
+// / 0.375 for both loops. A loop of half the gain, or one whose response
+// passes twice the step, is far from it.
 void tool_agrees_with_matching_loop()
 {
     double beta = linear_beta(6, 3);
+    auto closed_form = [](double b) { return (1.0 - b) * (1.0 - std::pow(1.0 - b, 30)) / b; };
     std::string params = (cases / "linear.txt").string();
     std::string output;
 
     CHECK(run_tool(agree_arguments(params, step_waveform("same.txt", first_order(beta))), output) == 0);
     std::map<std::string, double> f = figures(output);
     CHECK_NEAR(f["step_ps"], 100.0, 0.01);
-    CHECK_NEAR(f["settling_transistor"], 1.0 - std::pow(1.0 - beta, 30), 1e-3);
-    CHECK_NEAR(f["settling_model"], 1.0 - std::pow(1.0 - beta, 30), 1e-3);
+    CHECK_NEAR(f["settling_transistor"], closed_form(beta), 2e-3);
+    CHECK_NEAR(f["settling_model"], closed_form(beta), 2e-3);
     CHECK(f.count("settling_error_pct") == 1 && f["settling_error_pct"] < 1.0);
-    std::vector<std::pair<double, double>> rows = side_by_side(output);
+    std::vector<SideBySide> rows = side_by_side(output);
     CHECK(rows.size() == 30);
-    for (const auto& [transistor, model] : rows)
-        CHECK_NEAR(model, transistor, 0.05);
+    for (std::size_t n = 0; n < rows.size(); ++n) {
+        CHECK_NEAR(rows[n].model_ps, rows[n].transistor_ps, 0.05);
+        CHECK_NEAR(rows[n].model_residual_ps, rows[n].transistor_residual_ps, 0.1);
+        CHECK_NEAR(rows[n].transistor_residual_ps, 100.0 * std::pow(1.0 - beta, static_cast<double>(n + 1)), 0.05);
+    }
     if (rows.size() != 30 || f["settling_error_pct"] >= 1.0)
         std::cerr << output;
 
-    CHECK(run_tool(agree_arguments(params, step_waveform("large.txt", first_order(beta, 2.0))), output) == 0);
-    f = figures(output);
-    CHECK_NEAR(f["settling_transistor"], 2.0, 1e-2);
-    CHECK_NEAR(f["settling_error_pct"], 50.0, 0.5);
-
     CHECK(run_tool(agree_arguments(params, step_waveform("slow.txt", first_order(0.5 * beta))), output) == 0);
     f = figures(output);
-    CHECK(f["settling_error_pct"] < 1.0);
+    CHECK_NEAR(f["settling_transistor"], closed_form(0.5 * beta), 2e-3);
+    CHECK_NEAR(f["settling_error_pct"],
+               100.0 * std::fabs(closed_form(beta) - closed_form(0.5 * beta)) / closed_form(0.5 * beta), 0.2);
     CHECK_NEAR(f["centroid_transistor_cycles"] / f["centroid_model_cycles"], 2.0, 0.1);
+
+    CHECK(run_tool(agree_arguments(params, step_waveform("large.txt", first_order(beta, 2.0))), output) == 0);
+    f = figures(output);
+    CHECK(f["settling_transistor"] > 25.0);
+    CHECK(f["settling_error_pct"] > 90.0);
 }
 
 // Short, stepless, garbled or missing records fail, and so does a model that
@@ -1361,6 +1467,7 @@ int main(int argc, char** argv)
         {"reference_stop_holds_vctrl_at_rail_lo", reference_stop_holds_vctrl_at_rail_lo},
         {"reader_needs_the_dynamic_terms", reader_needs_the_dynamic_terms},
         {"line_lags_vctrl", line_lags_vctrl},
+        {"gap_gain_compounds_along_the_line", gap_gain_compounds_along_the_line},
         {"pump_delivers_extra_and_memory", pump_delivers_extra_and_memory},
         {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
         {"bandwidth_recovers_beta", bandwidth_recovers_beta},
@@ -1369,6 +1476,7 @@ int main(int argc, char** argv)
         {"settling_of_first_order_response", settling_of_first_order_response},
         {"settling_of_two_pole_response", settling_of_two_pole_response},
         {"settling_catches_a_factor_of_two", settling_catches_a_factor_of_two},
+        {"settling_follows_the_settled_error", settling_follows_the_settled_error},
         {"settling_rejects_short_records", settling_rejects_short_records},
         {"extreme_picks_in_both_orders", extreme_picks_in_both_orders},
         {"sweep_report_picks_worst", sweep_report_picks_worst},

@@ -35,7 +35,7 @@ the excess seen in the loop must come from elsewhere (the pump's transient on vc
 edge crosses the first cells is the remaining candidate of R23). The deck also finds that more
 than half of the change follows vctrl at once, which the model's lag leaves out. Taking each cell
 at f vctrl + (1 - f) v_lag, with f the deck's line_instant_fraction, would close that gap. It
-was not added, because the model's parameter set holds the lag alone.
+has since been added, with the deck's gap gain (Model: the line's instant share and gap gain).
 
 The same parameter files, with the five terms as measured and set to zero, gave the figures
 below (step at 500 MHz on taps 7, 4 and 10, sweep over the whole range). At ss the pump table's

@@ -1,34 +1,46 @@
-# Model: the settling figure does not follow the loop's speed
+# Model: the settling figure did not follow the loop's speed
 
 The model is compared with the transistor loop on the settling of a 100 ps phase step of the
-reference (Colvane architecture, section 5). The figure is S, the sum over the 30 reference
+reference (Colvane architecture, section 5). The figure was first S = sum over the 30 reference
 edges after the step of |e_n - e_inf| divided by the step, where e_n is the latency error of
-edge n and e_inf is the mean error of the 8 edges before the step. `colvane-model agree` prints
-both error sequences cycle by cycle, S of each loop and settling_error_pct from the two.
+edge n and e_inf is the mean error of the 8 edges before the step.
 
-A DLL passes a reference step straight through its line, so the latency error after the step is
-the loop's answer to a single 100 ps phase error, not a step response. A first-order loop answers
-with beta x 100 x (1 - beta)^(n - 1), whose sum over the edges is the step itself, so S is close
-to 1 for any loop gain. S stays at 1 only while the response keeps one sign, so it follows the
-size and sign of the response and not its speed.
+A DLL passes a reference step straight through its line, so e_n - e_inf is the loop's answer to
+a single 100 ps phase error, not a step response. A first-order loop answers with
+beta x 100 x (1 - beta)^(n - 1), whose sum over the edges is the step itself, so S was 1 for any
+loop gain. `colvane-model step` on the linear test set (tap 6, 500 MHz) gave S = 1.000 at codes
+0, 3 and 7 (beta 0.600, 0.375 and 0.250).
 
-`colvane-model step` on the linear test set (tap 6, 500 MHz) gave the figures below.
+## Fix
 
-| Code | beta | S (cycles) | Centroid (cycles) |
+S is now taken on the residual r_n = step - sum over m = 1..n of (e_m - e_inf), the part of the
+step that has not yet reached the spine after n edges. For a first-order loop r_n = step
+(1 - beta)^n and S = (1 - beta)(1 - (1 - beta)^30) / beta, close to the time constant in cycles.
+The same command now gives the figures below.
+
+| Code | beta | S (cycles) | (1 - beta) / beta |
 |------|------|------------|-------------------|
-| 0 | 0.600 | 1.000 | 1.667 |
-| 3 | 0.375 | 1.000 | 2.667 |
-| 7 | 0.250 | 1.000 | 3.995 |
+| 0 | 0.600 | 0.667 | 0.667 |
+| 3 | 0.375 | 1.667 | 1.667 |
+| 7 | 0.250 | 2.999 | 3.000 |
 
-The same command on the corner parameters of the model bench (no line lag or pump memory, taps
-4, 7 and 10 at 500 MHz) gave S of 0.992 at ss_125C_1v71, 0.994 at tt_027C_1v80 and 1.004 at
-ff_n40C_1v89. The transistor errors listed in the design review (R23) sum to 0.991, at least 0.885
-and at least 0.881 of the step, so settling_error_pct would stay near or below 12 % at every
-corner, although at ss the transistor loop's first edge (41.6 ps) is twice the model's (21.6 ps).
+`agree` prints e_n - e_inf and r_n of both loops for each of the 30 edges. An error d in e_inf
+adds n d to r_n, so about 465 d / step to S. A bias of 0.2 ps in e_inf therefore moves S by
+0.93 cycles on a 100 ps step, and e_inf stays the mean of one whole clk_div8 cycle (8 edges).
 
-The centroid, sum n |e_n - e_inf| / sum |e_n - e_inf| over the same edges, is 1 / beta for a
-first-order loop and does follow the loop's speed. `agree` prints it for both loops
-(centroid_transistor_cycles, centroid_model_cycles) beside S. For the sequences of R23 it is
-2.95, 2.33 and 2.11 cycles at ss, tt and ff (listed edges only) against the model's 4.51, 4.08
-and 2.76. settling_error_pct is still computed from S, as the architecture defines it. A change
-of the figure to the centroid, or to S of the cumulative error, was not made here.
+## Figures at the corners
+
+`colvane-model step` at 500 MHz on the parameters of the characterise bench (commit cb2c233
+with the line's instant share and gap gain added) gave the figures below. Pump currents that
+came out below zero at the table's first point (-0.02 uA at ss, -0.01 uA at ff) were set to
+zero, because the model rejects them.
+
+| Corner | Tap, code | e_n - e_inf, n = 1 to 6 (ps) | S (cycles) |
+|--------|-----------|------------------------------|------------|
+| tt_027C_1v80 | 7, 4 | 46.5, 14.3, 10.7, 7.0, 4.6, 3.0 | 3.840 |
+| ss_125C_1v71 | 4, 1 | 52.2, 13.4, 10.6, 6.7, 4.3, 2.6 | 2.942 |
+| ff_n40C_1v89 | 10, 7 | 32.3, 23.0, 15.3, 9.9, 6.4, 4.2 | 2.274 |
+
+The transistor loop's residual after six edges, from the errors of the design review (R23,
+measured before the pump rework), is 11.1 ps at ss, 11.5 ps at tt and 11.9 ps at ff, against the
+model's 10.1 ps at ss, 13.9 ps at tt and 8.9 ps at ff.
