@@ -273,13 +273,25 @@ t_reset=$(value_of pfd t_reset_ps)
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
+# 300 mV below the rail_lo trip the pump's currents are a few tens of
+# nanoamps, and the difference of two window averages that gives I_dn can
+# come out just below zero there. Readings down to -0.1 uA are taken as zero,
+# and anything further below stops the run.
+pump_current() {
+    local reading
+    reading=$(value_of pump "$1") || return 1
+    awk -v x="$reading" -v name="$1" 'BEGIN {
+        if (x < -0.1) { print "pump current " name " = " x " uA is below zero" > "/dev/stderr"; exit 1 }
+        print (x < 0) ? 0 : x }'
+}
+
 declare -a pump_vctrl i_up i_dn i_up_soft i_dn_soft
 for ((j = 0; j < pump_points; j++)); do
     pump_vctrl[j]=$(value_of pump "pump_vctrl_mv_$j")
-    i_up[j]=$(value_of pump "i_up_ua_$j")
-    i_dn[j]=$(value_of pump "i_dn_ua_$j")
-    i_up_soft[j]=$(value_of pump "i_up_soft_ua_$j")
-    i_dn_soft[j]=$(value_of pump "i_dn_soft_ua_$j")
+    i_up[j]=$(pump_current "i_up_ua_$j") || fail "pump deck gave a negative current"
+    i_dn[j]=$(pump_current "i_dn_ua_$j") || fail "pump deck gave a negative current"
+    i_up_soft[j]=$(pump_current "i_up_soft_ua_$j") || fail "pump deck gave a negative current"
+    i_dn_soft[j]=$(pump_current "i_dn_soft_ua_$j") || fail "pump deck gave a negative current"
 done
 declare -a c_code
 for ((c = 0; c < 8; c++)); do
@@ -355,6 +367,7 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
     echo "line_lag_ps = $(number "$line_lag")"
     echo "line_instant_fraction = $(number "$line_instant" %.3f)"
     echo "line_gap_gain = $(number "$line_gap_gain" %.4f)"
+    echo "line_gap_vctrl_mv = $lag_vctrl_mv"
     echo "pump_up_extra_ps = $(number "$pump_up_extra")"
     echo "pump_dn_extra_ps = $(number "$pump_dn_extra")"
     echo "pump_memory_pct = $(number "$pump_memory" %.2f)"

@@ -249,7 +249,7 @@ bool Loop::run_until_locked(long limit_cycles)
 // ============================================================================
 
 // The cell's delay is the table at cell_vctrl_mv() and the running frequency
-// as the edge enters it, plus the gap gain's share. A cell whose table delay
+// as the edge enters it, plus the gap gain's share at that delay and period. A cell whose table delay
 // exceeds t_slow at that frequency, or on a dead line, loses the edge. The
 // gap term is left out of that test because a longer gap means a larger
 // swing, not a smaller one.
@@ -270,7 +270,7 @@ void Loop::on_tap(double t, int tap, long edge)
         deaths_.push_back(EdgeDeath{edge + 1 - release_edge_, tap + 1, delay, slow});
         return;
     }
-    schedule(t + delay + parameters_.line_gap_gain * growth, Kind::tap, tap + 1, edge);
+    schedule(t + delay + parameters_.gap_gain_at(delay, frequency_mhz_) * growth, Kind::tap, tap + 1, edge);
 }
 
 // Gap at the input of cell tap + 1 since the previous edge there, less the

@@ -68,6 +68,18 @@ double Parameters::cell_delay_at(double mv, double mhz) const
     return (1.0 - share) * cell_delay_ps(mv) + share * cell_delay_500_at(mv);
 }
 
+double Parameters::gap_gain_at(double delay_ps, double mhz) const
+{
+    if (line_gap_gain == 0.0)
+        return 0.0;
+    double reference_ps = cell_delay_at(line_gap_vctrl_mv, table_hi_mhz);
+    if (!std::isfinite(reference_ps) || !(reference_ps > 0.0) || !(delay_ps > 0.0))
+        return 0.0;
+    double half_period_ps = 0.5e6 / mhz;
+    double reference_half_ps = 0.5e6 / table_hi_mhz;
+    return line_gap_gain * std::exp(reference_half_ps / reference_ps - half_period_ps / delay_ps);
+}
+
 double Parameters::up_current_ua(double mv, bool soft) const
 {
     return soft ? i_up_soft_ua.toward_zero(mv) : i_up_ua.toward_zero(mv);
@@ -326,6 +338,7 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     p.line_lag_ps = entries.at_least_zero("line_lag_ps");
     p.line_instant_fraction = entries.take("line_instant_fraction");
     p.line_gap_gain = entries.take("line_gap_gain");
+    p.line_gap_vctrl_mv = entries.positive("line_gap_vctrl_mv");
     p.pump_up_extra_ps = entries.take("pump_up_extra_ps");
     p.pump_dn_extra_ps = entries.take("pump_dn_extra_ps");
     p.pump_memory_pct = entries.take("pump_memory_pct");

@@ -33,6 +33,11 @@
 //                        the gap since the previous edge at its input, so a
 //                        gap longer by x at cell 1 reaches tap k longer by
 //                        x (1 + g)^k. Receiver and line_input take none.
+//   line_gap_vctrl_mv    vctrl at which g was measured, at 500 MHz. A cell's
+//                        output settles through the low half period with a
+//                        time constant near its delay d, so the gain at
+//                        period T is g exp(1000 / d_g - T / (2 d)), d_g the
+//                        500 MHz delay at line_gap_vctrl_mv (times in ps).
 //   pump_up_extra_ps     a pulse of width w delivers I(vctrl) (w + extra);
 //   pump_dn_extra_ps     the extra charge is placed at the pulse's end
 //   pump_memory_pct      share of each pulse's charge, signed (positive in
@@ -119,6 +124,7 @@ struct Parameters {
     double line_lag_ps = 0.0;
     double line_instant_fraction = 1.0;
     double line_gap_gain = 0.0;
+    double line_gap_vctrl_mv = 0.0;
     double pump_up_extra_ps = 0.0;
     double pump_dn_extra_ps = 0.0;
     double pump_memory_pct = 0.0;
@@ -133,6 +139,9 @@ struct Parameters {
     double cell_delay_at(double mv, double mhz) const;
     double cell_delay_500_at(double mv) const;
     bool line_dead(double mv) const { return mv < cell_delay_ps.first_x(); }
+
+    // Gap gain of a cell whose delay is delay_ps with the reference at mhz
+    double gap_gain_at(double delay_ps, double mhz) const;
 
     double up_current_ua(double mv, bool soft) const;
     double down_current_ua(double mv, bool soft) const;

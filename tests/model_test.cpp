@@ -632,7 +632,7 @@ namespace {
 
 void reader_needs_the_dynamic_terms()
 {
-    for (const char* name : {"line_lag_ps", "line_instant_fraction", "line_gap_gain", "pump_up_extra_ps",
+    for (const char* name : {"line_lag_ps", "line_instant_fraction", "line_gap_gain", "line_gap_vctrl_mv", "pump_up_extra_ps",
                              "pump_dn_extra_ps", "pump_memory_pct", "pump_memory_tau_ps"})
         CHECK_THROWS(parse(without_line(linear_text(), name)), "missing '", name);
     CHECK_THROWS(parse(with_values(linear_text(), "line_lag_ps", [](double) { return -1.0; })),
@@ -707,9 +707,28 @@ void line_lags_vctrl()
     }
 }
 
+// The gap gain is the measured one at the measured delay and 500 MHz, falls
+// as exp(-T / 2d) with the half period, and rises with the cell's delay.
+void gap_gain_scales_with_settling()
+{
+    Parameters p = parse(with_values(linear_text(), "line_gap_gain", [](double) { return 0.05; }));
+    double reference_ps = p.cell_delay_at(p.line_gap_vctrl_mv, 500.0);
+    CHECK_NEAR(p.gap_gain_at(reference_ps, 500.0), 0.05, 1e-12);
+    CHECK_NEAR(p.gap_gain_at(reference_ps, 250.0), 0.05 * std::exp(-1000.0 / reference_ps), 1e-12);
+    CHECK_NEAR(p.gap_gain_at(2.0 * reference_ps, 500.0), 0.05 * std::exp(500.0 / reference_ps), 1e-12);
+    CHECK(p.gap_gain_at(1.2 * reference_ps, 500.0) > 0.05);
+    CHECK(p.gap_gain_at(0.8 * reference_ps, 500.0) < 0.05);
+
+    Parameters none = parse(linear_text());
+    CHECK(none.gap_gain_at(reference_ps, 500.0) == 0.0);
+    CHECK_THROWS(parse(with_values(linear_text(), "line_gap_vctrl_mv", [](double) { return 0.0; })),
+                 "line_gap_vctrl_mv");
+}
+
 // Linear line at 250 MHz, pump off: a 100 ps phase step reaches tap k
-// 100 (1 + g)^k ps late, and a stopped reference holds the growth at half a
-// period, so each cell then adds g x 2000 ps.
+// 100 (1 + g)^k ps late, g being the gap gain at the cells' delay and
+// 250 MHz, and a stopped reference holds the growth at half a period, so
+// each cell then adds g x 2000 ps.
 void gap_gain_compounds_along_the_line()
 {
     for (double gain : {0.0, 0.05, -0.03}) {
@@ -731,7 +750,9 @@ void gap_gain_compounds_along_the_line()
                 return std::nan("");
             };
             CHECK_NEAR(t_stepped - t_before, 4100.0, 1e-9);
-            CHECK_NEAR(latency_of(t_stepped) - latency_of(t_before), 100.0 * (std::pow(1.0 + gain, tap) - 1.0),
+            double cell_ps = p.cell_delay_at(p.vtop_mv, 250.0);
+            double gain_here = p.gap_gain_at(cell_ps, 250.0);
+            CHECK_NEAR(latency_of(t_stepped) - latency_of(t_before), 100.0 * (std::pow(1.0 + gain_here, tap) - 1.0),
                        1e-6);
             CHECK_NEAR(latency_of(t_before), 500.0 + tap * (150.0 + 0.5 * (1450.0 - p.vtop_mv)) + 400.0, 1e-6);
         }
@@ -754,7 +775,8 @@ void gap_gain_compounds_along_the_line()
                 resumed = sample.latency_ps();
         }
         CHECK(t_resumed >= t_before + 20000.0);
-        CHECK_NEAR(resumed - steady, 6.0 * gain * 2000.0, 1e-6);
+        double gain_here = p.gap_gain_at(p.cell_delay_at(p.vtop_mv, 250.0), 250.0);
+        CHECK_NEAR(resumed - steady, 6.0 * gain_here * 2000.0, 1e-6);
     }
 }
 
@@ -1468,6 +1490,7 @@ int main(int argc, char** argv)
         {"reader_needs_the_dynamic_terms", reader_needs_the_dynamic_terms},
         {"line_lags_vctrl", line_lags_vctrl},
         {"gap_gain_compounds_along_the_line", gap_gain_compounds_along_the_line},
+        {"gap_gain_scales_with_settling", gap_gain_scales_with_settling},
         {"pump_delivers_extra_and_memory", pump_delivers_extra_and_memory},
         {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
         {"bandwidth_recovers_beta", bandwidth_recovers_beta},
