@@ -276,19 +276,9 @@ std::vector<double> phase_step_response(Loop& loop, double step_ps, long cycles)
     return error;
 }
 
-// The fit takes the residual phase, the part of the step not yet passed to
-// the spine, because the first edge's gap gain is an open-loop excess that
-// would read as loop gain in the latency errors themselves.
 Decay measure_bandwidth(Loop& loop, double step_ps, long cycles)
 {
-    std::vector<double> error = phase_step_response(loop, step_ps, cycles);
-    std::vector<double> residual;
-    double passed = 0.0;
-    for (double e : error) {
-        passed += e;
-        residual.push_back(step_ps - passed);
-    }
-    return fit_decay(residual);
+    return fit_decay(phase_step_response(loop, step_ps, cycles));
 }
 
 bool beta_matches(const Decay& decay, double expected_beta, double relative_tolerance)
