@@ -174,13 +174,14 @@ void step_command(const std::vector<std::string>& arguments, std::ostream& out, 
     Settling result = settling(run.before_ps, run.error_ps, step_ps);
     if (!result.valid)
         throw ModelError("settling: " + result.problem);
-    double residual = step_ps;
     for (std::size_t n = 0; n < run.error_ps.size(); ++n) {
-        residual -= run.error_ps[n] - result.settled_error_ps;
-        out << "cycle " << run.step_cycle + 1 + static_cast<long>(n) << " error_ps " << fixed(run.error_ps[n], 3)
-            << " residual_ps " << fixed(residual, 3) << "\n";
+        out << "cycle " << run.step_cycle + 1 + static_cast<long>(n) << " error_ps " << fixed(run.error_ps[n], 3);
+        if (n < result.residual_ps.size())
+            out << " residual_ps " << fixed(result.residual_ps[n], 3);
+        out << "\n";
     }
     out << "settled_error_ps = " << fixed(result.settled_error_ps, 3) << "\n";
+    out << "passed_ps = " << fixed(result.passed_ps, 3) << "\n";
     out << "settling_cycles = " << fixed(result.cycles, 3) << "\n";
     out << "centroid_cycles = " << fixed(result.centroid_cycles, 3) << "\n";
 }
@@ -277,6 +278,8 @@ void agree_command(const std::vector<std::string>& arguments, std::ostream& out,
             << fixed(modelled.relative_ps[i], 2) << " transistor_residual_ps " << fixed(measured.residual_ps[i], 2)
             << " model_residual_ps " << fixed(modelled.residual_ps[i], 2) << "\n";
     }
+    out << "passed_transistor_ps = " << fixed(measured.passed_ps, 2) << "\n";
+    out << "passed_model_ps = " << fixed(modelled.passed_ps, 2) << "\n";
     out << "settling_transistor = " << fixed(measured.cycles, 3) << "\n";
     out << "settling_model = " << fixed(modelled.cycles, 3) << "\n";
     out << "settling_error_pct = " << fixed(100.0 * std::fabs(modelled.cycles - measured.cycles) / measured.cycles, 2)

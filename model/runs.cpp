@@ -309,25 +309,34 @@ Settling settling(const std::vector<double>& before_ps, const std::vector<double
         sum += before_ps[i];
     result.settled_error_ps = sum / static_cast<double>(settled_cycles);
 
-    double residual = step_ps;
-    double residual_sum = 0.0;
     double total = 0.0;
     double moment = 0.0;
     for (long n = 1; n <= settling_cycles; ++n) {
         double relative = after_ps[static_cast<std::size_t>(n - 1)] - result.settled_error_ps;
-        residual -= relative;
         result.relative_ps.push_back(relative);
-        result.residual_ps.push_back(residual);
-        residual_sum += std::fabs(residual);
+        result.passed_ps += relative;
         total += std::fabs(relative);
         moment += static_cast<double>(n) * std::fabs(relative);
     }
-    if (!std::isfinite(residual_sum) || !std::isfinite(total)) {
+    if (!std::isfinite(result.passed_ps) || !std::isfinite(total)) {
         result.problem = "an error is not a number";
         return result;
     }
+    if (!(result.passed_ps / step_ps > 0.25)) {
+        result.problem = "the response passes " + std::to_string(result.passed_ps) + " ps of a " +
+                         std::to_string(step_ps) + " ps step";
+        return result;
+    }
+
+    double passed = 0.0;
+    double residual_sum = 0.0;
+    for (double relative : result.relative_ps) {
+        passed += relative;
+        result.residual_ps.push_back(result.passed_ps - passed);
+        residual_sum += std::fabs(result.passed_ps - passed);
+    }
     result.valid = true;
-    result.cycles = residual_sum / std::fabs(step_ps);
+    result.cycles = residual_sum / std::fabs(result.passed_ps);
     result.centroid_cycles = total > 0.0 ? moment / total : 0.0;
     return result;
 }

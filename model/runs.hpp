@@ -117,21 +117,26 @@ constexpr long settling_cycles = 30;      // edges after the step
 constexpr long settled_cycles = 8;        // edges before it, for e_inf
 
 // A DLL passes a reference step straight through the line, so e_n - e_inf is
-// the loop's impulse response and sums to the step at any loop gain. The
-// residual r_n = step - sum over m = 1..n of (e_m - e_inf) is the part of the
-// step not yet passed to the spine, a true step response, and
-// S = sum over n = 1..30 of |r_n| / |step| follows the loop's time constant
-// (1 - beta)(1 - (1 - beta)^30) / beta for a first-order loop.
+// the loop's impulse response. Its sum over the 30 edges, P, is the part of
+// the step passed to the spine (the step itself for a linear loop, less when
+// the first correction is not in proportion). The residual r_n = P - sum over
+// m = 1..n of (e_m - e_inf) is what is still to pass after n edges, a true
+// step response, and S = sum over n = 1..30 of |r_n| / |P| is the loop's
+// time constant in cycles for a first-order loop:
+// (r (1 - r^30) / (1 - r) - 30 r^30) / (1 - r^30), r = 1 - beta. Taking P
+// rather than the step keeps a response that passes a share of the step from
+// leaving that share in every residual.
 //
-// An error d in e_inf adds n d to r_n, so about 465 d / step to S. e_inf is
-// therefore the mean of the last 8 edges before the step, one clk_div8
-// cycle, so the ripple of the divider's audits cancels and edge noise is
-// averaged down.
+// An error d in e_inf moves r_n by (30 - n) d and P by 30 d, about 435 d / P
+// on S. e_inf is therefore the mean of the last 8 edges before the step, one
+// clk_div8 cycle, so the ripple of the divider's audits cancels and edge
+// noise is averaged down.
 struct Settling {
     bool valid = false;
     double settled_error_ps = 0.0;
     std::vector<double> relative_ps;      // e_n - e_inf, n = 1..30
     std::vector<double> residual_ps;      // r_n, n = 1..30
+    double passed_ps = 0.0;               // P
     double cycles = 0.0;
     double centroid_cycles = 0.0;         // of |e_n - e_inf|
     std::string problem;

@@ -986,6 +986,7 @@ void settling_of_first_order_response()
     for (double step : {100.0, -100.0}) {
         for (double beta : {0.4, 0.2}) {
             double r = 1.0 - beta;
+            double r30 = std::pow(r, 30);
             double settled = step > 0.0 ? 4.0 : -4.0;
             std::vector<double> before = {999.0, 999.0, 999.0, 999.0};
             before.insert(before.end(), 8, settled);
@@ -995,11 +996,12 @@ void settling_of_first_order_response()
             Settling s = settling(before, after, step);
             CHECK(s.valid);
             CHECK_NEAR(s.settled_error_ps, settled, 1e-12);
-            CHECK_NEAR(s.cycles, r * (1.0 - std::pow(r, 30)) / beta, 1e-9);
-            CHECK_NEAR(s.cycles, 1.0 / beta - 1.0, 0.01);
+            CHECK_NEAR(s.passed_ps, step * (1.0 - r30), 1e-9);
+            CHECK_NEAR(s.cycles, (r * (1.0 - r30) / beta - 30.0 * r30) / (1.0 - r30), 1e-9);
+            CHECK_NEAR(s.cycles, 1.0 / beta - 1.0, 0.05);
             CHECK(s.residual_ps.size() == 30 && s.relative_ps.size() == 30);
             for (int n = 1; n <= 30; ++n)
-                CHECK_NEAR(s.residual_ps[static_cast<std::size_t>(n - 1)], step * std::pow(r, n), 1e-9);
+                CHECK_NEAR(s.residual_ps[static_cast<std::size_t>(n - 1)], step * (std::pow(r, n) - r30), 1e-9);
             CHECK_NEAR(s.centroid_cycles,
                        (1.0 - 31.0 * std::pow(r, 30) + 30.0 * std::pow(r, 31)) / ((1.0 - r) * (1.0 - std::pow(r, 30))),
                        1e-9);
@@ -1007,26 +1009,38 @@ void settling_of_first_order_response()
     }
 }
 
-// A residual of two real poles, of one sign, then one that changes sign
-// after n = 2 and stays on the other side
+// Residual of two real poles, R(n) = 100 (a1 p1^n + a2 p2^n), of one sign,
+// then one that changes sign after n = 2. The figure takes R(n) - R(30)
+// over the 100 - R(30) that the 30 edges pass.
 void settling_of_two_pole_response()
 {
     std::vector<double> before(8, 0.0);
+    auto residual = [](double a1, double p1, double p2, int n) {
+        return 100.0 * (a1 * std::pow(p1, n) + (1.0 - a1) * std::pow(p2, n));
+    };
+
     Settling s = settling(before, two_pole(100.0, 0.6, 0.8, 0.3), 100.0);
     CHECK(s.valid);
-    CHECK_NEAR(s.cycles, 0.6 * geometric_sum(0.8, 30) + 0.4 * geometric_sum(0.3, 30), 1e-9);
+    double last = residual(0.6, 0.8, 0.3, 30);
+    CHECK_NEAR(s.cycles,
+               (100.0 * (0.6 * geometric_sum(0.8, 30) + 0.4 * geometric_sum(0.3, 30)) - 30.0 * last) / (100.0 - last),
+               1e-9);
 
-    auto partial = [](int count) { return 1.4 * geometric_sum(0.5, count) - 0.4 * geometric_sum(0.8, count); };
     s = settling(before, two_pole(100.0, 1.4, 0.5, 0.8), 100.0);
     CHECK(s.valid);
-    CHECK(s.residual_ps[1] > 0.0 && s.residual_ps[2] < 0.0 && s.residual_ps[29] < 0.0);
-    CHECK_NEAR(s.cycles, 2.0 * partial(2) - partial(30), 1e-9);
+    last = residual(1.4, 0.5, 0.8, 30);
+    double expected = 0.0;
+    for (int n = 1; n <= 30; ++n)
+        expected += std::fabs(residual(1.4, 0.5, 0.8, n) - last);
+    CHECK(s.residual_ps[1] > 0.0 && s.residual_ps[2] < 0.0);
+    CHECK_NEAR(s.cycles, expected / (100.0 - last), 1e-9);
 }
 
 // A loop of half the gain (twice the time constant) is more than 20 % away.
-// The figure is normalised to the step, so twice the step with twice the
-// response gives the same S, while a response that passes only half the step
-// leaves half of it in every residual.
+// The figure is a time, so twice the step with twice the response gives the
+// same S, and so does a response that passes only half the step, whose
+// passed charge is reported on its own. A response that passes under a
+// quarter of the step is not read.
 void settling_catches_a_factor_of_two()
 {
     std::vector<double> before(8, 0.0);
@@ -1039,21 +1053,31 @@ void settling_catches_a_factor_of_two()
     double right = settling(before, response(100.0, 0.3), 100.0).cycles;
     double slow = settling(before, response(100.0, 0.15), 100.0).cycles;
     double large = settling(before, response(200.0, 0.3), 200.0).cycles;
-    double half = settling(before, response(50.0, 0.3), 100.0).cycles;
+    Settling half = settling(before, response(50.0, 0.3), 100.0);
     CHECK(100.0 * std::fabs(slow - right) / right > 20.0);
     CHECK(100.0 * std::fabs(right - slow) / slow > 20.0);
     CHECK_NEAR(large, right, 1e-9);
-    CHECK_NEAR(half, 0.5 * right + 15.0, 1e-9);
-    CHECK(100.0 * std::fabs(half - right) / right > 20.0);
+    CHECK(half.valid);
+    CHECK_NEAR(half.cycles, right, 1e-9);
+    CHECK_NEAR(half.passed_ps, 0.5 * settling(before, response(100.0, 0.3), 100.0).passed_ps, 1e-9);
+    Settling little = settling(before, response(20.0, 0.3), 100.0);
+    CHECK(!little.valid && little.problem.find("passes") != std::string::npos);
+    CHECK(!settling(before, response(-100.0, 0.3), 100.0).valid);
 }
 
-// An error d in e_inf adds n d to r_n, 465 d over the 30 edges.
+// An error d in e_inf moves r_n by (30 - n) d and P by 30 d.
 void settling_follows_the_settled_error()
 {
     std::vector<double> after = two_pole(100.0, 1.0, 0.7, 0.0);
     double right = settling(std::vector<double>(8, 0.0), after, 100.0).cycles;
     double off = settling(std::vector<double>(8, 0.2), after, 100.0).cycles;
-    CHECK_NEAR(off - right, 465.0 * 0.2 / 100.0, 1e-9);
+    double last = 100.0 * std::pow(0.7, 30);
+    double expected = 0.0;
+    for (int n = 1; n <= 30; ++n)
+        expected += std::fabs(100.0 * std::pow(0.7, n) - last - 0.2 * (30 - n));
+    expected /= 100.0 - last - 30.0 * 0.2;
+    CHECK_NEAR(off, expected, 1e-9);
+    CHECK(std::fabs(off - right) > 0.03);
 }
 
 void settling_rejects_short_records()
@@ -1347,13 +1371,18 @@ std::vector<SideBySide> side_by_side(const std::string& text)
 }
 
 // The linear set at tap 6, code 3 answers a reference step with
-// 37.5 x 0.625^(n-1) ps, so r_n = 100 x 0.625^n and S = 0.625 (1 - 0.625^30)
-// / 0.375 for both loops. A loop of half the gain, or one whose response
-// passes twice the step, is far from it.
+// 37.5 x 0.625^(n-1) ps, so r_n = 100 (0.625^n - 0.625^30) and S follows the
+// first-order closed form for both loops. A loop of half the gain is far
+// from it. A response that passes twice the step settles as fast, so its S
+// agrees and its passed charge shows the difference.
 void tool_agrees_with_matching_loop()
 {
     double beta = linear_beta(6, 3);
-    auto closed_form = [](double b) { return (1.0 - b) * (1.0 - std::pow(1.0 - b, 30)) / b; };
+    auto closed_form = [](double b) {
+        double r = 1.0 - b;
+        double r30 = std::pow(r, 30);
+        return (r * (1.0 - r30) / b - 30.0 * r30) / (1.0 - r30);
+    };
     std::string params = (cases / "linear.txt").string();
     std::string output;
 
@@ -1368,7 +1397,8 @@ void tool_agrees_with_matching_loop()
     for (std::size_t n = 0; n < rows.size(); ++n) {
         CHECK_NEAR(rows[n].model_ps, rows[n].transistor_ps, 0.05);
         CHECK_NEAR(rows[n].model_residual_ps, rows[n].transistor_residual_ps, 0.1);
-        CHECK_NEAR(rows[n].transistor_residual_ps, 100.0 * std::pow(1.0 - beta, static_cast<double>(n + 1)), 0.05);
+        CHECK_NEAR(rows[n].transistor_residual_ps,
+                   100.0 * (std::pow(1.0 - beta, static_cast<double>(n + 1)) - std::pow(1.0 - beta, 30.0)), 0.05);
     }
     if (rows.size() != 30 || f["settling_error_pct"] >= 1.0)
         std::cerr << output;
@@ -1382,8 +1412,9 @@ void tool_agrees_with_matching_loop()
 
     CHECK(run_tool(agree_arguments(params, step_waveform("large.txt", first_order(beta, 2.0))), output) == 0);
     f = figures(output);
-    CHECK(f["settling_transistor"] > 25.0);
-    CHECK(f["settling_error_pct"] > 90.0);
+    CHECK_NEAR(f["settling_transistor"], closed_form(beta), 2e-3);
+    CHECK_NEAR(f["passed_transistor_ps"], 200.0, 0.5);
+    CHECK_NEAR(f["passed_model_ps"], 100.0, 0.5);
 }
 
 // Short, stepless, garbled or missing records fail, and so does a model that
