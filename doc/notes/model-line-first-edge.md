@@ -57,3 +57,15 @@ edge a small positive term, but the model carries no falling edges through the l
 The single f and the single line_lag_ps are also taken at that one vctrl, and at tt the model's
 first edge (46.5 ps) now exceeds the transistor loop's 32.7 ps. At the tt lock vctrl (1325 mV)
 the line bench gave g = 0.0183 against 0.0292 at the deck's vctrl.
+
+## 4. Fix
+
+The gap gain now follows the cell's settling in the low half period. A cell's output settles
+with a time constant near its own delay d, so the unsettled part of its swing, and with it the
+gain, goes as exp(-T / 2d). The model takes g_eff = g exp(1000 / d_g - T / (2 d)), with d_g the
+500 MHz delay at the deck's vctrl (line_gap_vctrl_mv, in the parameter file) and times in ps.
+At tt this gives 0.0167 at the 1325 mV lock from the deck's 0.0292 at 1231.9 mV, against the
+0.0183 that the line bench measured there, and at ss it falls to about 0.003 at taps 8 to 10
+below 330 MHz. The bandwidth fit is unchanged. The model bench of the tree with this law gave
+bandwidth_max_pct 6.293 at tt, 7.106 at ss and 5.523 at ff (`signoff sim signoff/colvane.toml
+model` at each corner, swept again after the change).

@@ -28,10 +28,28 @@ The same command now gives the figures below.
 adds n d to r_n, so about 465 d / step to S. A bias of 0.2 ps in e_inf therefore moves S by
 0.93 cycles on a 100 ps step, and e_inf stays the mean of one whole clk_div8 cycle (8 edges).
 
-## Figures at the corners
+## Second fix: the residual of what the edges pass
+
+On the characterised corner parameters the model's errors summed to 88.7 to 98.7 ps over the
+30 edges, not 100 ps, because the first correction is smaller than the later ones in
+proportion (the pump's extra charge and the line's instant share shape it). With the step as
+reference the residual then kept 1 to 11 ps after the response had settled, and that remainder,
+counted in every one of the 30 cycles, outweighed the settling itself: at tt the figure came to
+about 4.6 cycles where the response had settled within 5.
+
+S is now taken on the charge that the 30 edges pass, P = sum of (e_n - e_inf), with
+r_n = P - sum over m = 1..n of (e_m - e_inf) and S = sum of |r_n| / |P|. For a first-order
+loop S = (r (1 - r^30) / (1 - r) - 30 r^30) / (1 - r^30), r = 1 - beta, still within 0.05 of
+(1 - beta) / beta for beta from 0.2 up. `agree` prints P of both loops (passed_transistor_ps,
+passed_model_ps) beside S, so a difference in the size of the response stays visible. An error
+d in e_inf moves r_n by (30 - n) d and P by 30 d. A response that passes less than a quarter of
+the step is not read.
+
+## Figures at the corners, before the second fix
 
 `colvane-model step` at 500 MHz on the parameters of the characterise bench (commit cb2c233
-with the line's instant share and gap gain added) gave the figures below. Pump currents that
+with the line's instant share and gap gain added, the gap gain at one value for every delay)
+gave the figures below, with S on the step as reference. Pump currents that
 came out below zero at the table's first point (-0.02 uA at ss, -0.01 uA at ff) were set to
 zero, because the model rejects them.
 
