@@ -90,9 +90,25 @@ Both plots are written by scripts/plots.py (`make plots`).
 ## 3. Commands
 
 The main job runs the whole transistor loop at 500 MHz at the typical corner,
-with the SystemVerilog logic in it through ngspice's Icarus co-simulation:
+with the SystemVerilog logic in it through ngspice's Icarus co-simulation,
+then the model on the same phase step:
 
     make loop
+
+It characterises the blocks at the corner, runs DETECT and VERIFY on
+transistors, then the 362 ns loop run, and takes about 35 minutes on one core
+of a fast machine (twice that on a slow one). It prints each figure and each
+row of the corner as met or missed. `signoff sim` exits with status 1 when any
+row is missed, so `make loop` then ends with make's own `Error 1` line after
+the rows: that line means a missed row, named above it, not a broken build. A
+bench that could not run says so in its row (not measured) and in its log.
+
+A quick job draws the model's lock map at the typical corner in under a
+minute, from the parameter file model/corners/tt_027C_1v80.txt that the
+characterisation wrote (`make quick-parameters` writes it again after a
+circuit change, in about four minutes):
+
+    make quick
 
 The tests build the measurement library, the logic (Verilated) and the
 event-driven model from source, run their unit tests, run
