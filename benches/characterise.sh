@@ -130,6 +130,7 @@ pump_grid=$(awk -v trip="$rail_lo_trip_mv" -v vdd="$vdd" -v step="$pump_step_mv"
 render pump.sp pump.sp "GRID=$pump_grid" PUMP_STEP_MV=$pump_step_mv
 run_deck pump
 pump_points=$(value_of pump pump_points)
+pump_pulse_gain=$(value_of pump pump_pulse_gain)
 pump_up_extra=$(value_of pump pump_up_extra_ps)
 pump_dn_extra=$(value_of pump pump_dn_extra_ps)
 pump_memory=$(value_of pump pump_memory_pct)
@@ -368,6 +369,7 @@ t_f=$(awk -v a="$t_in" -v b="$t_post" 'BEGIN { print a + b }')
     echo "line_instant_fraction = $(number "$line_instant" %.3f)"
     echo "line_gap_gain = $(number "$line_gap_gain" %.4f)"
     echo "line_gap_vctrl_mv = $lag_vctrl_mv"
+    echo "pump_pulse_gain = $(number "$pump_pulse_gain" %.3f)"
     echo "pump_up_extra_ps = $(number "$pump_up_extra")"
     echo "pump_dn_extra_ps = $(number "$pump_dn_extra")"
     echo "pump_memory_pct = $(number "$pump_memory" %.2f)"

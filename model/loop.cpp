@@ -455,26 +455,22 @@ void Loop::force_pfd(bool up, bool down)
 // Pump, loop capacitor and rail detectors
 // ============================================================================
 
+// The PFD's pulses carry pump_pulse_gain of the DC currents. A DOWN held
+// through a reference stop is taken at the same share, so vctrl's fall to
+// the rail_lo trip is slower than the DC current would make it by 1 / k.
 double Loop::up_current_ua(double mv) const
 {
-    return started() && up_ ? parameters_.up_current_ua(mv, outputs_.soft) : 0.0;
+    return started() && up_ ? parameters_.pump_pulse_gain * parameters_.up_current_ua(mv, outputs_.soft) : 0.0;
 }
 
 double Loop::down_current_ua(double mv) const
 {
-    return started() && down_ ? parameters_.down_current_ua(mv, outputs_.soft) : 0.0;
+    return started() && down_ ? parameters_.pump_pulse_gain * parameters_.down_current_ua(mv, outputs_.soft) : 0.0;
 }
 
 double Loop::net_current_ua(double mv) const
 {
-    if (!started())
-        return 0.0;
-    double current = 0.0;
-    if (up_)
-        current += parameters_.up_current_ua(mv, outputs_.soft);
-    if (down_)
-        current -= parameters_.down_current_ua(mv, outputs_.soft);
-    return current;
+    return up_current_ua(mv) - down_current_ua(mv);
 }
 
 // uA x ps / fF = mV. Midpoint steps of at most 20 ps and about 1 mV follow

@@ -339,6 +339,7 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
     p.line_instant_fraction = entries.take("line_instant_fraction");
     p.line_gap_gain = entries.take("line_gap_gain");
     p.line_gap_vctrl_mv = entries.positive("line_gap_vctrl_mv");
+    p.pump_pulse_gain = entries.positive("pump_pulse_gain");
     p.pump_up_extra_ps = entries.take("pump_up_extra_ps");
     p.pump_dn_extra_ps = entries.take("pump_dn_extra_ps");
     p.pump_memory_pct = entries.take("pump_memory_pct");
@@ -347,6 +348,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source)
         entries.fail(entries.line_of("line_instant_fraction"), "'line_instant_fraction' must lie between 0 and 1");
     if (!(std::fabs(p.line_gap_gain) < 1.0))
         entries.fail(entries.line_of("line_gap_gain"), "'line_gap_gain' must lie between -1 and 1");
+    if (!(p.pump_pulse_gain >= 0.2 && p.pump_pulse_gain <= 1.5))
+        entries.fail(entries.line_of("pump_pulse_gain"), "'pump_pulse_gain' must lie between 0.2 and 1.5");
     if (!(std::fabs(p.pump_memory_pct) < 100.0))
         entries.fail(entries.line_of("pump_memory_pct"), "'pump_memory_pct' must lie between -100 and 100");
     if (p.pump_memory_pct != 0.0 && !(p.pump_memory_tau_ps > 0.0))

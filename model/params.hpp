@@ -38,7 +38,11 @@
 //                        time constant near its delay d, so the gain at
 //                        period T is g exp(1000 / d_g - T / (2 d)), d_g the
 //                        500 MHz delay at line_gap_vctrl_mv (times in ps).
-//   pump_up_extra_ps     a pulse of width w delivers I(vctrl) (w + extra);
+//   pump_pulse_gain      k: while the PFD steers them, the pump's currents
+//                        are k I(vctrl), the charge of a PFD pulse beyond
+//                        the reset overlap over the DC current at the same
+//                        vctrl (the idle node's step as the gates move)
+//   pump_up_extra_ps     a pulse of width w delivers I(vctrl) (k w + extra);
 //   pump_dn_extra_ps     the extra charge is placed at the pulse's end
 //   pump_memory_pct      share of each pulse's charge, signed (positive in
 //                        the pulse's own direction), that reaches vctrl after
@@ -125,6 +129,7 @@ struct Parameters {
     double line_instant_fraction = 1.0;
     double line_gap_gain = 0.0;
     double line_gap_vctrl_mv = 0.0;
+    double pump_pulse_gain = 1.0;
     double pump_up_extra_ps = 0.0;
     double pump_dn_extra_ps = 0.0;
     double pump_memory_pct = 0.0;

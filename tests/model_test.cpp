@@ -632,7 +632,7 @@ namespace {
 
 void reader_needs_the_dynamic_terms()
 {
-    for (const char* name : {"line_lag_ps", "line_instant_fraction", "line_gap_gain", "line_gap_vctrl_mv", "pump_up_extra_ps",
+    for (const char* name : {"line_lag_ps", "line_instant_fraction", "line_gap_gain", "line_gap_vctrl_mv", "pump_pulse_gain", "pump_up_extra_ps",
                              "pump_dn_extra_ps", "pump_memory_pct", "pump_memory_tau_ps"})
         CHECK_THROWS(parse(without_line(linear_text(), name)), "missing '", name);
     CHECK_THROWS(parse(with_values(linear_text(), "line_lag_ps", [](double) { return -1.0; })),
@@ -836,6 +836,28 @@ void pump_delivers_extra_and_memory()
         CHECK_NEAR(capacitance * (loop.vctrl_mv() - v0), cycles * cycle_charge * (1.0 + m) + p0 - p1, 1e-5);
         CHECK(loop.vctrl_mv() > p.rail_lo_release_mv);
     }
+}
+
+
+// The same flat line with no extras or memory: each cycle nets
+// k x 100 x (200 - 300) uA ps, so the pulse gain scales vctrl's drift, and a
+// gain outside 0.2 to 1.5 is refused.
+void pump_pulse_gain_scales_the_charge()
+{
+    std::string flat = with_values(linear_text(), "cell_delay_ps_[01]|cell_delay_500_ps_0", [](double) { return 750.0; });
+    for (double gain : {1.0, 0.75, 0.5}) {
+        Parameters p = parse(with_values(flat, "pump_pulse_gain", [=](double) { return gain; }));
+        Loop loop(p, held(4, 1)(), 250.0);
+        loop.release_reset();
+        loop.run_cycles(30);
+        double t0 = loop.now() + 1000.0;
+        loop.run_until(t0);
+        double v0 = loop.vctrl_mv();
+        loop.run_until(t0 + 10 * 4000.0);
+        CHECK_NEAR(p.c_code_ff[1] * (loop.vctrl_mv() - v0), 10 * gain * 100.0 * (200.0 - 300.0), 1e-5);
+    }
+    CHECK_THROWS(parse(with_values(flat, "pump_pulse_gain", [](double) { return 0.1; })),
+                 "'pump_pulse_gain' must lie between 0.2 and 1.5");
 }
 
 }  // namespace
@@ -1523,6 +1545,7 @@ int main(int argc, char** argv)
         {"gap_gain_compounds_along_the_line", gap_gain_compounds_along_the_line},
         {"gap_gain_scales_with_settling", gap_gain_scales_with_settling},
         {"pump_delivers_extra_and_memory", pump_delivers_extra_and_memory},
+        {"pump_pulse_gain_scales_the_charge", pump_pulse_gain_scales_the_charge},
         {"linear_loop_settles_by_one_minus_beta", linear_loop_settles_by_one_minus_beta},
         {"bandwidth_recovers_beta", bandwidth_recovers_beta},
         {"gain_checks_catch_wrong_loops", gain_checks_catch_wrong_loops},

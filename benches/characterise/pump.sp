@@ -221,6 +221,9 @@ let j = 0
 * The grid runs from 300 mV below the rail_lo trip in coarse steps to it, then
 * in steps of @PUMP_STEP_MV@ mV, and VDD - 50 mV last.
 echo "pump_points = $&npump"
+let dmid_best = 1e3
+let iup_mid = 0
+let idn_mid = 0
 foreach sv 0 1
   let soft_v = $sv * vsup
   alter vsoft dc = $&soft_v
@@ -244,6 +247,11 @@ foreach sv 0 1
     echo "pump_vctrl_mv_$&j = $&v_mv"
     if $sv eq 0
       echo "i_up_ua_$&j = $&i_up"
+      if abs(vnow - 1.2) lt const.dmid_best
+        let const.dmid_best = abs(vnow - 1.2)
+        let const.iup_mid = i_up
+        let const.idn_mid = i_dn
+      end
       echo "i_dn_ua_$&j = $&i_dn"
     else
       echo "i_up_soft_ua_$&j = $&i_up"
@@ -374,6 +382,20 @@ echo "pump_up_extra_ps = $&up_extra"
 echo "pump_dn_extra_ps = $&dn_extra"
 echo "pump_memory_pct = $&mem"
 echo "pump_memory_tau_ps = $&tau"
+
+* A PFD pulse's own charge against the DC current at the same vctrl: the
+* idle node's step as the steering gates move costs part of each pulse.
+* qp is the 100 ps pulse's charge beyond the balanced reset overlap, and
+* I x 100 ps is 0.1 I fC with I in uA.
+if iup_mid le 0 or idn_mid le 0
+  echo "error: no DC current at the pulse grid point"
+  let const.bad = 1
+  let iup_mid = 1
+  let idn_mid = 1
+end
+let pulse_gain = 0.5*(qp_up/(0.1*iup_mid) - qp_dn/(0.1*idn_mid))
+echo "pump pulse charges of 100 ps PFD pulses: up $&qp_up fC at $&iup_mid uA, dn $&qp_dn fC at $&idn_mid uA"
+echo "pump_pulse_gain = $&pulse_gain"
 
 if bad gt 0
   echo "error: pump measures failed"
