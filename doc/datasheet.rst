@@ -19,8 +19,17 @@ delay can only grow towards one period. Audits of the same latches keep
 checking the lock, and rail detectors on the control voltage restart the
 sequence after a frequency step or a reference stop. While the low rail
 detector is asserted the phase detector is held in reset, so the control
-voltage never runs below the line's working range. The control logic runs
-on the reference divided by eight and has a register port of its own.
+voltage never runs below the line's working range. The pump runs at a quarter of its current
+through acquisition, leaves that soft mode after the second good audit and
+declares lock only on four good audits at full current, so the handover
+never moves the latency after locked rises. The control logic runs on the
+reference divided by eight and has a register port of its own.
+
+From SETUP to the declared lock the spine carries the edges of the selected
+tap. A tap change in SETUP, VERIFY or at a restart switches the multiplexer
+at any phase of the taps, so the spine can then carry a short pulse or lose
+or repeat an edge. Break-before-make tap changes are not built yet and stand
+on the list of open items (review R26).
 
 2. Registers
 ============
@@ -133,6 +142,12 @@ Bits not listed read as 0. The registers are listed in the table below.
    * -
      -
      - ro
+     - [14]
+     - 0
+     - stopped: clk_div8 has not toggled for 8 pclk cycles
+   * -
+     -
+     - ro
      - [23:16]
      - 0
      - Loss-of-lock count, saturating at 255
@@ -145,7 +160,12 @@ held take effect in the first SETUP after its release. STATUS
 follows the sequencer by up to one clk_div8 cycle and five pclk cycles, and a
 field that changes during a read returns either its old or its new value.
 rst_n and presetn are independent. The loss-of-lock count clears only on
-rst_n. Resetting the register port alone after an odd number of restart
+rst_n. The locked pin and STATUS.locked fall within 11 pclk cycles of the
+last clk_div8 edge when the reference stops (110 ns at a 100 MHz pclk), and
+rise again only at the next declared lock, because the sequencer restarts
+from SETUP when clk_div8 returns (doc/logic.rst, section 7). pclk must run
+between 62.5 and about 400 MHz for this bound, and a reference slower than
+about 57 MHz reads as stopped. Resetting the register port alone after an odd number of restart
 writes requests one more restart.
 
 3. Range of the line
@@ -213,20 +233,42 @@ follows the control voltage after its measured delay (rail_lo_delay_ps, taken
 with vctrl falling through the trip at 10 mV/ns), and holds the phase
 detector in reset while it is high.
 
-The model's settling error compares the model with the transistor loop on
-the same 100 ps phase step at 500 MHz. For each loop e_n is the latency
-minus the period at reference edge n from the step on, and e_final the mean
-of the last ten values. The settling time constant tau (in reference
-cycles) is the least-squares slope of ln|e_n - e_final| = a - n/tau over the
-cycles where |e_n - e_final| exceeds 10 % of the step. The figure is
-settling_error_pct = 100 |tau_model - tau_transistor| / tau_transistor. The
-model starts in RELEASE on the tap and code of the transistor run, settles
-at full current and takes the same step. lock_cycles counts reference cycles
+The model also carries the loop's dynamics that the static tables leave
+out, each as an equation whose parameter comes from a block bench at the
+corner. The cells see vctrl through v_eff = f vctrl + (1 - f) v_lag, where
+v_lag follows vctrl with the lag of vbp (line_lag_ps) and f is the share
+that acts at once (line_instant_fraction). A cell's delay grows by g_eff
+times the growth of the gap before its input edge, with
+g_eff = g exp(1000 / d_g - T / (2 d)) for a cell of delay d at period T and
+g measured at delay d_g and 500 MHz (line_gap_gain, line_gap_vctrl_mv). A
+pump pulse of width w delivers I(vctrl) (k w + extra), with k the charge of
+a PFD pulse over the DC current (pump_pulse_gain) and a share of each
+pulse's charge that follows it (pump_memory_pct, pump_memory_tau_ps). All
+come from the line_lag and pump decks of benches/characterise.sh.
+
+The settling figure compares the model with the transistor loop on the
+same 100 ps phase step at 500 MHz. For each loop e_n is the latency minus
+the period of the n-th reference edge after the step and e_inf the mean of
+the 8 edges before it. A DLL passes the step straight through its line, so
+e_n - e_inf is the loop's impulse response, and P, its sum over 30 edges,
+is the part of the step passed to the spine. The residual
+r_n = P - sum over m = 1..n of (e_m - e_inf) is the part still to pass, and
+the settling figure S = sum over n = 1..30 of |r_n| / P is the time
+constant in cycles of a first-order loop. settling_error_pct is
+100 |S_model - S_transistor| / S_transistor. The loop bench steps the
+reference 66 ns after the earliest lock the logic can declare, checks that
+the last 8 edges before the step lie within 4 ps peak to peak, and gives the
+model the part of its run from the release that led to lock, so the SETUP
+tap move is not read. The model starts in RELEASE on the same tap and code,
+settles and takes the same step. lock_cycles counts reference cycles
 from the release of reset to the declared lock, so it includes SETUP,
 DETECT and VERIFY. lock_cycles_from_startb counts from the rise of startb.
 
-The model's figures at each corner are given in the table below, from the
-same runs as the range table.
+The model's figures at each corner are given in the table below. They
+come from `signoff sim signoff/colvane.toml model` at each corner on the
+schematics of commit 7da3c04 (the repaired pump with its shaped reference,
+whose circuits later commits keep), swept again by `colvane-model sweep` of
+commit 574486f.
 
 .. list-table::
    :header-rows: 1
@@ -245,17 +287,60 @@ same runs as the range table.
      - 0 of 2556
      - 0 of 2550
    * - lock_cycles from reset (from startb)
-     - 234 (81)
-     - 218 (97)
-     - 186 (97)
+     - 266 (113)
+     - 250 (129)
+     - 234 (145)
    * - Bandwidth, least and greatest (% of fref)
-     - 3.29 / 4.21
-     - 3.88 / 6.86
-     - 5.26 / 12.31
+     - 5.69 / 7.11
+     - 4.94 / 6.29
+     - 3.38 / 5.52
 
-Every cold start and every step locks at one period at each corner. At
-ff_n40C_1v89 the bandwidth reaches 12.3 % on tap 10 at 255 MHz, above the
-10 % limit.
+Every cold start and every step locks at one period at each corner. The
+bandwidth of each tap, least and greatest over the frequencies it serves,
+is given in the table below (% of fref). The design centre is 5 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Tap
+     - ss_125C_1v71
+     - tt_027C_1v80
+     - ff_n40C_1v89
+   * - 4
+     - 5.89 to 6.95
+     -
+     -
+   * - 5
+     - 6.12 to 7.11
+     -
+     -
+   * - 6
+     - 5.69 to 7.06
+     -
+     -
+   * - 7
+     - 5.73 to 6.94
+     - 5.66
+     -
+   * - 8
+     - 5.69 to 6.74
+     - 5.67 to 6.18
+     -
+   * - 9
+     - 5.83 to 6.87
+     - 5.68 to 6.22
+     -
+   * - 10
+     - 5.87 to 6.80
+     - 4.94 to 6.29
+     - 3.38 to 5.52
+
+The pump units' current is a copy of the cell tail current taken through an
+lvt diode into a standard-threshold mirror. The mirror's ratio grows with
+the current, so the loop gain follows the line's gain along its curve, and
+tap 10 at ff spans 3.4 to 5.5 % from 250 to 500 MHz where the plain tail
+copy gave 5.3 to 12.3 %.
 
 5. Static phase error
 =====================
@@ -280,18 +365,16 @@ keeps the previous slope when its last two trials lie within 5 ps, where
 the simulator's noise (up to 0.06 fC) would spoil a new one. The figure is
 the skew of the last trial less its residual charge over the slope, and a
 search that does not converge fails the run. The receivers' own mismatch
-is not part of the figure, because the skew is taken after them. At the
-nominal point the second reference period reads 0.9 ps off a run of 16
-periods, because the pump's trim loop settles for about two periods after
-the first edge, so the third period is used. Each run is one mismatch
-sample.
+is not part of the figure, because the skew is taken after them. The pump
+has no trim, so its match to within the figure below rests on the size of
+its units (w=24 l=1 for the sources, w=4 l=1 for the sinks). Each run is one
+mismatch sample.
 
 The figures of one nominal run and of the 20 fixed-seed mismatch samples
 of the static_phase_error_mismatch row, from `signoff sim
 signoff/colvane.toml pfd_cp --corner tt_027C_1v80` with `--samples 0` and
-`--samples 20` on the schematics of commit 40b6010, are given in the table
-below. A
-negative offset means that fb leads ref at zero charge.
+`--samples 20` on the schematics of commit cb2c233, are given in the table
+below. A negative offset means that fb leads ref at zero charge.
 
 .. list-table::
    :header-rows: 1
@@ -301,17 +384,61 @@ negative offset means that fb leads ref at zero charge.
      - Nominal
      - 20 samples
    * - Offset at zero charge, range (ps)
-     - -17.0
-     - -40.4 to +0.1
+     - -5.2
+     - -18.3 to +12.5
    * - Offset, mean and standard deviation (ps)
-     - -17.0
-     - -15.7 and 11.7
+     - -5.2
+     - -3.0 and 6.5
    * - static_phase_error_ps, worst (limit 100)
-     - 17.0
-     - 40.4 (sample 18)
+     - 5.2
+     - 18.3 (sample 12)
    * - Pump gain, slope of the net charge (uA)
-     - 120.0
-     - 96.4 to 143.7
+     - 141.9
+     - 120.7 to 176.0
 
 A run of the bench takes about 12 CPU-seconds, most of it in three
 transients of 5.1 ns each.
+
+6. Charge pump
+==============
+
+The pump steers four units of the cell tail's copy into vctrl or into an
+idle node, which a one-stage follower holds at vctrl, so each steered node
+switches between two equal voltages and a pulse leaves no charge for the
+cycles after it. I_dn comes from an untrimmed copy of one source and sink
+pair, and no servo acts inside the loop. In soft mode units 2 to 4 stay
+biased with their drains parked on the idle node, so switching soft moves
+no gate and no bias node. The pump_memory bench drives PFD-shaped pulses of
+20 to 200 ps at 500 MHz into the loop capacitor at each corner's lock vctrl.
+Its figure is the largest charge of the five idle cycles after a pulse of
+50 ps or more, over the pulse's own charge, at full and quarter current. The
+figures from `signoff sim signoff/colvane.toml pump_memory` at each corner on
+the schematics of commit cb2c233 are given in the table below, with the
+loop bench's handover figures of the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_125C_1v71
+     - tt_027C_1v80
+     - ff_n40C_1v89
+   * - memory_pct (limit 5 %, project row)
+     - 1.31
+     - 4.79
+     - 1.67
+   * - Largest error from soft's fall to the step (ps)
+     - -32.0
+     - -9.3
+     - see section 7
+   * - lock_error_max_ps, from locked's rise to the step (limit 60 ps)
+     - 19.98
+     - 5.78
+     - see section 7
+
+A PFD pulse on the real loop capacitor delivers less charge per picosecond
+of width than the DC current (at tt 108 uA at code 7 and 77 uA at code 0
+against about 136 uA), because the steered nodes share each pulse's charge
+with vctrl. The model does not carry that share yet
+(doc/notes/model-agreement-attempts.md).

@@ -60,8 +60,11 @@ The changes and their reasons are listed in the table below.
        reference edge with its own fb and runs vctrl to the top rail, and a
        tap that cannot span the period never shows as railing low.
    * - Full pump current from the start
-     - Quarter pump current (soft) until lock is first declared
-     - Edges in flight pick up little extra delay during acquisition.
+     - Quarter pump current (soft) through acquisition, full current after
+       the second good audit, and lock declared on four good audits at full
+       current
+     - Edges in flight pick up little extra delay during acquisition, and
+       the handover comes before locked rises.
    * - Selection only at start
      - Audit of the selected tap in lock, and rail detectors on vctrl
      - A frequency step must relock at one period.
@@ -78,9 +81,12 @@ The changes and their reasons are listed in the table below.
      - A PFD left without edges for 512 ns must keep its state, and the start
        gate must be able to clear it.
    * - Charge pump of the self-biased DLL
-     - Steering pump whose sink is trimmed by a replica amplifier until an
-       idle node sits at vctrl
-     - I_up stays within 5 % of I_dn from the low rail to vtop at 1.8 V.
+     - Steering pump whose idle node a follower holds at vctrl, with the sink
+       set by an untrimmed copy of one unit pair, and the units' current taken
+       from the tail copy through an lvt diode into a standard mirror
+     - A trim amplifier inside the loop acted as a second integrator and left
+       charge for the cycles after each pulse, and the tail copy alone let
+       the loop gain vary 2.3 times on tap 10 at ff.
 
 3. Open differences
 ===================
