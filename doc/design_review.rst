@@ -510,3 +510,63 @@ too.
        150 CPU-minute budget. The loop bench took 39.2, 31.5 and 53.1
        minutes at tt, ss and ff, the model bench 4.4 to 6.2, and the faults
        6.2 minutes of wall time. The miss stands on signoff/pending.
+
+5. Results of the loop dynamics repairs
+=======================================
+
+The loop figures below come from the loop bench (`signoff sim
+signoff/colvane.toml loop --corner CORNER`) on the schematics of commit
+cb2c233, with the model's comparison taken again by `colvane-model agree` of
+commit 574486f on the same runs. The block figures come from `signoff sim`
+of the named bench on the same circuits. Each result is given as run, a miss
+too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Item
+     - Testbench and corner
+     - Result
+   * - R23
+     - line_vctrl_step, tt, ss, ff; loop and agree, tt, ss
+     - A step of vctrl alone moves the first edge less than the static
+       table (gain ratio 0.88 / 0.71 / 0.95), and the 100 ps phase step
+       moves it more (1.45 / 2.89 / 1.02) because the longer gap before the
+       stepped edge lets cells near their swing limit settle further. The
+       model takes the lag, the instant share and the gap gain from the
+       line_lag deck. settling_error_pct is 0.66 % at tt (S 1.747 against
+       1.759 cycles) and 42.4 % at ss (1.630 against 0.938): a miss at ss,
+       on signoff/pending with three attempts in
+       doc/notes/model-agreement-attempts.md.
+   * - R24
+     - pump_memory, tt, ss, ff
+     - memory_pct 4.79 / 1.31 / 1.67 % against 30.9 / 33.3 / 19.9 % for the
+       trimmed pump (limit 5 %). The fault pump_follower_bias_tenth gives
+       13.1 % at tt and 13.8 % at ff. vbp's lag (0.94 to 1.0 ns at tt, 0.68
+       ns at ff) is within a fifth of the loop's time constant at tt and ff,
+       but at ss (1.29 to 1.40 ns against about 0.96 ns) it is not, which
+       stands on signoff/pending.
+   * - R25
+     - loop, tt, ss; logic bench
+     - The handover moves the latency by -9.3 ps at tt and -32.0 ps at ss
+       (67.4 and 97.4 ps before), before lock is declared. The largest error
+       from the rise of locked to the step is 5.78 ps at tt and 19.98 ps at
+       ss (lock_error_max, at most 60 ps). static_phase_error_mismatch is
+       18.3 ps worst of 20 samples. The logic bench's handover_order
+       scenario passes.
+   * - R27
+     - logic bench, model replay
+     - stop_while_locked: over ten stops of 200 ns to 10 us at every
+       clk_div8 phase, locked fell at most 110.0 ns after the last edge,
+       STATUS read locked 0 and stopped 1, each stop relocked and no_fit
+       stayed low. A 50 ns stop ends before the detector fires, and rail_lo
+       then restarts the loop after the return.
+   * - R29
+     - model, tt, ss, ff
+     - bandwidth 4.94 to 6.29 % at tt, 5.69 to 7.11 % at ss and 3.38 to
+       5.52 % at ff (tap 10 spans 3.38 to 5.52 % at ff, 5.3 to 12.3 %
+       before). The fault pump_reference_double_width gives 11.44 % at tt.
+   * - R26, R28, R30
+     - none
+     - Not built. Each stands on signoff/pending.
