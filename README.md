@@ -96,8 +96,9 @@ then the model on the same phase step:
     make loop
 
 It characterises the blocks at the corner, runs DETECT and VERIFY on
-transistors, then the 362 ns loop run, and takes about 35 minutes on one core
-of a fast machine (twice that on a slow one). It prints each figure and each
+transistors, then the 362 ns loop run. On one core it took 53 minutes at tt
+(40 at ss and 73 at ff, `CORNER=...`) while other simulations shared the
+machine, and a machine of the same kind can take twice as long. It prints each figure and each
 row of the corner as met or missed. `signoff sim` exits with status 1 when any
 row is missed, so `make loop` then ends with make's own `Error 1` line after
 the rows: that line means a missed row, named above it, not a broken build. A
@@ -138,12 +139,12 @@ The repository holds the parts below.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels delay_line and colvane |
 | rtl/ | the control logic in SystemVerilog |
-| model/ | the event-driven loop model around the Verilated logic, and colvane-model |
+| model/ | the event-driven loop model around the Verilated logic, colvane-model, and the typical corner's parameter file for the quick job (model/corners/, written by `make quick-parameters`) |
 | benches/ | one ngspice testbench a block, the characterisation, model, loop and logic benches, the co-simulation wrapper and the behavioural loop |
 | src/measure/ | C++ edge and latency measurement library and the colvane-measure tool |
 | tests/ | unit tests of the measurement library and the model, the logic's reset test, smoke bench and scenarios, their cases, and the deliberate test bugs of the faults |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| scripts/plots.py | generator of the plots in doc/plots/ |
+| scripts/ | plots.py, the generator of the plots in doc/plots/, and parameters_header.sh, which heads the quick job's parameter file |
 | doc/ | datasheet, port note, design review, logic, design notes, plots |
 
 The behavioural loop in benches/behavioural_loop.sp (`make behavioural`)
