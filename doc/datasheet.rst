@@ -265,10 +265,10 @@ from the release of reset to the declared lock, so it includes SETUP,
 DETECT and VERIFY. lock_cycles_from_startb counts from the rise of startb.
 
 The model's figures at each corner are given in the table below. They
-come from `signoff sim signoff/colvane.toml model` at each corner on the
-schematics of commit 7da3c04 (the repaired pump with its shaped reference,
-whose circuits later commits keep), swept again by `colvane-model sweep` of
-commit 574486f.
+come from the model bench of a whole `signoff run signoff/colvane.toml` of
+commit 7d20200 on a clean clone (the characterisation of every block at the
+corner, then `colvane-model sweep`), on the schematics with estimated wire
+loads.
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +291,9 @@ commit 574486f.
      - 250 (129)
      - 234 (145)
    * - Bandwidth, least and greatest (% of fref)
-     - 5.69 / 7.11
-     - 4.94 / 6.29
-     - 3.38 / 5.52
+     - 5.70 / 7.12
+     - 4.93 / 6.30
+     - 3.37 / 5.51
 
 Every cold start and every step locks at one period at each corner. The
 bandwidth of each tap, least and greatest over the frequencies it serves,
@@ -308,38 +308,38 @@ is given in the table below (% of fref). The design centre is 5 %.
      - tt_027C_1v80
      - ff_n40C_1v89
    * - 4
-     - 5.89 to 6.95
+     - 5.90 to 6.96
      -
      -
    * - 5
-     - 6.12 to 7.11
+     - 6.14 to 7.12
      -
      -
    * - 6
-     - 5.69 to 7.06
+     - 5.70 to 7.07
      -
      -
    * - 7
-     - 5.73 to 6.94
-     - 5.66
+     - 5.75 to 6.95
+     - 5.65
      -
    * - 8
-     - 5.69 to 6.74
-     - 5.67 to 6.18
+     - 5.70 to 6.76
+     - 5.66 to 6.17
      -
    * - 9
-     - 5.83 to 6.87
-     - 5.68 to 6.22
+     - 5.85 to 6.88
+     - 5.67 to 6.21
      -
    * - 10
-     - 5.87 to 6.80
-     - 4.94 to 6.29
-     - 3.38 to 5.52
+     - 5.88 to 6.82
+     - 4.93 to 6.30
+     - 3.37 to 5.51
 
 The pump units' current is a copy of the cell tail current taken through an
 lvt diode into a standard-threshold mirror. The mirror's ratio grows with
 the current, so the loop gain follows the line's gain along its curve, and
-tap 10 at ff spans 3.4 to 5.5 % from 250 to 500 MHz where the plain tail
+tap 10 at ff spans 3.37 to 5.51 % from 250 to 500 MHz where the plain tail
 copy gave 5.3 to 12.3 %.
 
 5. Static phase error

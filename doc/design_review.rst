@@ -564,9 +564,11 @@ too.
        then restarts the loop after the return.
    * - R29
      - model, tt, ss, ff
-     - bandwidth 4.94 to 6.29 % at tt, 5.69 to 7.11 % at ss and 3.38 to
-       5.52 % at ff (tap 10 spans 3.38 to 5.52 % at ff, 5.3 to 12.3 %
-       before). The fault pump_reference_double_width gives 11.44 % at tt.
+     - bandwidth 4.93 to 6.30 % at tt, 5.70 to 7.12 % at ss and 3.37 to
+       5.51 % at ff in the model bench of the whole run of commit 7d20200
+       (tap 10 at ff spanned 5.3 to 12.3 % before). The fault
+       pump_reference_double_width gives 11.44 % at tt (`signoff sim` on a
+       patched copy).
    * - R26, R28, R30
      - none
      - Not built. Each stands on signoff/pending.
