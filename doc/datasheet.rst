@@ -412,9 +412,9 @@ no gate and no bias node. The pump_memory bench drives PFD-shaped pulses of
 20 to 200 ps at 500 MHz into the loop capacitor at each corner's lock vctrl.
 Its figure is the largest charge of the five idle cycles after a pulse of
 50 ps or more, over the pulse's own charge, at full and quarter current. The
-figures from `signoff sim signoff/colvane.toml pump_memory` at each corner on
-the schematics of commit cb2c233 are given in the table below, with the
-loop bench's handover figures of the same circuits.
+figures from the whole `signoff run signoff/colvane.toml` of commit 7d20200
+on a clean clone (benches pump_memory and loop) are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -431,11 +431,11 @@ loop bench's handover figures of the same circuits.
    * - Largest error from soft's fall to the step (ps)
      - -32.0
      - -9.3
-     - see section 7
+     - -6.3
    * - lock_error_max_ps, from locked's rise to the step (limit 60 ps)
      - 19.98
      - 5.78
-     - see section 7
+     - 4.11
 
 A PFD pulse on the real loop capacitor delivers less charge per picosecond
 of width than the DC current (at tt 108 uA at code 7 and 77 uA at code 0

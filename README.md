@@ -30,42 +30,52 @@ can only grow towards one period.
 
 ## 2. Results
 
-The loop figures come from a whole `signoff run signoff/colvane.toml`
-(bench loop) of commit 40b6010 on a clean clone. They are on the schematics of every block with estimated wire loads and no
-extracted layout, with the logic in the transistor run (d_cosim). The loop
-runs at 500 MHz from the tap and code that the bench's DETECT and VERIFY
-runs chose, loaded through the register port with release_entry, with a
-100 ps phase step on the reference. The logic's reset and its first SETUP
+The figures below come from a whole `signoff run signoff/colvane.toml` of
+commit 7d20200 on a clean clone. They are on the schematics of every block
+with estimated wire loads and no extracted layout. The loop bench runs the
+whole transistor loop at 500 MHz with the logic in it (d_cosim), from the
+tap and code that its own DETECT and VERIFY runs chose, loaded through the
+register port with release_entry. The logic's reset and its first SETUP
 cycles run on the co-simulation wrapper's own clock, and the logic enters
-RELEASE on the macro's first clk_div8 edge after 10 ns. locked is the logic's own output, 1 only
-if lock was declared and held to the end. The model figures come from the
-same whole run (bench model: the characterisation of every block at the
-corner, then `colvane-model sweep`). Every row not met stands on
-signoff/pending with its reason, and so does every part that is not built
-yet (the logic's flow, the jitter and ripple benches, the drawn line,
-loop_250_ff, and the layout fault). The logic rows and the mismatch row come
-from the same run (benches logic and pfd_cp). deterministic_jitter is met on
-the schematic line; the specification judges it on the extracted line, which
-is not drawn yet.
+RELEASE on the macro's first clk_div8 edge after 10 ns. A 100 ps phase step
+comes at 290 ns, 66 ns after the earliest lock that the logic can declare,
+and the run ends at 362 ns. locked is the logic's own output, 1 only if lock
+was declared and held to the end. The model figures come from the same run
+(bench model: the characterisation of every block at the corner, then
+`colvane-model sweep`), and so do the logic rows and the mismatch row
+(benches logic and pfd_cp). Every row not met stands on signoff/pending with
+its reason, and so does every part that is not built yet (the logic's flow,
+the jitter and ripple benches, the drawn line, loop_250_ff, the spine's
+break-before-make tap change and the layout fault). deterministic_jitter is
+met on the schematic line. The specification judges it on the extracted
+line, which is not drawn yet.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
 | lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
 | one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps, schematic) | at most 60 | 17.7 | 22.0 | 1.8 | met |
-| static_phase_error_mismatch (ps, schematic, 20 samples) | at most 100 | 40.4 | | | met |
-| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 0.38 | 0.44 | 0.69 | met on the schematic line |
-| power (mW, schematic) | at most 8, tt | 7.04 | 5.42 | 8.32 | met |
-| model_agreement (%, model against schematic) | at most 20 | 23.8 | 298.4 | 4.1 | open at tt and ss: the transistor loop settles faster than the model |
+| static_phase_error (ps, schematic) | at most 60 | 5.60 | 19.82 | 3.93 | met |
+| static_phase_error_mismatch (ps, schematic, 20 samples) | at most 100 | 18.3 | | | met |
+| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 0.35 | 0.35 | 0.40 | met on the schematic line |
+| power (mW, schematic) | at most 8, tt | 7.62 | 5.79 | 8.97 | met |
+| model_agreement (%, model against schematic) | at most 20 | 0.66 | 42.67 | 6.97 | met at tt and ff, open at ss (signoff/pending) |
 | lock_range_model (false locks, model) | 0 | 0 | 0 | 0 | met |
 | relock_steps_model (failures, model) | 0 | 0 | 0 | 0 | met |
-| lock_time (cycles from reset, model) | at most 500 | 218 | 234 | 186 | met |
-| bandwidth_low (% of fref, model) | at least 2.5 | 3.88 | 3.29 | 5.26 | met |
-| bandwidth_high (% of fref, model) | at most 10 | 6.86 | 4.21 | 12.31 | open at ff |
+| lock_time (cycles from reset, model) | at most 500 | 250 | 266 | 234 | met |
+| bandwidth_low (% of fref, model) | at least 2.5 | 4.93 | 5.70 | 3.37 | met |
+| bandwidth_high (% of fref, model) | at most 10 | 6.30 | 7.12 | 5.51 | met |
 | logic_bench (failures, logic on the model) | 0 | 0 | | | met |
 | logic_no_fit (model) | 1 | 1 | | | met |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
+
+The project rows below come from the same run.
+
+| Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| pump_memory (%, schematic) | at most 5 | 4.79 | 1.31 | 1.67 | met |
+| lock_error_max (ps, schematic) | at most 60 | 5.78 | 19.98 | 4.11 | met |
+| rail_hi_release_above_vtop (mV, schematic) | at least 30 | 72.1 | 68.4 | 75.8 | met (67.95 worst of six mismatch samples at tt) |
 
 The loop bench also reports the figures below, which no row holds.
 
@@ -73,10 +83,11 @@ The loop bench also reports the figures below, which no row holds.
 |---|---|---|---|
 | Tap and capacitor code | 7, 4 | 4, 1 | 10, 7 |
 | First pulse after release | DOWN | DOWN | DOWN |
-| Lock declared after release (ns) | 160 | 128 | 160 |
-| Soft-mode error before the handover (ps) | -37.3 | -60.6 | -21.1 |
-| Largest error after the handover (ps) | 67.4 | 97.4 | 67.4 |
-| Lock vctrl and vtop (mV) | 1325, 1449 | 1258, 1377 | 1264, 1521 |
+| Lock declared after release (ns) | 192 | 192 | 224 |
+| Soft-mode error before the handover (ps) | -12.4 | -40.5 | -12.5 |
+| Largest error from the handover to the step (ps) | -9.3 | -32.0 | -6.3 |
+| Settling, transistors and model (cycles) | 1.747, 1.759 | 1.630, 0.934 | 1.818, 1.945 |
+| Lock vctrl and vtop (mV) | 1320, 1449 | 1257, 1377 | 1262, 1521 |
 
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
