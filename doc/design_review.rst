@@ -535,9 +535,10 @@ too.
        moves it more (1.45 / 2.89 / 1.02) because the longer gap before the
        stepped edge lets cells near their swing limit settle further. The
        model takes the lag, the instant share and the gap gain from the
-       line_lag deck. settling_error_pct is 0.66 % at tt (S 1.747 against
-       1.759 cycles) and 42.4 % at ss (1.630 against 0.938): a miss at ss,
-       on signoff/pending with three attempts in
+       line_lag deck. In the whole run of commit 7d20200 settling_error_pct
+       is 0.66 % at tt (S 1.747 against 1.759 cycles), 6.97 % at ff (1.818
+       against 1.945) and 42.67 % at ss (1.630 against 0.934): a miss at
+       ss, on signoff/pending with three attempts in
        doc/notes/model-agreement-attempts.md.
    * - R24
      - pump_memory, tt, ss, ff

@@ -43,6 +43,11 @@ characterisation of the same circuits, gave the figures below.
 |---|---|---|---|---|
 | tt_027C_1v80 | 35.8, 20.9, 13.7, 8.3, 5.1, 3.1 | 35.6, 18.3, 12.9, 8.5, 5.5, 3.6 | 1.747 / 1.759 | 0.66 |
 | ss_125C_1v71 | 42.4, 15.7, 8.6, 5.3, 4.0, 3.0 | 64.7, 7.8, 8.3, 5.2, 3.3, 2.1 | 1.630 / 0.938 | 42.4 |
+| ff_n40C_1v89 | 29.9, 23.6, 14.8, 9.0, 5.3, 3.1 | 31.5, 23.3, 15.5, 10.1, 6.5, 4.2 | 1.818 / 1.939 | 6.65 |
+
+The ff row took pump_pulse_gain as 1.000 before the deck had measured it
+there. The whole `signoff run` of commit 7d20200, with every parameter from
+its own characterisation, gave 0.66 % at tt, 42.67 % at ss and 6.97 % at ff.
 
 At ss the model misses in three ways at once. Its first edge is 64.7 ps
 against 42.4 ps, so its gap gain at the ss lock (cells at about 300 ps,
