@@ -114,8 +114,8 @@ let tfrom = 3.0e-9
 let tto = 5.0e-9
 let tstop = 5.1e-9
 let qtol = 0.1e-15
-let lagmax = 300e-12
-let maxtrial = 6
+let lagmax = 700e-12
+let maxtrial = 8
 
 let ntrial = 0
 let done = 0
@@ -157,7 +157,7 @@ while done = 0 and failed = 0 and ntrial < maxtrial
     let const.xv = xv - qv/slope
   end
   if abs(xv) > lagmax
-    echo "pfd_cp: search left the 300 ps range"
+    echo "pfd_cp: search left the 700 ps range"
     let const.failed = 1
     break
   end
