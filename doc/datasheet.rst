@@ -360,8 +360,8 @@ on 1 pF.
 Each trial starts in lock, with the hold released and both PFD sides idle,
 and reads the net charge over the third reference period. Trials at an fb
 lag of -30 and +30 ps give the first slope, and secant steps follow until
-the net charge is below 0.1 fC (about 0.8 ps), within six trials. A step
-keeps the previous slope when its last two trials lie within 5 ps, where
+the net charge is below 0.1 fC (about 0.8 ps), within eight trials and
+700 ps of skew. A step keeps the previous slope when its last two trials lie within 5 ps, where
 the simulator's noise (up to 0.06 fC) would spoil a new one. The figure is
 the skew of the last trial less its residual charge over the slope, and a
 search that does not converge fails the run. The receivers' own mismatch

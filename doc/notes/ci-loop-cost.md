@@ -12,3 +12,17 @@ Tried, with the run that showed each result:
 The tt loop simulation took 33 minutes in the CI run of 536e8c3 and 39 minutes in that of b1897d8 with the same number of time points. Eight copies of a 30 ns loop deck run at once took 131 to 140 s each against 101 to 120 s for one alone, so part of the spread is the load of the other benches.
 
 The whole .ci/run of 40b6010 on a clean clone took 60.6 minutes and 159.5 CPU-minutes on 8 cores, with about 34 000 time points in the tt loop. Its first 15 minutes shared the machine with one other loop simulation. The pfd_cp bench and its fault came in with it (about 10 CPU-minutes), so the budget is still missed by about 10 CPU-minutes. Open.
+
+## Lock at full current
+
+Lock now needs two good audits in soft mode and four at full current, so
+the earliest lock comes 192 ns after release instead of 128 to 160 ns. The
+phase step moved from 216 to 290 ns and the run from 286 to 362 ns, which
+leaves room for one bad audit at full current (ff declared lock at 224 ns
+after release) and 30 reference cycles after the step for the settling
+figure. The whole .ci/run of 7d20200 took 94.4 minutes on 8 cores and 247.4
+CPU-minutes, with the loop bench at 63, 51 and 81 minutes at tt, ss and ff.
+Its first 15 minutes shared the machine with a second run, which was
+stopped. A step 48 ns after the earliest lock and a run of 326 ns would save
+about a tenth of the loop's time and still allow one bad audit; it was not
+tried in this run.
