@@ -50,6 +50,15 @@ break-before-make tap change and the layout fault). deterministic_jitter is
 met on the schematic line. The specification judges it on the extracted
 line, which is not drawn yet.
 
+The faults group of that run caught three of its four faults and failed on
+pump_up_gate_long: five of its 20 mismatch samples stepped past the pfd_cp
+bench's 300 ps search range and gave no figure. The search now reaches
+700 ps in eight trials (commit 4529cf3). With the fault, `signoff sim
+signoff/colvane.toml pfd_cp --samples 20` on a patched copy reads 237 to
+340 ps in all 20 samples, and the same samples of the faults group on a
+clean clone of 4529cf3 read the same. Without it the worst sample is
+18.3 ps, as in the whole run.
+
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
