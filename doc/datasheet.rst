@@ -256,7 +256,7 @@ r_n = P - sum over m = 1..n of (e_m - e_inf) is the part still to pass, and
 the settling figure S = sum over n = 1..30 of |r_n| / P is the time
 constant in cycles of a first-order loop. settling_error_pct is
 100 |S_model - S_transistor| / S_transistor. The loop bench steps the
-reference 66 ns after the earliest lock the logic can declare, checks that
+reference 79.5 ns after the earliest lock the logic can declare, checks that
 the last 8 edges before the step lie within 4 ps peak to peak, and gives the
 model the part of its run from the release that led to lock, so the SETUP
 tap move is not read. The model starts in RELEASE on the same tap and code,

@@ -38,7 +38,7 @@ tap and code that its own DETECT and VERIFY runs chose, loaded through the
 register port with release_entry. The logic's reset and its first SETUP
 cycles run on the co-simulation wrapper's own clock, and the logic enters
 RELEASE on the macro's first clk_div8 edge after 10 ns. A 100 ps phase step
-comes at 290 ns, 66 ns after the earliest lock that the logic can declare,
+comes at 290 ns, 79.5 ns after the earliest lock that the logic can declare,
 and the run ends at 362 ns. locked is the logic's own output, 1 only if lock
 was declared and held to the end. The model figures come from the same run
 (bench model: the characterisation of every block at the corner, then
