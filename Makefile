@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/colvane.toml
+LINE    := signoff/colvane_line.toml
 CORNER  ?= tt_027C_1v80
 SIGNOFF ?= signoff
 
@@ -11,7 +12,7 @@ include mk/rtl.mk
 include mk/model.mk
 include mk/logic.mk
 
-.PHONY: all check loop quick quick-parameters signoff behavioural review plots pending clean
+.PHONY: all check loop quick quick-parameters signoff layout layout-plot behavioural review plots pending clean
 
 all: build/bin/colvane-measure build/bin/colvane-model
 
@@ -34,12 +35,29 @@ quick-parameters: all
 
 check: all test-measure test-model signoff pending
 
-signoff: all
+signoff: all layout
+	$(SIGNOFF) run $(LINE)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Layout of the delay line
+# ----------------------------------------------------------------------------
+# Magic reports a script error and still exits 0, so the GDS is removed
+# first and its absence fails the target.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/delay_line.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/delay_line.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Design benches, never sign-off figures

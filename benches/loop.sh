@@ -91,7 +91,6 @@ macro_deck() {
     echo "Colvane $name at $SIGNOFF_CORNER"
     echo ".include \"$header\""
     echo ".include \"$netlist\""
-    echo ".include \"$root/circuits/delay_line.sp\""
     echo ".include \"$root/circuits/colvane.sp\""
     echo "vmacro vdd 0 {vdd}"
     echo "xdut ref_in spine_out spine_fb setupb startb soft arm"

@@ -26,37 +26,4 @@ Xdummy tp10 tn10 dummyp dummyn vctrl vbp vdd vss delay_cell
 
 Xbias vctrl vbp vtop vdd vss replica_bias
 
-* ---------------------------------------------------------------
-* Estimated wire load
-* ---------------------------------------------------------------
-* Tap nets run one cell pitch plus the drop to tap_convert, and the
-* bias nets run the length of the line to the pump and loop cap.
-Cwtp0  tp0  vss 10f
-Cwtn0  tn0  vss 10f
-Cwtp1  tp1  vss 10f
-Cwtn1  tn1  vss 10f
-Cwtp2  tp2  vss 10f
-Cwtn2  tn2  vss 10f
-Cwtp3  tp3  vss 10f
-Cwtn3  tn3  vss 10f
-Cwtp4  tp4  vss 10f
-Cwtn4  tn4  vss 10f
-Cwtp5  tp5  vss 10f
-Cwtn5  tn5  vss 10f
-Cwtp6  tp6  vss 10f
-Cwtn6  tn6  vss 10f
-Cwtp7  tp7  vss 10f
-Cwtn7  tn7  vss 10f
-Cwtp8  tp8  vss 10f
-Cwtn8  tn8  vss 10f
-Cwtp9  tp9  vss 10f
-Cwtn9  tn9  vss 10f
-Cwtp10 tp10 vss 10f
-Cwtn10 tn10 vss 10f
-Cwdp   dummyp vss 10f
-Cwdn   dummyn vss 10f
-Cwvc   vctrl vss 30f
-Cwvbp  vbp   vss 30f
-Cwvtop vtop  vss 30f
-
 .ends delay_line

@@ -4,7 +4,6 @@ Colvane characterisation: vtop, rail thresholds, capacitance on vctrl
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@CIRCUITS@/delay_line.sp"
 
 .csparam vdd_cs = {vdd}
 

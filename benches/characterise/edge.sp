@@ -4,6 +4,7 @@ Colvane characterisation: window and spine guard flip points
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@CIRCUITS@/replica_bias.sp"
 
 .csparam vdd_cs = {vdd}
 

@@ -4,7 +4,6 @@ Colvane characterisation: cell delay tables and swing limits
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@CIRCUITS@/delay_line.sp"
 
 .csparam vdd_cs = {vdd}
 

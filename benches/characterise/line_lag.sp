@@ -4,7 +4,6 @@ Colvane characterisation: lag of the line's delay behind vctrl
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@CIRCUITS@/delay_line.sp"
 
 .csparam vdd_cs = {vdd}
 

@@ -4,7 +4,6 @@ Colvane characterisation: fixed path from the reference pin to spine_fb
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@CIRCUITS@/delay_line.sp"
 
 .csparam vdd_cs = {vdd}
 

@@ -4,6 +4,7 @@ Colvane characterisation: PFD reset pulse with aligned inputs
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@CIRCUITS@/replica_bias.sp"
 
 .csparam vdd_cs = {vdd}
 

@@ -4,7 +4,6 @@ Colvane characterisation: pump currents against vctrl
 * ---------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@CIRCUITS@/delay_line.sp"
 
 .csparam vdd_cs = {vdd}
 .param pump_edge = 40p
