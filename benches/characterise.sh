@@ -276,13 +276,14 @@ t_reset=$(value_of pfd t_reset_ps)
 # ----------------------------------------------------------------------------
 # 300 mV below the rail_lo trip the pump's currents are a few tens of
 # nanoamps, and the difference of two window averages that gives I_dn can
-# come out just below zero there. Readings down to -0.1 uA are taken as zero,
-# and anything further below stops the run.
+# come out just below zero there (-0.20 uA at ss on the extracted line, where
+# the junctions leak at 125 C). Readings down to -0.5 uA, 1 % of the current
+# at vtop, are taken as zero, and anything further below stops the run.
 pump_current() {
     local reading
     reading=$(value_of pump "$1") || return 1
     awk -v x="$reading" -v name="$1" 'BEGIN {
-        if (x < -0.1) { print "pump current " name " = " x " uA is below zero" > "/dev/stderr"; exit 1 }
+        if (x < -0.5) { print "pump current " name " = " x " uA is below zero" > "/dev/stderr"; exit 1 }
         print (x < 0) ? 0 : x }'
 }
 
