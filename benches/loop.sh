@@ -86,16 +86,23 @@ cap_code() {
 # ----------------------------------------------------------------------------
 # Deck writer: the macro with its spine, reference and loads
 # ----------------------------------------------------------------------------
+# The macro sits on the on-chip rails of the supply network in
+# benches/supply_network.sp. The spine load, the reference source and the
+# logic's drivers stay on the board's ground (node 0), so the bounce of the
+# macro's own ground adds to the latency measured at spine_fb.
 macro_deck() {
     local name=$1 end=$2 i
     echo "Colvane $name at $SIGNOFF_CORNER"
     echo ".include \"$header\""
     echo ".include \"$netlist\""
     echo ".include \"$root/circuits/colvane.sp\""
-    echo "vmacro vdd 0 {vdd}"
+    echo ".include \"$root/benches/supply_network.sp\""
+    echo "* supply from the board through package, grid and decap"
+    echo "vsupply board_vdd 0 {vdd}"
+    echo "xsupply board_vdd 0 vdd vss supply_network"
     echo "xdut ref_in spine_out spine_fb setupb startb soft arm"
     echo "+ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0"
-    echo "+ clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo vdd 0 colvane"
+    echo "+ clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo vdd vss colvane"
     echo "* spine, 200 fF as a pi"
     echo "cspine_near spine_out 0 100f"
     echo "rspine spine_out spine_fb 100"
@@ -289,9 +296,9 @@ waves="v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl) v(soft) v(locke
 {
     macro_deck loop "$stop"
     logic_drivers "$vvp"
-    control_block "save $waves i(vmacro) v(xdut.vtop)
+    control_block "save $waves i(vsupply) v(xdut.vtop)
 tran 5p $stop 0 $max_step
-meas tran supply_current avg i(vmacro) from=$from to=$stop
+meas tran supply_current avg i(vsupply) from=$from to=$stop
 meas tran vctrl_lock avg v(xdut.vctrl) from=$from to=$stop
 meas tran vtop_lock avg v(xdut.vtop) from=$from to=$stop
 meas tran locked_end_level find v(locked) at=$stop
@@ -451,6 +458,8 @@ echo "locked = $locked"
 echo "latency_periods = $periods"
 echo "static_phase_error_ps = $(awk -v e="$error_ps" 'BEGIN { printf "%.2f", (e < 0) ? -e : e }')"
 echo "dj_pp_ps = $dj_pp_ps"
+# Current is read at the board source, so power_mw includes the network's own
+# loss, about 0.01 mW at ss.
 echo "power_mw = $(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.3f", -i * v * 1e3 }')"
 
 # ----------------------------------------------------------------------------
