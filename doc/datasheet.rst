@@ -442,3 +442,79 @@ of width than the DC current (at tt 108 uA at code 7 and 77 uA at code 0
 against about 136 uA), because the steered nodes share each pulse's charge
 with vctrl. The model does not carry that share yet
 (doc/notes/model-agreement-attempts.md).
+
+7. Layout of the delay line
+===========================
+
+The delay line (line_input, ten delay cells, the dummy cell and the replica
+bias) is the first drawn block. layout/delay_line.tcl draws it in Magic from
+the kit's own device generators, and `make layout` writes the layout into
+build/layout. The delay cell is drawn once and placed eleven times, with its
+tail split into ten fingers. vctrl runs between grounded shield wires under a
+metal3 ground plane, which the taps cross on metal4, and vbp runs between
+shields that no tap crosses. Each tp and tn pair runs side by side with equal
+drawn lengths. The replica bias sits at the end of the line beside its
+1.8 pF vtop capacitor. doc/plots/delay_line_layout.png (written by
+`make layout-plot`) shows the layout.
+
+The figures below come from `signoff run signoff/colvane_line.toml` in the
+.ci/run of commit daaee7c on a clean clone. The layout passes the kit's DRC
+deck and Magic's full rules, and netgen matches it to circuits/delay_line.sp.
+The netlist is extracted with capacitance only, and the wiring capacitance
+of each net is summed from that run's extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Size
+     - 201.5 x 44.3 um (8932 um2)
+   * - Extracted wiring capacitance, all nets
+     - 860.5 fF
+   * - vctrl / vbp / vtop (wiring only)
+     - 42.6 / 100.7 / 99.7 fF
+   * - Each tap, tp / tn
+     - 7.9 / 7.4 fF
+   * - vctrl to all twenty taps
+     - 0.85 fF
+
+Every tp carries about 0.5 fF more than its tn, because the tp wires run
+between other wires and the tn wires at the edge of the tap tracks.
+
+The delay_line bench on the extracted line gives the figures in the table
+below (same run). The extracted line runs at 0.62 to 0.65 of the speed of the
+schematic line without wire loads. Its t_min lies within 1 % of the
+schematic with the estimated wire loads that the earlier figures used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_125C_1v71
+     - tt_027C_1v80
+     - ff_n40C_1v89
+   * - t_min at 250 / 500 MHz (ps)
+     - 264.9 / 250.7
+     - 164.0 / 162.9
+     - 103.7 / 103.9
+   * - t_max, line_slow_end (ps, at least 400)
+     - 552.0
+     - 489.4
+     - 410.3
+   * - t_slow at 500 MHz (ps)
+     - 288.5
+     - above 404.4
+     - above 315.5
+   * - rail_lo trip (mV)
+     - 969
+     - 917
+     - 877
+   * - Power of the line (mW)
+     - 2.18
+     - 3.51
+     - 5.57
+
+"Above" means that every point of the sweep carried full swing at 500 MHz.
