@@ -459,7 +459,7 @@ echo "latency_periods = $periods"
 echo "static_phase_error_ps = $(awk -v e="$error_ps" 'BEGIN { printf "%.2f", (e < 0) ? -e : e }')"
 echo "dj_pp_ps = $dj_pp_ps"
 # Current is read at the board source, so power_mw includes the network's own
-# loss, about 0.01 mW at ss.
+# loss, under 0.05 mW at ss.
 echo "power_mw = $(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.3f", -i * v * 1e3 }')"
 
 # ----------------------------------------------------------------------------
