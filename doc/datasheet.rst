@@ -518,3 +518,39 @@ schematic with the estimated wire loads that the earlier figures used.
      - 5.57
 
 "Above" means that every point of the sweep carried full swing at 500 MHz.
+
+8. Supply network of the loop bench
+===================================
+
+The loop bench feeds the macro through the network of
+benches/supply_network.sp, which stands for the cluster's supply as the macro
+sees it. It is the bench's environment and not part of the IP. The macro's
+vdd and vss sit on the network's on-chip side, while the spine load, the
+reference source and the logic's drivers stay on the board's ground, so the
+bounce of the macro's own ground adds to the latency measured at spine_fb.
+power_mw is read at the board source and includes the network's own loss
+(about 0.01 mW at ss). The values are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Element
+     - VDD
+     - VSS
+   * - Package inductance (bond wire and pin)
+     - 2 nH
+     - 2 nH
+   * - Package resistance
+     - 0.1 ohm
+     - 0.1 ohm
+   * - On-chip grid resistance to the macro
+     - 0.5 ohm
+     - 0.5 ohm
+   * - Decoupling at the macro, with its series resistance
+     - 500 pF, 1.5 ohm
+     -
+
+The loop's 4 nH and 500 pF resonate at 113 MHz with a Q near 1.05, so the
+package does not ring at 250 to 500 MHz. No mutual inductance between the two
+bond wires is taken.
