@@ -258,8 +258,11 @@ part is named and the item stands on signoff/pending.
      - ss, 500 MHz. Tap 4 needs 1913 of 2000 ps, so the extracted line has
        no room.
      - serious
-     - More low-current gain in the cell before the line is drawn.
-     - Not built. It stands on signoff/pending (review-R28-extraction-room).
+     - More low-current gain in the cell before the line is drawn. A cell
+       with a narrower pair and longer loads is the candidate, not taken
+       yet.
+     - The delay_line bench and the model bench on the extracted line. The
+       finding stands on signoff/pending (review-R28-extraction-room).
    * - R29
      - Model bench, ff. Tap 10 serves 250 to 500 MHz and the bandwidth
        spans 5.3 to 12.3 % of fref.
@@ -272,8 +275,10 @@ part is named and the item stands on signoff/pending.
    * - R30
      - The loop deck's supply is an ideal source.
      - minor
-     - A stated supply network in the loop and ripple decks.
-     - Not built. It stands on signoff/pending (review-R30-supply-network).
+     - A stated supply network in the loop deck (benches/supply_network.sp,
+       datasheet section 8).
+     - deterministic_jitter at ss in the loop bench, on the extracted line
+       with that network.
 
 2. Results at the typical corner
 ================================
