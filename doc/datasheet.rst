@@ -171,16 +171,16 @@ writes requests one more restart.
 3. Range of the line
 ====================
 
-The table below gives the range figures of the schematic line at each
-corner, as the model bench prints them. Every figure comes from the block
-benches of benches/characterise.sh, run inside the model bench of a whole
-`signoff run signoff/colvane.toml` of commit 40b6010 on a clean clone and
-read by `colvane-model sweep`, on the
-schematics with estimated wire loads. No figure here comes from an
-extracted layout. t_f is the fixed path (in_buffer, line_input, tap_convert,
-tap_mux, out_buffer and the 200 fF spine), t_min the cell delay at vtop at
-250 MHz, t_max the cell delay 50 mV above the rail_lo trip at 250 MHz, and
-t_slow(f) the slowest cell delay that still carries full-swing edges at f.
+The table below gives the range figures of the drawn line at each corner, as
+the model bench prints them. Every figure comes from the block benches of
+benches/characterise.sh, run inside the model bench of the .ci/run of commit
+daaee7c on a clean clone and read by `colvane-model sweep`, on the extracted
+delay line (capacitance only) and the schematics of every other block. t_f is
+the fixed path (in_buffer, line_input, tap_convert, tap_mux, out_buffer and
+the 200 fF spine), t_min the cell delay at vtop, t_max the cell delay 50 mV
+above the rail_lo trip at 250 MHz, and t_slow(f) the slowest cell delay that
+still carries full-swing edges at f. The schematic line with estimated wire
+loads (commit 40b6010) is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -191,21 +191,29 @@ t_slow(f) the slowest cell delay that still carries full-swing edges at f.
      - tt_027C_1v80
      - ff_n40C_1v89
    * - t_f (ps)
-     - 774.4
-     - 607.4
-     - 486.8
+     - 800.5 (774.4)
+     - 626.3 (607.4)
+     - 499.2 (486.8)
    * - t_min at vtop, 250 / 500 MHz (ps)
-     - 267.0 / 250.2
-     - 164.9 / 163.3
-     - 104.8 / 104.5
+     - 265.4 / 250.1 (267.0 / 250.2)
+     - 165.0 / 163.2 (164.9 / 163.3)
+     - 104.5 / 104.3 (104.8 / 104.5)
    * - t_max (ps)
-     - 576.3
-     - 509.0
-     - 430.8
+     - 584.4 (576.3)
+     - 520.7 (509.0)
+     - 440.3 (430.8)
    * - t_slow at 250 / 375 / 500 MHz (ps)
-     - 771.7 / 488.6 / 314.4
-     - 760.4 / 491.7 / 371.0
-     - 714.1 / 466.5 / 356.2
+     - 784.8 / 441.1 / 307.1 (771.7 / 488.6 / 314.4)
+     - 787.1 / 506.8 / 371.9 (760.4 / 491.7 / 371.0)
+     - 765.5 / 507.9 / 376.4 (714.1 / 466.5 / 356.2)
+   * - t_gv (ps)
+     - 138.1
+     - 104.0
+     - 79.6
+   * - rail_lo trip (mV)
+     - 950.0
+     - 901.6
+     - 863.5
    * - Tap at 250 / 500 MHz
      - 10 / 4
      - 10 / 7
@@ -213,10 +221,14 @@ t_slow(f) the slowest cell delay that still carries full-swing edges at f.
 
 A tap k below 6 is safe at the frequency where tap k + 1 is just rejected
 only if its need, t_min (k + 1)/k + t_gv/k, lies below t_slow there. At
-ss_125C_1v71 tap 4 needs 350.7 ps against a t_slow of 371.1 ps at its
-boundary (459 MHz), and tap 5 needs 335.3 ps against 442.6 ps, so tap 4
-holds up to 500 MHz. At ff_n40C_1v89 t_max is 430.8 ps, above the 400 ps
-that the range budget asks for.
+ss_125C_1v71 tap 4 needs 350.7 ps against a t_slow of 356.5 ps at its
+boundary (453.9 MHz), 5.9 ps of margin, and tap 5 needs 334.8 ps against
+409.9 ps at 404.1 MHz. The margin of tap 4 is too small for the frequency
+steps down from tap 4: in the same run 31 steps from 455 to 485 MHz down to
+380 to 415 MHz end with the model's edges dying at tap 4 (relock_steps_model,
+on signoff/pending with R28). At ff_n40C_1v89 t_max is 440.3 ps, above the
+400 ps that the range budget asks for, and line_slow_end reads 410.3 ps on the
+delay_line bench (section 7).
 
 4. Model
 ========
