@@ -137,3 +137,119 @@ The cell of section 2 is the candidate fix. Before it is taken, the tt
 characterisation stop of section 5 must be mended, and the layout script
 rebuilt with its sizes (pair_w 4, load_w 1.03, load_l 1), which also set the
 replica's copies.
+
+## 7. The candidate cell on the drawn line
+
+The cell of section 2 was drawn by setting the layout script's pair to
+4/0.15 and its loads to 1.03/1, which also sets the replica's copies, and
+rail_detect's load copy (Xmnb) was set to 1.05/1. The script needed no other
+change. `signoff extract signoff/colvane_line.toml delay_line` matched the
+layout to the schematic, with 46 loads at 1.03/1 and 23 pair devices at
+4/0.15 in the extracted netlist. Every run below was made with `signoff sim`
+on a copy of the tree at commit f3509b0 holding the change, with the out
+folder given in each table. The line configuration's whole run (drc, lvs and
+pex) was not made.
+
+The characterisation's line deck now takes a 500 MHz table point again from
+the third rising edge, on a running line as the swing search takes it, when
+the point loses its edge from rest. A point that also fails on the running
+line still stops the run. At ss_125C_1v71 the table point at 1042.0 mV, 0.2 mV
+above the 500 MHz swing limit (1041.8 mV, bracketed by 1033.0 and 1061.2 mV),
+lost tap 10's edge from rest and gave 366.3 ps on the running line. Without
+the change that corner would have stopped as tt did in section 5. At
+tt_027C_1v80 the trip (876.1 mV) put the table point at 976.1 mV, 16.2 mV
+above the limit (959.9 mV), and it passed from rest at 378.2 ps.
+
+The model bench gave the figures below (out folders build/rc2_model_CORNER).
+
+| Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|---|
+| rail_lo trip (mV) | 892.0 | 876.1 | 860.5 |
+| t_in, t_post (ps) | 184.9, 623.3 | 156.2, 472.9 | 132.8, 361.2 |
+| t_f (ps) | 808.2 | 629.1 | 494.0 |
+| t_gv (ps) | 138.1 | 104.0 | 79.7 |
+| t_min at 250 and 500 MHz (ps) | 217.4, 211.1 | 145.6, 144.9 | 96.7, 96.5 |
+| t_slow at 500, 375, 250 MHz (ps) | 367.4, 492.0, 752.4 | 388.5, 491.9, 767.6 | 374.1, 495.7, 727.3 |
+| t_max (ps) | 529.8 | 475.4 | 412.3 |
+| Tap at 250 and 500 MHz | 10, 4 | 10, 8 | 10, 10 |
+| false_locks, relock_failures | 0, 0 | 0, 0 | 0, 0 |
+| lock_cycles, relock_cycles_max | 266, 287 | 234, 0 | 250, 0 |
+| bandwidth_min_pct, bandwidth_max_pct | 3.584, 5.326 | 3.650, 5.471 | 2.291, 4.449 |
+| static_error_max_ps | 30.6 | 15.4 | 31.1 |
+
+Rows lock_range_model, relock_steps_model, lock_time and bandwidth_high are
+met at every corner, and bandwidth_low is met at ss and tt. At ff it is
+missed, 2.291 % of fref at 270 MHz on tap 10 against at least 2.5 %. The
+relock miss of section 6 is gone at ss (relock_steps_model 0 against 31). The
+ss tap lines read as follows, and tt and ff use no tap below 8.
+
+| Tap | Boundary (MHz) | Need (ps) | t_slow (ps) | Margin (ps) | Model cell, t_slow (ps) |
+|---|---|---|---|---|---|
+| 4 | 499.5 | 298.4 | 367.9 | 69.4 | 296.0, 367.4 |
+| 5 | 450.4 | 282.4 | 416.9 | 134.4 | 280.6, 416.2 |
+
+Against the schematic line with the same cell (section 3) the drawn line's
+fixed path at ss is 34.0 ps longer (808.2 against 774.2 ps), so the 500 MHz
+tap falls from 5 to 4, and t_slow(500 MHz) is 9.1 ps longer. Against the
+drawn line with the cell of section 1 (section 6) t_min(500 MHz) fell from
+250.1 to 211.1 ps and t_slow(500 MHz) rose from 307.1 to 367.4 ps.
+
+The delay_line bench on the extracted line gave the figures below (out
+folders build/rc2_line_CORNER). The columns marked before hold the same
+bench on the drawn line with the cell of section 1.
+
+| Figure | ss before | ss | tt before | tt | ff before | ff |
+|---|---|---|---|---|---|---|
+| V_lo (mV) | 969 | 911 | 917 | 891 | 877 | 873 |
+| t_min (ps) | 250.7 | 211.4 | 162.9 | 144.5 | 103.9 | 96.2 |
+| t_max, row line_slow_end (ps) | 552.0 | 500.1 | 489.4 | 446.4 | 410.3 | 385.8 |
+| power (mW) | 2.18 | 2.50 | 3.51 | 3.90 | 5.57 | 6.12 |
+
+line_slow_end (t_max at least 400 ps) is missed at ff_n40C_1v89 by 14.2 ps.
+The bench takes V_lo from a DC sweep of rail_detect (873 mV, close to the
+release at 873.8 mV), while the characterisation takes t_max 50 mV above the
+falling trip (860.5 mV) and reads 26.5 ps more. Section 4's narrower pair with
+the old loads showed the same gap (357.2 and 333.3 ps), and the candidate's
+t_max of 417.3 ps on the schematic was taken on the model bench only.
+
+The low bandwidth at ff comes mostly from the pump currents. At the same
+vctrl the line deck reads vbp about 8 mV higher on the drawn line than on the
+schematic line (862.9 against 854.7 mV at 860.5 mV), and the pump deck, whose
+tail copies take vbp from the line's replica, reads 13 to 21 % less current
+between the trip and 1360 mV (I_up 36.3 against 45.9 uA at 1060 mV). At ss
+the same points read 11 to 12 % low. A model sweep of the schematic line's ff
+parameters with only the drawn line's pump currents gave bandwidth_min_pct
+2.388, and one with only its cell tables 2.928.
+
+### 7.1 A wider load copy in rail_detect
+
+A second copy of the tree with rail_detect's load copy widened from 1.05/1 to
+1.15/1 (12 % wider than the cell load) and nothing else changed gave the
+figures below, with the trips of section 7 in parentheses (out folders
+build/trial_model_CORNER and build/trial_line_CORNER of that copy, which lies
+in build/rc2/build/trial).
+
+| Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|---|
+| rail_lo trip (mV) | 874.5 (892.0) | 861.5 (876.1) | 848.5 (860.5) |
+| t_max on the model bench (ps) | 560.4 | 506.2 | 440.5 |
+| t_slow at 500 MHz (ps) | 370.6 | 390.3 | 360.0 |
+| V_lo and t_max on the delay_line bench (mV, ps) | not run | not run | 861, 410.9 |
+| bandwidth_min_pct, bandwidth_max_pct | 3.802, 5.408 | 3.672, 5.534 | 2.126, 4.280 |
+| Model rows missed | none | none | bandwidth_low |
+
+line_slow_end is met at ff with 10.9 ps of margin, and the ss rows stay met
+with the tap 4 margin at 72.6 ps (69.4 ps with 1.05/1). bandwidth_low at ff
+falls further, from 2.291 to 2.126 %, and its lowest point moves from 270 to
+255 MHz. The reason for that move was not traced.
+
+### 7.2 Open items
+
+The items below stand open for this cell.
+
+| Item | Figure | Needed |
+|---|---|---|
+| line_slow_end at ff_n40C_1v89 | 385.8 ps, and 410.9 ps with the load copy at 1.15/1 (section 7.1) | At least 400 ps |
+| bandwidth_low at ff_n40C_1v89 | 2.291 % at 270 MHz on tap 10, and 2.126 % with the load copy at 1.15/1 | At least 2.5 %. The pump current lost to the higher vbp of the drawn replica must be restored |
+| Line configuration's drc, lvs and pex | Match by extraction only | A whole run of the line configuration |
+| Power at tt and the loop bench | delay_line bench 3.90 mW (3.51 before) | The loop bench with this cell |
