@@ -35,9 +35,15 @@ quick-parameters: all
 
 check: all test-measure test-model signoff pending
 
+# The drawn line's configuration runs beside the main one, and its output is
+# printed after it. Either run's failure fails the target.
 signoff: all layout
-	$(SIGNOFF) run $(LINE)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(LINE) > build/signoff-line.log 2>&1 & line=$$!; \
+	$(SIGNOFF) run $(CONFIG); config_status=$$?; \
+	wait $$line; line_status=$$?; \
+	echo "Output of $(SIGNOFF) run $(LINE), run beside it:"; \
+	cat build/signoff-line.log; \
+	test $$config_status -eq 0 && test $$line_status -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"
