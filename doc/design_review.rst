@@ -578,3 +578,58 @@ too.
    * - R26, R28, R30
      - none
      - Not built. Each stands on signoff/pending.
+
+6. Results on the drawn line
+============================
+
+The results below come from the .ci/run of commit daaee7c on a clean clone:
+`signoff run signoff/colvane_line.toml` (drc, lvs, pex and the delay_line
+bench on the extracted line) and `signoff run signoff/colvane.toml`, whose
+loop, model, rail_detect and pump benches take the extracted line, with the
+loop fed through the supply network of datasheet section 8. Each result is
+given as run, a miss too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Item
+     - Testbench and corner
+     - Result
+   * - R28
+     - delay_line, model, loop; tt, ss, ff
+     - The extracted line runs within 1 % of the schematic's t_min with
+       the estimated wire loads, but at ss t_f grows from 774.4 to 800.5 ps
+       and t_slow(500 MHz) falls from 314.4 to 307.1 ps. Tap 4 needs
+       350.7 ps at its boundary (453.9 MHz) against 356.5 ps, and 31
+       frequency steps from tap 4 down to 380 to 415 MHz end with dying
+       edges in the model (relock_steps_model at ss, a miss). The loop
+       locks at one period at every corner. A narrower pair with longer
+       loads clears the ss case on the drawn line but misses
+       line_slow_end (385.8 ps) and bandwidth_low (2.291 %) at ff
+       (doc/notes/line-extraction-room.md). The finding stays on
+       signoff/pending.
+   * - R30
+     - loop, tt, ss, ff
+     - deterministic_jitter 2.046 / 1.546 / 1.621 ps pp on the extracted
+       line with the network (0.35 / 0.35 / 0.40 on the schematic with an
+       ideal supply), within 8 ps. The audits' supply current through the
+       network is the largest source (dj_sources bench at ss,
+       doc/notes/loop-supply-network.md).
+   * - R7
+     - loop, tt, ss, ff
+     - The ref receiver now drives the drawn line's input stage and its
+       wiring, while the fb receiver's dummy line_input is a schematic. The
+       loop's static phase error, which holds the receivers' difference,
+       is 0.29 / 1.08 / 3.43 ps. The in_buffer bench takes the schematic
+       line_input and was not run on the drawn line.
+   * - R12
+     - rail_detect, tt with six mismatch samples, ss, ff
+     - The rail_lo trip reads 901.2 mV at tt (950.3 and 863.6 mV at ss and
+       ff). Six mismatch samples move it from -19.5 to +54.8 mV, which the
+       open item review-R12-rail-lo-mismatch still holds.
+   * - R13
+     - model, ss, tt, ff
+     - t_slow(500 MHz) is 307.1 / 371.9 / 376.4 ps at ss / tt / ff. The
+       500 MHz need of tap 4 at ss (250.1 ps a cell at 500 MHz) stays below
+       it, but its margin at the tap 4 boundary is 5.9 ps (R28 above).
