@@ -631,5 +631,6 @@ given as run, a miss too.
    * - R13
      - model, ss, tt, ff
      - t_slow(500 MHz) is 307.1 / 371.9 / 376.4 ps at ss / tt / ff. The
-       500 MHz need of tap 4 at ss (250.1 ps a cell at 500 MHz) stays below
-       it, but its margin at the tap 4 boundary is 5.9 ps (R28 above).
+       cells of tap 4 at ss stay below it only just: at 500 MHz they run at
+       about 300 ps ((2000 - 800.5) / 4) against 307.1 ps, and the margin at
+       the tap 4 boundary is 5.9 ps (R28 above).
