@@ -30,50 +30,46 @@ can only grow towards one period.
 
 ## 2. Results
 
-The figures below come from a whole `signoff run signoff/colvane.toml` of
-commit 7d20200 on a clean clone. They are on the schematics of every block
-with estimated wire loads and no extracted layout. The loop bench runs the
-whole transistor loop at 500 MHz with the logic in it (d_cosim), from the
+The figures below come from the .ci/run of commit daaee7c on a clean clone:
+`signoff run signoff/colvane_line.toml` and `signoff run
+signoff/colvane.toml`. The delay line (line_input, ten cells, the dummy and
+the replica bias) is drawn in Magic (layout/delay_line.tcl) and every bench
+of the loop takes its extracted netlist (capacitance only). Every other block
+is a schematic. The loop bench feeds the macro through a stated supply
+network (package, grid and decoupling, doc/datasheet.rst section 8) and runs
+the whole transistor loop at 500 MHz with the logic in it (d_cosim), from the
 tap and code that its own DETECT and VERIFY runs chose, loaded through the
 register port with release_entry. The logic's reset and its first SETUP
 cycles run on the co-simulation wrapper's own clock, and the logic enters
 RELEASE on the macro's first clk_div8 edge after 10 ns. A 100 ps phase step
-comes at 290 ns, 79.5 ns after the earliest lock that the logic can declare,
-and the run ends at 362 ns. locked is the logic's own output, 1 only if lock
-was declared and held to the end. The model figures come from the same run
-(bench model: the characterisation of every block at the corner, then
-`colvane-model sweep`), and so do the logic rows and the mismatch row
-(benches logic and pfd_cp). Every row not met stands on signoff/pending with
-its reason, and so does every part that is not built yet (the logic's flow,
-the jitter and ripple benches, the drawn line, loop_250_ff, the spine's
-break-before-make tap change and the layout fault). deterministic_jitter is
-met on the schematic line. The specification judges it on the extracted
-line, which is not drawn yet.
-
-The faults group of that run caught three of its four faults and failed on
-pump_up_gate_long: five of its 20 mismatch samples stepped past the pfd_cp
-bench's 300 ps search range and gave no figure. The search now reaches
-700 ps in eight trials (commit 4529cf3). With the fault, `signoff sim
-signoff/colvane.toml pfd_cp --samples 20` on a patched copy reads 237 to
-340 ps in all 20 samples, and the same samples of the faults group on a
-clean clone of 4529cf3 read the same. Without it the worst sample is
-18.3 ps, as in the whole run.
+comes at 290 ns, and the run ends at 362 ns. locked is the logic's own
+output, 1 only if lock was declared and held to the end. The model figures
+come from the same run (bench model: the characterisation of every block at
+the corner, then `colvane-model sweep`), and so do the logic rows and the
+mismatch row (benches logic and pfd_cp). Every row not met stands on
+signoff/pending with its reason, and so does every part that is not built
+yet (the logic's flow, the jitter and ripple benches, loop_250_ff and the
+spine's break-before-make tap change). The line's configuration passed
+(SIGNOFF PASS: drc, lvs, pex, line_slow_end at every corner and the layout
+fault line_tap_via_row caught), and the main configuration ended SIGNOFF
+OPEN, with 18 of its 24 rows met and the other six on signoff/pending.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| lock_tt_transistors (locked, schematic) | 1 | 1 | | | met |
-| lock_transistors (locked, schematic) | 1 | 1 | 1 | 1 | met |
-| one_period_transistors (periods, schematic) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps, schematic) | at most 60 | 5.60 | 19.82 | 3.93 | met |
-| static_phase_error_mismatch (ps, schematic, 20 samples) | at most 100 | 18.3 | | | met |
-| deterministic_jitter (ps pp, schematic line) | at most 8, ss | 0.35 | 0.35 | 0.40 | met on the schematic line |
-| power (mW, schematic) | at most 8, tt | 7.62 | 5.79 | 8.97 | met |
-| model_agreement (%, model against schematic) | at most 20 | 0.66 | 42.67 | 6.97 | met at tt and ff, open at ss (signoff/pending) |
+| line_slow_end (ps, extracted line) | at least 400 | 489.4 | 552.0 | 410.3 | met |
+| lock_tt_transistors (locked) | 1 | 1 | | | met |
+| lock_transistors (locked) | 1 | 1 | 1 | 1 | met |
+| one_period_transistors (periods) | 1 | 1 | 1 | 1 | met |
+| static_phase_error (ps) | at most 60 | 0.29 | 1.08 | 3.43 | met |
+| static_phase_error_mismatch (ps, schematic pump and PFD, 20 samples) | at most 100 | 18.3 | | | met |
+| deterministic_jitter (ps pp, with the supply network) | at most 8, ss | 2.05 | 1.55 | 1.62 | met |
+| power (mW, at the board source) | at most 8, tt | 7.71 | 5.89 | 8.99 | met |
+| model_agreement (%, model against transistors) | at most 20 | 15.04 | 45.21 | 69.24 | met at tt, open at ss and ff (signoff/pending) |
 | lock_range_model (false locks, model) | 0 | 0 | 0 | 0 | met |
-| relock_steps_model (failures, model) | 0 | 0 | 0 | 0 | met |
-| lock_time (cycles from reset, model) | at most 500 | 250 | 266 | 234 | met |
-| bandwidth_low (% of fref, model) | at least 2.5 | 4.93 | 5.70 | 3.37 | met |
-| bandwidth_high (% of fref, model) | at most 10 | 6.30 | 7.12 | 5.51 | met |
+| relock_steps_model (failures, model) | 0 | 0 | 31 | 0 | open at ss (signoff/pending, R28) |
+| lock_time (cycles from reset, model) | at most 500 | 250 | 266 | 250 | met |
+| bandwidth_low (% of fref, model) | at least 2.5 | 4.24 | 4.92 | 2.67 | met |
+| bandwidth_high (% of fref, model) | at most 10 | 5.74 | 6.03 | 4.63 | met |
 | logic_bench (failures, logic on the model) | 0 | 0 | | | met |
 | logic_no_fit (model) | 1 | 1 | | | met |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | met |
@@ -82,9 +78,9 @@ The project rows below come from the same run.
 
 | Row | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| pump_memory (%, schematic) | at most 5 | 4.79 | 1.31 | 1.67 | met |
-| lock_error_max (ps, schematic) | at most 60 | 5.78 | 19.98 | 4.11 | met |
-| rail_hi_release_above_vtop (mV, schematic) | at least 30 | 72.1 | 68.4 | 75.8 | met (67.95 worst of six mismatch samples at tt) |
+| pump_memory (%, schematic pump) | at most 5 | 4.79 | 1.31 | 1.67 | met |
+| lock_error_max (ps) | at most 60 | 1.33 | 1.90 | 4.15 | met |
+| rail_hi_release_above_vtop (mV) | at least 30 | 71.8 | 68.4 | 75.5 | met (68.29 worst of six mismatch samples at tt) |
 
 The loop bench also reports the figures below, which no row holds.
 
@@ -93,10 +89,10 @@ The loop bench also reports the figures below, which no row holds.
 | Tap and capacitor code | 7, 4 | 4, 1 | 10, 7 |
 | First pulse after release | DOWN | DOWN | DOWN |
 | Lock declared after release (ns) | 192 | 192 | 224 |
-| Soft-mode error before the handover (ps) | -12.4 | -40.5 | -12.5 |
-| Largest error from the handover to the step (ps) | -9.3 | -32.0 | -6.3 |
-| Settling, transistors and model (cycles) | 1.747, 1.759 | 1.630, 0.934 | 1.818, 1.945 |
-| Lock vctrl and vtop (mV) | 1320, 1449 | 1257, 1377 | 1262, 1521 |
+| Soft-mode error before the handover (ps) | -2.5 | -18.8 | -10.0 |
+| Largest error from the handover to the step (ps) | 1.3 | -11.1 | 4.2 |
+| Settling, transistors and model (cycles) | 2.491, 2.116 | 3.006, 1.647 | 1.727, 2.924 |
+| Lock vctrl and vtop (mV, against the board's ground) | 1338, 1449 | 1278, 1376 | 1276, 1522 |
 
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
