@@ -128,8 +128,10 @@ circuit change, in about four minutes):
     make quick
 
 The tests build the measurement library, the logic (Verilated) and the
-event-driven model from source, run their unit tests, run
-`signoff run signoff/colvane.toml` whole and print the open items:
+event-driven model from source, run their unit tests, draw the delay line
+(`make layout`, Magic), run `signoff run signoff/colvane_line.toml` and
+`signoff run signoff/colvane.toml` whole, side by side, and print the open
+items:
 
     make check
 
@@ -138,8 +140,10 @@ Yosys synthesis check, the Icarus reset test and smoke bench), `make
 logic-bench` (the model-closed scenarios), `make test-model`, and `make
 model-sweep` or `make model-cases` with MODEL_PARAMS set to a parameter file
 that the characterise bench wrote. The build needs g++, make, ngspice (with
-its Icarus co-simulation library), Icarus Verilog and Verilator; .ci/run
-installs any of them that are missing. scripts/plots.py (`make plots`) needs
+its Icarus co-simulation library), Icarus Verilog, Verilator, Magic, Netgen
+and KLayout; .ci/run installs any of them that are missing.
+`make layout-plot` writes doc/plots/delay_line_layout.png through KLayout's
+Python module ($PYTHON_EXE). scripts/plots.py (`make plots`) needs
 Python 3 with matplotlib.
 
 `signoff` is a tool that this project needs: it is installed on the machine
@@ -154,13 +158,14 @@ The repository holds the parts below.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels delay_line and colvane |
+| layout/ | delay_line.tcl, the Magic script that draws the delay line into build/layout |
 | rtl/ | the control logic in SystemVerilog |
 | model/ | the event-driven loop model around the Verilated logic, colvane-model, and the typical corner's parameter file for the quick job (model/corners/, written by `make quick-parameters`) |
 | benches/ | one ngspice testbench a block, the characterisation, model, loop and logic benches, the co-simulation wrapper and the behavioural loop |
 | src/measure/ | C++ edge and latency measurement library and the colvane-measure tool |
 | tests/ | unit tests of the measurement library and the model, the logic's reset test, smoke bench and scenarios, their cases, and the deliberate test bugs of the faults |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| scripts/ | plots.py, the generator of the plots in doc/plots/, and parameters_header.sh, which heads the quick job's parameter file |
+| scripts/ | plots.py and layout_png.py, the generators of the plots in doc/plots/, and parameters_header.sh, which heads the quick job's parameter file |
 | doc/ | datasheet, port note, design review, logic, design notes, plots |
 
 The behavioural loop in benches/behavioural_loop.sp (`make behavioural`)
