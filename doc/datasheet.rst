@@ -566,3 +566,38 @@ power_mw is read at the board source and includes the network's own loss
 The loop's 4 nH and 500 pF resonate at 113 MHz with a Q near 1.05, so the
 package does not ring at 250 to 500 MHz. No mutual inductance between the two
 bond wires is taken.
+
+With this network the loop bench of the .ci/run of commit daaee7c gives a
+latency spread (deterministic_jitter) of 2.05 / 1.55 / 1.62 ps pp at tt / ss /
+ff on the extracted line, against 8 ps at ss. The dj_sources bench starts the
+loop locked at ss (tap 4, code 1, vctrl 50 mV above lock, release_entry) and
+removes one source in each run. Its figures at ss are given in the table
+below (doc/notes/loop-supply-network.md names each run's folder). The audits'
+supply current through the network is the largest source, and the latency
+repeats with the audits' 16-cycle pattern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run at ss_125C_1v71
+     - Schematic line (ps pp)
+     - Extracted line (ps pp)
+   * - Every source, with the network
+     - 1.551
+     - 1.535
+   * - Ideal supply
+     - 0.343
+     - not run
+   * - Divider on its own ideal supply
+     - 1.613
+     - not run
+   * - Audits held off
+     - 0.232
+     - 0.246
+   * - Pump held (vctrl 50 mV above lock)
+     - 1.329
+     - not run
+   * - Ideal supply and audits off
+     - 0.010
+     - not run
