@@ -26,3 +26,17 @@ Its first 15 minutes shared the machine with a second run, which was
 stopped. A step 48 ns after the earliest lock and a run of 326 ns would save
 about a tenth of the loop's time and still allow one bad audit; it was not
 tried in this run.
+
+## The drawn line and the supply network
+
+The .ci/run of daaee7c on a clean clone took 123.8 minutes on 8 cores and
+316.4 CPU-minutes, with up to five design simulations sharing the machine.
+The line's configuration ran first for about 21 minutes (its delay_line
+bench took 6, 9 and 13 minutes at ss, tt and ff on the extracted line), then
+the main configuration for 93 minutes, of which the loop bench at ff took 93
+(68 at tt and 54 at ss), and then its faults for 15 minutes. The ff loop
+bench took 81 minutes in the run of 7d20200 on the schematic with an ideal
+supply. `make signoff` now starts the line's configuration beside the main
+one, which takes its 21 minutes off the wall time; that form was checked
+with stand-in commands for the exit status and with two short `signoff run
+--only` calls at once, not with a whole run.
