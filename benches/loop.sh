@@ -20,14 +20,15 @@ model=$root/build/bin/colvane-model
 # ----------------------------------------------------------------------------
 # Block benches of the model, at this corner
 # ----------------------------------------------------------------------------
+# Only the model's run on the phase step needs them, so they run beside the
+# transistor decks on a second thread and are waited for there. The loop deck
+# is the bench's longest part, so this shortens the bench by the whole
+# characterisation.
 params=$work/params.txt
 rm -f "$params"
-if ! "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1; then
-    echo "error: benches/characterise.sh failed, see $work/characterise.log" >&2
-    tail -n 20 "$work/characterise.log" >&2
-    exit 1
-fi
-[ -s "$params" ] || { echo "error: benches/characterise.sh wrote no $params" >&2; exit 1; }
+"$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1 &
+characterise_pid=$!
+trap 'pkill -P "$characterise_pid" 2> /dev/null; kill "$characterise_pid" 2> /dev/null || true' EXIT
 
 # ----------------------------------------------------------------------------
 # Timing of the run
@@ -465,6 +466,14 @@ echo "power_mw = $(awk -v i="$supply_current" -v v="$SIGNOFF_VDD" 'BEGIN { print
 # ----------------------------------------------------------------------------
 # Model on the same step
 # ----------------------------------------------------------------------------
+if ! wait "$characterise_pid"; then
+    echo "error: benches/characterise.sh failed, see $work/characterise.log" >&2
+    tail -n 20 "$work/characterise.log" >&2
+    exit 1
+fi
+trap - EXIT
+[ -s "$params" ] || { echo "error: benches/characterise.sh wrote no $params" >&2; exit 1; }
+
 # The step moves every reference edge from $step on (the comparison in
 # reference_pwl allows for rounding), so the model is told that the step lies
 # between the last edge before it and the first one after.
