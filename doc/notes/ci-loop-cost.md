@@ -40,3 +40,13 @@ supply. `make signoff` now starts the line's configuration beside the main
 one, which takes its 21 minutes off the wall time; that form was checked
 with stand-in commands for the exit status and with two short `signoff run
 --only` calls at once, not with a whole run.
+
+The landing's own CI run of 4dfba57, with both configurations side by side,
+passed in 110.5 minutes, close to CI's 120-minute stop. The loop bench now
+starts the corner's characterisation in the background and waits for it only
+before the model's run on the phase step, which is the only part that reads
+it. The loop deck is the bench's longest part, so the characterisation (part
+of the model bench's 9 to 11 minutes a corner) leaves the loop bench's wall
+time at no extra CPU time. The change was checked with a stand-in script for
+the exit status of the background job (a failed characterisation fails the
+bench, an early error stops it), not with a loop run before the whole run.
