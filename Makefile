@@ -86,5 +86,11 @@ plots: all
 	$(SIGNOFF) sim $(CONFIG) delay_line --corner tt_027C_1v80
 	python3 scripts/plots.py
 
+# Estimated phase noise of the spine by source, from the tt jitter bench
+.PHONY: phase-noise-plot
+phase-noise-plot: all
+	$(SIGNOFF) sim $(CONFIG) jitter --corner tt_027C_1v80 --out build/jitter
+	$(PYTHON_EXE) scripts/phase_noise_png.py build/jitter/spec/jitter/tt_027C_1v80/phase_noise.txt doc/plots/phase_noise.png
+
 clean:
 	rm -rf build

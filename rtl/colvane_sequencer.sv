@@ -245,11 +245,11 @@ module colvane_sequencer (
                                 state_n  = SETUP;
                             end else begin
                                 state_n = VERIFY;
+                                step_n  = 2'd3;
                                 up_n    = 1'b0;
                                 down_n  = 1'b0;
                                 tap_n   = first_try;
                                 cap_n   = code_override ? preset_code : 3'(first_try - TAP_MIN);
-                                arm_n   = 1'b1;
                             end
                         end else begin
                             step_n = step_q + 2'd1;
@@ -271,8 +271,7 @@ module colvane_sequencer (
                                     up_n   = 1'b1;
                                     tap_n  = tap_q + 4'd1;
                                     cap_n  = code_override ? preset_code : 3'(tap_q + 4'd1 - TAP_MIN);
-                                    step_n = '0;
-                                    arm_n  = 1'b1;
+                                    step_n = 2'd3;
                                 end
                             end else if (up_q) begin
                                 // Back to the accepted tap one cycle ahead of
@@ -288,9 +287,14 @@ module colvane_sequencer (
                                 down_n = 1'b1;
                                 tap_n  = tap_q - 4'd1;
                                 cap_n  = code_override ? preset_code : 3'(tap_q - 4'd1 - TAP_MIN);
-                                step_n = '0;
-                                arm_n  = 1'b1;
+                                step_n = 2'd3;
                             end
+                        end else if (step_q == 2'd3) begin
+                            // A try arms one cycle after its tap is set: the
+                            // mux changes legs break-before-make on the taps'
+                            // falling edges, up to three periods after sel
+                            arm_n  = 1'b1;
+                            step_n = '0;
                         end else begin
                             state_n = RELEASE;
                             step_n  = '0;

@@ -2,6 +2,7 @@
 // measure_test.cpp   Unit tests of the measurement library and tool
 // ============================================================================
 
+#include "measure/jitter.hpp"
 #include "measure/measure.hpp"
 
 #include <sys/wait.h>
@@ -609,6 +610,137 @@ void settling_index_finds_last_entry()
 }
 
 // ============================================================================
+// Pulses through a tap change
+// ============================================================================
+
+// Spine corners with 100 ps edges, each edge given by its crossing of vdd/2
+std::vector<std::pair<double, double>> spine_corners(const std::vector<std::pair<double, bool>>& edges,
+                                                     double stop)
+{
+    std::vector<std::pair<double, double>> corners = {{0.0, 0.0}};
+    for (auto [crossing, rise] : edges) {
+        corners.push_back({crossing - 50 * ps, rise ? 0.0 : vdd});
+        corners.push_back({crossing + 50 * ps, rise ? vdd : 0.0});
+    }
+    corners.push_back({stop, corners.back().second});
+    return corners;
+}
+
+const PulseLevels spine_levels{0.36, 0.9, 1.44};
+
+void pulses_clean_clock()
+{
+    std::vector<std::pair<double, bool>> edges;
+    for (int k = 0; k < 10; ++k) {
+        edges.push_back({1 * ns + k * 2 * ns, true});
+        edges.push_back({2 * ns + k * 2 * ns, false});
+    }
+    std::vector<double> times = sample_times(22 * ns);
+    PulseReport result = pulses(times, piecewise(times, spine_corners(edges, 22 * ns)),
+                                spine_levels, 2 * ns, 0.6, 0.0, 22 * ns);
+
+    CHECK(result.rises == 10);
+    CHECK(result.falls == 10);
+    CHECK(result.extra_edges() == 0);
+    CHECK_NEAR(result.shortest_high, 1 * ns, 0.01 * ps);
+    CHECK_NEAR(result.shortest_low, 1 * ns, 0.01 * ps);
+}
+
+// Break-before-make move to a tap 0.7 ns later: the low gap grows, no edge is added
+void pulses_late_tap_keeps_whole_pulses()
+{
+    std::vector<std::pair<double, bool>> edges = {
+        {1 * ns, true}, {2 * ns, false}, {3 * ns, true}, {4 * ns, false},
+        {5.7 * ns, true}, {6.7 * ns, false}, {7.7 * ns, true}, {8.7 * ns, false}};
+    std::vector<double> times = sample_times(10 * ns);
+    PulseReport result = pulses(times, piecewise(times, spine_corners(edges, 10 * ns)),
+                                spine_levels, 2 * ns, 0.6, 0.0, 10 * ns);
+
+    CHECK(result.extra_edges() == 0);
+    CHECK(result.rises == 4);
+    CHECK_NEAR(result.shortest_low, 1 * ns, 0.01 * ps);
+    CHECK_NEAR(std::min(result.shortest_high, result.shortest_low), 1 * ns, 0.01 * ps);
+}
+
+// A switch to an earlier tap while the old one is high: a 0.3 ns high pulse
+// and a second rise 0.8 ns after the first
+void pulses_counts_close_rise()
+{
+    std::vector<std::pair<double, bool>> edges = {
+        {1 * ns, true}, {2 * ns, false}, {3 * ns, true}, {3.3 * ns, false},
+        {3.8 * ns, true}, {4.8 * ns, false}, {5.8 * ns, true}, {6.8 * ns, false}};
+    std::vector<double> times = sample_times(8 * ns);
+    PulseReport result = pulses(times, piecewise(times, spine_corners(edges, 8 * ns)),
+                                spine_levels, 2 * ns, 0.6, 0.0, 8 * ns);
+
+    CHECK(result.close_rises == 1);
+    CHECK(result.runts == 0);
+    CHECK(result.extra_edges() == 1);
+    CHECK_NEAR(result.shortest_high, 0.3 * ns, 0.01 * ps);
+    CHECK_NEAR(result.shortest_low, 0.5 * ns, 0.01 * ps);
+}
+
+// A rise that stops at 1.2 V crosses the threshold twice and is one runt
+void pulses_counts_runt()
+{
+    std::vector<std::pair<double, double>> corners = spine_corners(
+        {{1 * ns, true}, {2 * ns, false}, {5 * ns, true}, {6 * ns, false}}, 8 * ns);
+    corners.insert(corners.begin() + 5, {{3.0 * ns, 0.0}, {3.1 * ns, 1.2}, {3.2 * ns, 0.0}});
+    std::vector<double> times = sample_times(8 * ns);
+    PulseReport result = pulses(times, piecewise(times, corners), spine_levels, 2 * ns, 0.6,
+                                0.0, 8 * ns);
+
+    CHECK(result.runts == 1);
+    CHECK(result.close_rises == 0);
+    CHECK(result.rises == 2);
+    CHECK(result.falls == 2);
+    CHECK_NEAR(result.shortest_high, 0.05 * ns, 0.5 * ps);
+}
+
+// A dip from the high level that reaches 0.6 V counts as one runt falling crossing
+void pulses_counts_falling_runt()
+{
+    std::vector<std::pair<double, double>> corners = spine_corners(
+        {{1 * ns, true}, {4 * ns, false}}, 6 * ns);
+    corners.insert(corners.begin() + 3, {{2.0 * ns, vdd}, {2.1 * ns, 0.6}, {2.2 * ns, vdd}});
+    std::vector<double> times = sample_times(6 * ns);
+    PulseReport result = pulses(times, piecewise(times, corners), spine_levels, 2 * ns, 0.6,
+                                0.0, 6 * ns);
+
+    CHECK(result.runts == 1);
+    CHECK(result.rises == 1);
+    CHECK(result.falls == 1);
+    CHECK(result.close_rises == 0);
+    CHECK(result.extra_edges() == 1);
+}
+
+// Crossings outside the window neither count nor bound a width
+void pulses_window_limits_count()
+{
+    std::vector<std::pair<double, bool>> edges = {
+        {1 * ns, true}, {1.2 * ns, false}, {3 * ns, true}, {4 * ns, false},
+        {5 * ns, true}, {6 * ns, false}};
+    std::vector<double> times = sample_times(8 * ns);
+    PulseReport result = pulses(times, piecewise(times, spine_corners(edges, 8 * ns)),
+                                spine_levels, 2 * ns, 0.6, 2.5 * ns, 8 * ns);
+
+    CHECK(result.rises == 2);
+    CHECK(result.falls == 2);
+    CHECK(result.extra_edges() == 0);
+    CHECK_NEAR(result.shortest_high, 1 * ns, 0.01 * ps);
+}
+
+void pulses_rejects_bad_input()
+{
+    std::vector<double> times = {0.0, 1 * ns, 2 * ns};
+    std::vector<double> values = {0.0, vdd, 0.0};
+    CHECK_THROWS(pulses(times, values, {0.9, 0.9, 1.44}, 2 * ns, 0.6, 0.0, 1.0), "levels");
+    CHECK_THROWS(pulses(times, values, spine_levels, 0.0, 0.6, 0.0, 1.0), "period");
+    CHECK_THROWS(pulses(times, values, spine_levels, 2 * ns, 0.6, 1.0, 0.0), "window");
+    CHECK_THROWS(pulses(times, {0.0, vdd}, spine_levels, 2 * ns, 0.6, 0.0, 1.0), "values");
+}
+
+// ============================================================================
 // Command line
 // ============================================================================
 
@@ -792,6 +924,186 @@ void tool_runs_on_ngspice_case()
 }  // namespace
 
 // ============================================================================
+// Random jitter
+// ============================================================================
+
+namespace {
+
+// The triangle case: h rises to 1000 s/C at 100 ps and falls to zero at
+// 200 ps, so its integral of h^2 is h0^2 W / 3 = 1e6 * 200e-12 / 3
+// = 6.667e-5 s^2/C^2. White current noise of 1e-10 A/sqrt(Hz), or S = 1e-20
+// A^2/Hz one-sided, gives each edge a variance of S / 2 * 6.667e-5
+// = 3.333e-25 s^2. The window is shorter than the 2 ns period, so the edges
+// are independent and the variance spreads evenly over 0 to 250 MHz:
+// 1.333e-33 s^2/Hz. From 10 kHz to 250 MHz that is 3.3332e-25 s^2, or
+// 0.57734 ps rms.
+constexpr double reference_hz = 500e6;
+constexpr double white_density = 1.3333333e-33;
+
+double jitter_ps(const std::string& sources, double bandwidth)
+{
+    JitterSettings settings;
+    settings.reference = reference_hz;
+    settings.bandwidth = bandwidth;
+    settings.from = 1e4;
+    settings.to = 2.5e8;
+    return estimate_jitter(read_jitter_sources(sources), settings).total / ps;
+}
+
+void jitter_white_triangle_gives_known_rms()
+{
+    // a 1 Hz loop passes the whole band
+    double expected = std::sqrt(white_density * (2.5e8 - 1e4)) / ps;
+    CHECK_NEAR(expected, 0.57734, 0.0001);
+    CHECK_NEAR(jitter_ps(case_file("jitter_sources.txt"), 1.0), expected, 0.001 * expected);
+}
+
+void jitter_loop_removes_low_offsets()
+{
+    // |1 - H|^2 = f^2 / (f^2 + b^2) integrates to (f2 - f1) - b (atan(f2 / b) - atan(f1 / b)).
+    // With b = 25 MHz: 2.4999e8 - 2.5e7 (1.4711277 - 0.0004) = 2.1322e8 Hz, so
+    // the variance is 2.8430e-25 s^2 and the jitter 0.53319 ps.
+    double b = 25e6;
+    double band = (2.5e8 - 1e4) - b * (std::atan(2.5e8 / b) - std::atan(1e4 / b));
+    double expected = std::sqrt(white_density * band) / ps;
+    CHECK_NEAR(expected, 0.53319, 0.0001);
+    CHECK_NEAR(jitter_ps(case_file("jitter_sources.txt"), b), expected, 0.001 * expected);
+}
+
+void jitter_control_node_integrates_through_the_loop()
+{
+    // gain g = 1e4 s/C, S = 1e-24 A^2/Hz: g^2 S / (2 pi f)^2 * f^2 / (f^2 + b^2)
+    // integrates to g^2 S / (4 pi^2 b) (atan(f2 / b) - atan(f1 / b))
+    // = 1e-16 / 9.8696e8 * 1.4707277 = 1.4902e-25 s^2, or 0.38603 ps.
+    double b = 25e6;
+    double expected = std::sqrt(1e8 * 1e-24 / (4 * M_PI * M_PI * b) *
+                                (std::atan(2.5e8 / b) - std::atan(1e4 / b))) / ps;
+    CHECK_NEAR(expected, 0.38603, 0.0001);
+    CHECK_NEAR(jitter_ps(case_file("jitter_control_sources.txt"), b), expected, 0.001 * expected);
+}
+
+void jitter_terms_add_in_power()
+{
+    // two equal terms of one source double the variance: a factor of 2 in
+    // power, or sqrt(2) in rms, which the tolerance below resolves
+    double one = jitter_ps(case_file("jitter_sources.txt"), 25e6);
+    double two = jitter_ps(case_file("jitter_double_sources.txt"), 25e6);
+    CHECK_NEAR(two / one, std::sqrt(2.0), 0.001);
+    CHECK(std::fabs(two * two - 2 * one * one) < 0.01 * one * one);
+}
+
+void jitter_transform_of_a_triangle()
+{
+    // triangle of width W and peak h0: |H(f)| = h0 W / 2 sinc^2(f W / 2)
+    std::vector<double> tau = {0, 100 * ps, 200 * ps};
+    std::vector<double> h = {0, 1000, 0};
+    CHECK_NEAR(std::abs(sensitivity_transform(tau, h, 0.0)), 1000 * 100 * ps, 1e-12);
+    double f = 3e9;
+    double x = M_PI * f * 100 * ps;
+    double sinc = std::sin(x) / x;
+    CHECK_NEAR(std::abs(sensitivity_transform(tau, h, f)), 1000 * 100 * ps * sinc * sinc, 1e-12);
+}
+
+void jitter_command_prints_each_source()
+{
+    Run result = run({"jitter", case_file("jitter_sources.txt"), "--reference", "500e6",
+                      "--bandwidth", "1", "--from", "1e4", "--to", "2.5e8",
+                      "--table", (scratch / "phase.txt").string(), "--run", "unit case"});
+    CHECK(result.code == 0);
+    auto table = figures(result.out);
+    CHECK_NEAR(figure(table, "rj_rms_ps"), 0.5773, 0.0006);
+    CHECK_NEAR(figure(table, "rj_edge_ps"), 0.5773, 0.0006);
+    CHECK(result.out.find("estimate") != std::string::npos);
+
+    // L = 10 log10((2 pi 500 MHz)^2 * 1.3333e-33 / 2) = 10 log10(6.580e-15) = -141.82 dBc/Hz
+    std::ifstream phase(scratch / "phase.txt");
+    std::string line, last;
+    bool named = false;
+    while (std::getline(phase, line)) {
+        named = named || line.find("# run: unit case") != std::string::npos;
+        last = line;
+    }
+    CHECK(named);
+    std::istringstream fields(last);
+    double offset = 0, total = 0;
+    fields >> offset >> total;
+    CHECK_NEAR(offset, 2.5e8, 1.0);
+    CHECK_NEAR(total, -141.82, 0.02);
+}
+
+void jitter_command_fails_on_bad_input()
+{
+    auto fails = [](const std::vector<std::string>& arguments) {
+        Run result = run(arguments);
+        return result.code != 0 && result.out.find("rj_rms_ps") == std::string::npos;
+    };
+    std::vector<std::string> loop = {"--reference", "500e6", "--bandwidth", "25e6"};
+    auto with = [&](std::vector<std::string> head, std::vector<std::string> tail = {}) {
+        head.insert(head.end(), loop.begin(), loop.end());
+        head.insert(head.end(), tail.begin(), tail.end());
+        return head;
+    };
+    CHECK(fails(with({"jitter", (scratch / "absent_sources.txt").string()})));
+    CHECK(fails(with({"jitter", case_file("jitter_missing_file_sources.txt")})));
+    CHECK(fails(with({"jitter", case_file("jitter_garbled_sources.txt")})));
+    CHECK(fails(with({"jitter", case_file("jitter_short_row_sources.txt")})));
+    CHECK(fails(with({"jitter", case_file("jitter_sources.txt")}, {"--expect", "edge,vctrl"})));
+    CHECK(fails({"jitter", case_file("jitter_sources.txt"), "--reference", "500e6"}));
+    CHECK(!fails(with({"jitter", case_file("jitter_sources.txt")}, {"--expect", "edge"})));
+
+    CHECK_THROWS(read_spectrum(case_file("jitter_garbled_spectrum.txt")), "l.0e-10", "not a number");
+    JitterTerm control;
+    control.kind = SourceKind::control;
+    CHECK_THROWS(read_sensitivity(case_file("jitter_triangle.txt"), control), "one number");
+}
+
+void command_measures_pulses()
+{
+    Run pulse = run({"pulses", case_file("glitch_spine.txt"), "--vec", "v(spine)",
+                     "--threshold", "0.9", "--period", "2e-9", "--select", "sel3,sel4"});
+
+    CHECK(pulse.code == 0);
+    CHECK(pulse.out == "min_pulse_t = 0.0250\n"
+                       "min_high_t = 0.0250\n"
+                       "min_low_t = 0.1500\n"
+                       "extra_edges = 2\n"
+                       "runts = 1\n"
+                       "close_rises = 1\n"
+                       "spine_edges = 12\n"
+                       "sel_changes = 3\n");
+
+    // from 4.5 ns: no runt, the close rise at 7.15 ns, changes at 5 and 7 ns
+    Run late = run({"pulses", case_file("glitch_spine.txt"), "--vec", "spine",
+                    "--threshold", "0.9", "--period", "2e-9", "--from", "4.5e-9",
+                    "--select", "sel3,sel4"});
+    std::map<std::string, std::string> table = figures(late.out);
+    CHECK(late.code == 0);
+    CHECK(table["runts"] == "0");
+    CHECK(table["extra_edges"] == "1");
+    CHECK(table["sel_changes"] == "2");
+    CHECK(table["min_pulse_t"] == "0.1500");
+}
+
+void command_rejects_pulses_without_edges()
+{
+    Run empty = run({"pulses", case_file("glitch_spine.txt"), "--vec", "spine",
+                     "--threshold", "0.9", "--period", "2e-9", "--from", "9.6e-9"});
+    CHECK(empty.code == 1);
+    CHECK(empty.out.empty());
+    CHECK(empty.err.find("no whole rising and falling") != std::string::npos);
+
+    Run levels = run({"pulses", case_file("glitch_spine.txt"), "--vec", "spine",
+                      "--threshold", "0.9", "--period", "2e-9", "--low", "1.0"});
+    CHECK(levels.code == 2);
+
+    Run list = run({"pulses", case_file("glitch_spine.txt"), "--vec", "spine",
+                    "--threshold", "0.9", "--period", "2e-9", "--select", "sel3,,sel4"});
+    CHECK(list.code == 2);
+}
+
+}  // namespace
+
+// ============================================================================
 // Runner
 // ============================================================================
 
@@ -834,6 +1146,13 @@ int main(int argc, char** argv)
         {"mean_and_peak_to_peak", mean_and_peak_to_peak},
         {"worst_picks_largest_magnitude", worst_picks_largest_magnitude},
         {"settling_index_finds_last_entry", settling_index_finds_last_entry},
+        {"pulses_clean_clock", pulses_clean_clock},
+        {"pulses_late_tap_keeps_whole_pulses", pulses_late_tap_keeps_whole_pulses},
+        {"pulses_counts_close_rise", pulses_counts_close_rise},
+        {"pulses_counts_runt", pulses_counts_runt},
+        {"pulses_counts_falling_runt", pulses_counts_falling_runt},
+        {"pulses_window_limits_count", pulses_window_limits_count},
+        {"pulses_rejects_bad_input", pulses_rejects_bad_input},
         {"command_measures_latency", command_measures_latency},
         {"command_measures_falling_latency", command_measures_falling_latency},
         {"command_measures_early_output", command_measures_early_output},
@@ -843,6 +1162,15 @@ int main(int argc, char** argv)
         {"command_reports_bad_input", command_reports_bad_input},
         {"command_lists_crossings", command_lists_crossings},
         {"tool_runs_on_ngspice_case", tool_runs_on_ngspice_case},
+        {"command_measures_pulses", command_measures_pulses},
+        {"command_rejects_pulses_without_edges", command_rejects_pulses_without_edges},
+        {"jitter_white_triangle_gives_known_rms", jitter_white_triangle_gives_known_rms},
+        {"jitter_loop_removes_low_offsets", jitter_loop_removes_low_offsets},
+        {"jitter_control_node_integrates_through_the_loop", jitter_control_node_integrates_through_the_loop},
+        {"jitter_terms_add_in_power", jitter_terms_add_in_power},
+        {"jitter_transform_of_a_triangle", jitter_transform_of_a_triangle},
+        {"jitter_command_prints_each_source", jitter_command_prints_each_source},
+        {"jitter_command_fails_on_bad_input", jitter_command_fails_on_bad_input},
     };
 
     int passed = 0;

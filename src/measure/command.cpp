@@ -2,8 +2,11 @@
 // command.cpp   Command-line front end of colvane-measure
 // ============================================================================
 
+#include "jitter.hpp"
 #include "measure.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <limits>
 #include <map>
@@ -19,7 +22,14 @@ const char* const usage =
     "                       [--from T] [--to T] [--edge rise|fall] [--hysteresis V] [--band T]\n"
     "       colvane-measure crossings FILE --vec VEC --threshold V\n"
     "                       [--from T] [--to T] [--edge rise|fall] [--hysteresis V]\n"
-    "Times are given in seconds and printed in ps.\n";
+    "       colvane-measure jitter SOURCES --reference HZ --bandwidth HZ [--from HZ] [--to HZ]\n"
+    "                       [--expect NAME,...] [--table FILE] [--run TEXT]\n"
+    "       colvane-measure pulses FILE --vec VEC --threshold V --period T\n"
+    "                       [--low V] [--high V] [--close F] [--from T] [--to T]\n"
+    "                       [--select VEC,VEC,...]\n"
+    "Times are given in seconds and printed in ps; pulse widths are printed as\n"
+    "fractions of the period. low and high default to 0.4 and 1.6 times the\n"
+    "threshold, close to 0.6 periods.\n";
 
 class UsageError : public MeasureError {
 public:
@@ -191,6 +201,77 @@ void crossings_command(const std::vector<std::string>& arguments, std::ostream& 
         print_ps(out, "edge_" + std::to_string(i + 1) + "_ps", times[i]);
 }
 
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::size_t start = 0;
+    while (true) {
+        std::size_t comma = text.find(',', start);
+        std::string name = text.substr(start, comma == std::string::npos ? comma : comma - start);
+        if (name.empty())
+            throw UsageError("empty name in list '" + text + "'");
+        names.push_back(name);
+        if (comma == std::string::npos)
+            return names;
+        start = comma + 1;
+    }
+}
+
+void print_fraction(std::ostream& out, const std::string& name, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.4f", value);
+    out << name << " = " << text << "\n";
+}
+
+void pulses_command(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    Options options(arguments, 2, {"vec", "threshold", "period", "low", "high", "close",
+                                   "from", "to", "select"});
+    std::string name = options.text("vec");
+    PulseLevels levels;
+    levels.threshold = options.number("threshold");
+    levels.low = options.number("low", 0.4 * levels.threshold);
+    levels.high = options.number("high", 1.6 * levels.threshold);
+    double period = options.number("period");
+    double close = options.number("close", 0.6);
+    Window window = read_window(options);
+    if (!(period > 0.0))
+        throw UsageError("--period must be positive");
+    if (!(levels.low < levels.threshold && levels.threshold < levels.high))
+        throw UsageError("--low, --threshold and --high must rise in that order");
+
+    Waveform waveform = read_wrdata(arguments[1]);
+    const std::vector<double>& time = waveform.time();
+    PulseReport report =
+        pulses(time, waveform.vector(name), levels, period, close, window.from, window.to);
+    if (report.rises == 0 || report.falls == 0)
+        throw MeasureError(arguments[1] + ": " + name + " has no whole rising and falling" +
+                           " crossings in " + window_text(window));
+
+    // one select rises at each change
+    long changes = 0;
+    if (options.given("select"))
+        for (const std::string& select : split_list(options.text("select")))
+            changes += static_cast<long>(
+                in_window(crossings(time, waveform.vector(select), levels.threshold, Edge::rise),
+                          window.from, window.to).size());
+
+    double shortest = std::min(report.shortest_high, report.shortest_low);
+    if (!std::isfinite(shortest))
+        throw MeasureError(arguments[1] + ": no whole pulse of " + name + " in " +
+                           window_text(window));
+    print_fraction(out, "min_pulse_t", shortest / period);
+    print_fraction(out, "min_high_t", report.shortest_high / period);
+    print_fraction(out, "min_low_t", report.shortest_low / period);
+    print_count(out, "extra_edges", static_cast<long>(report.extra_edges()));
+    print_count(out, "runts", static_cast<long>(report.runts));
+    print_count(out, "close_rises", static_cast<long>(report.close_rises));
+    print_count(out, "spine_edges", static_cast<long>(report.rises + report.falls));
+    if (options.given("select"))
+        print_count(out, "sel_changes", changes);
+}
+
 }  // namespace
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -207,6 +288,10 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             latency_command(arguments, out);
         else if (arguments[0] == "crossings")
             crossings_command(arguments, out);
+        else if (arguments[0] == "pulses")
+            pulses_command(arguments, out);
+        else if (arguments[0] == "jitter")
+            jitter_command(arguments, out);
         else
             throw UsageError("unknown command '" + arguments[0] + "'");
     } catch (const UsageError& error) {

@@ -13,6 +13,7 @@
 #include <filesystem>
 #include <fstream>
 #include <istream>
+#include <limits>
 #include <sstream>
 
 namespace colvane {
@@ -370,6 +371,88 @@ std::size_t settling_index(const std::vector<double>& series, double band)
     while (index > 0 && std::fabs(series[index - 1] - final_value) <= band)
         --index;
     return index;
+}
+
+// ----------------------------------------------------------------------------
+// Pulses through a tap change
+// ----------------------------------------------------------------------------
+
+PulseReport pulses(const std::vector<double>& time, const std::vector<double>& value,
+                   const PulseLevels& levels, double period, double close_fraction,
+                   double from, double to)
+{
+    if (!(levels.low < levels.threshold && levels.threshold < levels.high))
+        throw MeasureError("pulses: levels must rise from low through threshold to high");
+    if (!(period > 0.0) || !(close_fraction >= 0.0))
+        throw MeasureError("pulses: period must be positive and the close fraction at least 0");
+    if (!(from < to))
+        throw MeasureError("pulses: the window must start before it ends");
+
+    // every crossing, each with the first sample after it
+    std::vector<double> rise_times = crossings(time, value, levels.threshold, Edge::rise);
+    std::vector<double> fall_times = crossings(time, value, levels.threshold, Edge::fall);
+    struct Crossing {
+        double time;
+        bool rise;
+        bool runt;
+    };
+    std::vector<Crossing> all;
+    for (double t : rise_times)
+        all.push_back({t, true, false});
+    for (double t : fall_times)
+        all.push_back({t, false, false});
+    std::sort(all.begin(), all.end(),
+              [](const Crossing& a, const Crossing& b) { return a.time < b.time; });
+
+    // far level reached before the next crossing; the last one is given the
+    // benefit of the end of the record
+    std::size_t sample = 0;
+    for (std::size_t i = 0; i < all.size(); ++i) {
+        double next = i + 1 < all.size() ? all[i + 1].time
+                                         : std::numeric_limits<double>::infinity();
+        while (sample < time.size() && time[sample] <= all[i].time)
+            ++sample;
+        bool reached = false;
+        for (std::size_t j = sample; j < time.size() && time[j] < next; ++j) {
+            if (all[i].rise ? value[j] >= levels.high : value[j] <= levels.low) {
+                reached = true;
+                break;
+            }
+        }
+        all[i].runt = !reached && i + 1 < all.size();
+    }
+
+    PulseReport report;
+    report.shortest_high = std::numeric_limits<double>::infinity();
+    report.shortest_low = std::numeric_limits<double>::infinity();
+    double last_rise = -std::numeric_limits<double>::infinity();
+    const Crossing* previous = nullptr;
+    bool returning = false;
+
+    for (const Crossing& crossing : all) {
+        bool inside = crossing.time >= from && crossing.time <= to;
+        bool edge = !crossing.runt && !returning;
+        if (inside) {
+            if (crossing.runt && !returning)
+                ++report.runts;
+            else if (edge && crossing.rise)
+                ++report.rises;
+            else if (edge)
+                ++report.falls;
+            if (crossing.rise && edge && crossing.time - last_rise < close_fraction * period)
+                ++report.close_rises;
+            if (previous != nullptr) {
+                double width = crossing.time - previous->time;
+                double& shortest = previous->rise ? report.shortest_high : report.shortest_low;
+                shortest = std::min(shortest, width);
+            }
+            previous = &crossing;
+        }
+        if (crossing.rise && edge)
+            last_rise = crossing.time;
+        returning = crossing.runt && !returning;
+    }
+    return report;
 }
 
 }  // namespace colvane

@@ -87,6 +87,39 @@ Worst worst(const std::vector<double>& series);
 std::size_t settling_index(const std::vector<double>& series, double band);
 
 // ----------------------------------------------------------------------------
+// Pulses through a tap change
+// ----------------------------------------------------------------------------
+
+// Pulse widths run between consecutive threshold crossings. A crossing is a
+// runt when the signal comes back through the threshold before it reaches
+// the far level (high after a rising crossing, low after a falling one), and
+// the crossing that brings it back belongs to the runt. Every other crossing
+// is an edge. A close rise is a rising edge less than close_fraction of a
+// period after the rising edge before it. Every runt and every close rise is
+// one extra edge. Crossings are counted between from and to, and a width
+// counts when both of its crossings do.
+struct PulseLevels {
+    double low;
+    double threshold;
+    double high;
+};
+
+struct PulseReport {
+    std::size_t rises = 0;        // rising edges
+    std::size_t falls = 0;        // falling edges
+    std::size_t runts = 0;
+    std::size_t close_rises = 0;
+    double shortest_high;         // seconds, infinity when no high pulse was whole
+    double shortest_low;
+
+    std::size_t extra_edges() const { return runts + close_rises; }
+};
+
+PulseReport pulses(const std::vector<double>& time, const std::vector<double>& value,
+                   const PulseLevels& levels, double period, double close_fraction,
+                   double from, double to);
+
+// ----------------------------------------------------------------------------
 // Command line
 // ----------------------------------------------------------------------------
 

@@ -63,7 +63,7 @@ constexpr long settle_length       = 256;
 constexpr long setup_length        = 4 * clock_cycle;
 constexpr long detect_length       = 3 * clock_cycle;
 constexpr long detect_arm_cycles   = 2;
-constexpr long try_length          = 2 * clock_cycle;
+constexpr long try_length          = 3 * clock_cycle;
 constexpr long audit_length        = 2 * clock_cycle;
 constexpr long handover_audits     = 2;
 constexpr long lock_audits         = 4;
@@ -388,6 +388,7 @@ public:
         default:
             break;
         }
+        last_write_ps_ = loop_.now();
         blind();
     }
 
@@ -878,7 +879,10 @@ private:
             search.preset_tap = tap_;
             search.preset_code = code_;
             search.offset = offset_;
-            search.blind = !exact_ || held_ || loop_.now() < exempt_until_ps_;
+            // A register write still crossing into clk_div8 may or may not
+            // be the value the logic reads at the end of DETECT
+            bool crossing = loop_.now() - last_write_ps_ < restart_reach * loop_.period_ps();
+            search.blind = !exact_ || held_ || crossing || loop_.now() < exempt_until_ps_;
             searches_.push_back(search);
         }
         if (searches_.empty() || searches_.back().complete)
@@ -1058,6 +1062,7 @@ private:
     int held_tap_ = 0;
     int held_cap_ = 0;
     double exempt_until_ps_ = -1.0;
+    double last_write_ps_ = -1e30;
     bool asserted_ = false;
     bool since_release_ = false;
 };

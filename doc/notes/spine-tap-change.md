@@ -1,0 +1,106 @@
+# Spine: tap changes put short pulses and extra edges on the spine
+
+The sequencer changes sel on clk_div8 at any phase of the taps. Each tap_mux
+leg took its select straight to its transmission gate, so a change while the
+old tap was high cut its pulse short, and a new tap that was already high
+added an edge (Design review, R26).
+
+## 1. Fix
+
+Each leg now has its own enable register, a static master-slave flip-flop
+clocked on the falling edge of its own tap, so the enable changes only at the
+start of that tap's low phase. The register's next state is sel_k and (en_k or
+no leg on), and two 4-input NAND gates over the inverted enables tell whether a
+leg is on. The off-going leg drops at its own falling edge, and the new leg can
+turn on only at one of its own falling edges after every leg is off. Every high
+pulse on the spine is then a whole tap pulse, and every low gap is at least the
+tap's low time.
+
+A latch open while its tap is low was not used, because the new leg could then
+turn on late in its low phase and leave a gap of the tap's low time less the
+tap spacing. A dynamic register was not used, because its state leaks away
+while the reference is stopped. Each tap carries one minimum inverter more.
+
+The master holds the next state itself and the slave takes the master's keeper
+output, so the nodes behind the pass gates are low for a leg that is off. At the
+operating point ngspice then starts the selected leg on and every other leg off,
+and the spine is clean from the start (tap_mux block bench, tt_027C_1v80,
+delay_max_ps = 79.60 and path_spread_ps = 0.05 on edges after 4 ns). With the
+other polarity the operating point set every enable, which shorts the mux output
+in a testbench that ties unused taps low.
+
+## 2. Results
+
+The spine_glitch bench drives tap_convert, tap_mux and out_buffer from the
+extracted delay line at the corner's lock vctrl (tap 4 at ss, tap 10 at ff, at
+500 MHz) and changes sel 32 times among taps 3, 4, 7, 9 and 10 in both
+directions, twice at each of 16 phase offsets. Its figures are given in the
+table below, with the old mux and with the latch of section 1 in place of the
+register (the fault mux_retime_latch) for comparison.
+
+| Mux | Corner | min_pulse_t | min_high_t | min_low_t | extra_edges | spine_edges | sel_changes | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| retimed | ss_125C_1v71 | 0.4225 | 0.5715 | 0.4225 | 0 | 139 | 32 | 5.8 |
+| retimed | ff_n40C_1v89 | 0.4715 | 0.5210 | 0.4715 | 0 | 153 | 32 | 10.2 |
+| old | ss_125C_1v71 | 0.1655 | 0.1823 | 0.1655 | 1 | 189 | 32 | 2.4 |
+| old | ff_n40C_1v89 | 0.1266 | 0.1724 | 0.1266 | 6 | 203 | 32 | 5.0 |
+| latch fault | ss_125C_1v71 | 0.3019 | 0.4797 | 0.3019 | 0 | 167 | 32 | 5.7 |
+| latch fault | ff_n40C_1v89 | 0.1009 | 0.1009 | 0.1816 | 1 | 173 | 32 | 8.7 |
+
+With the retimed mux the shortest pulse is the tap's own low time, because the
+converter's falling edge is slower than its rising edge.
+
+A register clocked on the tap's rising edge gave the same figures as the
+retimed mux at ss_125C_1v71 (min_pulse_t = 0.4225, extra_edges = 0). The
+off-going leg then leaves the mux output floating high, and the new leg joins
+while its own tap is high, so the spine carries one long high pulse. The fault
+kept for the bench is the latch described in section 1.
+
+## 3. Open: time from sel to the new tap
+
+In VERIFY, sel and arm change on the same clk_div8 edge, and the window opens on
+the first ref_aux rising edge after arm is resynchronised, so the new tap must
+reach the spine within about 1.5 periods of the sel change at 500 MHz. With
+break-before-make this holds only at some phases. The old leg drops at its
+first falling edge after the change, up to a period later, and the new leg
+turns on at its first falling edge after the interlock has settled, up to a
+period after that.
+
+The delay from each sel change to the first spine edge of the new tap was read
+from the spine_glitch runs above. It is given in the table below.
+
+| Corner | Shortest | Longest | Changes within 1.5 T |
+|---|---|---|---|
+| ss_125C_1v71 | 2120 ps | 5453 ps (2.73 T) | 4 of 32 |
+| ff_n40C_1v89 | 1944 ps | 5142 ps (2.57 T) | 10 of 32 |
+
+The same spine_glitch deck at ss_125C_1v71, run again with the enables saved,
+gave a longest delay of 4590 ps (2.29 T, tap 9 to tap 3) from sel to the new
+leg's enable, and of 2327 ps from sel to the old leg's enable falling. The
+interlock itself was timed on the mux with stand-in converters at
+vctrl = 1.263 V at ss_125C_1v71. From the old tap's falling crossing, the old
+enable falls after 283 ps, the any-leg-on NAND after 341 ps and the new leg's
+next state rises after 510 ps. A new leg whose tap falls less than about
+0.4 ns after the old one (a step up by one tap, about 300 ps at ss) misses that
+edge and waits one more period.
+
+A faster interlock would shorten only the steps up by one tap. Even with no
+interlock delay, a change can wait a period for the old leg and nearly a period
+for the new one. VERIFY therefore needs the logic to arm its window one clk_div8
+cycle after the sel change rather than on the same edge, which is a change in
+the sequencer.
+
+## 4. Sequencer: each try armed one cycle after its tap
+
+The sequencer now sets a VERIFY try's tap and code on one clk_div8 edge and
+raises arm on the next (a fourth step in VERIFY), so the mux has a whole
+clk_div8 cycle (eight periods) to change legs before the window opens,
+against the 2.73 T measured above. A try now takes three clk_div8 cycles
+instead of two. The logic bench's try length was changed to match. Its
+register_tap_override case then missed once, because a search began while
+the write clearing the override was still crossing into clk_div8, and the
+bench's rule took the register's new value where the logic had read the old
+one. The bench now leaves out of its rule any search that begins within the
+crossing time (six clk_div8 cycles) of a register write, as it already did
+for a search that a write lands in. `signoff sim signoff/colvane.toml logic`
+then gave failures = 0.
