@@ -88,9 +88,9 @@ cap_code() {
 # Deck writer: the macro with its spine, reference and loads
 # ----------------------------------------------------------------------------
 # The macro sits on the on-chip rails of the supply network in
-# benches/supply_network.sp. The spine load, the reference source and the
-# logic's drivers stay on the board's ground (node 0), so the bounce of the
-# macro's own ground adds to the latency measured at spine_fb.
+# benches/supply_network.sp. The reference source and the logic's drivers
+# stay on the board's ground (node 0), so the bounce of the macro's own
+# ground adds to the latency measured from ref_in.
 macro_deck() {
     local name=$1 end=$2 i
     echo "Colvane $name at $SIGNOFF_CORNER"
@@ -104,10 +104,12 @@ macro_deck() {
     echo "xdut ref_in spine_out spine_fb setupb startb soft arm"
     echo "+ sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0"
     echo "+ clk_div8 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d_verify d_audit rail_hi rail_lo vdd vss colvane"
-    echo "* spine, 200 fF as a pi"
-    echo "cspine_near spine_out 0 100f"
+    # The spine is the cluster's wiring on the same die, so its load returns
+    # through the die's ground at the macro and not through the package
+    echo "* spine, 200 fF as a pi on the die's ground"
+    echo "cspine_near spine_out vss 100f"
     echo "rspine spine_out spine_fb 100"
-    echo "cspine_far spine_fb 0 100f"
+    echo "cspine_far spine_fb vss 100f"
     echo "* reference through the pin's source impedance"
     echo "vref ref_source 0 pwl($(reference_pwl "$end"))"
     echo "rref ref_source ref_in 100"

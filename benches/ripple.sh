@@ -1,0 +1,237 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# ripple.sh   Locked loop with 20 MHz supply ripple
+# ----------------------------------------------------------------------------
+# Runs under signoff as benches ripple (no arguments, ripple on the board
+# supply) and ripple_paths (arguments name the paths, ripple on one path's
+# supply a run). Prints figures as "name = number".
+set -euo pipefail
+shopt -s inherit_errexit
+
+root=$(pwd)
+header=${SIGNOFF_HEADER:?run through signoff, which sets SIGNOFF_HEADER}
+netlist=${SIGNOFF_NETLIST:?run through signoff, which sets SIGNOFF_NETLIST}
+work=${SIGNOFF_DIR:?run through signoff, which sets SIGNOFF_DIR}
+measure=$root/build/bin/colvane-measure
+[ -x "$measure" ] || { echo "error: $measure is missing; run make first" >&2; exit 1; }
+command -v iverilog >/dev/null || { echo "error: iverilog is not installed" >&2; exit 1; }
+source "$root/benches/locked_loop.sh"
+
+variants=("$@")
+[ ${#variants[@]} -gt 0 ] || variants=(supply)
+for variant in "${variants[@]}"; do
+    case "$variant" in
+        supply|replica_bias|vtop_divider|receivers|out_buffer) ;;
+        *) echo "error: unknown variant $variant" >&2; exit 1 ;;
+    esac
+done
+
+# ----------------------------------------------------------------------------
+# Timing of the run
+# ----------------------------------------------------------------------------
+period=2e-9           # 500 MHz
+first_edge=2e-9
+edge=100e-12
+lead=25e-12           # latency file starts this long before the first reference edge after release
+settle_from=28e-9     # spread before the window, to show that it has settled
+window_from=44e-9     # two ripple periods, 50 reference edges
+stop=146e-9
+max_step=10p
+logic_delay=400p
+input_delay=1p
+threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+# ----------------------------------------------------------------------------
+# Ripple
+# ----------------------------------------------------------------------------
+# 20 mV is taken as the amplitude (40 mV peak to peak), the harder reading.
+# The ripple starts at 20 ns, after the release, so that it cannot eat the
+# spine's lead over the reference at the locked start.
+ripple_amplitude=0.020
+ripple_frequency=20e6
+ripple_period=50e-9
+ripple_start=20e-9
+
+# ----------------------------------------------------------------------------
+# Start: tap and code from DETECT and VERIFY, vctrl from the preset table
+# ----------------------------------------------------------------------------
+# vctrl starts above its lock value so that the spine leads the reference by
+# about 100 ps at release and the first pulse is a DOWN pulse well inside the
+# PFD's range. ss and ff take bench dj_sources' 50 mV over the schematic
+# line's lock. At tt the drawn line locks near 1.33 V and 1.370 V left the
+# spine only about 10 ps ahead with the replica rippled from the start, so tt
+# starts at 1.400 V, 136 ps ahead on a clean supply.
+try_start
+[ "$start_tap" != 0 ] || { echo "error: no tap fits at $SIGNOFF_CORNER" >&2; exit 1; }
+tap=$start_tap
+code=$start_code
+case "$SIGNOFF_CORNER:$tap" in
+    ss_125C_1v71:4)  vctrl_start=1.313 ;;
+    tt_027C_1v80:7)  vctrl_start=1.400 ;;
+    ff_n40C_1v89:10) vctrl_start=1.312 ;;
+    *) echo "error: no vctrl preset for tap $tap at $SIGNOFF_CORNER" >&2; exit 1 ;;
+esac
+echo "start_tap = $tap"
+echo "start_code = $code"
+echo "start_vctrl_mv = $(awk -v v="$vctrl_start" 'BEGIN { printf "%.0f", v * 1e3 }')"
+
+vvp=colvane_loop_cosim.vvp
+build_logic "$tap" "$code"
+
+# ----------------------------------------------------------------------------
+# Path copies: one block's supply through its own ripple source
+# ----------------------------------------------------------------------------
+# A path's supply node sits on the macro's vdd through a series 20 MHz source,
+# so the block still draws its current through the network while only it sees
+# the ripple. The network passes 20 MHz to the macro's rails nearly unchanged
+# (1.33 ohm at 20 MHz), and the supply run prints the rails' own ripple.
+ripple_source="sin(0 $ripple_amplitude $ripple_frequency $ripple_start)"
+
+# Macro copy with the instances matched by $2 moved to node $3
+macro_copy() {
+    local variant=$1 pattern=$2 node=$3 count=$4 found
+    found=$(grep -cE "$pattern" "$root/circuits/colvane.sp") || true
+    [ "$found" = "$count" ] ||
+        { echo "error: circuits/colvane.sp has $found lines matching '$pattern', not $count" >&2; exit 1; }
+    sed -E "/$pattern/ s/ vdd vss / $node vss /" "$root/circuits/colvane.sp" |
+        sed "s|^\.ends colvane\$|v${node} $node vdd $ripple_source\n.ends colvane|" > "$work/colvane_$variant.sp"
+}
+
+# The drawn line is one flat netlist with a single vdd. Its copy moves the vdd
+# terminal of every element on a node of the named group to split_vdd, which
+# becomes the line's last port. Only extracted nodes named xbias_* are
+# matched, so a netlist without them fails here.
+line_copy() {
+    local variant=$1 group=$2 moved
+    awk -v group="^xbias_($group)\$" '
+        /^\.subckt delay_line / { inside = 1; header = 1 }
+        inside && header && !/^\.subckt/ && !/^\+/ { header = 0 }
+        inside && header { held = held (held == "" ? "" : "\n") $0; next }
+        inside && held != "" {
+            sub(/^\.subckt delay_line /, ".subckt delay_line_split ", held)
+            print held " split_vdd"
+            held = ""
+        }
+        inside && /^\.ends/ { inside = 0 }
+        inside && !/^\*/ {
+            hit = 0
+            for (i = 2; i <= NF; i++) if ($i ~ group) hit = 1
+            if (hit) {
+                for (i = 2; i <= NF; i++) if ($i == "vdd") { $i = "split_vdd"; changed = 1 }
+                if (changed) moved++
+                changed = 0
+            }
+        }
+        { print }
+        END { print moved + 0 > "/dev/stderr" }' "$netlist" > "$work/netlist_$variant.spice" 2> "$work/netlist_$variant.moved"
+    moved=$(cat "$work/netlist_$variant.moved")
+    [ "$moved" -gt 0 ] ||
+        { echo "error: $variant: no element of the line's xbias_($group) nodes reaches vdd in $netlist" >&2; exit 1; }
+    grep -q "^+ vctrl vbp vtop vdd vss delay_line\$" "$root/circuits/colvane.sp" ||
+        { echo "error: circuits/colvane.sp has no line '+ vctrl vbp vtop vdd vss delay_line'" >&2; exit 1; }
+    sed -e "s|^+ vctrl vbp vtop vdd vss delay_line\$|+ vctrl vbp vtop vdd vss split_vdd delay_line_split|" \
+        -e "s|^\.ends colvane\$|vsplit_vdd split_vdd vdd $ripple_source\n.ends colvane|" \
+        "$root/circuits/colvane.sp" > "$work/colvane_$variant.sp"
+    echo "${variant}_elements_moved = $moved"
+}
+
+# ----------------------------------------------------------------------------
+# Deck writer
+# ----------------------------------------------------------------------------
+deck() {
+    local variant=$1 macro=$root/circuits/colvane.sp source="{vdd}"
+    case "$variant" in
+        supply) source="sin({vdd} $ripple_amplitude $ripple_frequency $ripple_start)" ;;
+        *)      macro=$work/colvane_$variant.sp ;;
+    esac
+    deck_head "Colvane ripple $variant at $SIGNOFF_CORNER" "$macro" network "$source"
+    held_pins "$tap" "$code"
+    logic_bridges
+    logic_outputs
+
+    echo ".ic v(xdut.vctrl)=$vctrl_start"
+    echo ".options method=trap"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "save v(ref_in) v(spine_fb) v(xdut.vctrl) v(vdd) v(vss) v(startb_source)"
+    echo "tran 5p $stop 0 $max_step"
+    echo "let rail = v(vdd) - v(vss)"
+    echo "let vctrl_local = v(xdut.vctrl) - v(vss)"
+    echo "meas tran vctrl_avg avg vctrl_local from=$window_from to=$stop"
+    echo "set numdgt=12"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "wrdata $work/$variant.txt v(ref_in) v(spine_fb) rail vctrl_local v(startb_source)"
+    echo ".endc"
+    echo ".end"
+}
+
+# Amplitude at the ripple frequency of column $2 in file $1, over the window
+# (a whole number of ripple periods), in mV
+ripple_mv() {
+    awk -v name="$2" -v from="$window_from" -v to="$(awk -v t="$window_from" -v r="$ripple_period" \
+            'BEGIN { printf "%.12e", t + 2 * r }')" -v f="$ripple_frequency" '
+        FNR == 1 { for (c = 1; c <= NF; c++) if ($c == name) col = c; next }
+        $1 >= from && $1 <= to {
+            if (n++) { dt = $1 - pt; w = 6.283185307179586 * f
+                re += dt * (pv * cos(w * pt) + $col * cos(w * $1)) / 2
+                im += dt * (pv * sin(w * pt) + $col * sin(w * $1)) / 2 }
+            pt = $1; pv = $col }
+        END { if (col == "" || n < 2) exit 1; printf "%.2f", 2 * sqrt(re * re + im * im) / (to - from) * 1e3 }' "$1" ||
+        { echo "error: no $2 in $1" >&2; exit 1; }
+}
+
+# CPU time of this shell's finished children into cpu_seconds. times must run
+# in this shell, because a command substitution's children are its own.
+children_cpu() {
+    times > "$work/times.txt"
+    cpu_seconds=$(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/)
+        printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt")
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+for variant in "${variants[@]}"; do
+    case "$variant" in
+        replica_bias) line_copy "$variant" "nbias|rep|reptail|amp[a-z]*" ;;
+        vtop_divider) line_copy "$variant" "vref|buf[a-z]*" ;;
+        receivers)    macro_copy "$variant" "^x(ref|fb|aux)_buf .* vdd vss in_buffer\$" receiver_vdd 3 ;;
+        out_buffer)   macro_copy "$variant" "^xout .* vdd vss out_buffer\$" out_vdd 1 ;;
+    esac
+    saved_netlist=$netlist
+    [ -f "$work/netlist_$variant.spice" ] && netlist=$work/netlist_$variant.spice
+    deck "$variant" > "$work/$variant.sp"
+    netlist=$saved_netlist
+
+    children_cpu
+    cpu_before=$cpu_seconds
+    run_deck "$variant"
+    children_cpu
+    cpu_after=$cpu_seconds
+    data=$work/$variant.txt
+    check_release "$variant"
+    latency_copy "$variant" "$data"
+
+    settling=$(latency_of "$variant" "$settle_from" "$window_from")
+    final=$(latency_of "$variant" "$window_from" "$stop")
+    middle=$(awk -v t="$window_from" -v r="$ripple_period" 'BEGIN { printf "%.6e", t + r }')
+    first=$(latency_of "$variant" "$window_from" "$middle")
+    second=$(latency_of "$variant" "$middle" "$stop")
+
+    name=$variant
+    [ "$variant" = supply ] && name=""
+    echo "${name:+${name}_}dj_pp_ps = $(field "$final" dj_pp_ps)"
+    echo "${name:+${name}_}static_phase_error_ps = $(field "$final" static_phase_error_ps)"
+    echo "${name:+${name}_}latency_periods = $(field "$final" latency_periods)"
+    echo "${name:+${name}_}edges = $(field "$final" edges)"
+    echo "${name:+${name}_}settle_spread_ps = $(field "$settling" dj_pp_ps)"
+    echo "${name:+${name}_}first_period_dj_pp_ps = $(field "$first" dj_pp_ps)"
+    echo "${name:+${name}_}second_period_dj_pp_ps = $(field "$second" dj_pp_ps)"
+    echo "${name:+${name}_}period_drift_ps = $(awk -v a="$(field "$first" static_phase_error_ps)" \
+        -v b="$(field "$second" static_phase_error_ps)" 'BEGIN { printf "%.2f", b - a }')"
+    echo "${name:+${name}_}rail_ripple_mv = $(ripple_mv "$data" rail)"
+    echo "${name:+${name}_}vctrl_ripple_mv = $(ripple_mv "$data" vctrl_local)"
+    echo "${name:+${name}_}vctrl_mv = $(awk -v a="$(value_of "$variant" vctrl_avg)" 'BEGIN { printf "%.1f", a * 1e3 }')"
+    echo "${name:+${name}_}cpu_min = $(awk -v a="$cpu_before" -v b="$cpu_after" 'BEGIN { printf "%.1f", (b - a) / 60 }')"
+done

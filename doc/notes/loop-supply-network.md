@@ -131,3 +131,20 @@ ahead of the reference. The PFD's UP side was still held when the reference
 edge arrived, so the first DOWN pulse ran a whole period and the latency
 overshot by 355 ps before the loop recovered. The deck now starts 50 mV above
 lock (about 110 ps ahead at ss), as VERIFY's guard does in the loop bench.
+
+## Spine load on the die's ground
+
+The spine load (the 200 fF pi) returned to the board's ground, so every spine
+edge's charging current crossed the package inductance, and the macro's
+ground rang against the board's. Read against the board's ground, vctrl rang
+by 373 to 456 mV peak to peak within a cycle in the loop bench of daaee7c, and
+the PFD made 1.14 to 1.37 ps of pulse per ps of skew at its pins while the
+loop settled (doc/notes/model-agreement-attempts.md, attempt 4). The spine
+is the cluster's wiring on the same die, so its load returns through the
+die's ground at the macro. The loop bench and the locked-start benches
+(benches/locked_loop.sh) now put it on the macro's vss. The kept loop decks
+of daaee7c, rerun in plain ngspice with only that change, locked at the same
+times at every corner, with vctrl's ringing down to 30 to 32 mV and static
+phase errors of -3.74, -9.37 and +4.71 ps at tt, ss and ff (dj 1.59, 1.69 and
+1.59 ps pp). The reference source and the logic's drivers stay on the
+board's ground.

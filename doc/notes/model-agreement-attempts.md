@@ -1,4 +1,4 @@
-# Model agreement on the 100 ps step: three attempts
+# Model agreement on the 100 ps step: four attempts
 
 ## Failure
 
@@ -63,3 +63,99 @@ loop capacitance. The pump deck of the characterisation holds vctrl with a
 source and so reads no such loss. A node capacitance for the model, taken
 from a pump deck with the real loop capacitor at two codes, is the next
 step.
+
+## Attempt 4: the ringing of the macro's ground under the receivers
+
+The loop bench of the whole run of commit daaee7c (extracted line, supply
+network) gave 15.04 % at tt, 45.21 % at ss and 69.24 % at ff. Its transistor
+loop passed 61.0, 59.7 and 68.3 ps of the step in 30 edges, where the model
+passed 95.0, 94.9 and 98.9 ps. A loop whose pump integrates the PFD's pulses
+passes the whole step for any loop gain, so the transistor loop's PFD did not
+turn the skew of its pins into pulse width one for one.
+
+The kept records of that run (ref_in, spine_fb, UP, DN and vctrl of each
+corner) were read cycle by cycle after the step. vctrl was averaged over the
+last 0.9 ns before each reference edge, because against the board's ground it
+rings by 373 mV (tt) and 456 mV (ff) peak to peak within a locked cycle. The
+table below gives the fits over cycles 2 to 8 and the step's own pulse.
+
+| Corner | UP less DN width over pin skew, settling | The same, step pulse | vctrl step per ps of UP less DN width (mV/ps) | Model I/C (mV/ps) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 1.37 | 0.91 | 0.129 | 0.133 |
+| ss_125C_1v71 | 1.14 | 0.92 | 0.117 | 0.122 |
+| ff_n40C_1v89 | 1.30 | 1.07 | 0.114 | 0.099 |
+
+The pump's charge per ps of pulse width therefore matches the model within
+4 % at tt and ss, and the charge shared with the steered nodes, the next step
+named after attempt 3, is not what the model misses on this run. The PFD's
+width per ps of skew is. The note Loop supply network and the sources of
+deterministic jitter at ss (section Network) states that the spine load, the
+reference source and the logic's drivers return through the package, so that
+the macro's ground rings near 5 GHz at each edge. The receivers compare
+ref_in and spine_fb, which are driven against the board's ground, with the
+macro's own rails, so the ringing that the first edge launches moves the
+second receiver's switching.
+
+The characterisation's pfd deck of each corner was run again with the spine
+source moved by -100 to +20 ps, once as kept and once fed through
+the bench's supply network with its spine load on the board's ground (out
+folder build/agree4_pfd). The gains of UP less DN width over the pin skew
+are given in the table below.
+
+| Corner | Ideal supply, fb 20 ps late | Ideal supply, fb 100 ps early | Network, fb 20 ps late | Network, fb 100 ps early |
+|---|---|---|---|---|
+| tt_027C_1v80 | 1.05 | 1.02 | 1.25 | 0.93 |
+| ss_125C_1v71 | 1.04 | 1.02 | 1.12 | 0.95 |
+| ff_n40C_1v89 | 1.05 | 1.01 | 1.47 | 0.91 |
+
+A PFD term with these gains (the first side's pulse longer by (k - 1) x for a
+skew x, k taken for fb late or early about the model's own lock skew) gave
+`agree` figures of 6.2 % at ff, 43.0 % at tt and 60.8 % at ss on the kept
+records. Against the same vctrl readings the transistor latency moved by
+1.25 ps/mV at tt and 1.28 ps/mV at ss, where the model's moves by 1.7 to
+2.0 ps/mV (and the transistor latency by 1.73 ps/mV at tt once the ringing is
+removed, below), so the ringing also changes the latency read at spine_fb per
+mV of vctrl, and no block deck measures that. The term was not kept, and no
+parameter was added.
+
+The kept loop deck of each corner was then run again in ngspice, unchanged
+except that the two spine load capacitors return to the macro's vss instead
+of the board's ground (out folders build/agree4_spine_vss_CORNER, about 35
+minutes a corner on one thread). The logic followed the same sequence (lock
+at 210.5, 210.7 and 242.4 ns at tt, ss and ff), vctrl then rings by 32, 31
+and 30 mV peak to peak, and the UP less DN width follows the pin skew at 0.99,
+0.98 and 1.03. `colvane-model agree` of the unchanged model, with the
+parameters of the same run, gave the figures below.
+
+| Corner | Transistor e_1 to e_6 (ps) | Model e_1 to e_6 (ps) | Passed transistor / model (ps) | S transistor / model (cycles) | settling_error_pct |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 29.6, 19.2, 13.7, 9.2, 6.3, 4.2 | 30.6, 19.3, 14.3, 10.0, 6.8, 4.6 | 89.0 / 94.6 | 2.005 / 2.116 | 5.54 |
+| ss_125C_1v71 | 34.1, 14.7, 9.9, 6.5, 5.0, 3.9 | 51.3, 9.3, 10.0, 7.2, 5.1, 3.6 | 83.1 / 94.5 | 2.062 / 1.647 | 20.11 |
+| ff_n40C_1v89 | 24.8, 20.2, 13.2, 8.9, 5.8, 3.6 | 24.4, 19.0, 14.1, 10.5, 7.9, 5.8 | 83.3 / 98.6 | 2.095 / 2.925 | 39.61 |
+
+On the same records `colvane-measure latency` over the last 40 ns gave
+static phase errors of -3.74, -9.37 and +4.71 ps at tt, ss and ff (0.29,
+1.08 and 3.43 ps on the bench) and dj_pp_ps 1.59, 1.69 and 1.59 (2.05, 1.55
+and 1.62 ps).
+
+The model therefore follows the transistor loop at tt once the spine's load
+current stays on the chip, and most of the miss comes from the ringing of the
+macro's ground, which the model does not have. The spine is the fabric's
+clock spine on the same die, so its load returns through the chip's ground
+rather than the board's. Smaller misses remain at ss (20.11 % against the
+limit of 20 %) and ff (39.61 %). On these records the vctrl step per ps of
+pulse width is 0.104, 0.123 and 0.107 mV/ps at ss, tt and ff, against the
+model's I/C of 0.122, 0.133 and 0.099 (ratios 0.86, 0.93 and 1.08). With
+pump_pulse_gain set to those ratios the same records give 0.75 % at ss,
+16.9 % at tt and 25.2 % at ff. The ratios are read from the transistor loop,
+so they are no parameters, but they point at the charge of a pulse at the
+loop's own code and capacitor, which the pump deck of the characterisation
+does not see with vctrl held by a source (the pump_memory bench reads a slope
+of 67 to 72 uA against 87 uA of DC current at ss). At ff the transistor tail
+decays by 0.65 a cycle against the model's 0.745, and the settled errors
+are +4.65 and -8.23 ps, so the model's loop gain there is still low after
+that correction (a pulse gain of 1.2 gives 6.7 %).
+
+The next steps are the return of the spine load in the loop bench, and a
+pump deck on the real loop capacitor at the loop's code for pump_pulse_gain.
+The model was not changed, so the model bench was not run again.
