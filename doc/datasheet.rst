@@ -537,9 +537,12 @@ schematic with the estimated wire loads that the earlier figures used.
 The loop bench feeds the macro through the network of
 benches/supply_network.sp, which stands for the cluster's supply as the macro
 sees it. It is the bench's environment and not part of the IP. The macro's
-vdd and vss sit on the network's on-chip side, while the spine load, the
+vdd and vss sit on the network's on-chip side, and the spine load returns
+to the macro's vss, because the spine is wiring on the same die. The
 reference source and the logic's drivers stay on the board's ground, so the
-bounce of the macro's own ground adds to the latency measured at spine_fb.
+bounce of the macro's own ground adds to the latency measured from ref_in.
+The figures below from the run of daaee7c were taken with the spine load on
+the board's ground.
 power_mw is read at the board source and includes the network's own loss
 (about 0.01 mW at ss). The values are given in the table below.
 
@@ -601,3 +604,137 @@ repeats with the audits' 16-cycle pattern.
    * - Ideal supply and audits off
      - 0.010
      - not run
+
+9. Spine through tap changes
+============================
+
+Each tap_mux leg takes its select through its own enable register, a static
+flip-flop clocked on the falling edge of the leg's tap, and a leg can turn on
+only while no leg is on. A tap change therefore drops the old leg at the
+start of its tap's low phase and brings in the new one at the start of its
+own low phase after that, so every high pulse on the spine is a whole tap
+pulse and every low gap is at least a tap's low time. The change reaches the
+spine within 2.73 periods of sel, and the sequencer arms each VERIFY try one
+clk_div8 cycle after it sets the tap.
+
+From SETUP to lock the spine carries the reference clock through the
+selected tap, delayed by the line at its current vctrl. Its period is the
+reference's, and its phase moves as the line is preset to vtop in SETUP and
+as the loop acquires. At each tap change (reset, restart, release entry and
+every VERIFY try) the spine stays low for one to three periods. It never
+carries a pulse shorter than 0.4 T or an extra edge. Its latency is one
+period only once locked rises, and the cluster must not rely on it before
+then. The legs' registers come out of power-up in any state, so the spine
+is defined from the first falling edge of each tap after the reference
+starts.
+
+The spine_glitch bench drives tap_convert, tap_mux and out_buffer from the
+extracted line at the corner's lock vctrl and changes sel 32 times among taps
+3, 4, 7, 9 and 10, twice at each of 16 phases of the taps. Its figures are
+given in the table below (`signoff sim` before the whole run, out folder
+build/lead_glitch_ss at ss; the ff figures from the same bench before it was
+copied into the tree).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Old mux, ss / ff
+   * - Shortest spine pulse (at least 0.4 T)
+     - 0.4225 T
+     - 0.4715 T
+     - 0.1655 / 0.1266 T
+   * - Extra edges (none)
+     - 0
+     - 0
+     - 1 / 6
+
+10. Random jitter
+=================
+
+The random jitter is an estimate. ngspice's devices are silent in a
+transient, so the jitter bench takes each noisy node's impulse sensitivity
+from small charge kicks at 20 phases of the cycle on the open path (receiver,
+extracted line, converters, mux, spine driver) at the tt lock of tap 7, and
+each node's noise current from .noise at the path's bias points, flicker
+included. Each source is shaped by the loop (the line's noise passes above
+the loop bandwidth, vctrl's below it), integrated from 10 kHz to 250 MHz and
+summed in squares by `colvane-measure jitter`. The loop's beta (0.311, 4.95 %
+of fref) comes from the same run's pump current, line gain and vctrl
+capacitance. doc/plots/phase_noise.png (written by scripts/phase_noise_png.py,
+`make phase-noise-plot`) shows the phase noise by source. The figures below
+come from `signoff sim signoff/colvane.toml jitter --corner tt_027C_1v80` on
+the extracted line, made before the whole run, beside the budget of the
+Colvane architecture, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Estimate (ps rms)
+     - Budget (ps rms)
+   * - Receiver
+     - 0.048
+     - 0.4
+   * - Cells, line_input and vbp
+     - 0.843, 0.026 and 0.316
+     - 1.3
+   * - tap_convert
+     - 0.236
+     - 0.5
+   * - tap_mux
+     - 0.067
+     - 0.4
+   * - out_buffer
+     - 0.048
+     - 0.5
+   * - vctrl (pump, replica and loop capacitor)
+     - 0.338
+     - 0.6
+   * - Total, 10 kHz to 250 MHz at 500 MHz
+     - 0.995
+     - 1.8 (limit 4, stretch 2.5)
+
+The bias points are the path's input held low and held high, with the larger
+spectrum taken at each frequency. The feedback receiver, the start gate and
+the PFD were not kicked (doc/notes/jitter-estimate.md).
+
+11. Supply ripple
+=================
+
+The ripple bench runs the loop at tt through the supply network with a
+20 MHz sine of 20 mV amplitude on the board supply. It takes its tap and code
+from DETECT and VERIFY runs in the same bench (tap 7, code 4 at 500 MHz),
+starts locked through release_entry with vctrl at 1.400 V, and reads the
+latency's spread over two ripple periods (50 reference edges) after 24 ns of
+settling. The figures below come from `signoff sim` before the whole run,
+with the spine load still on the board's ground (out folders
+build/ripple_tt and build/ripple_paths_tt). Each path run puts the ripple
+on that path's supply alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Ripple on
+     - dj_pp_ps
+     - vctrl ripple (mV)
+   * - The whole board supply (stretch row, at most 15 ps)
+     - 17.141
+     - 4.52
+   * - Replica bias alone
+     - 96.253
+     - 27.75
+   * - vtop's divider and buffer alone
+     - 2.332
+     - 0.39
+
+The replica bias rejects the ripple only while the cells see the same ripple
+as the replica, so ripple on its supply alone is far the largest case. With
+the whole supply rippled 17.1 ps remain, above the 15 ps stretch row
+(doc/notes/loop-supply-ripple.md).
+

@@ -243,7 +243,9 @@ part is named and the item stands on signoff/pending.
      - serious
      - Break-before-make tap changes on each tap's low phase, or a spine
        gate from SETUP to RELEASE.
-     - Not built. It stands on signoff/pending (review-R26-spine-glitch).
+     - The spine_glitch bench (32 sel changes at 16 phases of the taps at ss
+       and ff, rows spine_min_pulse and spine_extra_edges) and the fault
+       mux_retime_latch (section 7).
    * - R27
      - Model, locked, reference stopped for 50 ns to 10 us. locked and
        STATUS.locked stay 1 through the stop.
@@ -634,3 +636,49 @@ given as run, a miss too.
        cells of tap 4 at ss stay below it only just: at 500 MHz they run at
        about 300 ps ((2000 - 800.5) / 4) against 307.1 ps, and the margin at
        the tap 4 boundary is 5.9 ps (R28 above).
+
+7. Results of the spine, jitter, ripple and 250 MHz parts
+=========================================================
+
+The results below come from `signoff sim` runs of single benches on the
+extracted line, made before the whole run, with the out folder named in each
+row. The whole run's figures for the same rows are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Item
+     - Testbench and corner
+     - Result
+   * - R26
+     - spine_glitch, ss and ff (build/lead_glitch_ss, and the ff run of the
+       same bench before it was copied into the tree)
+     - Each mux leg's enable is a static register clocked on the falling
+       edge of its own tap, and a leg turns on only while no leg is on. Over
+       32 sel changes at 16 phases the shortest spine pulse is 0.4225 T at
+       ss and 0.4715 T at ff, with no extra edge (the old mux gave 0.1655 and
+       0.1266 T, with 1 and 6 extra edges). The longest time from sel to the
+       new tap on the spine is 2.73 T, so the sequencer now arms each VERIFY
+       try one clk_div8 cycle after it sets the tap (logic bench
+       failures = 0). The fault mux_retime_latch (the register left open
+       while its tap is low) gives 0.3019 T at ss and 0.1009 T with one extra
+       edge at ff, and is caught. A register clocked on the tap's rising edge
+       gave the same figures as the fix and is no fault
+       (doc/notes/spine-tap-change.md).
+   * - R20
+     - loop_250_ff, ff (build/l250_smoke, build/l250_ideal)
+     - The bench enters RELEASE through release_entry on tap 10, code 7 at
+       250 MHz with vctrl preset near lock, and runs 492 ns with the logic
+       in the run. Two 100 ns runs of its deck settled with the spine 96.9
+       ps ahead with the supply network and 99.5 ps ahead on an ideal
+       supply, over the 60 ps static phase error. The whole bench takes over
+       63 CPU-minutes, so it has no row in the CI run. It stays on
+       signoff/pending (loop_250_ff, doc/notes/loop-250-ff.md).
+   * - R8
+     - model, ff (build/l250_model, and `colvane-model replay` of a cold
+       start at 250 MHz on its parameters)
+     - At 250 MHz at ff the model locks on tap 10 with vctrl at 962.8 mV,
+       99.3 mV above the rail_lo trip (863.5 mV), and t_max is 440.3 ps
+       against at least 400 ps.
+
