@@ -732,9 +732,19 @@ on that path's supply alone.
    * - vtop's divider and buffer alone
      - 2.332
      - 0.39
+   * - The three receivers alone
+     - 3.665
+     - 0.91
+   * - out_buffer alone
+     - 2.962
+     - 0.76
 
 The replica bias rejects the ripple only while the cells see the same ripple
-as the replica, so ripple on its supply alone is far the largest case. With
-the whole supply rippled 17.1 ps remain, above the 15 ps stretch row
-(doc/notes/loop-supply-ripple.md).
+as the replica, so ripple on its supply alone is far the largest case. Every
+other path alone gives 2.3 to 3.7 ps, so the line with its replica,
+line_input and converters on one rippled supply dominates. With the whole
+supply rippled 17.1 ps remain, above the 15 ps stretch row
+(doc/notes/loop-supply-ripple.md). The receivers and out_buffer runs were
+made with benches/ripple.sh on the same netlist (out folders
+build/lead_ripple_receivers and build/lead_ripple_out_buffer).
 

@@ -142,8 +142,9 @@ model-sweep` or `make model-cases` with MODEL_PARAMS set to a parameter file
 that the characterise bench wrote. The build needs g++, make, ngspice (with
 its Icarus co-simulation library), Icarus Verilog, Verilator, Magic, Netgen
 and KLayout; .ci/run installs any of them that are missing.
-`make layout-plot` writes doc/plots/delay_line_layout.png through KLayout's
-Python module ($PYTHON_EXE). scripts/plots.py (`make plots`) needs
+`make layout-plot` writes doc/plots/delay_line_layout.png and `make
+phase-noise-plot` writes doc/plots/phase_noise.png (from the tt jitter bench),
+both through KLayout's Python module and numpy ($PYTHON_EXE). scripts/plots.py (`make plots`) needs
 Python 3 with matplotlib.
 
 `signoff` is a tool that this project needs: it is installed on the machine

@@ -119,3 +119,17 @@ MHz) would attenuate 20 MHz by about five times, at the cost of tens of mV
 of headroom at ss, where the line already has little room at 500 MHz. A
 regulator for the same stages would do more, at the cost of power and a new
 block.
+
+## Receivers and out_buffer
+
+The two remaining path runs were made with `benches/ripple.sh receivers` and
+`benches/ripple.sh out_buffer` on the header and netlist of build/ripple_tt
+(the mux before its enable registers, the spine load on the board's ground),
+in build/lead_ripple_receivers and build/lead_ripple_out_buffer, 12.6 and
+12.7 CPU-minutes of deck each. Ripple on the three receivers alone gives
+3.665 ps pp and on out_buffer alone 2.962 ps pp, each with 50 edges at one
+period. Every named path alone therefore stays at 2.3 to 3.7 ps, except the
+replica alone, whose 96 ps is a difference between its supply and the cells'.
+The part of the 17.1 ps that no single run takes is the line itself with its
+replica, line_input and the converters on one rippled supply, so the line's
+own supply rejection dominates. The RC filter above would act on that part.
