@@ -21,12 +21,12 @@ model=$root/build/bin/colvane-model
 # Block benches of the model, at this corner
 # ----------------------------------------------------------------------------
 # Only the model's run on the phase step needs them, so they run beside the
-# transistor decks on a second thread and are waited for there. The loop deck
-# is the bench's longest part, so this shortens the bench by the whole
-# characterisation.
+# transistor decks on a second thread, at a lower priority, and are waited
+# for there. The loop deck is the bench's longest part, so this shortens the
+# bench by the whole characterisation.
 params=$work/params.txt
 rm -f "$params"
-"$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1 &
+nice -n 10 "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1 &
 characterise_pid=$!
 trap 'pkill -P "$characterise_pid" 2> /dev/null; kill "$characterise_pid" 2> /dev/null || true' EXIT
 
