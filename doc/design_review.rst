@@ -244,8 +244,8 @@ part is named and the item stands on signoff/pending.
      - Break-before-make tap changes on each tap's low phase, or a spine
        gate from SETUP to RELEASE.
      - The spine_glitch bench (32 sel changes at 16 phases of the taps at ss
-       and ff, rows spine_min_pulse and spine_extra_edges) and the fault
-       mux_retime_latch (section 7).
+       and ff). The retimed mux that met it is not in the design (section
+       7), and the finding stays on signoff/pending (review-R26-spine-glitch).
    * - R27
      - Model, locked, reference stopped for 50 ns to 10 us. locked and
        STATUS.locked stay 1 through the stop.
@@ -641,8 +641,7 @@ given as run, a miss too.
 =========================================================
 
 The results below come from `signoff sim` runs of single benches on the
-extracted line, made before the whole run, with the out folder named in each
-row. The whole run's figures for the same rows are in the README.
+extracted line, with the out folder named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -652,19 +651,19 @@ row. The whole run's figures for the same rows are in the README.
      - Testbench and corner
      - Result
    * - R26
-     - spine_glitch, ss and ff (build/lead_glitch_ss, and the ff run of the
-       same bench before it was copied into the tree)
-     - Each mux leg's enable is a static register clocked on the falling
-       edge of its own tap, and a leg turns on only while no leg is on. Over
-       32 sel changes at 16 phases the shortest spine pulse is 0.4225 T at
-       ss and 0.4715 T at ff, with no extra edge (the old mux gave 0.1655 and
-       0.1266 T, with 1 and 6 extra edges). The longest time from sel to the
-       new tap on the spine is 2.73 T, so the sequencer now arms each VERIFY
-       try one clk_div8 cycle after it sets the tap (logic bench
-       failures = 0). The fault mux_retime_latch (the register left open
-       while its tap is low) gives 0.3019 T at ss and 0.1009 T with one extra
-       edge at ff, and is caught. A register clocked on the tap's rising edge
-       gave the same figures as the fix and is no fault
+     - spine_glitch, ss and ff (build/lead_glitch_ss, and the stopped
+       .ci/run of fd9a4d1)
+     - A mux whose legs each take their enable from a static register
+       clocked on the falling edge of their own tap, turning on only while
+       no leg is on, gave a shortest spine pulse of 0.4225 T at ss and
+       0.4715 T at ff with no extra edge (the mux as built: 0.1655 and
+       0.1266 T, with 1 and 6 extra edges). The new tap reached the spine up
+       to 2.73 T after sel, so the sequencer now arms each VERIFY try one
+       clk_div8 cycle after it sets the tap (logic bench failures = 0). The
+       latch fault (the register left open while its tap is low) gave
+       0.3019 T at ss and 0.1009 T with one extra edge at ff. In the whole
+       run the registers made the loop decks run far longer than CI allows,
+       so the mux was not taken and R26 stays open
        (doc/notes/spine-tap-change.md).
    * - R20
      - loop_250_ff, ff (build/l250_smoke, build/l250_ideal)

@@ -190,8 +190,8 @@ the stop detector lowers locked on a pclk edge (section 7).
      - k = last tap captured in sequence (d1 to dk all 1), SETUP with
        no_fit raised when k < 3
    * - VERIFY
-     - sel and cap of the try, arm = 1 in its first cycle
-     - 2 a try
+     - sel and cap of the try in its first cycle, arm = 1 in its second
+     - 3 a try
      - RELEASE on the largest accepted tap, SETUP with no_fit raised when
        tap 3 is rejected
    * - RELEASE
@@ -211,13 +211,17 @@ tap is k - 3 (code(k)). sel and cap change only in SETUP and VERIFY, while
 vctrl and every capacitor section sit at vtop.
 
 d, d_verify and d_audit pass a first stage on the falling edge of clk_div8
-and a second on the rising edge. arm rises at the start of a try, the window
+and a second on the rising edge. arm rises in the second cycle of a try, the window
 closes within about three reference cycles, and the falling edge four
 reference cycles in takes the settled latch. The decision at the end of the
-second cycle therefore reads the latches of that try. DETECT keeps arm high
+try's last cycle therefore reads the latches of that try. DETECT keeps arm high
 for two cycles and takes k at the end of its third, because the latches clear
 half a reference period after arm falls and the decision reads the second
 stage. rail_hi and rail_lo pass two rising-edge stages.
+
+A try sets sel and cap one cycle before it raises arm, so the window never
+opens before the mux has moved to the new tap, whatever the mux's own delay
+from sel to the spine.
 
 4. Tap search
 =============

@@ -50,3 +50,18 @@ of the model bench's 9 to 11 minutes a corner) leaves the loop bench's wall
 time at no extra CPU time. The change was checked with a stand-in script for
 the exit status of the background job (a failed characterisation fails the
 bench, an early error stops it), not with a loop run before the whole run.
+
+## Priorities inside a whole run
+
+A whole run starts every bench at once, so the loops' DETECT and VERIFY decks
+shared the machine with about twenty simulations in its first minutes: in the
+.ci/run started on commit 07e2040 the ff DETECT deck took 10 minutes and the
+first VERIFY deck 8 (3 and 3 in the run of daaee7c), and the ff loop deck
+began 31 minutes into the run. The benches that run beside the loops (model,
+ripple, jitter, spine_glitch and the loop bench's own characterisation) now
+lower their priority (nice 10), so the loops' decks lead. In the run started
+on fd9a4d1 the ff DETECT deck took 6 minutes and the loop deck began 24
+minutes in. That run also carried the retimed mux, whose enable registers
+made every loop deck far slower (doc/notes/spine-tap-change.md, section 5),
+and it was stopped. Neither run ended, so no whole-run time stands for the
+tree as it is.

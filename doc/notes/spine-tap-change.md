@@ -104,3 +104,31 @@ one. The bench now leaves out of its rule any search that begins within the
 crossing time (six clk_div8 cycles) of a register write, as it already did
 for a search that a write lands in. `signoff sim signoff/colvane.toml logic`
 then gave failures = 0.
+
+## 5. Not taken: the loop benches' time
+
+The retimed mux of section 1 was in the .ci/run started on commit fd9a4d1
+(clean clone, empty HOME, 8 cores), and that run was stopped after 80
+minutes. Its loop decks ran far slower than before: at 07:37 UTC the ss and
+tt loop decks had run 70 and 69 minutes and the ff one 55 minutes without
+finishing, against whole loop benches of 54 and 68 minutes (ff 93, its deck
+67) in the run of daaee7c, and against about 35 minutes a deck for the kept
+decks of daaee7c rerun with only the spine load moved. The eight enable
+registers toggle on every tap edge, and the whole loop at ff would not have
+ended with its faults inside CI's 120 minutes. The same run also showed the
+jitter bench's lock search losing the spine edge it reads: its decks measure
+an early edge, and the registers can leave the operating point with another
+leg on (the characterisation's path deck had needed its third edge for the
+same reason at ff). In the same run spine_glitch gave 0.4225 T at ss and
+0.4715 T at ff with no extra edge, the logic bench failures = 0, and the
+model rows held at every corner except relock_steps_model at ss (36, on
+signoff/pending).
+
+The mux in circuits/tap_mux.sp is therefore the one without registers, and
+R26 stays open. The sequencer keeps the try armed one cycle after its tap,
+which any mux with a delay from sel to the spine needs. The retimed design
+is kept in the history (commit 0742bbd) with its fault (the register left
+open while its tap is low). Before it is taken again the enable registers
+must cost the loop decks little time (for example fewer internal nodes, or
+registers clocked from a slower copy of the tap), and every deck that reads
+an early spine edge must allow for the registers' first tap edge.
