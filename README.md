@@ -48,8 +48,9 @@ come from the same run (bench model: the characterisation of every block at
 the corner, then `colvane-model sweep`), and so do the logic rows and the
 mismatch row (benches logic and pfd_cp). Every row not met stands on
 signoff/pending with its reason, and so does every part that is not built
-yet (the logic's flow, the jitter and ripple benches, loop_250_ff and the
-spine's break-before-make tap change). The line's configuration passed
+yet (the logic's flow at that run, with the jitter and ripple benches,
+loop_250_ff and the spine's break-before-make tap change, whose state since
+then is given below the table). The line's configuration passed
 (SIGNOFF PASS: drc, lvs, pex, line_slow_end at every corner and the layout
 fault line_tap_via_row caught), and the main configuration ended SIGNOFF
 OPEN, with 18 of its 24 rows met and the other six on signoff/pending.
@@ -93,6 +94,15 @@ The loop bench also reports the figures below, which no row holds.
 | Largest error from the handover to the step (ps) | 1.3 | -11.1 | 4.2 |
 | Settling, transistors and model (cycles) | 2.491, 2.116 | 3.006, 1.647 | 1.727, 2.924 |
 | Lock vctrl and vtop (mV, against the board's ground) | 1338, 1449 | 1278, 1376 | 1276, 1522 |
+
+Since that run the jitter bench (an estimate from charge-kick sensitivities
+and .noise, 0.995 ps rms at tt against 4 ps and the 2.5 ps stretch row), the
+ripple bench (17.1 ps pp at tt against the 15 ps stretch row) and the
+spine_glitch bench were added, each figure from `signoff sim` before a whole
+run (datasheet sections 9 to 11). loop_250_ff is built as a bench with no
+row, the VERIFY try arms a cycle after its tap, and the spine load returns to
+the macro's ground. No whole run of the tree as it stands has ended: the last
+one was stopped (doc/notes/ci-loop-cost.md).
 
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
