@@ -14,7 +14,7 @@ work=${SIGNOFF_DIR:?run through signoff, which sets SIGNOFF_DIR}
 measure=$root/build/bin/colvane-measure
 [ -x "$measure" ] || { echo "error: $measure is missing; run make first" >&2; exit 1; }
 command -v iverilog >/dev/null || { echo "error: iverilog is not installed" >&2; exit 1; }
-source "$root/benches/locked_loop.sh"
+source "$root/benches/loop/deck.sh"
 
 variants=("$@")
 [ ${#variants[@]} -gt 0 ] || variants=(network ideal_supply divider_supply audits_off pump_held)

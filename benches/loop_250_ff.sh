@@ -53,7 +53,7 @@ settling_edges=30
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 vvp=colvane_loop_cosim.vvp
 
-source "$root/benches/locked_loop.sh"
+source "$root/benches/loop/deck.sh"
 
 # ----------------------------------------------------------------------------
 # Model parameters, beside the transistor run

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# locked_loop.sh   Shared deck writers of the locked-start loop benches
+# deck.sh   Shared deck writers and readers of the loop benches
 # ----------------------------------------------------------------------------
 # Caller sets: root header netlist work measure vvp period first_edge edge stop lead threshold tap code logic_delay input_delay (try_start also try_stop try_read try_arm verify_offset max_step)
 

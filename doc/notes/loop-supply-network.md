@@ -142,7 +142,7 @@ the PFD made 1.14 to 1.37 ps of pulse per ps of skew at its pins while the
 loop settled (doc/notes/model-agreement-attempts.md, attempt 4). The spine
 is the cluster's wiring on the same die, so its load returns through the
 die's ground at the macro. The loop bench and the locked-start benches
-(benches/locked_loop.sh) now put it on the macro's vss. The kept loop decks
+(benches/loop/deck.sh) now put it on the macro's vss. The kept loop decks
 of daaee7c, rerun in plain ngspice with only that change, locked at the same
 times at every corner, with vctrl's ringing down to 30 to 32 mV and static
 phase errors of -3.74, -9.37 and +4.71 ps at tt, ss and ff (dj 1.59, 1.69 and
