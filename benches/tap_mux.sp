@@ -93,13 +93,16 @@ foreach k 3 4 5 6 7 8 9 10
   alterparam sel10=0
   alterparam sel$k=1
   reset
-  tran 1p 7n 0 2p
+  tran 1p 8n 0 2p
   let half = v(vdd)[0]/2
 
+  * Edges are read from the tap's own source edge after 4 ns, once every
+  * enable register has settled from the operating point.
+  let start = 4.5e-9 + ($k - 3)*150e-12
   let tr = -1
   let tf = -1
-  meas tran tr trig v(ph$k) val=$&half rise=2 targ v(mux_out) val=$&half rise=2
-  meas tran tf trig v(ph$k) val=$&half fall=2 targ v(mux_out) val=$&half fall=2
+  meas tran tr trig v(ph$k) val=$&half td=$&start rise=1 targ v(mux_out) val=$&half td=$&start rise=1
+  meas tran tf trig v(ph$k) val=$&half td=$&start fall=1 targ v(mux_out) val=$&half td=$&start fall=1
   if tr = -1 or tf = -1
     echo "measure failed with sel$k"
     let failures = failures + 1

@@ -44,6 +44,8 @@ Vctrl   vctrl 0 @VTOP@
 Xbias   vctrl vbp vtop vdd 0 replica_bias
 Xconv   tp tn mux@FLIP_TAP@ lat@FLIP_TAP@ vbp vdd 0 tap_convert
 Xleg    mux@FLIP_TAP@ 0 leg_out vdd 0 tap_mux_leg
+* the leg's enable register, clocked by the same tap
+Xclk    mux@FLIP_TAP@ clk_load vdd 0 tap_mux_inv
 
 * ---------------------------------------------------------------
 * Spine that the edge detector sees, 200 fF as a pi

@@ -81,8 +81,11 @@ let k = 0
 let per = 2e-9
 
 * ---------------------------------------------------------------
-* Second rising edge at vtop and at v_mid
+* Third rising edge at vtop and at v_mid
 * ---------------------------------------------------------------
+* The mux's enable registers may come out of the operating point with a
+* leg other than tap 3 on, which then holds tap 3 off until its own tap
+* has fallen, so the first two edges are not used.
 * Edges are found in turn from the pin: the line's input, taps 1 to
 * 10, the spine after tap 3 and tap k's latch output after tap k.
 * line_input drives the first cell harder than a cell drives the next,
@@ -91,11 +94,11 @@ let per = 2e-9
 while k lt 2
   let vnow = levels[k]
   alter vctrl dc = $&vnow
-  let stop = 3e-9 + 11 * cell_est[k] * 1e-12
+  let stop = 5e-9 + 11 * cell_est[k] * 1e-12
   tran 5p $&stop 0 20p
   let e = vector(11) * 0
   let t_pin = -1
-  meas tran t_pin when v(ref_in)=$&half rise=2
+  meas tran t_pin when v(ref_in)=$&half rise=3
   let t_prev = t_pin
   let ok = t_pin gt 0
   let xin = v(xline.tp0) - v(xline.tn0)
