@@ -5,7 +5,8 @@
 # Runs under signoff as bench logic, with no corner. Prints every scenario
 # with PASS or MISS, then failures, no_fit_flagged and unknown_outputs as
 # "name = number". A missed scenario is a figure, not an error. failures
-# counts the model-closed scenarios and the check of the loop bench's wrapper.
+# counts the model-closed scenarios and the checks of the loop bench's
+# wrapper, one for each entry.
 set -euo pipefail
 shopt -s inherit_errexit
 
@@ -57,7 +58,8 @@ fi
 unknown=$(figure unknown_outputs "$work/reset.log")
 
 # ----------------------------------------------------------------------------
-# Loop bench's wrapper, which stops pclk once its presets are loaded
+# Loop bench's wrapper at entries 0, 1 and 2, which stops pclk once its
+# presets are loaded
 # ----------------------------------------------------------------------------
 cosim=$root/build/logic/cosim_tb.vvp
 mkdir -p "$(dirname "$cosim")"
@@ -72,14 +74,24 @@ grep -q '^cosim check: \(pass\|miss\)$' "$work/cosim.log" || {
     echo "error: the wrapper check gave no verdict, see $work/cosim.log" >&2
     exit 1
 }
-cosim_summary=$(grep -m1 '^cosim check: RELEASE' "$work/cosim.log" | sed 's/^cosim check: //')
-if grep -q '^cosim check: pass$' "$work/cosim.log" && ! grep -q '^cosim: error' "$work/cosim.log"; then
-    cosim_missed=0
-    cosim_line=$(printf '%-28s PASS  %s' cosim_wrapper "$cosim_summary")
-else
-    cosim_missed=1
-    cosim_line=$(printf '%-28s MISS  %s' cosim_wrapper "$cosim_summary")
-fi
+cosim_errors=$(grep -c '^cosim: error' "$work/cosim.log" || true)
+cosim_missed=0
+cosim_lines=()
+for entry in 0 1 2; do
+    verdict=$(grep -E "^cosim check: entry $entry (pass|miss)  " "$work/cosim.log" || true)
+    [ "$(printf '%s\n' "$verdict" | grep -c .)" = 1 ] || {
+        echo "error: no single verdict of entry $entry in $work/cosim.log" >&2
+        exit 1
+    }
+    summary=${verdict#cosim check: entry $entry ????  }
+    if [[ $verdict == "cosim check: entry $entry pass  "* ]] && [ "$cosim_errors" = 0 ]; then
+        cosim_lines+=("$(printf '%-28s PASS  %s' "cosim_wrapper_entry_$entry" "$summary")")
+    else
+        cosim_missed=$(( cosim_missed + 1 ))
+        cosim_lines+=("$(printf '%-28s MISS  %s, %s wrapper error lines' "cosim_wrapper_entry_$entry" "$summary" \
+            "$cosim_errors")")
+    fi
+done
 
 # ----------------------------------------------------------------------------
 # Scenarios
@@ -93,6 +105,6 @@ failures=$(figure failures "$work/scenarios.txt")
 flagged=$(figure no_fit_flagged "$work/scenarios.txt")
 
 grep -Ev '^(failures|no_fit_flagged) = ' "$work/scenarios.txt"
-echo "$cosim_line"
+printf '%s\n' "${cosim_lines[@]}"
 echo "failures = $(( ${failures#failures = } + cosim_missed ))"
 printf '%s\n' "$flagged" "$unknown"

@@ -87,6 +87,13 @@ Bits not listed read as 0. The registers are listed in the table below.
      - release_entry: SETUP goes straight to RELEASE with TAP and CODE
    * -
      -
+     - rw
+     - [6]
+     - 0
+     - locked_entry: SETUP goes straight to LOCKED with TAP and CODE, over
+       release_entry
+   * -
+     -
      - w
      - [8]
      - 0

@@ -183,7 +183,8 @@ the stop detector lowers locked on a pclk edge (section 7).
    * - SETUP
      - setupb = 0, startb = 0, arm = 0, soft = 1
      - 4
-     - DETECT, or RELEASE when release_entry is set
+     - DETECT, RELEASE when release_entry is set, LOCKED when
+       locked_entry is set
    * - DETECT
      - arm = 1 in the first two cycles
      - 3
@@ -222,6 +223,29 @@ stage. rail_hi and rail_lo pass two rising-edge stages.
 A try sets sel and cap one cycle before it raises arm, so the window never
 opens before the mux has moved to the new tap, whatever the mux's own delay
 from sel to the spine.
+
+The two entry bits of CTRL skip the search (section 8). With release_entry,
+SETUP takes sel from TAP and cap from CODE and goes on to RELEASE. With
+locked_entry it takes the same presets and goes straight to LOCKED, with the
+outputs of LOCKED from its first edge: setupb and startb high, soft low,
+locked high and the first audit armed. The entry counts as a declared lock.
+It clears no_fit and the railed-tap record, and the rails are blanked for
+the first 8 cycles, as after an entry into RELEASE. The audits and
+loss-of-lock detection then run as in any LOCKED state. When both bits are
+set, locked_entry wins and SETUP goes to LOCKED.
+
+Under locked_entry SETUP also waits until sel and cap hold the presets, so
+that the mux never switches on the edge on which startb rises. The presets
+are loaded in the first cycle of SETUP, so the wait adds a cycle only when
+they arrive with the register fields' first crossing after reset, and that
+first SETUP then lasts six cycles. A loss of lock, a restart or a reference
+stop returns to SETUP as usual, and while the bit stays set that SETUP
+enters LOCKED again on the presets, as release_entry re-enters RELEASE.
+
+The locked entry serves the transistor run of the whole macro, which starts
+with vctrl preset at its lock point. After a loss SETUP has pulled vctrl to
+vtop, so the next LOCKED declares lock before the loop has pulled in, and
+the pull-in runs at full current.
 
 4. Tap search
 =============
@@ -332,8 +356,9 @@ the comparator's delay lets it run on past the trip for a short while. If the
 line's edges die there, the audit can see the loss before the rail filter
 does, and the rail is still the cause. If the record already holds that tap,
 no_fit is raised. Lock, reset, a restart request, a reference stop, hold and
-an entry into RELEASE through release_entry clear the record. no_fit clears
-only on reset and on the next declared lock, and the sequencer goes on
+an entry into RELEASE through release_entry or into LOCKED through
+locked_entry clear the record. no_fit clears only on reset and on the
+next declared lock, and the sequencer goes on
 retrying while it is raised. A loop stepped between two valid frequencies,
 or whose reference stops and returns, therefore relocks every time with
 no_fit low, while a tap that rails low on two restarts in a row with no lock
@@ -435,6 +460,10 @@ The control bits take effect on clk_div8 as listed below.
        goes straight to RELEASE after its four cycles, with the outputs of
        RELEASE. DETECT and VERIFY are skipped. SETUP still pulls vctrl to vtop
        for those four cycles.
+   * - locked_entry
+     - As release_entry, but SETUP goes straight to LOCKED, with the outputs
+       of LOCKED and with no_fit cleared (section 3). It wins when
+       release_entry is also set.
    * - restart
      - A new sequence starts from SETUP, from any state.
 
@@ -445,7 +474,7 @@ CTRL, TAP, CODE and VERIFY_OFFSET cross from pclk as one word through two
 stages and are taken only after their synchronised copy has held one value
 for two cycles, so a value caught between bits never reaches the sequencer
 and an enable never arrives ahead of the value that it enables. The sequencer reads TAP and CODE
-only while an override or release_entry that uses them is set. A restart
+only while an override or entry bit that uses them is set. A restart
 write flips a toggle, and each change of the synchronised toggle is one
 restart request. The toggle is ignored in the first three cycles after
 reset, while its synchroniser fills.
@@ -472,16 +501,16 @@ The checks below were run on the sources in rtl/.
      - No warning and no waiver
    * - Synthesis
      - make rtl-synth (Yosys 0.69, read_slang, synth)
-     - 951 cells, no latch, check clean
+     - 996 cells, no latch, check clean
    * - Reset test
      - make logic-reset (Icarus Verilog 13.0)
      - unknown_outputs = 0
    * - Sequence smoke test
      - make logic-smoke (Icarus Verilog 13.0)
-     - 255 checks, no miss
+     - 275 checks, no miss
    * - Loop bench wrapper
      - tests/logic/cosim_tb.sv, run by benches/logic.sh
-     - Lock with pclk stopped, no stop seen
+     - Lock at each entry with pclk stopped, no stop seen
 
 The reset test drives every input unknown with both clocks running, asserts
 and releases rst_n and presetn, runs 24 clk_div8 cycles with the latch and
@@ -503,7 +532,8 @@ both directions, the clamp at tap 3, loss by audit and by each rail, the
 blanking, both no_fit rules, the record cleared by lock, the handover with
 and without a bad audit at full current, clk_div8 stopped high and low for
 400 ns in lock and under hold, a pause shorter than the detector's count,
-every override, the register port's error response, a one-hot sel at every
+every override, both entry bits alone and together, the register port's
+error response, a one-hot sel at every
 edge, and sel and cap changing only in SETUP and VERIFY. With pclk at
 135 MHz in that test, locked fell within 11 pclk cycles of the last clk_div8
 edge at each stop. Because its stand-in holds the latches
@@ -514,7 +544,7 @@ The logic bench (benches/logic.sh, bench logic) closes the Verilated logic
 around the event-driven model with two hand-written parameter sets, a
 typical one (tests/cases/model/typical.txt) and a slow one whose line fits
 at 500 MHz (tests/cases/logic/slow.txt), and checks every output against the state at
-every reference edge. Its 30 scenarios cover cold starts at 250, 375 and
+every reference edge. Its 31 scenarios cover cold starts at 250, 375 and
 500 MHz, the four-frequency sequence at the slow set, reference stops and a
 second stop in RELEASE, VERIFY at the slow set at 500 MHz, references above
 and below the range, every override, STATUS, reset in lock and the PFD
@@ -527,11 +557,47 @@ phase step of t_ga + 150 ps as soft falls, which makes the first audit at
 full current bad. stop_while_locked stops the reference for 1 us at each of
 the eight clk_div8 phases of the last edge, and for 200 ns, 10 us and 50 ns,
 and checks the bound, STATUS during the stop, one loss, no_fit and the
-relock. doc/design_review.rst gives the result of each case.
+relock. register_locked_entry locks at 375 MHz through release_entry on tap 9
+and code 5, restarts with locked_entry and vctrl held at that lock point
+through SETUP, and checks that LOCKED follows SETUP at once on the presets,
+with soft low, locked high and the audits running. It then steps the
+reference to 470 MHz, beyond tap 9, where every entry is lost, and back to
+400 MHz, where LOCKED on the presets holds at one period. SETUP may go to
+RELEASE only under release_entry alone and to LOCKED only under
+locked_entry. After a locked entry that follows a loss, the lock band is
+checked from 128 reference cycles on, since that entry declares lock with
+vctrl at vtop. doc/design_review.rst gives the result of each case.
 
 The wrapper check compiles the transistor loop bench's co-simulation wrapper
 (benches/cosim/colvane_loop_cosim.sv) with a stand-in for the macro and runs
-it as the loop bench does, with pclk stopped once the presets are loaded. The
-logic entered RELEASE at 26 ns, lowered soft at 90 ns and declared lock at
-218 ns, and the stop detector never fired. benches/logic.sh adds a miss of
-this check to failures.
+it as the loop bench does, with pclk stopped once the presets are loaded,
+once at each value of its ENTRY parameter. The stand-in's clk_div8 runs from
+2.5 ns, and it captures taps 1 to 7 and accepts a try on tap 7 or below. The results are listed in the table
+below, from benches/logic.sh run by signoff on the working tree. The stop
+detector never fired, and benches/logic.sh adds a miss of each entry to
+failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - ENTRY
+     - Start
+     - Result
+   * - 0
+     - The logic's own search
+     - One search, RELEASE at 314.5 ns on tap 7, soft low at 378.5 ns, lock
+       at 506.5 ns
+   * - 1
+     - release_entry on tap 7, code 4
+     - RELEASE at 10.5 ns, soft low at 74.5 ns, lock at 202.5 ns
+   * - 2
+     - locked_entry on tap 6, code 2, pins held
+     - Pins held until LOCKED at 10.5 ns, then the logic's own, no RELEASE
+
+With ENTRY = 2 the wrapper drives setupb high, startb, soft and arm low, sel
+on the preset tap and cap on the preset code from time zero, so SETUP never
+pulls vctrl to vtop, and passes the pins to the logic on the clk_div8 edge
+that enters LOCKED. The logic's pins then differ from the held ones only in
+startb and arm, and the wrapper prints an error line if sel, cap, setupb or
+soft differ.

@@ -1,5 +1,5 @@
 // ============================================================================
-// command.cpp   Subcommands sweep, replay, step and agree
+// command.cpp   Subcommands sweep, replay, step, lock-point and agree
 // ============================================================================
 
 #include "command.hpp"
@@ -22,12 +22,23 @@ const char* const usage =
     "       colvane-model replay PARAMS SEQUENCE [--trace]\n"
     "       colvane-model step PARAMS --freq MHZ --tap K --code C\n"
     "                          [--step-ps PS] [--at-cycle N] [--cycles N]\n"
+    "       colvane-model lock-point PARAMS --freq MHZ --tap K --code C\n"
     "       colvane-model agree PARAMS WRDATA --ref VEC --out VEC --threshold V --period T\n"
     "                          --step-at T --tap K --code C [--step-ps PS]\n"
-    "step and agree start in RELEASE with the preset tap and code. agree takes\n"
-    "times in seconds, as colvane-measure does; everything printed is in ps.\n"
-    "agree pairs the n-th spine edge of WRDATA with its n-th reference edge, so\n"
-    "the file must start just before a reference edge whose spine edge follows.\n";
+    "       colvane-model agree PARAMS WRDATA --ref VEC --out VEC --threshold V --period T\n"
+    "                          --start locked --from T --vctrl-mv MV --tap K --code C\n"
+    "                          [--step-ps PS]\n"
+    "step, lock-point and agree without --start start in RELEASE with the\n"
+    "preset tap and code.\n"
+    "lock-point prints vctrl and the settled error of that lock, where step\n"
+    "steps. agree --start locked compares a start in LOCKED through locked_entry,\n"
+    "vctrl preset at MV and the reference edges from the first one after startb\n"
+    "rises later by --step-ps (default 100): the first 30 paired edges at or\n"
+    "after --from (that first edge in WRDATA) against the model's first 30.\n"
+    "agree takes times in seconds, as colvane-measure does; everything printed\n"
+    "is in ps. It pairs the n-th spine edge of WRDATA with its n-th reference\n"
+    "edge, so the file must start just before a reference edge whose spine edge\n"
+    "follows.\n";
 
 class UsageError : public ModelError {
 public:
@@ -186,6 +197,139 @@ void step_command(const std::vector<std::string>& arguments, std::ostream& out, 
     out << "centroid_cycles = " << fixed(result.centroid_cycles, 3) << "\n";
 }
 
+// vctrl and settled error of the lock that step steps from
+void lock_point_command(const std::vector<std::string>& arguments, std::ostream& out, const LogicFactory& factory)
+{
+    require_arguments(arguments, 2);
+    Options options(arguments, 2, {"freq", "tap", "code"});
+    Parameters parameters = read_parameters(arguments[1]);
+    double mhz = options.number("freq");
+    if (!(mhz > 0.0))
+        throw UsageError("--freq must be positive");
+    int tap = static_cast<int>(options.whole("tap", 3, 10));
+    int code = static_cast<int>(options.whole("code", 0, 7));
+
+    Loop loop(parameters, factory(), mhz);
+    StepRun run = settled_release_entry(loop, tap, code);
+    if (!run.locked)
+        throw ModelError("no lock on tap " + std::to_string(tap) + ", code " + std::to_string(code));
+    if (!run.settled)
+        throw ModelError("the lock did not settle");
+    if (run.tap != tap || run.code != code)
+        throw ModelError("locked on tap " + std::to_string(run.tap) + ", code " + std::to_string(run.code) +
+                         ", not on tap " + std::to_string(tap) + ", code " + std::to_string(code));
+    double vctrl_mv = loop.vctrl_mv();
+
+    // The last edges before the step point are still in flight.
+    loop.run_cycles(3);
+    double sum = 0.0;
+    long samples = 0;
+    for (const LatencySample& sample : loop.latencies())
+        if (sample.cycle > run.step_cycle - settled_cycles && sample.cycle <= run.step_cycle) {
+            sum += sample.error_ps();
+            ++samples;
+        }
+    if (samples != settled_cycles)
+        throw ModelError("only " + std::to_string(samples) + " of the last " + std::to_string(settled_cycles) +
+                         " edges before the step point came back");
+
+    out << "vctrl_mv = " << fixed(vctrl_mv, 2) << "\n";
+    out << "settled_error_ps = " << fixed(sum / static_cast<double>(samples), 3) << "\n";
+}
+
+void print_agreement(std::ostream& out, double step_ps, const Settling& measured, const Settling& modelled)
+{
+    out << "step_ps = " << fixed(step_ps, 1) << "\n";
+    out << "settled_error_transistor_ps = " << fixed(measured.settled_error_ps, 2) << "\n";
+    out << "settled_error_model_ps = " << fixed(modelled.settled_error_ps, 2) << "\n";
+    for (long n = 0; n < settling_cycles; ++n) {
+        std::size_t i = static_cast<std::size_t>(n);
+        out << "cycle " << n + 1 << " transistor_ps " << fixed(measured.relative_ps[i], 2) << " model_ps "
+            << fixed(modelled.relative_ps[i], 2) << " transistor_residual_ps " << fixed(measured.residual_ps[i], 2)
+            << " model_residual_ps " << fixed(modelled.residual_ps[i], 2) << "\n";
+    }
+    out << "passed_transistor_ps = " << fixed(measured.passed_ps, 2) << "\n";
+    out << "passed_model_ps = " << fixed(modelled.passed_ps, 2) << "\n";
+    out << "settling_transistor = " << fixed(measured.cycles, 3) << "\n";
+    out << "settling_model = " << fixed(modelled.cycles, 3) << "\n";
+    out << "settling_error_pct = " << fixed(100.0 * std::fabs(modelled.cycles - measured.cycles) / measured.cycles, 2)
+        << "\n";
+
+    // centroids of the impulse responses
+    out << "centroid_transistor_cycles = " << fixed(measured.centroid_cycles, 3) << "\n";
+    out << "centroid_model_cycles = " << fixed(modelled.centroid_cycles, 3) << "\n";
+}
+
+// Both loops started in LOCKED on a stepped reference. e_inf of each is the
+// mean of its own last settled_cycles errors of the settling_cycles.
+void agree_locked(const std::vector<std::string>& arguments, std::ostream& out, const LogicFactory& factory)
+{
+    Options options(arguments, 3,
+                    {"ref", "out", "threshold", "period", "start", "from", "vctrl-mv", "tap", "code", "step-ps"});
+    Parameters parameters = read_parameters(arguments[1]);
+    double threshold = options.number("threshold");
+    double period_ps = 1e12 * options.number("period");
+    double from_ps = 1e12 * options.number("from");
+    double vctrl_mv = options.number("vctrl-mv");
+    int tap = static_cast<int>(options.whole("tap", 3, 10));
+    int code = static_cast<int>(options.whole("code", 0, 7));
+    double step_ps = options.number("step-ps", 100.0);
+    if (!(period_ps > 0.0))
+        throw UsageError("--period must be positive");
+    if (!(vctrl_mv > 0.0))
+        throw UsageError("--vctrl-mv must be positive");
+    if (!(std::fabs(step_ps) > 0.0))
+        throw UsageError("--step-ps must not be zero");
+
+    // transistor loop
+    const std::string& source = arguments[2];
+    Waveform waveform = read_wrdata(source);
+    std::vector<double> reference =
+        crossings(waveform.time(), waveform.vector(options.text("ref")), threshold, Edge::rise);
+    std::vector<double> output =
+        crossings(waveform.time(), waveform.vector(options.text("out")), threshold, Edge::rise);
+    std::vector<double> latency = latencies(reference, output);
+
+    // An edge within a femtosecond of --from counts as at it.
+    std::size_t first = 0;
+    while (first < reference.size() && 1e12 * reference[first] < from_ps - 1e-3)
+        ++first;
+    if (first >= latency.size())
+        throw ModelError(source + ": no paired reference edge at or after --from");
+    std::size_t following = latency.size() - first;
+    if (following < static_cast<std::size_t>(settling_cycles))
+        throw ModelError(source + ": only " + std::to_string(following) + " paired edges at or after --from, " +
+                         std::to_string(settling_cycles) + " are needed");
+    for (std::size_t j = first + 1; j < first + settling_cycles; ++j) {
+        double spacing = 1e12 * (reference[j] - reference[j - 1]);
+        if (std::fabs(spacing - period_ps) > 0.02 * period_ps)
+            throw ModelError(source + ": reference edges " + fixed(spacing, 1) + " ps apart after --from, not " +
+                             "at --period " + fixed(period_ps, 1) + " ps");
+    }
+
+    std::vector<double> errors;
+    for (std::size_t j = first; j < first + settling_cycles; ++j)
+        errors.push_back(1e12 * latency[j] - period_ps);
+    std::vector<double> last(errors.end() - settled_cycles, errors.end());
+    Settling measured = settling(last, errors, step_ps);
+    if (!measured.valid)
+        throw ModelError("transistor loop: no response to the step: " + measured.problem);
+    if (!(measured.cycles > 0.0))
+        throw ModelError("transistor loop: no response to the step");
+
+    // model on the same start
+    Loop loop(parameters, factory(), 1e6 / period_ps);
+    StepRun run = locked_entry_start(loop, tap, code, vctrl_mv, step_ps, settling_cycles);
+    std::vector<double> model_last(run.error_ps.end() - settled_cycles, run.error_ps.end());
+    Settling modelled = settling(model_last, run.error_ps, step_ps);
+    if (!modelled.valid)
+        throw ModelError("model: " + modelled.problem);
+
+    print_agreement(out, step_ps, measured, modelled);
+    out << "first_error_transistor_ps = " << fixed(errors.front(), 2) << "\n";
+    out << "first_error_model_ps = " << fixed(run.error_ps.front(), 2) << "\n";
+}
+
 // Settling of both loops on the same phase step, from each loop's own
 // settled error. The transistor loop's errors are latency - period of the
 // ref_in edges of WRDATA; the model runs the same frequency, tap, code and
@@ -193,6 +337,13 @@ void step_command(const std::vector<std::string>& arguments, std::ostream& out, 
 void agree_command(const std::vector<std::string>& arguments, std::ostream& out, const LogicFactory& factory)
 {
     require_arguments(arguments, 3);
+    for (std::size_t i = 3; i + 1 < arguments.size(); ++i)
+        if (arguments[i] == "--start") {
+            if (arguments[i + 1] != "locked")
+                throw UsageError("--start takes only 'locked'");
+            agree_locked(arguments, out, factory);
+            return;
+        }
     Options options(arguments, 3,
                     {"ref", "out", "threshold", "period", "step-at", "tap", "code", "step-ps"});
     Parameters parameters = read_parameters(arguments[1]);
@@ -269,25 +420,7 @@ void agree_command(const std::vector<std::string>& arguments, std::ostream& out,
     if (!modelled.valid)
         throw ModelError("model: " + modelled.problem);
 
-    out << "step_ps = " << fixed(step_ps, 1) << "\n";
-    out << "settled_error_transistor_ps = " << fixed(measured.settled_error_ps, 2) << "\n";
-    out << "settled_error_model_ps = " << fixed(modelled.settled_error_ps, 2) << "\n";
-    for (long n = 0; n < settling_cycles; ++n) {
-        std::size_t i = static_cast<std::size_t>(n);
-        out << "cycle " << n + 1 << " transistor_ps " << fixed(measured.relative_ps[i], 2) << " model_ps "
-            << fixed(modelled.relative_ps[i], 2) << " transistor_residual_ps " << fixed(measured.residual_ps[i], 2)
-            << " model_residual_ps " << fixed(modelled.residual_ps[i], 2) << "\n";
-    }
-    out << "passed_transistor_ps = " << fixed(measured.passed_ps, 2) << "\n";
-    out << "passed_model_ps = " << fixed(modelled.passed_ps, 2) << "\n";
-    out << "settling_transistor = " << fixed(measured.cycles, 3) << "\n";
-    out << "settling_model = " << fixed(modelled.cycles, 3) << "\n";
-    out << "settling_error_pct = " << fixed(100.0 * std::fabs(modelled.cycles - measured.cycles) / measured.cycles, 2)
-        << "\n";
-
-    // centroids of the impulse responses
-    out << "centroid_transistor_cycles = " << fixed(measured.centroid_cycles, 3) << "\n";
-    out << "centroid_model_cycles = " << fixed(modelled.centroid_cycles, 3) << "\n";
+    print_agreement(out, step_ps, measured, modelled);
 }
 
 }  // namespace
@@ -333,18 +466,10 @@ bool run_until_settled(Loop& loop, long limit_cycles)
     return false;
 }
 
-StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long step_cycle, long cycles)
-{
-    StepRun run;
-    release_entry(loop, tap, code);
+namespace {
 
-    if (step_cycle > 0) {
-        if (step_cycle <= loop.cycle())
-            throw ModelError("the step cycle has passed before the release of reset");
-        loop.run_cycles(step_cycle - loop.cycle());
-    } else if (loop.run_until_locked(lock_limit_cycles)) {
-        run.settled = run_until_settled(loop, lock_limit_cycles);
-    }
+void note_start(StepRun& run, const Loop& loop)
+{
     run.locked = loop.locked();
     for (const LockChange& change : loop.lock_changes())
         if (change.locked) {
@@ -354,8 +479,34 @@ StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long s
     run.step_cycle = loop.cycle();
     run.tap = loop.selected_tap();
     run.code = loop.code();
-    if (step_cycle == 0 && !run.settled)
-        return run;
+}
+
+}  // namespace
+
+StepRun settled_release_entry(Loop& loop, int tap, int code)
+{
+    StepRun run;
+    release_entry(loop, tap, code);
+    if (loop.run_until_locked(lock_limit_cycles))
+        run.settled = run_until_settled(loop, lock_limit_cycles);
+    note_start(run, loop);
+    return run;
+}
+
+StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long step_cycle, long cycles)
+{
+    StepRun run;
+    if (step_cycle > 0) {
+        release_entry(loop, tap, code);
+        if (step_cycle <= loop.cycle())
+            throw ModelError("the step cycle has passed before the release of reset");
+        loop.run_cycles(step_cycle - loop.cycle());
+        note_start(run, loop);
+    } else {
+        run = settled_release_entry(loop, tap, code);
+        if (!run.settled)
+            return run;
+    }
 
     // Edges launched up to the step keep their latency; the last two may
     // still be in flight.
@@ -382,6 +533,71 @@ StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long s
 }
 
 // ============================================================================
+// Locked entry
+// ============================================================================
+
+void locked_entry(Loop& loop, int tap, int code)
+{
+    loop.apb_write(0x04, static_cast<std::uint32_t>(tap));
+    loop.apb_write(0x08, static_cast<std::uint32_t>(code));
+    loop.apb_write(0x00, 1u << 6);
+    if (loop.apb_error())
+        throw ModelError("register write returned pslverr");
+    loop.run_cycles(reset_cycles);
+    loop.release_reset();
+}
+
+StepRun locked_entry_start(Loop& loop, int tap, int code, double vctrl_mv, double step_ps, long cycles)
+{
+    constexpr int locked_state = 4;
+    StepRun run;
+    loop.force_vctrl(vctrl_mv);
+    locked_entry(loop, tap, code);
+
+    // Each poll follows a clk_div8 edge. vctrl is set again after each, as
+    // the change of code shares charge with vtop.
+    bool entered = false;
+    for (long i = 0; i < lock_limit_cycles && !entered; ++i) {
+        loop.run_cycles(1);
+        loop.run_for(Loop::divider_delay_ps + 1.0);
+        entered = loop.state() == locked_state;
+        if (!entered)
+            loop.force_vctrl(vctrl_mv);
+    }
+    if (!entered)
+        throw ModelError("model: no entry into LOCKED within " + std::to_string(lock_limit_cycles) +
+                         " reference cycles");
+    loop.preset_vctrl(vctrl_mv);
+    loop.release_vctrl();
+    loop.phase_step(step_ps);
+    note_start(run, loop);
+    if (run.tap != tap || run.code != code)
+        throw ModelError("model: LOCKED entered on tap " + std::to_string(run.tap) + ", code " +
+                         std::to_string(run.code) + ", not on tap " + std::to_string(tap) + ", code " +
+                         std::to_string(code));
+
+    // The first edge after startb rose is the next one.
+    long first = run.step_cycle + 1;
+    for (long i = 0; i < cycles + 3; ++i) {
+        loop.run_cycles(1);
+        if (loop.state() != locked_state || !loop.locked())
+            throw ModelError("model: the loop left LOCKED " + std::to_string(loop.cycle() - run.step_cycle) +
+                             " reference cycles after the entry");
+    }
+    std::vector<double> after(static_cast<std::size_t>(cycles), std::nan(""));
+    for (const LatencySample& sample : loop.latencies()) {
+        long n = sample.cycle - first;
+        if (n >= 0 && n < cycles)
+            after[static_cast<std::size_t>(n)] = sample.error_ps();
+    }
+    for (double e : after)
+        if (std::isnan(e))
+            throw ModelError("model: an edge after the entry gave no fb edge");
+    run.error_ps = after;
+    return run;
+}
+
+// ============================================================================
 // Entry
 // ============================================================================
 
@@ -403,6 +619,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             replay_command(arguments, out, factory);
         else if (command == "step")
             step_command(arguments, out, factory);
+        else if (command == "lock-point")
+            lock_point_command(arguments, out, factory);
         else if (command == "agree")
             agree_command(arguments, out, factory);
         else

@@ -41,9 +41,23 @@ void release_entry(Loop& loop, int tap, int code);
 // more than settled_spread_ps. False if the lock falls or the limit passes.
 bool run_until_settled(Loop& loop, long limit_cycles);
 
+// Release entry, lock and settle, as release_entry_step runs up to its step
+// when step_cycle is 0. The loop is left at that point.
+StepRun settled_release_entry(Loop& loop, int tap, int code);
+
 // step_cycle 0 steps once the lock has settled; a positive step_cycle steps
 // at that cycle whatever the loop is doing.
 StepRun release_entry_step(Loop& loop, int tap, int code, double step_ps, long step_cycle, long cycles);
+
+// Writes TAP, CODE and CTRL.locked_entry during reset and releases it.
+void locked_entry(Loop& loop, int tap, int code);
+
+// Locked entry with vctrl held at vctrl_mv until the clk_div8 edge that
+// enters LOCKED, as the transistor run holds it, and the reference edges
+// from the first one after startb rises later by step_ps. error_ps holds
+// latency - period of that edge and the cycles - 1 after it, step_cycle the
+// cycle of the edge before it. Throws unless LOCKED holds throughout.
+StepRun locked_entry_start(Loop& loop, int tap, int code, double vctrl_mv, double step_ps, long cycles);
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err,
                 const LogicFactory& factory);

@@ -123,6 +123,7 @@ module colvane_logic (
     logic       soft_value;
     logic       hold;
     logic       release_entry;
+    logic       locked_entry;
     logic       restart;
     logic [3:0] preset_tap;
     logic       fields_ready;
@@ -150,6 +151,7 @@ module colvane_logic (
         .soft_value    (soft_value),
         .hold          (hold),
         .release_entry (release_entry),
+        .locked_entry  (locked_entry),
         .restart       (restart),
         .preset_tap    (preset_tap),
         .preset_code   (preset_code),
@@ -183,6 +185,7 @@ module colvane_logic (
         .soft_value    (soft_value),
         .hold          (hold),
         .release_entry (release_entry),
+        .locked_entry  (locked_entry),
         .restart       (restart),
         .preset_tap    (preset_tap),
         .preset_code   (preset_code),

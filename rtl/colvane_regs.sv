@@ -24,6 +24,7 @@ module colvane_regs (
     output logic        soft_value,
     output logic        hold,
     output logic        release_entry,
+    output logic        locked_entry,
     output logic        restart,
     output logic [3:0]  preset_tap,
     output logic [2:0]  preset_code,
@@ -57,7 +58,7 @@ module colvane_regs (
     // Register port (pclk)
     // ------------------------------------------------------------------------
 
-    logic [5:0] ctrl_q;
+    logic [6:0] ctrl_q;
     logic [3:0] tap_q;
     logic [2:0] code_q;
     logic [3:0] offset_q;
@@ -86,7 +87,7 @@ module colvane_regs (
         end else if (access && pwrite) begin
             case (paddr)
                 ADDR_CTRL: begin
-                    ctrl_q <= pwdata[5:0];
+                    ctrl_q <= pwdata[6:0];
                     if (pwdata[8]) restart_toggle_q <= !restart_toggle_q;
                 end
                 ADDR_TAP:           tap_q    <= pwdata[3:0];
@@ -99,7 +100,7 @@ module colvane_regs (
 
     // Bits that no register holds
     logic unused_pwdata;
-    assign unused_pwdata = ^{pwdata[31:9], pwdata[7:6]};
+    assign unused_pwdata = ^{pwdata[31:9], pwdata[7]};
 
     // ------------------------------------------------------------------------
     // Register port into clk_div8
@@ -109,9 +110,9 @@ module colvane_regs (
     // copy has held one value for two cycles, so a write caught between bits
     // never reaches the sequencer, and an enable never arrives ahead of the
     // value it enables.
-    localparam logic [16:0] FIELD_RESET = {6'b0, TAP_RESET, CODE_RESET, OFFSET_RESET};
+    localparam logic [17:0] FIELD_RESET = {7'b0, TAP_RESET, CODE_RESET, OFFSET_RESET};
 
-    logic [16:0] field_meta, field_sync, field_last, field_q;
+    logic [17:0] field_meta, field_sync, field_last, field_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -143,6 +144,7 @@ module colvane_regs (
     assign soft_value    = field_q[14];
     assign hold          = field_q[15];
     assign release_entry = field_q[16];
+    assign locked_entry  = field_q[17];
     assign preset_tap    = field_q[10:7];
     assign preset_code   = field_q[6:4];
     assign verify_offset = field_q[3:0];
@@ -250,7 +252,7 @@ module colvane_regs (
         prdata = '0;
         if (psel && !pwrite) begin
             case (paddr)
-                ADDR_CTRL:          prdata[5:0] = ctrl_q;
+                ADDR_CTRL:          prdata[6:0] = ctrl_q;
                 ADDR_TAP:           prdata[3:0] = tap_q;
                 ADDR_CODE:          prdata[2:0] = code_q;
                 ADDR_VERIFY_OFFSET: prdata[3:0] = offset_q;

@@ -24,6 +24,7 @@ module colvane_sequencer (
     input  logic        soft_value,
     input  logic        hold,
     input  logic        release_entry,
+    input  logic        locked_entry,
     input  logic        restart,
     input  logic [3:0]  preset_tap,
     input  logic [2:0]  preset_code,
@@ -112,6 +113,10 @@ module colvane_sequencer (
             else                  run      = 1'b0;
         end
     end
+
+    logic presets_held;
+
+    assign presets_held = tap_q == clamp_tap(preset_tap) && cap_q == preset_code;
 
     logic [3:0] first_try;
 
@@ -210,17 +215,27 @@ module colvane_sequencer (
             end else begin
                 case (state_q)
                     SETUP: begin
-                        if (release_entry) begin
+                        if (release_entry || locked_entry) begin
                             tap_n = clamp_tap(preset_tap);
                             cap_n = preset_code;
                         end
                         // SETUP also waits for the register fields' first
                         // crossing after reset, so presets written during
-                        // reset are the ones used
-                        if (step_q == 2'd3 && fields_ready) begin
+                        // reset are the ones used. A locked entry waits one
+                        // more cycle if the presets came with that crossing,
+                        // so the mux never switches as startb rises.
+                        if (step_q == 2'd3 && fields_ready && (presets_held || !locked_entry)) begin
                             step_n = '0;
                             arm_n  = 1'b1;
-                            if (release_entry) begin
+                            if (locked_entry) begin
+                                // Taken as a declared lock; locked_entry
+                                // wins over release_entry
+                                state_n  = LOCKED;
+                                good_n   = '0;
+                                blank_n  = BLANK_COUNT;
+                                record_n = 1'b0;
+                                no_fit_n = 1'b0;
+                            end else if (release_entry) begin
                                 state_n  = RELEASE;
                                 good_n   = '0;
                                 blank_n  = BLANK_COUNT;

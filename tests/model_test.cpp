@@ -9,6 +9,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -1475,6 +1476,172 @@ void tool_agree_rejects_bad_records()
         std::cerr << output;
 }
 
+// The linear set locks where 900 + k (150 + 0.5 (1450 - vctrl)) ps is the
+// period: 1383.33 mV at tap 6 and 1200 mV at tap 4, at 500 MHz with no
+// static error. The typical set's settled error is the one step reports.
+void tool_lock_point_on_known_sets()
+{
+    std::string params = (cases / "linear.txt").string();
+    std::string output;
+    CHECK(run_tool({"lock-point", params, "--freq", "500", "--tap", "6", "--code", "3"}, output) == 0);
+    std::map<std::string, double> f = figures(output);
+    CHECK(f.count("vctrl_mv") == 1 && f.count("settled_error_ps") == 1);
+    CHECK_NEAR(f["vctrl_mv"], linear_lock_mv, 0.05);
+    CHECK_NEAR(f["settled_error_ps"], 0.0, 0.01);
+    CHECK(run_tool({"lock-point", params, "--freq", "500", "--tap", "4", "--code", "1"}, output) == 0);
+    f = figures(output);
+    CHECK_NEAR(f["vctrl_mv"], 1200.0, 0.05);
+
+    std::string typical = (cases / "typical.txt").string();
+    std::vector<std::string> point = {"lock-point", typical, "--freq", "375", "--tap", "9", "--code", "5"};
+    CHECK(run_tool(point, output) == 0);
+    f = figures(output);
+    CHECK(run_tool({"step", typical, "--freq", "375", "--tap", "9", "--code", "5"}, output) == 0);
+    std::map<std::string, double> stepped = figures(output);
+    CHECK_NEAR(f["settled_error_ps"], stepped["settled_error_ps"], 0.002);
+    CHECK(f["vctrl_mv"] > 880.0 && f["vctrl_mv"] < 1449.0);
+}
+
+void tool_lock_point_rejects_bad_input()
+{
+    std::string params = (cases / "typical.txt").string();
+    std::string output;
+    // 833 MHz lies beyond tap 3 of the typical set at vtop
+    CHECK(run_tool({"lock-point", params, "--freq", "833", "--tap", "3", "--code", "0"}, output) == 1);
+    CHECK(output.find("no lock on tap 3") != std::string::npos);
+    CHECK(run_tool({"lock-point", params, "--freq", "500", "--tap", "6"}, output) == 2);
+    CHECK(run_tool({"lock-point", params, "--freq", "500", "--tap", "11", "--code", "3"}, output) == 2);
+    CHECK(run_tool({"lock-point", params, "--freq", "fast", "--tap", "6", "--code", "3"}, output) == 2);
+    CHECK(run_tool({"lock-point", params, "--freq", "500", "--tap", "6", "--code", "3", "--step-ps", "50"}, output) ==
+          2);
+    CHECK(run_tool({"lock-point", (scratch / "none.txt").string(), "--freq", "500", "--tap", "6", "--code", "3"},
+                   output) == 1);
+}
+
+std::vector<std::string> locked_arguments(const std::string& params, const std::string& waveform,
+                                          const std::string& vctrl_mv, const std::string& from = "200.9e-9")
+{
+    return {"agree",  params,  waveform, "--ref",      "v(ref_in)", "--out", "v(spine_fb)", "--threshold",
+            "0.9",    "--period", "2e-9", "--start", "locked",    "--from", from,          "--vctrl-mv",
+            vctrl_mv, "--tap",   "6",     "--code",  "3"};
+}
+
+// The linear set started in LOCKED at its lock point, with the reference
+// 100 ps later from the first edge after startb rises, answers with
+// 37.5 x 0.625^(n-1) ps, as after a step from a settled lock. A transistor
+// record of half the gain starts at half the first error and settles
+// slower, and a settled offset shows in e_inf and the first error alike.
+void tool_agrees_from_locked_start()
+{
+    double beta = linear_beta(6, 3);
+    auto closed_form = [](double b) {
+        double r = 1.0 - b;
+        double r30 = std::pow(r, 30);
+        return (r * (1.0 - r30) / b - 30.0 * r30) / (1.0 - r30);
+    };
+    std::string params = (cases / "linear.txt").string();
+    std::string vctrl = std::to_string(linear_lock_mv);
+    std::string output;
+
+    CHECK(run_tool(locked_arguments(params, step_waveform("locked_same.txt", first_order(beta)), vctrl), output) == 0);
+    std::map<std::string, double> f = figures(output);
+    CHECK_NEAR(f["step_ps"], 100.0, 0.01);
+    CHECK_NEAR(f["first_error_transistor_ps"], 100.0 * beta, 0.02);
+    CHECK_NEAR(f["first_error_model_ps"], 100.0 * beta, 0.1);
+    CHECK_NEAR(f["settled_error_transistor_ps"], 0.0, 0.01);
+    CHECK_NEAR(f["settled_error_model_ps"], 0.0, 0.05);
+    CHECK_NEAR(f["settling_transistor"], closed_form(beta), 2e-3);
+    CHECK_NEAR(f["settling_model"], closed_form(beta), 5e-3);
+    CHECK(f.count("settling_error_pct") == 1 && f["settling_error_pct"] < 1.0);
+    CHECK(f.count("passed_transistor_ps") == 1 && f.count("centroid_model_cycles") == 1);
+    std::vector<SideBySide> rows = side_by_side(output);
+    CHECK(rows.size() == 30);
+    for (std::size_t n = 0; n < rows.size(); ++n)
+        CHECK_NEAR(rows[n].model_ps, rows[n].transistor_ps, 0.05);
+    if (rows.size() != 30 || f["settling_error_pct"] >= 1.0)
+        std::cerr << output;
+
+    // Half the gain: e_inf is the mean of the last 8 of 30 edges, which
+    // still hold 0.8125^22 of the first error.
+    std::vector<double> errors;
+    for (int n = 1; n <= 30; ++n)
+        errors.push_back(first_order(0.5 * beta)(n));
+    Settling expected = settling(std::vector<double>(errors.end() - 8, errors.end()), errors, 100.0);
+    CHECK(run_tool(locked_arguments(params, step_waveform("locked_slow.txt", first_order(0.5 * beta)), vctrl),
+                   output) == 0);
+    f = figures(output);
+    CHECK_NEAR(f["first_error_transistor_ps"], 50.0 * beta, 0.02);
+    CHECK_NEAR(f["settled_error_transistor_ps"], expected.settled_error_ps, 0.01);
+    CHECK_NEAR(f["settling_transistor"], expected.cycles, 2e-3);
+    CHECK(f["settling_transistor"] > 1.5 * closed_form(beta));
+    CHECK(f["settling_error_pct"] > 30.0);
+
+    CHECK(run_tool(locked_arguments(params, step_waveform("locked_offset.txt", first_order(beta), 100.0, 100, 60,
+                                                          2000.0, 3.0),
+                                    vctrl),
+                   output) == 0);
+    f = figures(output);
+    CHECK_NEAR(f["settled_error_transistor_ps"], 3.0, 0.01);
+    CHECK_NEAR(f["first_error_transistor_ps"], 3.0 + 100.0 * beta, 0.02);
+    CHECK_NEAR(f["settling_transistor"], closed_form(beta), 2e-3);
+}
+
+// Short, flat, late, garbled or missing records fail, and so do missing
+// options and a model that leaves LOCKED.
+void tool_agree_locked_rejects_bad_input()
+{
+    std::string params = (cases / "linear.txt").string();
+    std::string vctrl = std::to_string(linear_lock_mv);
+    std::string output;
+    auto response = first_order(linear_beta(6, 3));
+    std::string good = step_waveform("locked_good.txt", response);
+
+    CHECK(run_tool(locked_arguments(params, step_waveform("locked_short.txt", response, 100.0, 100, 29), vctrl),
+                   output) == 1);
+    CHECK(output.find("only 29 paired edges at or after --from, 30 are needed") != std::string::npos);
+    CHECK(run_tool(locked_arguments(params, step_waveform("locked_thirty.txt", response, 100.0, 100, 30), vctrl),
+                   output) == 0);
+
+    CHECK(run_tool(locked_arguments(params, step_waveform("locked_flat.txt", first_order(0.0)), vctrl), output) == 1);
+    CHECK(output.find("transistor loop: no response") != std::string::npos);
+
+    CHECK(run_tool(locked_arguments(params, good, vctrl, "400e-9"), output) == 1);
+    CHECK(output.find("no paired reference edge at or after --from") != std::string::npos);
+
+    std::string text = read_text(good);
+    std::size_t middle = text.find('\n', text.size() / 2);
+    text.insert(middle + 1, " 1.2e-7 x 0.3\n");
+    std::ofstream(scratch / "locked_garbled.txt") << text;
+    CHECK(run_tool(locked_arguments(params, (scratch / "locked_garbled.txt").string(), vctrl), output) == 1);
+    CHECK(run_tool(locked_arguments(params, (scratch / "locked_missing.txt").string(), vctrl), output) == 1);
+
+    // 900 mV puts the linear line at 3750 ps, past the audit's reach.
+    CHECK(run_tool(locked_arguments(params, good, "900"), output) == 1);
+    CHECK(output.find("model: the loop left LOCKED") != std::string::npos);
+    if (output.find("model: the loop left LOCKED") == std::string::npos)
+        std::cerr << output;
+
+    std::vector<std::string> arguments = locked_arguments(params, good, vctrl);
+    for (const char* option : {"--vctrl-mv", "--from", "--tap", "--code", "--ref", "--period"}) {
+        std::vector<std::string> fewer;
+        for (std::size_t i = 0; i < arguments.size(); ++i) {
+            if (arguments[i] == option)
+                ++i;
+            else
+                fewer.push_back(arguments[i]);
+        }
+        CHECK(run_tool(fewer, output) == 2);
+        CHECK(output.find(std::string("option ") + option + " is required") != std::string::npos);
+    }
+    std::vector<std::string> other = arguments;
+    *std::find(other.begin(), other.end(), "locked") = "cold";
+    CHECK(run_tool(other, output) == 2);
+    std::vector<std::string> mixed = arguments;
+    mixed.insert(mixed.end(), {"--step-at", "200.9e-9"});
+    CHECK(run_tool(mixed, output) == 2);
+    CHECK(run_tool(locked_arguments(params, good, "high"), output) == 2);
+}
+
 void tool_rejects_bad_input()
 {
     std::string output;
@@ -1565,6 +1732,10 @@ int main(int argc, char** argv)
         {"out_of_range_raises_no_fit", out_of_range_raises_no_fit},
         {"tool_agrees_with_matching_loop", tool_agrees_with_matching_loop},
         {"tool_agree_rejects_bad_records", tool_agree_rejects_bad_records},
+        {"tool_lock_point_on_known_sets", tool_lock_point_on_known_sets},
+        {"tool_lock_point_rejects_bad_input", tool_lock_point_rejects_bad_input},
+        {"tool_agrees_from_locked_start", tool_agrees_from_locked_start},
+        {"tool_agree_locked_rejects_bad_input", tool_agree_locked_rejects_bad_input},
         {"tool_rejects_bad_input", tool_rejects_bad_input},
         {"tool_replays_example", tool_replays_example},
     };

@@ -9,9 +9,12 @@
 
 // d_cosim maps the first node of each bridge vector to the most significant
 // bit, so both vectors are listed here in the order of the deck's bridges.
+// ENTRY selects the start: 0 the logic's own search, 1 release_entry on the
+// presets, 2 locked_entry on the presets with the macro's pins held.
 module colvane_loop_cosim #(
     parameter int PRESET_TAP  = 7,
-    parameter int PRESET_CODE = 4
+    parameter int PRESET_CODE = 4,
+    parameter int ENTRY       = 1
 ) (
     input  logic [14:0] to_logic,
     output logic [23:0] from_logic
@@ -33,9 +36,27 @@ module colvane_loop_cosim #(
     logic [2:0]  cap, state;
     logic [3:0]  tap;
 
-    assign from_logic = {setupb, startb, soft, arm,
-                         sel[3], sel[4], sel[5], sel[6], sel[7], sel[8], sel[9], sel[10],
-                         cap[2], cap[1], cap[0], locked, no_fit, state, tap};
+    // Pins held for the locked entry, until the logic is in LOCKED
+    localparam int HELD_TAP = PRESET_TAP < 3 ? 3 : PRESET_TAP > 10 ? 10 : PRESET_TAP;
+
+    localparam logic [10:3] HELD_SEL  = 8'(1 << (HELD_TAP - 3));
+    localparam logic [2:0]  HELD_CODE = 3'(PRESET_CODE);
+
+    logic        handed = ENTRY != 2;
+    logic        pin_setupb, pin_startb, pin_soft, pin_arm;
+    logic [10:3] pin_sel;
+    logic [2:0]  pin_cap;
+
+    assign pin_setupb = handed ? setupb : 1'b1;
+    assign pin_startb = handed ? startb : 1'b0;
+    assign pin_soft   = handed ? soft   : 1'b0;
+    assign pin_arm    = handed ? arm    : 1'b0;
+    assign pin_sel    = handed ? sel    : HELD_SEL;
+    assign pin_cap    = handed ? cap    : HELD_CODE;
+
+    assign from_logic = {pin_setupb, pin_startb, pin_soft, pin_arm,
+                         pin_sel[3], pin_sel[4], pin_sel[5], pin_sel[6], pin_sel[7], pin_sel[8], pin_sel[9],
+                         pin_sel[10], pin_cap[2], pin_cap[1], pin_cap[0], locked, no_fit, state, tap};
 
     // ------------------------------------------------------------------------
     // Register port, on the bench's own clock
@@ -46,6 +67,7 @@ module colvane_loop_cosim #(
     localparam logic [4:0] CODE   = 5'h08;
 
     localparam logic [31:0] RELEASE_ENTRY = 32'h20;
+    localparam logic [31:0] LOCKED_ENTRY  = 32'h40;
 
     localparam time PCLK_HALF = 250;
 
@@ -67,9 +89,9 @@ module colvane_loop_cosim #(
     // macro's first clk_div8 edges, and hands the logic to clk_div8 while it
     // is low, once the reference has run for HANDOVER_PS. The first clk_div8
     // edge after that is the one on which the logic leaves SETUP, so RELEASE
-    // starts on the macro's own clock edge, as in the product. The path from
-    // reset through SETUP is the logic's own; the logic bench and the Icarus
-    // reset test run it on their clocks.
+    // (DETECT, or LOCKED, by ENTRY) starts on the macro's own clock edge, as
+    // in the product. The path from reset through SETUP is the logic's own;
+    // the logic bench and the Icarus reset test run it on their clocks.
 
     localparam time PREROLL_HALF = 100;
     localparam time HANDOVER_PS  = 10000;
@@ -81,10 +103,11 @@ module colvane_loop_cosim #(
 
     assign clk_logic = preroll ? preroll_clk : clk_div8;
 
-    // Last cycle of SETUP: the next clock edge enters RELEASE.
+    // Last cycle of SETUP: the next clock edge leaves it. A locked entry
+    // leaves only once sel and cap hold the presets.
     function automatic logic setup_done();
         return logic_core.sequencer.state_q == 3'd0 && logic_core.sequencer.step_q == 2'd3
-               && logic_core.fields_ready;
+               && logic_core.fields_ready && (ENTRY != 2 || logic_core.sequencer.presets_held);
     endfunction
 
     // The clock stops once the presets are loaded, to keep the event count low.
@@ -177,14 +200,30 @@ module colvane_loop_cosim #(
         #(PCLK_HALF / 5);
         presetn = 1'b1;
 
-        write_register(TAP, PRESET_TAP);
-        write_register(CODE, PRESET_CODE);
-        write_register(CTRL, RELEASE_ENTRY);
-        $display("cosim: %.3f ns: presets written (tap %0d, code %0d, release_entry)",
-                 $realtime / 1000.0, PRESET_TAP, PRESET_CODE);
-        check_register(TAP, 32'hf, PRESET_TAP);
-        check_register(CODE, 32'h7, PRESET_CODE);
-        check_register(CTRL, 32'h1ff, RELEASE_ENTRY);
+        if (ENTRY == 1) begin
+            write_register(TAP, PRESET_TAP);
+            write_register(CODE, PRESET_CODE);
+            write_register(CTRL, RELEASE_ENTRY);
+            $display("cosim: %.3f ns: presets written (tap %0d, code %0d, release_entry)",
+                     $realtime / 1000.0, PRESET_TAP, PRESET_CODE);
+            check_register(TAP, 32'hf, PRESET_TAP);
+            check_register(CODE, 32'h7, PRESET_CODE);
+            check_register(CTRL, 32'h1ff, RELEASE_ENTRY);
+        end else if (ENTRY == 2) begin
+            write_register(TAP, PRESET_TAP);
+            write_register(CODE, PRESET_CODE);
+            write_register(CTRL, LOCKED_ENTRY);
+            $display("cosim: %.3f ns: presets written (tap %0d, code %0d, locked_entry)",
+                     $realtime / 1000.0, PRESET_TAP, PRESET_CODE);
+            check_register(TAP, 32'hf, PRESET_TAP);
+            check_register(CODE, 32'h7, PRESET_CODE);
+            check_register(CTRL, 32'h1ff, LOCKED_ENTRY);
+        end else if (ENTRY == 0) begin
+            $display("cosim: %.3f ns: no presets, the logic searches its tap", $realtime / 1000.0);
+            check_register(CTRL, 32'h1ff, 32'h0);
+        end else begin
+            $display("cosim: error: ENTRY %0d, which is not 0, 1 or 2", ENTRY);
+        end
         pclk_running = 1'b0;
 
         rst_n = 1'b1;
@@ -205,6 +244,25 @@ module colvane_loop_cosim #(
         preroll = 1'b0;
         $display("cosim: %.3f ns: logic clocked by clk_div8", $realtime / 1000.0);
     end
+
+    // ------------------------------------------------------------------------
+    // Locked entry: the pins pass to the logic on the edge that enters LOCKED
+    // ------------------------------------------------------------------------
+
+    always @(state)
+        if (!handed && rst_n && state == 3'd4) begin
+            handed = 1'b1;
+            $display("cosim: %.3f ns: locked entry, pins handed to the logic", $realtime / 1000.0);
+        end
+
+    // The logic's pins settle in the same time step as its state.
+    always @(posedge handed)
+        if (ENTRY == 2) begin
+            #1;
+            if (sel !== HELD_SEL || cap !== HELD_CODE || setupb !== 1'b1 || startb !== 1'b1 || soft !== 1'b0)
+                $display("cosim: error: %.3f ns: the logic left the held pins at the entry (sel %b, cap %0d, setupb %b, startb %b, soft %b)",
+                         $realtime / 1000.0, sel, cap, setupb, startb, soft);
+        end
 
     // Every output must be a defined level once the logic leaves reset.
     always @(from_logic)

@@ -45,6 +45,7 @@ constexpr std::uint32_t soft_override_bit = 1u << 2;
 constexpr std::uint32_t soft_value_bit    = 1u << 3;
 constexpr std::uint32_t hold_bit          = 1u << 4;
 constexpr std::uint32_t release_entry_bit = 1u << 5;
+constexpr std::uint32_t locked_entry_bit  = 1u << 6;
 constexpr std::uint32_t restart_bit       = 1u << 8;
 
 constexpr int reset_tap    = 7;
@@ -74,6 +75,7 @@ constexpr long loss_window         = 4 * clock_cycle;
 constexpr long restart_reach       = 6 * clock_cycle;
 constexpr long out_of_range_length = 1500;
 constexpr long no_fit_limit        = 1000;
+constexpr long pull_in_length      = 128;  // after a locked entry from vtop
 
 // Two edges of the reset synchroniser and five of the first SETUP, which
 // waits for the register fields' first crossing, the first edge up to a
@@ -374,7 +376,7 @@ public:
             fault(text("write of 0x%x to 0x%02x answered with an error", data, address));
         switch (address) {
         case ctrl_address:
-            ctrl_ = data & 0x3f;
+            ctrl_ = data & 0x7f;
             break;
         case tap_address:
             tap_ = static_cast<int>(data & 0xf);
@@ -502,6 +504,9 @@ public:
                 continue;
             double first = changes[i].time_ps;
             double last = i + 1 < changes.size() ? changes[i + 1].time_ps : loop_.now();
+            for (double time : pull_ins_)
+                if (std::fabs(time - first) < 2.0 * clock_cycle * loop_.period_ps())
+                    first = std::max(first, time + pull_in_length * loop_.period_ps());
             for (double time : disturbances_)
                 if (time >= first && time < last)
                     last = time;
@@ -789,6 +794,12 @@ private:
             }
             if (!entries_.empty() && entries_.back().exact && exact_ && exact)
                 check_length(entries_.back(), state, cycle - entries_.back().cycle);
+            // A locked entry after a loss declares lock with vctrl at vtop,
+            // so the lock band holds only once the loop has pulled in.
+            if (state == locked_state && from == setup_state && setup_by_loss_)
+                pull_ins_.push_back(loop_.now());
+            if (state == setup_state)
+                setup_by_loss_ = !restart_pending_ && (from == release_state || from == locked_state);
             if (state == setup_state && from >= 0) {
                 if (restart_pending_)
                     restart_pending_ = false;
@@ -815,6 +826,7 @@ private:
             {-1, setup_state},
             {setup_state, detect_state},
             {setup_state, release_state},
+            {setup_state, locked_state},
             {detect_state, verify_state},
             {detect_state, setup_state},
             {verify_state, release_state},
@@ -825,10 +837,15 @@ private:
         };
         if (!legal.count({from, to}))
             fault(text("cycle %ld: %s followed by %s", cycle, state_name(from), state_name(to)));
-        if (from == setup_state && to == release_state && !(ctrl_ & release_entry_bit))
-            fault(text("cycle %ld: SETUP went to RELEASE without release_entry", cycle));
-        if (from == setup_state && to == detect_state && (ctrl_ & release_entry_bit))
-            fault(text("cycle %ld: SETUP went to DETECT under release_entry", cycle));
+        // locked_entry wins when both entry bits are set
+        bool release_entry = ctrl_ & release_entry_bit;
+        bool locked_entry = ctrl_ & locked_entry_bit;
+        if (from == setup_state && to == release_state && (!release_entry || locked_entry))
+            fault(text("cycle %ld: SETUP went to RELEASE without release_entry alone", cycle));
+        if (from == setup_state && to == locked_state && !locked_entry)
+            fault(text("cycle %ld: SETUP went to LOCKED without locked_entry", cycle));
+        if (from == setup_state && to == detect_state && (release_entry || locked_entry))
+            fault(text("cycle %ld: SETUP went to DETECT under an entry bit", cycle));
     }
 
     void check_length(const StateEntry& entry, int next, long length)
@@ -1029,6 +1046,8 @@ private:
     std::vector<StateEntry> entries_;
     std::vector<Search> searches_;
     std::vector<double> disturbances_;
+    std::vector<double> pull_ins_;
+    bool setup_by_loss_ = false;
     long arm_rise_ = 0;
     long arm_cycles_ = 1;
     bool arm_timed_ = true;
@@ -2054,6 +2073,92 @@ Outcome release_entry_reset_case(const Sets& sets)
     return outcome;
 }
 
+// Locked entry on the presets of a settled release-entry lock, with vctrl
+// held at that lock through SETUP as the transistor run holds it, then a
+// frequency step that loses the lock and re-enters LOCKED on the presets
+Outcome locked_entry_case(const Sets& sets)
+{
+    Outcome outcome;
+    outcome.name = "register_locked_entry";
+    Checks checks(outcome);
+    constexpr double mhz = 375.0;
+    constexpr double beyond_mhz = 470.0;
+    constexpr double back_mhz = 400.0;
+    constexpr int preset_tap = 9;
+    constexpr int preset_code = 5;
+    Run run(sets.typical, mhz, outcome.name);
+    Loop& loop = run.loop();
+
+    // Lock point of the presets
+    run.write(tap_address, preset_tap);
+    run.write(code_address, preset_code);
+    run.write(ctrl_address, release_entry_bit);
+    run.code_mode(Mode::free);
+    run.cycles(reset_cycles);
+    std::size_t changes = loop.lock_changes().size();
+    run.release();
+    relock(run, checks, changes, "release_entry by reset");
+    run.code_mode(Mode::fixed, preset_code);
+    run.cycles(settle_length);
+    double lock_mv = loop.vctrl_mv();
+    checks.note(text("lock point %.1f mV", lock_mv));
+
+    // Locked entry by restart
+    run.write(ctrl_address, locked_entry_bit);
+    changes = loop.lock_changes().size();
+    std::size_t searches = run.searches().size();
+    std::size_t entries = run.entries().size();
+    long losses = run.losses();
+    loop.force_vctrl(lock_mv);
+    run.restart();
+    bool entered = run.until_state(setup_state, restart_reach) && run.until_state(locked_state, setup_length + 1);
+    loop.release_vctrl();
+    const LogicOutputs& now = loop.logic_outputs();
+    checks.require(entered && now.tap == preset_tap && now.cap == preset_code && now.locked && !now.soft &&
+                       now.setupb && now.startb,
+                   text("after a restart LOCKED came with tap %d, cap %d, locked %d, soft %d", now.tap, now.cap,
+                        now.locked, now.soft));
+    const std::vector<StateEntry>& seen = run.entries();
+    checks.require(seen.size() == entries + 2 && seen[entries].state == setup_state,
+                   "the locked entry went through a state other than SETUP");
+    std::size_t audits = run.audits().size();
+    run.cycles(settle_length);
+    long good = 0;
+    for (std::size_t i = audits; i < run.audits().size(); ++i)
+        good += run.audits()[i].state == locked_state && run.audits()[i].read && run.audits()[i].tap_captured;
+    checks.require(good >= settle_length / audit_length - 2,
+                   text("%ld audits with the tap captured in LOCKED over %ld reference cycles", good, settle_length));
+    checks.require(loop.locked() && run.losses() == losses && run.final_latency().periods == 1,
+                   "no lock held at one period after the locked entry");
+    checks.require(run.searches().size() == searches, "DETECT or VERIFY ran under locked_entry");
+    run.check_status("locked_entry");
+
+    // A step beyond the preset tap's reach loses the lock at every entry,
+    // and a step back into it locks again on the presets from vtop
+    changes = loop.lock_changes().size();
+    run.set_frequency(beyond_mhz);
+    run.cycles(out_of_range_length / 3);
+    long lost = run.losses() - losses;
+    checks.require(lost >= 2, text("%ld losses in %ld reference cycles at %.0f MHz", lost, out_of_range_length / 3,
+                                   beyond_mhz));
+    checks.require(run.searches().size() == searches, "DETECT or VERIFY ran under locked_entry");
+    changes = loop.lock_changes().size();
+    losses = run.losses();
+    run.set_frequency(back_mhz);
+    long took = relock(run, checks, changes, text("step to %.0f MHz", back_mhz));
+    long settled_losses = run.losses();
+    run.cycles(settle_length);
+    checks.require(loop.locked() && loop.tap() == preset_tap && run.losses() == settled_losses &&
+                       run.final_latency().periods == 1,
+                   text("no lock held at one period on the preset tap at %.0f MHz", back_mhz));
+    checks.require(run.searches().size() == searches, "DETECT or VERIFY ran under locked_entry");
+    if (took >= 0)
+        checks.note(text("%ld losses at %.0f MHz, LOCKED again %ld cycles after the step to %.0f MHz", lost,
+                         beyond_mhz, took, back_mhz));
+    checks.close(run);
+    return outcome;
+}
+
 // Read-back, error response and STATUS in reset, in lock, held and with no_fit
 Outcome status_case(const Sets& sets)
 {
@@ -2074,7 +2179,7 @@ Outcome status_case(const Sets& sets)
         std::uint32_t write;
         std::uint32_t read;
     };
-    for (const Pattern& pattern : {Pattern{ctrl_address, 0xffffffffu, 0x3f}, Pattern{tap_address, 0xfffffff5u, 0x5},
+    for (const Pattern& pattern : {Pattern{ctrl_address, 0xffffffffu, 0x7f}, Pattern{tap_address, 0xfffffff5u, 0x5},
                                    Pattern{code_address, 0xfffffffau, 0x2}, Pattern{offset_address, 0xffffff0au, 0xa},
                                    Pattern{ctrl_address, 0x12au, 0x2a}}) {
         run.write(pattern.address, pattern.write);
@@ -2513,6 +2618,7 @@ int main(int argc, char** argv)
         {"register_verify_offset", [&] { return offset_case(sets); }},
         {"register_release_entry", [&] { return release_entry_case(sets); }},
         {"release_entry_after_reset", [&] { return release_entry_reset_case(sets); }},
+        {"register_locked_entry", [&] { return locked_entry_case(sets); }},
         {"register_status", [&] { return status_case(sets); }},
         {"reset_in_lock", [&] { return reset_case(sets); }},
         {"pfd_forced_up", [&] { return forced_up_case(sets); }},

@@ -138,7 +138,7 @@ module smoke_tb;
             if ($countones(sel) != 1) check(1'b0, "sel one-hot");
             if ((sel != sel_before || cap != cap_before) && state_before != SETUP && state != VERIFY)
                 check(1'b0, "sel or cap changed outside SETUP and VERIFY");
-            if ((sel != sel_before || cap != cap_before) && state == RELEASE)
+            if ((sel != sel_before || cap != cap_before) && (state == RELEASE || state == LOCKED))
                 check(1'b0, "sel or cap changed as startb rose");
             if (state == VERIFY && arm) tries.push_back(int'(tap));
         end
@@ -311,7 +311,9 @@ module smoke_tb;
         check(tried() == "5 6 7", $sformatf("tries 5, 6, 7 (got %s)", tried()));
         check(tap == 6 && cap == 3 && sel == 8'b0000_1000, "locked on tap 6, code 3");
         check(locked && !soft && setupb && startb && !no_fit, "LOCKED outputs");
-        check(taken <= 30, $sformatf("lock within 30 cycles of reset (%0d)", taken));
+        // Two reset stages, five SETUP, three DETECT, three tries and the
+        // cycle back to tap 6, then twelve RELEASE cycles through the handover
+        check(taken <= 32, $sformatf("lock within 32 cycles of reset (%0d)", taken));
         cycles(2);
         read(STATUS, value);
         check(value == {8'd0, 8'd0, 2'd0, 1'b0, 1'b1, 1'b0, 3'd3, 4'd6, 1'b0, LOCKED},
@@ -452,6 +454,20 @@ module smoke_tb;
         wait_state(RELEASE, 10, taken);
         check(tap == 9 && cap == 5 && tried() == "", "release_entry enters RELEASE on tap 9, code 5");
         wait_state(LOCKED, 12, taken);
+
+        // LOCKED entry from presets, also with release_entry set
+        write(TAP, 8);
+        write(CODE, 6);
+        restart_with(32'h40);
+        check(state == SETUP, "locked_entry starts from SETUP");
+        wait_state(LOCKED, 6, taken);
+        check(tap == 8 && cap == 6 && tried() == "" && locked && !soft && setupb && startb && !no_fit,
+              "locked_entry enters LOCKED on tap 8, code 6 with soft low");
+        restart_with(32'h60);
+        wait_state(LOCKED, 6, taken);
+        check(tap == 8 && cap == 6 && tried() == "", "locked_entry wins over release_entry");
+        write(TAP, 9);
+        write(CODE, 5);
         write(CTRL, 0);
         detect_last = 8;
 
