@@ -615,44 +615,56 @@ repeats with the audits' 16-cycle pattern.
 9. Spine through tap changes
 ============================
 
-Each tap_mux leg takes its select straight to its transmission gate, so a
-tap change at the wrong phase of the taps can cut a spine pulse short or add
-an edge. From SETUP to lock the spine carries the reference clock through
-the selected tap, delayed by the line at its current vctrl, and at every tap
-change (reset, restart, release entry and each VERIFY try) it can carry a
-runt pulse or an extra edge. Its latency is one period only once locked
-rises. The cluster must hold the flip-flops that the spine clocks in reset
-until locked rises, and again whenever it falls.
+Each tap_mux leg takes its select through its own enable register, a static
+flip-flop clocked on the falling edge of the leg's tap, and a leg can turn on
+only while no leg is on. A tap change therefore drops the old leg at the
+start of its tap's low phase and brings in the new one at the start of its
+own low phase after that, so every high pulse on the spine is a whole tap
+pulse and every low gap is at least a tap's low time. The change reaches the
+spine within 2.73 periods of sel, and the sequencer arms each VERIFY try one
+clk_div8 cycle after it sets the tap.
+
+From SETUP to lock the spine carries the reference clock through the
+selected tap, delayed by the line at its current vctrl. Its period is the
+reference's, and its phase moves as the line is preset to vtop in SETUP and
+as the loop acquires. At each tap change (reset, restart, release entry and
+every VERIFY try) the spine stays low for one to three periods. It never
+carries a pulse shorter than 0.4 T or an extra edge. Its latency is one
+period only once locked rises, and the cluster must not rely on it before
+then. The legs' registers come out of power-up in any state, so the spine
+is defined from the first falling edge of each tap after the reference
+starts.
 
 The spine_glitch bench drives tap_convert, tap_mux and out_buffer from the
 extracted line at the corner's lock vctrl and changes sel 32 times among taps
-3, 4, 7, 9 and 10, twice at each of 16 phases of the taps. A mux with a
-break-before-make enable register on each leg, clocked on the falling edge
-of its own tap, met the bench (doc/notes/spine-tap-change.md), but it made
-the transistor loop decks too slow for CI, and it is not in the design. The
-figures are given in the table below (`signoff sim` before the whole run;
-the retimed mux's figures are also those of the stopped .ci/run of fd9a4d1).
+3, 4, 7, 9 and 10, twice at each of 16 phases of the taps. Its figures are
+given in the table below (schematic mux and converters on the extracted
+line, `signoff sim signoff/colvane.toml spine_glitch` at each corner on the
+mux of commit 71c4cc5). The old mux's figures, with each select taken
+straight to its leg, are those of the same bench before the registers were
+added.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (aim of R26)
-     - Mux as built, ss / ff
-     - Retimed mux, ss
-     - Retimed mux, ff
+   * - Figure (limit)
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Old mux, ss / ff
    * - Shortest spine pulse (at least 0.4 T)
-     - 0.1655 / 0.1266 T
      - 0.4225 T
      - 0.4715 T
+     - 0.1655 / 0.1266 T
    * - Extra edges (none)
+     - 0
+     - 0
      - 1 / 6
-     - 0
-     - 0
 
-The sequencer sets a VERIFY try's tap one clk_div8 cycle before it arms the
-window, so a mux that takes up to several periods from sel to the spine is
-judged on its new tap.
+The eight registers add 272 transistors to the macro's netlist, and a 20 ns
+run of the whole transistor macro in SETUP (schematic cells, extracted line)
+at ff_n40C_1v89 takes 41 % more transient CPU time with them (70.4 against 99.1 s, see the note on tap changes on the spine,
+section 6).
 
 10. Random jitter
 =================

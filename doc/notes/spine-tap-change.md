@@ -105,7 +105,7 @@ crossing time (six clk_div8 cycles) of a register write, as it already did
 for a search that a write lands in. `signoff sim signoff/colvane.toml logic`
 then gave failures = 0.
 
-## 5. Not taken: the loop benches' time
+## 5. Withdrawn for the loop benches' time
 
 The retimed mux of section 1 was in the .ci/run started on commit fd9a4d1
 (clean clone, empty HOME, 8 cores), and that run was stopped after 80
@@ -124,11 +124,84 @@ same reason at ff). In the same run spine_glitch gave 0.4225 T at ss and
 model rows held at every corner except relock_steps_model at ss (36, on
 signoff/pending).
 
-The mux in circuits/tap_mux.sp is therefore the one without registers, and
-R26 stays open. The sequencer keeps the try armed one cycle after its tap,
-which any mux with a delay from sel to the spine needs. The retimed design
-is kept in the history (commit 0742bbd) with its fault (the register left
-open while its tap is low). Before it is taken again the enable registers
-must cost the loop decks little time (for example fewer internal nodes, or
-registers clocked from a slower copy of the tap), and every deck that reads
-an early spine edge must allow for the registers' first tap edge.
+The mux was then taken out again, and R26 went back on the open items. The
+sequencer kept the try armed one cycle after its tap, which any mux with a
+delay from sel to the spine needs.
+
+## 6. Back in the tree, and its cost
+
+The retimed mux of section 1 is in circuits/tap_mux.sp again, unchanged,
+with its block bench, the characterisation decks that read an early spine
+edge (the path deck's third edge, the edge deck's tap loaded by the
+register's clock inverter), the spine rows and the latch fault.
+
+Its cost was measured on a 20 ns deck of the whole transistor macro at
+ff_n40C_1v89 (circuits/colvane.sp with the corner's header, the cells
+netlist of `signoff sim` with its schematic cells and extracted line, the
+supply network and the held pins of the DETECT deck that the ripple bench
+writes: SETUP, tap 10, a 500 MHz reference, 10 ps maximum step), once with
+each mux, two runs side by side on a shared machine. ngspice's `rusage` gave
+the figures in the table below.
+
+| Mux | Transistors in tap_mux | Transient CPU s | Time points | Iterations |
+|---|---|---|---|---|
+| one-hot, no registers | 32 | 70.4 | 2134 | 8510 |
+| retimed (section 1) | 304 | 99.1 | 2138 | 8685 |
+
+A rerun of the retimed deck with the enables saved showed leg 10 on and
+leg 3 off after the first tap edges and the spine's fifth rising edge at
+13.56 ns. It shared the machine with more runs (158.9 CPU s), so its time
+is not compared.
+
+The retimed mux costs 41 % more transient CPU time with the same number of
+time points and 2 % more iterations. The cost therefore follows the number
+of transistors evaluated at every iteration (272 more against about 1010),
+not extra steps from the registers' clock edges, so clock gating (a clock
+only while a change is pending) cannot help, because it adds transistors.
+A mux within 15 % of the old one may add only about 100 transistors, about
+12 a leg with the interlock.
+
+The following attempts were made. None is in the tree.
+
+1. A single-phase register without local clock inverters: an nmos from the
+   tap lets the master in while the tap is high, a pmos lets the slave in
+   while it is low, each stage is held by a weak keeper, and the interlock
+   is two nmos in series with the master's access (15 transistors a leg and
+   108 in all). At ff_n40C_1v89 in a block deck with eight driven taps it
+   did not work: the nmos pair lifted the master only to 0.74 to 0.92 V,
+   and the pmos pulled the slave down only to about 0.9 V, so the enables
+   stayed off or hung near mid-rail. A version with the keepers weakened
+   and the master's inverter skewed came out of the operating point with
+   every leg on, which shorted the taps together. In this form the ratioed
+   writes had too little margin at -40 C.
+2. The same 20 ns deck with the held pins of the locked-start deck (setupb
+   and startb held for a locked loop, tap 10) gave 167.2 CPU s and 2128
+   points with the old mux. With the retimed mux the operating point left
+   vctrl at 0.41 V, where the line passes no edge, so the taps stayed high,
+   no register was clocked and the spine made no edge (`meas` failed). The
+   deck lacks the locked-start deck's vctrl preset, so that run gives no
+   cost figure, and it says nothing against the mux.
+
+The retimed mux is kept as it is, at 41 % more CPU time on the macro deck,
+and the loop benches' time stays open.
+
+## 7. Results of the mux in the tree
+
+The benches were run with `signoff sim signoff/colvane.toml BENCH --corner
+CORNER` on the mux of commit 71c4cc5 (schematic mux and converters, the
+extracted line where the bench uses it), with up to three runs side by side
+on a shared machine. Their figures are given in the table below.
+
+| Bench | Corner | Figures | Wall / CPU min |
+|---|---|---|---|
+| spine_glitch | ss_125C_1v71 | min_pulse_t = 0.4225, extra_edges = 0, spine_edges = 139 | 11.4 / 6.1 |
+| spine_glitch | ff_n40C_1v89 | min_pulse_t = 0.4715, extra_edges = 0, spine_edges = 153 | 14.5 / 9.0 |
+| spine_glitch, latch fault | ss_125C_1v71 | min_pulse_t = 0.3019, extra_edges = 0, spine_edges = 167 | 7.7 / 6.4 |
+| spine_glitch, latch fault | ff_n40C_1v89 | min_pulse_t = 0.1009, extra_edges = 1, spine_edges = 173 | 16.5 / 8.9 |
+| tap_mux | tt_027C_1v80 | delay_max_ps = 79.601, path_spread_ps = 0.053 | 7.1 / 5.4 |
+| characterise | tt_027C_1v80 | completed, t_in_ps = 154.4, t_post_ps = 476.3, t_gv_ps = 104.0, t_ga_ps = 213.9 | 11.5 / 8.6 |
+
+The latch fault was applied with patch -p1 to a copy of the tree, and it
+turns spine_min_pulse from met to missed at both corners and
+spine_extra_edges at ff_n40C_1v89. The spine_glitch bench's time limit is
+three times its longest run (16.5 minutes, the fault at ff).
