@@ -20,7 +20,7 @@ all: build/bin/colvane-measure build/bin/colvane-model
 # Main job and tests
 # ----------------------------------------------------------------------------
 loop: all
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) acquisition --corner $(CORNER)
 
 # Model lock map at the typical corner from the committed parameter file
 QUICK_PARAMS := model/corners/tt_027C_1v80.txt

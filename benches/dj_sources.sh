@@ -56,19 +56,14 @@ vvp=colvane_loop_cosim.vvp
 build_logic "$tap" "$code"
 
 # Macro with the divider on its own ideal supply, for the divider_supply variant
-divider_copy=$work/colvane_divider_supply.sp
-divider_line="xdiv ref_aux clk_div8 vdd vss div8"
-grep -qx "$divider_line" "$root/circuits/colvane.sp" ||
-    { echo "error: circuits/colvane.sp has no line '$divider_line'" >&2; exit 1; }
-sed "s|^$divider_line\$|xdiv ref_aux clk_div8 divider_vdd 0 div8\nvdivider divider_vdd 0 {vdd}|" \
-    "$root/circuits/colvane.sp" > "$divider_copy"
+macro_copy divider_supply "^xdiv ref_aux clk_div8 vdd vss div8\$" 1 divider_vdd 0 "vdivider divider_vdd 0 {vdd}"
 
 # ----------------------------------------------------------------------------
 # Deck writer
 # ----------------------------------------------------------------------------
 deck() {
     local variant=$1 macro=$root/circuits/colvane.sp supply=network held="" i bit inputs=""
-    [ "$variant" = divider_supply ] && macro=$divider_copy
+    [ "$variant" = divider_supply ] && macro=$work/colvane_divider_supply.sp
     [ "$variant" = ideal_supply ] && supply=ideal
     deck_head "Colvane dj_sources $variant at $SIGNOFF_CORNER" "$macro" "$supply"
     held_pins "$tap" "$code"
@@ -94,26 +89,22 @@ deck() {
     [ "$variant" = audits_off ] && held=arm
     logic_outputs $held
 
-    echo ".ic v(xdut.vctrl)=$(awk -v v="$vctrl_lock" 'BEGIN { printf "%.3f", v + 0.050 }')"
-    echo ".options method=trap"
-    echo ".control"
-    echo "set num_threads=1"
+    preset_vctrl "$(awk -v v="$vctrl_lock" 'BEGIN { printf "%.3f", v + 0.050 }')"
+
     # vctrl and the pump's pulses are read against the macro's own ground
-    echo "save v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl) v(vss) v(startb_source) i(vsupply)"
-    echo "tran 5p $stop 0 $max_step"
-    echo "let vctrl_local = v(xdut.vctrl) - v(vss)"
-    echo "let up_local = v(xdut.up) - v(vss)"
-    echo "let dn_local = v(xdut.dn) - v(vss)"
-    echo "meas tran vctrl_max max vctrl_local from=$window_from to=$stop"
-    echo "meas tran vctrl_min min vctrl_local from=$window_from to=$stop"
-    echo "meas tran vctrl_avg avg vctrl_local from=$window_from to=$stop"
-    echo "meas tran supply_current avg i(vsupply) from=$window_from to=$stop"
-    echo "set numdgt=12"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "wrdata $work/$variant.txt v(ref_in) v(spine_fb) up_local dn_local vctrl_local v(startb_source)"
-    echo ".endc"
-    echo ".end"
+    control_block "save v(ref_in) v(spine_fb) v(xdut.up) v(xdut.dn) v(xdut.vctrl) v(vss) v(startb_source) i(vsupply)
+tran 5p $stop 0 $max_step
+let vctrl_local = v(xdut.vctrl) - v(vss)
+let up_local = v(xdut.up) - v(vss)
+let dn_local = v(xdut.dn) - v(vss)
+meas tran vctrl_max max vctrl_local from=$window_from to=$stop
+meas tran vctrl_min min vctrl_local from=$window_from to=$stop
+meas tran vctrl_avg avg vctrl_local from=$window_from to=$stop
+meas tran supply_current avg i(vsupply) from=$window_from to=$stop
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+wrdata $work/$variant.txt v(ref_in) v(spine_fb) up_local dn_local vctrl_local v(startb_source)"
 }
 
 # ----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ work=${SIGNOFF_DIR:?run through signoff, which sets SIGNOFF_DIR}
 templates=$root/benches/jitter
 measure=$root/build/bin/colvane-measure
 [ -x "$measure" ] || { echo "error: $measure is missing; run make first" >&2; exit 1; }
+source "$root/benches/loop/deck.sh"
 [ "$corner" = tt_027C_1v80 ] || { echo "error: the jitter bench runs at tt_027C_1v80 only" >&2; exit 1; }
 
 fail() {
@@ -30,6 +31,8 @@ fail() {
 # Settings
 # ----------------------------------------------------------------------------
 period=2e-9               # 500 MHz, tap 7, code 4
+threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+stop=7.5e-9               # lock runs; the kick runs end later
 reference="pulse(0 {vdd} 0.45n 100p 100p 0.9n 2n)"
 lock_guesses="1.30 1.34"
 kick_charge=2e-15         # about a tenth of a cell output's swing
@@ -86,7 +89,7 @@ render() {
 cpu_file=$work/cpu_seconds.txt
 : > "$cpu_file"
 
-run_deck() {
+run_path() {
     local name=$1 log=$work/$1.log status=0 problem TIMEFORMAT='%U %S'
     pushd "$work" > /dev/null
     { time ngspice -b "$name.sp" > "$log" 2>&1 || status=$?; } 2> "$name.time"
@@ -103,16 +106,16 @@ run_deck() {
 run_pair() {
     local first=$1 second=${2:-} pid status=0
     if [ -z "$second" ]; then
-        run_deck "$first"
+        run_path "$first"
         return
     fi
-    (run_deck "$first") & pid=$!
-    (run_deck "$second") || status=1
+    (run_path "$first") & pid=$!
+    (run_path "$second") || status=1
     wait "$pid" || status=1
     [ "$status" = 0 ] || fail "a run of $first or $second failed"
 }
 
-value_of() {
+path_value() {
     local name=$1 figure=$2
     awk -v want="$figure" '$1 == want && $2 == "=" && NF == 3 && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ {
             found = 1; print $3; exit }
@@ -153,54 +156,53 @@ node_names=$(awk '{ print $2 }' <<< "$nodes")
 # ----------------------------------------------------------------------------
 # Lock vctrl: the path from the pin to spine_fb spans one period
 # ----------------------------------------------------------------------------
-# The fifth pin edge and the spine edge that it launches are compared, with
-# vctrl held. A secant step from two guesses is checked by a third run,
-# which also records every kicked node for the kick windows.
+# The third rising pin edge and the spine edge that it launches are
+# compared, with vctrl held. A secant step from two guesses is checked by a
+# third run, whose record of every kicked node gives the kick windows.
 lock_run() {
-    local name=$1 vctrl=$2 save=${3:-} vectors
+    local name=$1 vctrl=$2 vectors
     vectors="v(ref_in) v(spine_fb) v(vbp)"
     for node in $node_names; do vectors+=" v($node)"; done
     render "$name" "REFERENCE=$reference" "CONTROL=$(held_control "$vctrl")" EXTRA= "OPTIONS=klu gmin=1e-10 noopiter" \
         "RUN=save $vectors
-tran 5p 7.5n 0 $max_step
-let t_ref = -1
-let t_spine = -1
-meas tran t_ref when v(ref_in)=0.9 rise=3
-meas tran t_spine when v(spine_fb)=0.9 rise=3
-if t_ref le 0 or t_spine le t_ref
-  echo \"error: a pin or spine edge is missing\"
-  quit 1
-end
-let latency_ps = (t_spine - t_ref) * 1e12
-let pin_ps = (t_ref - 4.5e-9) * 1e12
-echo \"latency_ps = \$&latency_ps\"
-echo \"pin_offset_ps = \$&pin_ps\"
+tran 5p $stop 0 $max_step
 let vbp_mv = v(vbp)[0] * 1000
 echo \"vbp_mv = \$&vbp_mv\"
-${save:+set wr_singlescale
+set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata $save $vectors}
+wrdata $work/$name.txt $vectors
 echo \"$name deck done\""
+}
+
+# Path latency of lock run $1 in ps. The mux's enable registers can hold
+# back the first tap edges, so the spine edge is found by time.
+path_latency() {
+    local pin spine
+    pin=$(edges_of "$work/$1.txt" "v(ref_in)" rise 0 | sed -n 3p)
+    [ -n "$pin" ] || fail "$1: no third pin edge"
+    spine=$(spine_edge_of "$work/$1.txt" "$pin")
+    [ -n "$spine" ] || fail "$1: no spine edge after the pin edge at $pin s"
+    calc "($spine - $pin) * 1e12"
 }
 
 read -r guess_low guess_high <<< "$lock_guesses"
 lock_run lock_low "$guess_low"
 lock_run lock_high "$guess_high"
 run_pair lock_low lock_high
-latency_low=$(value_of lock_low latency_ps)
-latency_high=$(value_of lock_high latency_ps)
+latency_low=$(path_latency lock_low)
+latency_high=$(path_latency lock_high)
 period_ps=$(calc "$period * 1e12")
 vctrl_lock=$(calc "$guess_low + ($period_ps - $latency_low) * ($guess_high - $guess_low) / ($latency_high - $latency_low)")
 awk -v v="$vctrl_lock" 'BEGIN { exit !(v > 1.0 && v < 1.6) }' ||
     fail "the lock search left the line's range (vctrl $vctrl_lock V from $latency_low and $latency_high ps)"
-lock_run lock "$vctrl_lock" "$work/lock_nodes.txt"
-run_deck lock
-latency_lock=$(value_of lock latency_ps)
+lock_run lock "$vctrl_lock"
+run_path lock
+latency_lock=$(path_latency lock)
 awk -v l="$latency_lock" -v p="$period_ps" 'BEGIN { exit !(l - p < 2 && p - l < 2) }' ||
     fail "the path takes $latency_lock ps at the secant's vctrl $vctrl_lock V"
 echo "lock: vctrl $vctrl_lock V, path $latency_lock ps (guesses $latency_low ps at $guess_low V, $latency_high ps at $guess_high V)"
-vbp_lock=$(calc "$(value_of lock vbp_mv) / 1000")
+vbp_lock=$(calc "$(path_value lock vbp_mv) / 1000")
 
 # ----------------------------------------------------------------------------
 # Kick schedule
@@ -211,17 +213,14 @@ vbp_lock=$(calc "$(value_of lock vbp_mv) / 1000")
 # towards the window's ends, where a static node recovers slowly. The nodes share six
 # runs, two a run, on one timeline with the slow run and the reference,
 # whose kick sources are all present at zero charge so that every run has the
-# same breakpoints. Spine edge m (from 1) follows pin edge m.
-nominal=$work/lock_nodes.txt
+# same breakpoints. The spine edge that the third pin edge launches is edge 3
+# of the schedule, and edge m follows it by m - 3 periods.
+nominal=$work/lock.txt
 [ -s "$nominal" ] || fail "the lock run wrote no $nominal"
-edge_spine=$(awk -v p="$period" -v vdd="$vdd" '
-    NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
-    { t = $1; v = $(col["v(spine_fb)"])
-      if (NR > 2 && last < vdd / 2 && v >= vdd / 2) { n++; if (n == 3) { printf "%.6e\n", lt + (t - lt) * (vdd / 2 - last) / (v - last); exit } }
-      lt = t; last = v }' "$nominal")
-[ -n "$edge_spine" ] || fail "no third spine edge in $nominal"
+edge_spine=$(spine_edge_of "$nominal" "$(edges_of "$nominal" "v(ref_in)" rise 0 | sed -n 3p)")
+[ -n "$edge_spine" ] || fail "no spine edge of the third pin edge in $nominal"
 
-# d: the node's crossing before the third spine edge, in ps before it
+# d: the node's crossing before spine edge 3, in ps before it
 declare -A depth
 for node in $node_names; do
     direction=$(awk -v n="$node" '$2 == n { print $3 }' <<< "$nodes")
@@ -426,8 +425,8 @@ echo \"noise_bias deck done\""
 # of each cycle in which the pump's sources reach vctrl.
 render pfd "TEMPLATE=$root/benches/characterise/pfd.sp" SPINE_DELAY=390p "V_MID=$vctrl_lock"
 run_pair noise_nodes noise_bias
-run_deck pfd
-t_reset=$(value_of pfd t_reset_ps)
+run_path pfd
+t_reset=$(path_value pfd t_reset_ps)
 
 # ----------------------------------------------------------------------------
 # Sensitivities
@@ -444,12 +443,20 @@ for name in fast1 fast2 fast3 fast4 fast5 fast6 slow; do
     count=$(awk '$1 == "edges" { print $3 }' "$work/${name}_edges.txt")
     [ "$count" = "$edge_count" ] || fail "$name has $count spine edges against $edge_count in the reference"
 done
-[ "$edge_count" -ge "$last_edge" ] || fail "the reference has $edge_count spine edges, fewer than $last_edge"
+# Edge 3 of the schedule counted among the reference run's spine edges. Held
+# back tap edges leave fewer spine edges before it than pin edges.
+spine_index=$(awk -v te="$edge_spine" -v p="$period" '$1 ~ /^edge_[0-9]+_ps$/ {
+        split($1, part, "_"); d = $3 * 1e-12 - te; if (d < 0) d = -d
+        if (d < p / 4) { print part[2]; exit } }' "$work/reference_edges.txt")
+[ -n "$spine_index" ] || fail "the reference run has no spine edge near $edge_spine s"
+offset=$((spine_index - 3))
+[ "$((edge_count - offset))" -ge "$last_edge" ] ||
+    fail "the reference has $edge_count spine edges, fewer than $last_edge after the first $offset"
 
 # shift of edge m: run against reference, ps; tau against the reference's edge
 shifts() {
-    awk 'FNR == 1 { file++ } $1 ~ /^edge_[0-9]+_ps$/ { split($1, part, "_"); t[file, part[2]] = $3 }
-        END { for (m = 1; (1, m) in t; m++) printf "%d %.4f %.4f\n", m, t[1, m], t[2, m] - t[1, m] }' \
+    awk -v o="$offset" 'FNR == 1 { file++ } $1 ~ /^edge_[0-9]+_ps$/ { split($1, part, "_"); t[file, part[2]] = $3 }
+        END { for (n = 1; (1, n) in t; n++) if (n - o >= 1) printf "%d %.4f %.4f\n", n - o, t[1, n], t[2, n] - t[1, n] }' \
         "$work/reference_edges.txt" "$work/$1_edges.txt"
 }
 
@@ -490,7 +497,7 @@ echo "$vctrl_gain" > "$sensitivity_dir/vctrl.txt"
 
 # vctrl step of a kick, from vctrl two and a half cycles after each positive kick
 read -r vctrl_step_uv vctrl_cap_ff <<< "$(for name in reference slow; do
-        for ((k = 0; k < 4; k += 2)); do value_of "$name" "vctrl_kick${k}_uv"; done
+        for ((k = 0; k < 4; k += 2)); do path_value "$name" "vctrl_kick${k}_uv"; done
     done | awk -v q="$vctrl_charge" '{ v[NR] = $1 } END {
         step = (v[3] - v[1] + v[4] - v[2]) / 2
         if (step <= 0) exit 1
@@ -538,9 +545,9 @@ echo "vctrl control 1 sensitivity/vctrl.txt spectra/vctrl_pump.txt" >> "$sources
 
 # beta = I_cp |K| / C = I_cp times the edge shift of a unit charge on vctrl
 # (negative: charge raises vctrl, which shortens the line)
-idle_na=$(value_of noise_bias vctrl_idle_na)
-up_na=$(value_of noise_bias vctrl_up_na)
-dn_na=$(value_of noise_bias vctrl_dn_na)
+idle_na=$(path_value noise_bias vctrl_idle_na)
+up_na=$(path_value noise_bias vctrl_up_na)
+dn_na=$(path_value noise_bias vctrl_dn_na)
 pump_ua=$(calc "((($up_na - $idle_na) < 0 ? $idle_na - $up_na : $up_na - $idle_na) + (($dn_na - $idle_na) < 0 ? $idle_na - $dn_na : $dn_na - $idle_na)) / 2000")
 beta=$(awk -v i="$pump_ua" -v h="$vctrl_gain" 'BEGIN { printf "%.6f\n", i * 1e-6 * (h < 0 ? -h : h) }')
 awk -v b="$beta" 'BEGIN { exit !(b > 0.05 && b < 2) }' || fail "loop gain beta $beta per cycle is not credible"

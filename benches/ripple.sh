@@ -64,7 +64,11 @@ ripple_start=20e-9
 # PFD's range. ss and ff take bench dj_sources' 50 mV over the schematic
 # line's lock. At tt the drawn line locks near 1.33 V and 1.370 V left the
 # spine only about 10 ps ahead with the replica rippled from the start, so tt
-# starts at 1.400 V, 136 ps ahead on a clean supply.
+# starts at 1.400 V, 136 ps ahead on a clean supply. VERIFY is armed late, as
+# in bench acquisition, so that the mux's registers have settled on the tap.
+try_stop=17.1e-9
+try_read=17e-9
+try_arm=9e-9
 try_start
 [ "$start_tap" != 0 ] || { echo "error: no tap fits at $SIGNOFF_CORNER" >&2; exit 1; }
 tap=$start_tap
@@ -91,54 +95,6 @@ build_logic "$tap" "$code"
 # (1.33 ohm at 20 MHz), and the supply run prints the rails' own ripple.
 ripple_source="sin(0 $ripple_amplitude $ripple_frequency $ripple_start)"
 
-# Macro copy with the instances matched by $2 moved to node $3
-macro_copy() {
-    local variant=$1 pattern=$2 node=$3 count=$4 found
-    found=$(grep -cE "$pattern" "$root/circuits/colvane.sp") || true
-    [ "$found" = "$count" ] ||
-        { echo "error: circuits/colvane.sp has $found lines matching '$pattern', not $count" >&2; exit 1; }
-    sed -E "/$pattern/ s/ vdd vss / $node vss /" "$root/circuits/colvane.sp" |
-        sed "s|^\.ends colvane\$|v${node} $node vdd $ripple_source\n.ends colvane|" > "$work/colvane_$variant.sp"
-}
-
-# The drawn line is one flat netlist with a single vdd. Its copy moves the vdd
-# terminal of every element on a node of the named group to split_vdd, which
-# becomes the line's last port. Only extracted nodes named xbias_* are
-# matched, so a netlist without them fails here.
-line_copy() {
-    local variant=$1 group=$2 moved
-    awk -v group="^xbias_($group)\$" '
-        /^\.subckt delay_line / { inside = 1; header = 1 }
-        inside && header && !/^\.subckt/ && !/^\+/ { header = 0 }
-        inside && header { held = held (held == "" ? "" : "\n") $0; next }
-        inside && held != "" {
-            sub(/^\.subckt delay_line /, ".subckt delay_line_split ", held)
-            print held " split_vdd"
-            held = ""
-        }
-        inside && /^\.ends/ { inside = 0 }
-        inside && !/^\*/ {
-            hit = 0
-            for (i = 2; i <= NF; i++) if ($i ~ group) hit = 1
-            if (hit) {
-                for (i = 2; i <= NF; i++) if ($i == "vdd") { $i = "split_vdd"; changed = 1 }
-                if (changed) moved++
-                changed = 0
-            }
-        }
-        { print }
-        END { print moved + 0 > "/dev/stderr" }' "$netlist" > "$work/netlist_$variant.spice" 2> "$work/netlist_$variant.moved"
-    moved=$(cat "$work/netlist_$variant.moved")
-    [ "$moved" -gt 0 ] ||
-        { echo "error: $variant: no element of the line's xbias_($group) nodes reaches vdd in $netlist" >&2; exit 1; }
-    grep -q "^+ vctrl vbp vtop vdd vss delay_line\$" "$root/circuits/colvane.sp" ||
-        { echo "error: circuits/colvane.sp has no line '+ vctrl vbp vtop vdd vss delay_line'" >&2; exit 1; }
-    sed -e "s|^+ vctrl vbp vtop vdd vss delay_line\$|+ vctrl vbp vtop vdd vss split_vdd delay_line_split|" \
-        -e "s|^\.ends colvane\$|vsplit_vdd split_vdd vdd $ripple_source\n.ends colvane|" \
-        "$root/circuits/colvane.sp" > "$work/colvane_$variant.sp"
-    echo "${variant}_elements_moved = $moved"
-}
-
 # ----------------------------------------------------------------------------
 # Deck writer
 # ----------------------------------------------------------------------------
@@ -152,22 +108,16 @@ deck() {
     held_pins "$tap" "$code"
     logic_bridges
     logic_outputs
-
-    echo ".ic v(xdut.vctrl)=$vctrl_start"
-    echo ".options method=trap"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "save v(ref_in) v(spine_fb) v(xdut.vctrl) v(vdd) v(vss) v(startb_source)"
-    echo "tran 5p $stop 0 $max_step"
-    echo "let rail = v(vdd) - v(vss)"
-    echo "let vctrl_local = v(xdut.vctrl) - v(vss)"
-    echo "meas tran vctrl_avg avg vctrl_local from=$window_from to=$stop"
-    echo "set numdgt=12"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "wrdata $work/$variant.txt v(ref_in) v(spine_fb) rail vctrl_local v(startb_source)"
-    echo ".endc"
-    echo ".end"
+    preset_vctrl "$vctrl_start"
+    control_block "save v(ref_in) v(spine_fb) v(xdut.vctrl) v(vdd) v(vss) v(startb_source)
+tran 5p $stop 0 $max_step
+let rail = v(vdd) - v(vss)
+let vctrl_local = v(xdut.vctrl) - v(vss)
+meas tran vctrl_avg avg vctrl_local from=$window_from to=$stop
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+wrdata $work/$variant.txt v(ref_in) v(spine_fb) rail vctrl_local v(startb_source)"
 }
 
 # Amplitude at the ripple frequency of column $2 in file $1, over the window
@@ -198,10 +148,13 @@ children_cpu() {
 # ----------------------------------------------------------------------------
 for variant in "${variants[@]}"; do
     case "$variant" in
-        replica_bias) line_copy "$variant" "nbias|rep|reptail|amp[a-z]*" ;;
-        vtop_divider) line_copy "$variant" "vref|buf[a-z]*" ;;
-        receivers)    macro_copy "$variant" "^x(ref|fb|aux)_buf .* vdd vss in_buffer\$" receiver_vdd 3 ;;
-        out_buffer)   macro_copy "$variant" "^xout .* vdd vss out_buffer\$" out_vdd 1 ;;
+        replica_bias) moved=$(line_copy "$variant" "nbias|rep|reptail|amp[a-z]*" "$ripple_source")
+                      echo "${variant}_elements_moved = $moved" ;;
+        vtop_divider) moved=$(line_copy "$variant" "vref|buf[a-z]*" "$ripple_source")
+                      echo "${variant}_elements_moved = $moved" ;;
+        receivers)    macro_copy "$variant" "^x(ref|fb|aux)_buf .* vdd vss in_buffer\$" 3 receiver_vdd vss \
+                          "vreceiver_vdd receiver_vdd vdd $ripple_source" ;;
+        out_buffer)   macro_copy "$variant" "^xout .* vdd vss out_buffer\$" 1 out_vdd vss "vout_vdd out_vdd vdd $ripple_source" ;;
     esac
     saved_netlist=$netlist
     [ -f "$work/netlist_$variant.spice" ] && netlist=$work/netlist_$variant.spice

@@ -1,17 +1,20 @@
 # ----------------------------------------------------------------------------
 # deck.sh   Shared deck writers and readers of the loop benches
 # ----------------------------------------------------------------------------
-# Caller sets: root header netlist work measure vvp period first_edge edge stop lead threshold tap code logic_delay input_delay (try_start also try_stop try_read try_arm verify_offset max_step)
+# Caller sets: root header netlist work measure vvp period first_edge edge stop lead threshold tap code logic_delay input_delay (try_start also try_stop try_read try_arm verify_offset max_step; optional step_at step_size)
 
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
 # The logic with its presets, for d_cosim. ngspice lower-cases the model's
-# strings, so vvp is named relative to the run folder.
+# strings, so vvp is named relative to the run folder. The entry is 0 (none),
+# 1 (release_entry, the wrapper's default) or 2 (locked entry), and is passed
+# only when given, so that a wrapper without the parameter still builds.
 build_logic() {
-    local preset_tap=$1 preset_code=$2
+    local preset_tap=$1 preset_code=$2 entry=()
+    [ $# -lt 3 ] || entry=(-P colvane_loop_cosim.ENTRY="$3")
     iverilog -g2012 -s colvane_loop_cosim \
-        -P colvane_loop_cosim.PRESET_TAP="$preset_tap" -P colvane_loop_cosim.PRESET_CODE="$preset_code" \
+        -P colvane_loop_cosim.PRESET_TAP="$preset_tap" -P colvane_loop_cosim.PRESET_CODE="$preset_code" "${entry[@]}" \
         -o "$work/$vvp" "$root/benches/cosim/colvane_loop_cosim.sv" \
         $(sed "s|^|$root/|" "$root/rtl/files.f") > "$work/logic_build.log" 2>&1 || {
         echo "error: iverilog failed on the logic, see $work/logic_build.log" >&2
@@ -22,12 +25,18 @@ build_logic() {
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
-# Reference at 50% duty cycle up to $1 (default stop)
+# Reference at 50% duty cycle up to $1 (default stop). With step_at set, every
+# edge at or after it comes step_size later. An edge within a femtosecond of
+# step_at counts as at it, since the edges are sums of periods.
 reference_pwl() {
-    awk -v p="$period" -v t0="$first_edge" -v tr="$edge" -v stop="${1:-$stop}" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+    awk -v p="$period" -v t0="$first_edge" -v tr="$edge" -v stop="${1:-$stop}" -v vdd="$SIGNOFF_VDD" \
+        -v ts="${step_at:-}" -v dt="${step_size:-0}" 'BEGIN {
         printf "0 0"
-        for (t = t0; t + p < stop; t += p)
-            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - tr/2, t + tr/2, vdd, t + p/2 - tr/2, vdd, t + p/2 + tr/2
+        for (t = t0; t + p < stop; t += p) {
+            r = t + ((ts != "" && t >= ts - 1e-15) ? dt : 0)
+            f = t + p/2 + ((ts != "" && t + p/2 >= ts - 1e-15) ? dt : 0)
+            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", r - tr/2, r + tr/2, vdd, f - tr/2, vdd, f + tr/2
+        }
         print ""
     }'
 }
@@ -140,6 +149,20 @@ logic_outputs() {
     done
 }
 
+# Every logic output reaches the macro, as in the product: the logic runs
+# from its reset, or the wrapper holds the pins itself until its entry.
+logic_pins() {
+    local i
+    for i in setupb startb soft arm sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 cap2 cap1 cap0; do
+        echo "r$i ${i}_source $i 100"
+    done
+}
+
+# vctrl at the start of a locked-start run
+preset_vctrl() {
+    echo ".ic v(xdut.vctrl)=$1"
+}
+
 control_block() {
     echo ".options method=trap"
     echo ".control"
@@ -147,6 +170,64 @@ control_block() {
     echo "$1"
     echo ".endc"
     echo ".end"
+}
+
+# ----------------------------------------------------------------------------
+# Macro and line copies
+# ----------------------------------------------------------------------------
+# Macro copy $work/colvane_$1.sp in which the $3 instances matching $2 take
+# their supply from nodes $4 and $5 in place of vdd and vss. The lines after
+# $5 are added before the macro's end.
+macro_copy() {
+    local variant=$1 pattern=$2 count=$3 supply=$4 ground=$5 found added
+    shift 5
+    found=$(grep -cE "$pattern" "$root/circuits/colvane.sp") || true
+    [ "$found" = "$count" ] ||
+        { echo "error: circuits/colvane.sp has $found lines matching '$pattern', not $count" >&2; exit 1; }
+    added=$(printf '%s\\n' "$@")
+    sed -E "/$pattern/ s/ vdd vss / $supply $ground /" "$root/circuits/colvane.sp" |
+        sed "s|^\.ends colvane\$|$added.ends colvane|" > "$work/colvane_$variant.sp"
+}
+
+# The drawn line is one flat netlist with a single vdd. Copies of the line and
+# the macro in which every element of the line on a node xbias_($2) takes its
+# vdd from split_vdd, fed from the macro's vdd through source $3. The line's
+# copy is $work/netlist_$1.spice, with split_vdd as its last port, and the
+# macro's $work/colvane_$1.sp. Prints the number of elements moved. Only
+# extracted nodes named xbias_* are matched, so a netlist without them fails
+# here.
+line_copy() {
+    local variant=$1 group=$2 source=$3 moved
+    awk -v group="^xbias_($group)\$" '
+        /^\.subckt delay_line / { inside = 1; header = 1 }
+        inside && header && !/^\.subckt/ && !/^\+/ { header = 0 }
+        inside && header { held = held (held == "" ? "" : "\n") $0; next }
+        inside && held != "" {
+            sub(/^\.subckt delay_line /, ".subckt delay_line_split ", held)
+            print held " split_vdd"
+            held = ""
+        }
+        inside && /^\.ends/ { inside = 0 }
+        inside && !/^\*/ {
+            hit = 0
+            for (i = 2; i <= NF; i++) if ($i ~ group) hit = 1
+            if (hit) {
+                for (i = 2; i <= NF; i++) if ($i == "vdd") { $i = "split_vdd"; changed = 1 }
+                if (changed) moved++
+                changed = 0
+            }
+        }
+        { print }
+        END { print moved + 0 > "/dev/stderr" }' "$netlist" > "$work/netlist_$variant.spice" 2> "$work/netlist_$variant.moved"
+    moved=$(cat "$work/netlist_$variant.moved")
+    [ "$moved" -gt 0 ] ||
+        { echo "error: $variant: no element of the line's xbias_($group) nodes reaches vdd in $netlist" >&2; exit 1; }
+    grep -q "^+ vctrl vbp vtop vdd vss delay_line\$" "$root/circuits/colvane.sp" ||
+        { echo "error: circuits/colvane.sp has no line '+ vctrl vbp vtop vdd vss delay_line'" >&2; exit 1; }
+    sed -e "s|^+ vctrl vbp vtop vdd vss delay_line\$|+ vctrl vbp vtop vdd vss split_vdd delay_line_split|" \
+        -e "s|^\.ends colvane\$|vsplit_vdd split_vdd vdd $source\n.ends colvane|" \
+        "$root/circuits/colvane.sp" > "$work/colvane_$variant.sp"
+    echo "$moved"
 }
 
 # ----------------------------------------------------------------------------
@@ -187,6 +268,47 @@ edges_of() {
     awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.6e\n", $3 / 1e12 }' <<< "$output"
 }
 
+# The same, or nothing when there is no such crossing
+edges_or_none() {
+    local output
+    if output=$("$measure" crossings "$1" --vec "$2" --threshold "$threshold" --edge "$3" \
+            --from "$4" --to "$stop" 2>&1); then
+        awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.6e\n", $3 / 1e12 }' <<< "$output"
+    elif ! grep -q "no $3 crossings of" <<< "$output"; then
+        echo "error: $output" >&2
+        exit 1
+    fi
+}
+
+# First such crossing, or nothing
+first_edge_of() {
+    local list
+    list=$(edges_or_none "$@")
+    head -n 1 <<< "$list"
+}
+
+# Spine edge of file $1 that the reference edge at $2 launches, for a path
+# of about one period: the first one more than half a period after it. The
+# mux's enable registers can hold back the first tap edges, so an early
+# spine edge is paired by time and not by count.
+spine_edge_of() {
+    first_edge_of "$1" "v(spine_fb)" rise "$(awk -v t="$2" -v p="$period" 'BEGIN { printf "%.6e", t + p / 2 }')"
+}
+
+# Lines of the logic's trace in run $1's log. ngspice's progress lines can run
+# into the trace, so a line is read wherever it starts.
+logic_trace() {
+    grep -oE "cosim: [0-9.]+ ns: .*" "$work/$1.log" || true
+}
+
+# Copies run $1's data file $2 into $work/$1_latency.txt from lead before
+# reference edge $3 on, for colvane-measure, which pairs edges by count from
+# the start of its file.
+latency_copy_at() {
+    awk -v from="$(awk -v t="$3" -v l="$lead" 'BEGIN { printf "%.12e", t - l }')" \
+        'NR == 1 || $1 >= from' "$2" > "$work/${1}_latency.txt"
+}
+
 # ----------------------------------------------------------------------------
 # Locked start
 # ----------------------------------------------------------------------------
@@ -216,8 +338,7 @@ latency_copy() {
         echo "error: $name: the spine is less than $(awk -v l="$lead" 'BEGIN { print 2 * l * 1e12 }') ps ahead of the reference at $anchor s" >&2
         exit 1
     fi
-    awk -v from="$(awk -v t="$anchor" -v l="$lead" 'BEGIN { printf "%.12e", t - l }')" \
-        'NR == 1 || $1 >= from' "$data" > "$work/${name}_latency.txt"
+    latency_copy_at "$name" "$data" "$anchor"
 }
 
 # colvane-measure's latency figures of run $1 from $2 to $3
@@ -260,8 +381,10 @@ level_at() {
 # largest accepted tap. Runs on the clean network supply. Sets start_tap and
 # start_code, both 0 when no tap fits, and prints the trace.
 try_start() {
-    local try_stop=${try_stop:-13.1e-9} try_read=${try_read:-13e-9} try_arm=${try_arm:-5e-9}
-    local verify_offset=${verify_offset:-3} stop=${try_stop:-13.1e-9}
+    # The window is armed two periods after the retimed mux's latest first leg
+    # (doc/notes/loop-verify-first-tap-edge.md)
+    local try_stop=${try_stop:-17.1e-9} try_read=${try_read:-17e-9} try_arm=${try_arm:-9e-9}
+    local verify_offset=${verify_offset:-3} stop=${try_stop:-17.1e-9} step_at=""
     local probe="" captured="" detected=0 bit i try
     local -A outcome=()
 

@@ -115,20 +115,24 @@ Both plots are written by scripts/plots.py (`make plots`).
 
 ## 3. Commands
 
-The main job runs the whole transistor loop at 500 MHz at the typical corner,
-with the SystemVerilog logic in it through ngspice's Icarus co-simulation,
-then the model on the same phase step:
+The main job runs the whole transistor acquisition at 500 MHz at the typical
+corner, with the SystemVerilog logic in it through ngspice's Icarus
+co-simulation, then the model on the same phase step. It is bench
+acquisition, and it is run at each corner (`CORNER=...`) before a release:
 
     make loop
 
 It characterises the blocks at the corner, runs DETECT and VERIFY on
-transistors, then the 362 ns loop run. On one core it took 53 minutes at tt
-(40 at ss and 73 at ff, `CORNER=...`) while other simulations shared the
-machine, and a machine of the same kind can take twice as long. It prints each figure and each
-row of the corner as met or missed. `signoff sim` exits with status 1 when any
-row is missed, so `make loop` then ends with make's own `Error 1` line after
-the rows: that line means a missed row, named above it, not a broken build. A
-bench that could not run says so in its row (not measured) and in its log.
+transistors, then the 362 ns loop run from the logic's SETUP through RELEASE,
+soft mode, the handover and a declared lock to a 100 ps phase step. The same
+run took 54 to 93 minutes a corner on the drawn line in the whole run of
+daaee7c, before the tap mux had enable registers on its legs. With them, the
+loop deck's first 44 ns at tt took 8.5 CPU-minutes on one core (the deck of
+`make loop` cut short, drawn line, tree of 71c4cc5), so a corner takes an
+hour and a half or more. It prints each figure of the acquisition. The bench
+has no row, because the loop's rows are signed off by shorter transistor runs.
+`signoff sim` exits with status 1 when a simulation of the bench fails, and
+`make loop` then ends with make's own `Error 1` line after the bench's error.
 
 A quick job draws the model's lock map at the typical corner in under a
 minute, from the parameter file model/corners/tt_027C_1v80.txt that the
