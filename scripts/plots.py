@@ -22,10 +22,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_027C_1v80"
 LINE_LOG = ROOT / f"build/signoff/colvane.sim.delay_line/spec/delay_line/{CORNER}/run.log"
-# From make loop, or else from a whole signoff run
-LOOP_DATA = next((path for path in (ROOT / f"build/signoff/colvane.sim.loop/spec/loop/{CORNER}/loop.txt",
-                                    ROOT / f"build/signoff/colvane/spec/loop/{CORNER}/loop.txt") if path.is_file()),
-                 ROOT / f"build/signoff/colvane.sim.loop/spec/loop/{CORNER}/loop.txt")
+# From make loop, the whole transistor acquisition
+LOOP_DATA = ROOT / f"build/signoff/colvane.sim.acquisition/spec/acquisition/{CORNER}/loop.txt"
 MEASURE = ROOT / "build/bin/colvane-measure"
 OUT = ROOT / "doc/plots"
 
