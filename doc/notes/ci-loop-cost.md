@@ -65,3 +65,42 @@ minutes in. That run also carried the retimed mux, whose enable registers
 made every loop deck far slower (doc/notes/spine-tap-change.md, section 5),
 and it was stopped. Neither run ended, so no whole-run time stands for the
 tree as it is.
+
+## The two runs
+
+The loop bench now runs the specification's two runs in place of the whole
+acquisition on transistors: the corner's characterisation beside DETECT and
+VERIFY on transistors, then the settling run beside the transistor run
+started in lock (85 ns at 500 MHz, 32 paired edges after the entry). The
+characterisation gates both runs, since the transistor run's vctrl preset is
+the model's lock point, so it no longer runs at a lower priority. The times
+below come from `signoff sim signoff/colvane.toml loop --corner
+tt_027C_1v80` on the working tree over bb889ed (retimed mux, extracted line,
+supply network), on a machine shared with up to a dozen other simulations.
+
+| Part | First run (CPU min) | Second run (CPU min) |
+|---|---|---|
+| DETECT and two VERIFY decks | 9.2 | 7.4 |
+| Characterisation | 7.6 | 6.4 |
+| Transistor run | 16.9 | 17.4 |
+| Settling run | 3.6, failed in its fits | 7.4 in its fits, then its deck |
+
+The first run took 40.9 minutes of wall time and 37.5 CPU-minutes, its
+characterisation at nice 10 for 23.8 minutes of wall time; the settling run
+failed in its first fit deck, so the bench failed. In the second run DETECT
+and VERIFY took 7.4 minutes of wall time, and the transistor run started
+7.4 minutes after the bench. The transistor deck held 12 845 to 12 913 time
+points over 85 ns (about 6.6 ps a step against its 10 ps maximum) and took
+14.3 to 17 minutes of transient on one thread, about 11 s a simulated
+nanosecond.
+
+At 250 MHz at ff_n40C_1v89 (`signoff sim signoff/colvane.toml loop_250_ff
+--corner ff_n40C_1v89`) the bench took 43.6 minutes of wall time. DETECT and
+the one VERIFY on tap 10 took 10.2 CPU-minutes, the characterisation 9.8,
+and the transistor run 32.9 for 168 ns and 22 017 time points (20 ps maximum
+step). Its settling run failed in its fits after 3.5 minutes.
+
+A whole corner of the loop bench therefore costs about 31 CPU-minutes
+before the settling run's own deck, against 54 to 93 for the whole
+acquisition, and its longest chain is DETECT and VERIFY followed by the
+transistor run, about 25 minutes on an unloaded thread.

@@ -2,22 +2,17 @@
 
 ## 1. Bench
 
-Bench loop_250_ff runs the whole macro on the supply network at
-ff_n40C_1v89 and 250 MHz, with the logic in the run through d_cosim. The
-logic is started by release_entry on tap 10 and code 7 and enters RELEASE on
-the clk_div8 edge near 34.4 ns. The bench holds setupb high, soft low and
-sel and cap at the presets from the start, so vctrl keeps its preset through
-the logic's SETUP cycles and the pump runs at full current from the release.
-vctrl starts at 979 mV through `.ic`. The run lasts 492 ns with a 20 ps
-maximum step, which leaves room for the earliest lock (96 reference cycles
-after the release, near 420 ns) and a final window of the 16 reference edges
-from 426 to 486 ns, one whole pattern of the audits.
-
-The model's block benches run beside the transient at the same corner. The
-model then locks from a cold start at 250 MHz, which must give the preset
-tap and code, and runs a phase step of the size of the start's offset from
-its own settled lock. The start is compared with that step edge by edge on
-the residual, the offset not yet removed after each edge.
+Bench loop_250_ff runs the loop bench's two runs at ff_n40C_1v89 and 250 MHz,
+and only there, since its rows name that corner alone. DETECT and VERIFY run
+on transistors with the search started on the detected tap (verify_offset
+0): a tap that VERIFY accepts leaves every shorter tap accepted, so the
+logic's search ends on the largest accepted tap from any start, and at ff
+DETECT gives tap 10, which one VERIFY accepts. The settling run follows the
+logic from startb to a declared lock with the line, its converters and div8
+behavioural. The transistor run enters the logic in LOCKED on the chosen
+tap and code, with vctrl at the model's lock point there and the first
+reference edge after startb 100 ps late, for 32 reference edges (168 ns),
+the last 16 as the final window.
 
 ## 2. Presets and the lock point
 
@@ -43,12 +38,10 @@ the range, about 107 mV above the rail_lo trip.
 
 ## 3. Results
 
-The whole run (`signoff sim signoff/colvane.toml loop_250_ff --corner
-ff_n40C_1v89`, out folder build/l250_ff, circuits/tap_mux.sp as committed at
-d67a79c) had not finished after 67 minutes and 63 CPU-minutes of its
-transient on a shared machine, beside 7.8 CPU-minutes of characterisation.
-The first 100 ns of the same deck with vctrl at 977 mV, in section 4, show
-the start and the settled error.
+The earlier form of the bench (release_entry from the presets, 492 ns) had
+not finished after 67 minutes of its transient, beside 7.8 CPU-minutes of
+characterisation. The first 100 ns of the same deck, in section 4, show the
+start and the settled error.
 
 ## 4. Static phase error
 
@@ -74,3 +67,23 @@ bottom of its range, is not in the model. The cause inside the pump is not
 found yet. The untrimmed pump drifts out of its 5 % match towards both ends
 of the vctrl range, and the PFD's reset overlap of about 180 ps multiplies
 any mismatch in the pulses.
+
+## 5. The locked start
+
+`signoff sim signoff/colvane.toml loop_250_ff --corner ff_n40C_1v89` on the
+working tree over bb889ed (out folder build/loop2/l250_ff) chose tap 10 and
+code 7, and the model's lock point there is 962.7 mV with a settled error of
+-32.0 ps. On transistors that vctrl leaves the spine about 115 ps behind the
+reference, so even the stepped reference edge came 15.5 ps ahead of the
+spine. The start gate then held UP until the late spine edge, the first
+DOWN pulse ran most of a period, and vctrl fell to 855.8 mV, below the
+rail_lo trip (863.5 mV). The logic lost lock at 98.9 ns. The transistor run
+printed first_correction_sign 0, locked_transistor 0 and a final-window
+error of 1144 ps, and the settling run failed in its fits, so the bench
+exited with an error and gave signoff no figure.
+
+The model's lock point at this corner lies about 7 mV below the line's on
+transistors (section 2), as at the time of the earlier table, so a start
+from the model's lock point with a 100 ps step is not a start in lock here.
+The static error of the locked loop at 250 MHz on transistors is therefore
+not measured in the two-run form yet.
