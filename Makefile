@@ -22,6 +22,11 @@ all: build/bin/colvane-measure build/bin/colvane-model
 loop: all
 	$(SIGNOFF) sim $(CONFIG) acquisition --corner $(CORNER)
 
+# The two runs at 250 MHz at ff, outside the whole run
+.PHONY: loop-250-ff
+loop-250-ff: all
+	$(SIGNOFF) sim $(CONFIG) loop_250_ff --corner ff_n40C_1v89
+
 # Model lock map at the typical corner from the committed parameter file
 QUICK_PARAMS := model/corners/tt_027C_1v80.txt
 
