@@ -13,8 +13,9 @@ Before any design work the plan was read by reviewers with no part in it, who
 worked concrete cases through it at the worst corners. A second reading of
 the plan added two cases (S1 and S2). R10 to R16 came from the runs of the
 first transistor loop, R17 to R21 from a review of the revised plan, R22
-from CI on a clean clone, and R23 to R30 from a whole run of the landed loop
-at three corners, read edge by edge. Each finding that held is listed below
+from CI on a clean clone, R23 to R30 from a whole run of the landed loop at
+three corners, read edge by edge, and R31 to R36 from the next whole run, its
+step sequences and the notes on the drawn line. Each finding that held is listed below
 with its failing case, its severity, the fix that the design carries, and the
 testbench or run that covers it. Where the covering part is not built yet, the
 part is named and the item stands on signoff/pending.
@@ -241,11 +242,12 @@ part is named and the item stands on signoff/pending.
      - Every tap change moves sel at any phase of the taps, and nothing
        gates the spine.
      - serious
-     - Break-before-make tap changes on each tap's low phase, or a spine
-       gate from SETUP to RELEASE.
-     - The spine_glitch bench (32 sel changes at 16 phases of the taps at ss
-       and ff). The retimed mux that met it is not in the design (section
-       7), and the finding stays on signoff/pending (review-R26-spine-glitch).
+     - Break-before-make tap changes: each leg's enable is a static register
+       clocked on the falling edge of its own tap, and a leg turns on only
+       while no leg is on. VERIFY arms a try one clk_div8 cycle after its tap.
+     - The rows spine_min_pulse and spine_extra_edges at ss and ff (bench
+       spine_glitch) and the fault mux_retime_latch. The registers' cost in
+       the loop decks stands on signoff/pending (review-R26-mux-cost).
    * - R27
      - Model, locked, reference stopped for 50 ns to 10 us. locked and
        STATUS.locked stay 1 through the stop.
@@ -281,6 +283,51 @@ part is named and the item stands on signoff/pending.
        datasheet section 8).
      - deterministic_jitter at ss in the loop bench, on the extracted line
        with that network.
+   * - R31
+     - The transistor loop from startb through lock and a step takes 54 to
+       93 minutes a corner, and CI 93 to 110 minutes against its 120.
+     - critical
+     - The specification's two runs: a settling run with the line, its
+       converters and div8 behavioural and fitted at the corner, and the
+       whole macro on transistors started in lock through locked_entry. The
+       whole acquisition stays the main job (make loop).
+     - The loop bench at every corner (each figure names its run). The
+       settling run's cost and the bench's held pins stand on
+       signoff/pending (review-R31-settling-cost, review-R31-held-pins).
+   * - R32
+     - loop_250_ff, tap 10. The loop settles with the spine 97 to 100 ps
+       ahead at 250 MHz at ff.
+     - critical
+     - None yet. The pump's pulse charge is to be matched from rail_lo to
+       vtop and the model's pulse charge taken over vctrl.
+     - The loop_250_ff bench in the two-run form (make loop-250-ff, outside
+       the whole run). It stands on signoff/pending (loop_250_ff).
+   * - R33
+     - Model bench, ss, extracted line. 31 frequency steps die at tap 4.
+     - serious
+     - None yet (rail_lo above the swing limit at every frequency).
+     - relock_steps_model at every corner. It stands on signoff/pending.
+   * - R34
+     - The random-jitter estimate takes each node's noise at static points
+       and leaves out the switching edge.
+     - serious
+     - None yet.
+     - The jitter bench. It stands on signoff/pending
+       (review-R34-switching-noise).
+   * - R35
+     - The model's residual has a centroid of 2.6 to 3.9 cycles against 4.0
+       on transistors.
+     - serious
+     - None yet in the model. The transistor run now prints both residual
+       sequences and their centroids beside the model started the same way.
+     - model_agreement at every corner in the loop bench's transistor run.
+   * - R36
+     - Ripple bench, tt. 23.8 ps pp for 20 mV at 20 MHz against the 15 ps
+       stretch row.
+     - minor
+     - None yet.
+     - The ripple bench. The stretch row stands on signoff/pending
+       (ripple-stretch).
 
 2. Results at the typical corner
 ================================
