@@ -313,22 +313,6 @@ run_part() {
     echo "$status $((SECONDS - start)) $cpu_seconds" > "$work/$name.status"
 }
 
-# Runs the functions named side by side and waits for all of them. Any
-# that is still running when the bench stops is ended with it.
-run_parts() {
-    local name pids=()
-    for name in "$@"; do
-        rm -f "$work/$name.status"
-        run_part "$name" &
-        pids+=($!)
-    done
-    trap 'for pid in "${pids[@]}"; do stop_tree "$pid"; done' EXIT
-    for name in "${pids[@]}"; do
-        wait "$name" || true
-    done
-    trap - EXIT
-}
-
 # Timing of each part; a part that failed or left no status fails the bench.
 report_parts() {
     local name status wall cpu failed=0
@@ -354,28 +338,40 @@ report_parts() {
 # Characterises the corner beside DETECT and VERIFY, then runs both runs side
 # by side and prints each run's figures under its own title, and locked from
 # both. Caller sets the globals of both runs.
+# The background jobs' process ids are global, so that the exit trap still
+# sees them after loop_bench has returned.
 loop_bench() {
-    local characterise_pid try_cpu figure locked=1
+    local try_cpu try_wall figure locked=1
 
     # Both runs wait for the corner's parameters, the transistor run for its
     # vctrl preset, so the characterisation runs at the loop's own priority.
     params=$work/params.txt
-    rm -f "$params"
+    rm -f "$params" "$work/try.status" "$work/settling_run.status" "$work/transistor_run.status"
     "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1 &
     characterise_pid=$!
-    trap 'stop_tree "$characterise_pid"' EXIT
     trap 'exit 143' TERM INT
 
-    # In a subshell of its own, so that its CPU time leaves out the
-    # characterisation's
+    # DETECT and VERIFY beside the characterisation, in a subshell of its
+    # own, so that its CPU time leaves out the characterisation's
     SECONDS=0
     (
         try_start
         children_cpu try
-        echo "$start_tap $start_code $cpu_seconds" > "$work/try.status"
-    )
-    read -r start_tap start_code try_cpu < "$work/try.status"
-    echo "timing: DETECT and VERIFY, $SECONDS s wall, $try_cpu s cpu"
+        echo "$start_tap $start_code $cpu_seconds $SECONDS" > "$work/try.status"
+    ) &
+    try_pid=$!
+    trap 'stop_tree "$characterise_pid"; stop_tree "$try_pid"' EXIT
+
+    # The settling run needs only the parameters, so it starts before the
+    # search has ended.
+    wait_characterise "$characterise_pid"
+    run_part settling_run &
+    settling_pid=$!
+    trap 'stop_tree "$try_pid"; stop_tree "$settling_pid"' EXIT
+
+    wait "$try_pid" || { echo "error: the DETECT and VERIFY runs failed" >&2; exit 1; }
+    read -r start_tap start_code try_cpu try_wall < "$work/try.status"
+    echo "timing: DETECT and VERIFY, $try_wall s wall, $try_cpu s cpu"
     if [ "$start_tap" = 0 ]; then
         echo "no tap fits at $SIGNOFF_CORNER: no_fit, the loop is not started"
         echo "locked = 0"
@@ -384,10 +380,13 @@ loop_bench() {
     tap=$start_tap
     code=$start_code
 
-    wait_characterise "$characterise_pid"
+    run_part transistor_run &
+    transistor_pid=$!
+    trap 'stop_tree "$settling_pid"; stop_tree "$transistor_pid"' EXIT
+    wait "$settling_pid" || true
+    wait "$transistor_pid" || true
     trap - EXIT
 
-    run_parts settling_run transistor_run
     echo "# settling run: line, tap converters and div8 behavioural and fitted at this corner," \
          "the logic from startb through DETECT, VERIFY and soft mode to a declared lock"
     cat "$work/settling_run.out"
