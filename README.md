@@ -95,14 +95,20 @@ The loop bench also reports the figures below, which no row holds.
 | Settling, transistors and model (cycles) | 2.491, 2.116 | 3.006, 1.647 | 1.727, 2.924 |
 | Lock vctrl and vtop (mV, against the board's ground) | 1338, 1449 | 1278, 1376 | 1276, 1522 |
 
-Since that run the jitter bench (an estimate from charge-kick sensitivities
-and .noise, 0.995 ps rms at tt against 4 ps and the 2.5 ps stretch row), the
-ripple bench (17.1 ps pp at tt against the 15 ps stretch row) and the
-spine_glitch bench were added, each figure from `signoff sim` before a whole
-run (datasheet sections 9 to 11). loop_250_ff is built as a bench with no
-row, the VERIFY try arms a cycle after its tap, and the spine load returns to
-the macro's ground. No whole run of the tree as it stands has ended: the last
-one was stopped (doc/notes/ci-loop-cost.md).
+Since that run the loop is signed off in the specification's two runs
+(bench loop, doc/datasheet.rst section 12): a settling run from reset
+through DETECT, VERIFY, soft mode and the handover to a declared lock, with
+the line, its converters and div8 behavioural and fitted at the corner, and
+a transistor run of the whole macro started in lock through locked_entry
+with the reference 100 ps late. In the whole run of d98b86e the transistor
+run held lock at one period with a first correction of the right sign at
+every corner, with static phase errors of 3.59 / 8.57 / 4.29 ps, 1.951 ps pp
+at ss and 7.80 mW at tt, and model_agreement of 1.78 / 41.52 / 37.93 % (on
+signoff/pending). The multiplexer's legs now change break-before-make on
+their own taps' falling edges (spine_glitch: 0.4225 T at ss and 0.4715 T at
+ff, no extra edge). The whole transistor acquisition is the main job (bench
+acquisition, `make loop`), and loop_250_ff runs outside the whole run (`make
+loop-250-ff`). The jitter bench gave 0.996 ps rms at tt in that run.
 
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
