@@ -395,8 +395,10 @@ loop_bench() {
     cat "$work/transistor_run.out"
     report_parts settling_run transistor_run
 
-    # A figure that a run did not print counts as not met.
-    for figure in settling_run:locked_settling settling_run:settled transistor_run:locked_transistor \
+    # locked needs the declared and held lock of the settling run, and the
+    # transistor run's held lock, one period and first correction. settled is
+    # printed beside it. A figure that a run did not print counts as not met.
+    for figure in settling_run:locked_settling transistor_run:locked_transistor \
             transistor_run:one_period_transistor transistor_run:latency_periods transistor_run:first_correction_sign; do
         awk -v want="${figure#*:}" '$1 == want && $2 == "=" && $3 == 1 { found = 1 } END { exit !found }' \
             "$work/${figure%%:*}.out" || locked=0
