@@ -127,14 +127,10 @@ pump_grid=$(awk -v trip="$rail_lo_trip_mv" -v vdd="$vdd" -v step="$pump_step_mv"
     printf "let npump = %d\nlet pump_grid = vector(npump) * 0\n", n
     for (i = 0; i < n; i++) printf "let pump_grid[%d] = %.6f\n", i, v[i] / 1000
 }')
+# The pump deck needs only the bias deck's figures, so it runs beside the
+# line's (below), each in a subshell of its own, whose time reads only its
+# own deck.
 render pump.sp pump.sp "GRID=$pump_grid" PUMP_STEP_MV=$pump_step_mv
-run_deck pump
-pump_points=$(value_of pump pump_points)
-pump_pulse_gain=$(value_of pump pump_pulse_gain)
-pump_up_extra=$(value_of pump pump_up_extra_ps)
-pump_dn_extra=$(value_of pump pump_dn_extra_ps)
-pump_memory=$(value_of pump pump_memory_pct)
-pump_memory_tau=$(value_of pump pump_memory_tau_ps)
 
 
 # ----------------------------------------------------------------------------
@@ -154,7 +150,21 @@ table_grid=$(awk -v top="$vtop_mv" -v trip="$rail_lo_trip_mv" 'BEGIN {
     for (i = 0; i < n; i++) printf "let grid[%d] = %.6f\n", i, v[i] / 1000
 }')
 render line.sp line.sp "GRID=$table_grid" SLOW_STEPS=4
-run_deck line
+( run_deck pump ) > "$work/pump.timing" &
+pump_pid=$!
+( run_deck line ) > "$work/line.timing" &
+line_pid=$!
+pump_status=0
+wait "$pump_pid" || pump_status=$?
+wait "$line_pid" || fail "the line deck failed"
+[ "$pump_status" = 0 ] || fail "the pump deck failed"
+cat "$work/pump.timing" "$work/line.timing"
+pump_points=$(value_of pump pump_points)
+pump_pulse_gain=$(value_of pump pump_pulse_gain)
+pump_up_extra=$(value_of pump pump_up_extra_ps)
+pump_dn_extra=$(value_of pump pump_dn_extra_ps)
+pump_memory=$(value_of pump pump_memory_pct)
+pump_memory_tau=$(value_of pump pump_memory_tau_ps)
 
 cell_points=$(value_of line cell_points)
 cell_points_500=$(value_of line cell_points_500)
@@ -382,4 +392,4 @@ grep -v '^#' "$out_file"
 echo "t_f_ps = $(number "$t_f")"
 echo "t_min_ps = $(number "$t_min")"
 echo "t_max_ps = $(number "$t_max")"
-awk '{ wall += $1; cpu += $2 + $3 } END { printf "timing: all decks, %.1f s wall, %.1f s cpu\n", wall, cpu }' "$work"/*.time
+awk -v wall="$SECONDS" '{ cpu += $2 + $3 } END { printf "timing: all decks, %.1f s wall, %.1f s cpu\n", wall, cpu }' "$work"/*.time

@@ -768,9 +768,16 @@ build/lead_ripple_receivers and build/lead_ripple_out_buffer).
 The loop is signed off in two runs at 500 MHz at every corner (bench loop),
 because the whole transistor acquisition takes over an hour a corner.
 
-The settling run starts from reset and runs the logic through SETUP, DETECT,
-VERIFY, soft mode and the handover to a declared lock, and on for 20
-reference cycles. The line, its ten tap converters and div8 are behavioural
+The settling run starts from reset with the tap and code that DETECT and
+VERIFY chose on transistors in the same bench written as presets, so that
+the logic goes from its SETUP cycles straight to RELEASE (release_entry),
+and runs soft mode and the handover to a declared lock, and on for 20
+reference cycles. vctrl starts where SETUP holds it, at vtop, as after a
+search. The search itself runs on transistors (the DETECT and VERIFY runs
+of the bench) and, with the whole sequence, in the main job below; an
+earlier form of the run also went through DETECT and VERIFY on the fitted
+line, which took 178 ns of its 410 and made the whole run miss CI's time
+(review item R40). The line, its ten tap converters and div8 are behavioural
 in it. They are fitted in the same bench to the corner's characterisation
 (each cell's delay against vctrl with vbp's lag, the swing limit t_slow at
 which an edge dies) and to transistor runs of the line, the converters and

@@ -14,8 +14,9 @@ worked concrete cases through it at the worst corners. A second reading of
 the plan added two cases (S1 and S2). R10 to R16 came from the runs of the
 first transistor loop, R17 to R21 from a review of the revised plan, R22
 from CI on a clean clone, R23 to R30 from a whole run of the landed loop at
-three corners, read edge by edge, and R31 to R36 from the next whole run, its
-step sequences and the notes on the drawn line. Each finding that held is listed below
+three corners, read edge by edge, R31 to R36 from the next whole run, its
+step sequences and the notes on the drawn line, and R40 from a CI run that
+did not end in time. Each finding that held is listed below
 with its failing case, its severity, the fix that the design carries, and the
 testbench or run that covers it. Where the covering part is not built yet, the
 part is named and the item stands on signoff/pending.
@@ -328,6 +329,22 @@ part is named and the item stands on signoff/pending.
      - None yet.
      - The ripple bench. The stretch row stands on signoff/pending
        (ripple-stretch).
+   * - R40
+     - CI's run of 4f64e8a on a clean clone did not end within its 7200 s.
+       The settling run went from reset through DETECT and VERIFY on the
+       fitted line (178 of its 410 ns) and cost 57 to 65 CPU-minutes of
+       transient at tt and ss (over 68 at ff, not ended), after the
+       characterisation and fit; the ff VERIFY decks ran one after another.
+     - critical
+     - The settling run starts from the logic's release_entry on the tap and
+       code that DETECT and VERIFY chose on transistors in the same bench
+       (vctrl at vtop after SETUP, as after a search), and runs soft mode,
+       the handover and lock; its fit runs beside DETECT and VERIFY. The
+       VERIFY decks run in pairs (the tap and the one above it). DETECT and
+       VERIFY stay on transistors in the bench and whole in the main job.
+     - The loop bench at every corner and the whole run's time (datasheet
+       section 12, doc/notes/ci-loop-cost.md). What the whole run still
+       costs stands on signoff/pending (ci-budget).
 
 2. Results at the typical corner
 ================================

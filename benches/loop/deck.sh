@@ -260,11 +260,12 @@ field() {
         { echo "error: colvane-measure printed no $2" >&2; exit 1; }
 }
 
-# Crossings of vector $2 in file $1, direction $3, from $4 to stop, in seconds
+# Crossings of vector $2 in file $1, direction $3, from $4 to $5 (default
+# stop), in seconds
 edges_of() {
     local output
     output=$("$measure" crossings "$1" --vec "$2" --threshold "$threshold" --edge "$3" \
-        --from "$4" --to "$stop") || { echo "error: $output" >&2; exit 1; }
+        --from "$4" --to "${5:-$stop}") || { echo "error: $output" >&2; exit 1; }
     awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.6e\n", $3 / 1e12 }' <<< "$output"
 }
 
@@ -272,8 +273,8 @@ edges_of() {
 edges_or_none() {
     local output
     if output=$("$measure" crossings "$1" --vec "$2" --threshold "$threshold" --edge "$3" \
-            --from "$4" --to "$stop" 2>&1); then
-        awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.6e\n", $3 / 1e12 }' <<< "$output"
+            --from "$4" --to "${5:-$stop}" 2>&1); then
+        awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.9e\n", $3 / 1e12 }' <<< "$output"
     elif ! grep -q "no $3 crossings of" <<< "$output"; then
         echo "error: $output" >&2
         exit 1
@@ -376,6 +377,31 @@ level_at() {
     awk -v x="$value" -v vdd="$SIGNOFF_VDD" 'BEGIN { print (x > vdd / 2) ? 1 : 0 }'
 }
 
+# VERIFY decks of tap $1 and, when it is not yet known, the tap above it, side
+# by side, since the search walks up from a tap that passes. Their outcomes go
+# into try_start's outcome; a deck of the pair that the search then does not
+# read costs its CPU and no wall time.
+verify_pair() {
+    local k pids=() pid
+    for k in "$1" $(( $1 + 1 )); do
+        [ "$k" -le 10 ] && [ -z "${outcome[$k]:-}" ] || continue
+        {
+            deck_head "Colvane verify_$k at $SIGNOFF_CORNER" "$root/circuits/colvane.sp" network
+            setup_drivers "$k"
+            control_block "save v(d_verify)
+tran 5p $try_stop 0 $max_step
+meas tran d_verify_level find v(d_verify) at=$try_read"
+        } > "$work/verify_$k.sp"
+        ( run_deck "verify_$k" ) &
+        pids+=("$!:$k")
+    done
+    for pid in "${pids[@]}"; do
+        wait "${pid%%:*}" || exit 1
+        k=${pid#*:}
+        outcome[$k]=$(level_at "verify_$k" d_verify)
+    done
+}
+
 # DETECT at vtop, then VERIFY searched as the logic searches: first
 # max(3, k - offset), up while accepted, down while rejected, ending on the
 # largest accepted tap. Runs on the clean network supply. Sets start_tap and
@@ -412,15 +438,7 @@ ${probe}"
     try=$(( detected - verify_offset ))
     [ "$try" -ge 3 ] || try=3
     while :; do
-        {
-            deck_head "Colvane verify_$try at $SIGNOFF_CORNER" "$root/circuits/colvane.sp" network
-            setup_drivers "$try"
-            control_block "save v(d_verify)
-tran 5p $try_stop 0 $max_step
-meas tran d_verify_level find v(d_verify) at=$try_read"
-        } > "$work/verify_$try.sp"
-        run_deck "verify_$try"
-        outcome[$try]=$(level_at "verify_$try" d_verify)
+        verify_pair "$try"
         echo "verify: tap $try, d_verify = ${outcome[$try]}"
         if [ "${outcome[$try]}" = 1 ]; then
             start_tap=$try

@@ -578,13 +578,7 @@ settling_correct() {
 # Crossings of vector $1 in the run's data, direction $2, from $3 to stop, in
 # seconds; nothing when there are none.
 crossings_after() {
-    local output
-    if output=$("$measure" crossings "$work/settling.txt" --vec "$1" --threshold "$threshold" --edge "$2" \
-            --from "$3" --to "$stop" 2>&1); then
-        awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.6e\n", $3 / 1e12 }' <<< "$output"
-    elif ! grep -q "no $2 crossings of" <<< "$output"; then
-        settling_fail "$output"
-    fi
+    edges_or_none "$work/settling.txt" "$1" "$2" "$3"
 }
 
 seconds_after() {
@@ -594,37 +588,51 @@ seconds_after() {
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-# From reset through DETECT, VERIFY, soft mode and the handover to a
-# declared lock, and settle_periods beyond it, with the logic's own search
-# (ENTRY 0). The run stops that long after locked rises, or at cap_periods
-# when lock never comes.
-settling_run() {
-    local first_edge=${first_edge:-2e-9} edge=${edge:-100e-12} lead=${lead:-25e-12}
-    local logic_delay=${logic_delay:-400p} input_delay=${input_delay:-1p} max_step=${max_step:-10p}
-    local threshold=${threshold:-$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')}
-    local vvp=colvane_loop_cosim.vvp step_at="" step_size=0 stop cap settle netlist=$netlist
-    local settle_periods=20 cap_periods=360 soft_window=20e-9 started=$SECONDS
+# The fit, which needs only the corner's parameters, runs beside DETECT and
+# VERIFY on transistors; the run itself then starts from their tap and code.
+settling_fit_run() {
+    local started=$SECONDS
     local -a fit_vctrl fit_vbp fit_out_rise fit_out_fall fit_lat_rise fit_lat_fall
     local -a target_out_rise target_out_fall target_lat_rise target_lat_fall
     local fit_slowest fit_shape fit_fixed fit_div_rise fit_div_fall target_div_rise target_div_fall
     local fit_vctrl_c fit_vbp_c fit_supply fit_fixed_gain
     local -a last_out_rise last_out_fall last_lat_rise last_lat_fall
     local -a last_measured_out_rise last_measured_out_fall last_measured_lat_rise last_measured_lat_fall
-    local line_t_slow line_table waves i
-    local release declared lock_falls locked_end held tap_chosen code_chosen down_start up_start
-    local handover soft from to figures excursion error_max spread soft_error
+    local line_t_slow line_table
     work=$(realpath -m "$work/settling")
     mkdir -p "$work"
     [ -s "$params" ] || settling_fail "no parameter file at $params"
     [ -x "$measure" ] || settling_fail "$measure is missing; run make first"
-    command -v iverilog > /dev/null || settling_fail "iverilog is not installed"
 
     # behavioural blocks at this corner
     settling_netlist
     settling_fit
     settling_macro
+    echo "settling: $((SECONDS - started)) s wall for the fit"
+}
+
+# From reset, the logic enters RELEASE through release_entry (ENTRY 1) on
+# the tap and code that DETECT and VERIFY chose on transistors ($tap and
+# $code), with vctrl where its SETUP cycles leave it (vtop), and runs soft
+# mode and the handover to a declared lock, and settle_periods beyond it.
+# The run stops that long after locked rises, or at cap_periods when lock
+# never comes. DETECT and VERIFY themselves run on transistors in the try
+# runs, and whole in the main job (bench acquisition).
+settling_run() {
+    local first_edge=${first_edge:-2e-9} edge=${edge:-100e-12} lead=${lead:-25e-12}
+    local logic_delay=${logic_delay:-400p} input_delay=${input_delay:-1p} max_step=${max_step:-10p}
+    local threshold=${threshold:-$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')}
+    local vvp=colvane_loop_cosim.vvp step_at="" step_size=0 stop cap settle netlist
+    local settle_periods=20 cap_periods=200 soft_window=20e-9 started=$SECONDS
+    local waves i
+    local release declared lock_falls locked_end held tap_chosen code_chosen down_start up_start
+    local handover soft from to figures excursion error_max spread soft_error
+    work=$(realpath -m "$work/settling")
+    [ -s "$work/behavioural_fit.sp" ] || settling_fail "no fit at $work/behavioural_fit.sp"
+    [ -x "$measure" ] || settling_fail "$measure is missing; run make first"
+    command -v iverilog > /dev/null || settling_fail "iverilog is not installed"
     netlist=$work/netlist.spice
-    build_logic 7 4 0
+    build_logic "$tap" "$code" 1
 
     cap=$(awk -v t="$first_edge" -v p="$period" -v n="$cap_periods" 'BEGIN { printf "%.6e", t + n * p }')
     settle=$(awk -v p="$period" -v n="$settle_periods" 'BEGIN { printf "%.6e", n * p }')
@@ -664,8 +672,8 @@ set wr_vecnames
 wrdata $work/settling.txt $waves"
     } > "$work/settling.sp"
     run_deck settling
-    grep -q "^cosim: .*no presets, the logic searches its tap" "$work/settling.log" ||
-        settling_fail "the logic was not built with ENTRY 0"
+    grep -q "^cosim: .*presets written (tap $tap, code $code, release_entry)" "$work/settling.log" ||
+        settling_fail "the logic did not enter RELEASE on tap $tap, code $code"
     grep "^cosim: " "$work/settling.log" | sed 's/^/settling: /'
     awk '/^(Transient timepoints|Transient analysis time|Total analysis time|Total elapsed time)/ { print "settling: " $0 }' \
         "$work/settling.log"

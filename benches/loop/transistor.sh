@@ -8,19 +8,6 @@ source "$root/benches/loop/deck.sh"
 # ----------------------------------------------------------------------------
 # Readers
 # ----------------------------------------------------------------------------
-# Crossings of vector $2 in file $1, direction $3, from $4 to $5, in seconds,
-# or nothing when there is none
-crossings_between() {
-    local output
-    if output=$("$measure" crossings "$1" --vec "$2" --threshold "$threshold" --edge "$3" \
-            --from "$4" --to "$5" 2>&1); then
-        awk '$1 ~ /^edge_[0-9]+_ps$/ { printf "%.9e\n", $3 / 1e12 }' <<< "$output"
-    elif ! grep -q "no $3 crossings of" <<< "$output"; then
-        echo "error: $output" >&2
-        exit 1
-    fi
-}
-
 # A figure that file $1 holds as "name = value"
 figure_in() {
     awk -v want="$2" '$1 == want && $2 == "=" { found = 1; print $3; exit } END { if (!found) exit 1 }' "$1" ||
@@ -135,9 +122,9 @@ wrdata $work/transistor.txt $waves"
     # Entry and the first comparison
     # ------------------------------------------------------------------------
     local entry reference spine spine_before start_error down up first_down sign
-    entry=$(crossings_between "$data" "v(startb)" rise 0 "$stop" | head -n 1)
+    entry=$(edges_or_none "$data" "v(startb)" rise 0 "$stop" | head -n 1)
     [ -n "$entry" ] || { echo "error: transistor run: startb never rose" >&2; exit 1; }
-    reference=$(crossings_between "$data" "v(ref_in)" rise "$entry" "$stop" | head -n 1)
+    reference=$(edges_or_none "$data" "v(ref_in)" rise "$entry" "$stop" | head -n 1)
     if ! awk -v r="$reference" -v f="$first_reference" -v p="$period" 'BEGIN { exit !(r - f < p / 4 && f - r < p / 4) }'; then
         echo "error: transistor run: startb rose at $entry s, so the first reference edge after it is at" \
              "$reference s and not the stepped edge at $first_reference s" >&2
@@ -147,18 +134,18 @@ wrdata $work/transistor.txt $waves"
     # The mux's enable register passes the selected tap only from that tap's
     # first falling edge, so the spine must carry one edge a period in the
     # four periods before the entry's reference edge.
-    spine_before=$(crossings_between "$data" "v(spine_fb)" rise \
+    spine_before=$(edges_or_none "$data" "v(spine_fb)" rise \
         "$(awk -v t="$reference" -v p="$period" 'BEGIN { printf "%.6e", t - 4.5 * p }')" \
         "$(awk -v t="$reference" -v p="$period" 'BEGIN { printf "%.6e", t - 0.5 * p }')" | grep -c .) || true
     [ "$spine_before" = 4 ] ||
         { echo "error: transistor run: $spine_before spine edges in the four periods before $reference s, not 4" >&2; exit 1; }
 
-    spine=$(crossings_between "$data" "v(spine_fb)" rise "$entry" "$stop" | head -n 1)
+    spine=$(edges_or_none "$data" "v(spine_fb)" rise "$entry" "$stop" | head -n 1)
     [ -n "$spine" ] || { echo "error: transistor run: no spine edge after startb rose" >&2; exit 1; }
     start_error=$(start_error_of "$data" "$spine" "$reference")
 
-    down=$(crossings_between "$data" "v(xdut.dn)" rise "$entry" "$stop" | head -n 1)
-    up=$(crossings_between "$data" "v(xdut.up)" rise "$entry" "$stop" | head -n 1)
+    down=$(edges_or_none "$data" "v(xdut.dn)" rise "$entry" "$stop" | head -n 1)
+    up=$(edges_or_none "$data" "v(xdut.up)" rise "$entry" "$stop" | head -n 1)
     [ -n "$down$up" ] || { echo "error: transistor run: no pump pulse after startb rose" >&2; exit 1; }
     first_down=$(awk -v d="$down" -v u="$up" 'BEGIN { print (d != "" && (u == "" || d < u)) ? 1 : 0 }')
     # DOWN lowers vctrl and slows the line, so it reduces an early spine's error
@@ -170,9 +157,9 @@ wrdata $work/transistor.txt $waves"
     # A failed audit sends the logic to SETUP, so a trace that stays in
     # LOCKED from the entry to the end shows that every audit passed.
     local rise falls entered after locked_transistor=1
-    rise=$(crossings_between "$data" "v(locked)" rise 0 "$stop" | head -n 1)
+    rise=$(edges_or_none "$data" "v(locked)" rise 0 "$stop" | head -n 1)
     falls=""
-    [ -z "$rise" ] || falls=$(crossings_between "$data" "v(locked)" fall "$rise" "$stop")
+    [ -z "$rise" ] || falls=$(edges_or_none "$data" "v(locked)" fall "$rise" "$stop")
     entered=$(grep -oE "state [A-Z0-9]+ tap [0-9]+ code [0-9]+" "$work/transistor.log" |
         awk '$2 == "LOCKED" { found = 1 } found') || true
     after=$(awk 'NR > 1 && $2 != "LOCKED"' <<< "$entered")
@@ -208,9 +195,9 @@ wrdata $work/transistor.txt $waves"
     # the entry's reference edge, or, when the spine was not ahead there, at
     # the first later one where it is.
     local anchor="" candidate ahead final whole edges largest one_period current vctrl_window
-    for candidate in $(crossings_between "$data" "v(ref_in)" rise \
+    for candidate in $(edges_or_none "$data" "v(ref_in)" rise \
             "$(awk -v t="$reference" -v p="$period" 'BEGIN { printf "%.6e", t - p / 4 }')" "$window_from"); do
-        ahead=$(crossings_between "$data" "v(spine_fb)" rise \
+        ahead=$(edges_or_none "$data" "v(spine_fb)" rise \
             "$(awk -v t="$candidate" -v p="$period" 'BEGIN { printf "%.6e", t - p / 2 }')" "$candidate" | tail -n 1)
         if [ -n "$ahead" ] && awk -v r="$candidate" -v s="$ahead" -v l="$lead" 'BEGIN { exit !(r - s >= 2 * l) }'; then
             anchor=$candidate
@@ -315,16 +302,17 @@ run_part() {
 
 # Timing of each part; a part that failed or left no status fails the bench.
 report_parts() {
-    local name status wall cpu failed=0
+    local name label status wall cpu failed=0
     for name in "$@"; do
         if ! read -r status wall cpu < "$work/$name.status"; then
             echo "error: $name left no status" >&2
             failed=1
             continue
         fi
-        echo "timing: ${name%_run} run, $wall s wall, $cpu s cpu"
+        label=${name%_run}
+        echo "timing: ${label//_/ } run, $wall s wall, $cpu s cpu"
         if [ "$status" != 0 ]; then
-            echo "error: the ${name%_run} run failed (exit $status):" >&2
+            echo "error: the ${label//_/ } run failed (exit $status):" >&2
             cat "$work/$name.err" >&2
             failed=1
         fi
@@ -335,18 +323,21 @@ report_parts() {
 # ----------------------------------------------------------------------------
 # Loop bench: settling run and transistor run
 # ----------------------------------------------------------------------------
-# Characterises the corner beside DETECT and VERIFY, then runs both runs side
-# by side and prints each run's figures under its own title, and locked from
-# both. Caller sets the globals of both runs.
+# Characterises the corner beside DETECT and VERIFY and fits the settling
+# run's behavioural blocks once the parameters are there; then runs both
+# runs side by side from the tap and code of DETECT and VERIFY, and prints
+# each run's figures under its own title, and locked from both. Caller sets
+# the globals of both runs.
 # The background jobs' process ids are global, so that the exit trap still
 # sees them after loop_bench has returned.
 loop_bench() {
-    local try_cpu try_wall figure locked=1
+    local try_cpu try_wall figure locked=1 fit_status wall cpu
 
-    # Both runs wait for the corner's parameters, the transistor run for its
-    # vctrl preset, so the characterisation runs at the loop's own priority.
+    # Every part waits for the corner's parameters or for the search, so
+    # the characterisation runs at the loop's own priority.
     params=$work/params.txt
-    rm -f "$params" "$work/try.status" "$work/settling_run.status" "$work/transistor_run.status"
+    rm -f "$params" "$work/try.status" "$work/settling_fit_run.status" "$work/settling_run.status" \
+        "$work/transistor_run.status"
     "$root/benches/characterise.sh" "$params" > "$work/characterise.log" 2>&1 &
     characterise_pid=$!
     trap 'exit 143' TERM INT
@@ -362,12 +353,12 @@ loop_bench() {
     try_pid=$!
     trap 'stop_tree "$characterise_pid"; stop_tree "$try_pid"' EXIT
 
-    # The settling run needs only the parameters, so it starts before the
-    # search has ended.
+    # The settling run's fit needs only the parameters, so it runs before
+    # the search has ended.
     wait_characterise "$characterise_pid"
-    run_part settling_run &
-    settling_pid=$!
-    trap 'stop_tree "$try_pid"; stop_tree "$settling_pid"' EXIT
+    run_part settling_fit_run &
+    fit_pid=$!
+    trap 'stop_tree "$try_pid"; stop_tree "$fit_pid"' EXIT
 
     wait "$try_pid" || { echo "error: the DETECT and VERIFY runs failed" >&2; exit 1; }
     read -r start_tap start_code try_cpu try_wall < "$work/try.status"
@@ -382,18 +373,27 @@ loop_bench() {
 
     run_part transistor_run &
     transistor_pid=$!
-    trap 'stop_tree "$settling_pid"; stop_tree "$transistor_pid"' EXIT
-    wait "$settling_pid" || true
+    trap 'stop_tree "$fit_pid"; stop_tree "$transistor_pid"' EXIT
+    wait "$fit_pid" || true
+    fit_status=1
+    read -r fit_status wall cpu < "$work/settling_fit_run.status" || true
+    if [ "$fit_status" = 0 ]; then
+        run_part settling_run &
+        settling_pid=$!
+        trap 'stop_tree "$settling_pid"; stop_tree "$transistor_pid"' EXIT
+        wait "$settling_pid" || true
+    fi
     wait "$transistor_pid" || true
     trap - EXIT
 
     echo "# settling run: line, tap converters and div8 behavioural and fitted at this corner," \
-         "the logic from startb through DETECT, VERIFY and soft mode to a declared lock"
-    cat "$work/settling_run.out"
+         "the logic from reset into RELEASE on tap $tap, code $code (release_entry), through soft mode to a declared lock"
+    cat "$work/settling_fit_run.out"
+    [ ! -f "$work/settling_run.out" ] || cat "$work/settling_run.out"
     echo "# transistor run: the whole macro on the supply network, the logic entered in LOCKED" \
          "on tap $tap, code $code, vctrl at the model's lock point, the reference 100 ps late at the start"
     cat "$work/transistor_run.out"
-    report_parts settling_run transistor_run
+    report_parts settling_fit_run settling_run transistor_run
 
     # locked needs the declared and held lock of the settling run, and the
     # transistor run's held lock, one period and first correction. settled is
