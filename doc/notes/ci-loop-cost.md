@@ -104,3 +104,60 @@ A whole corner of the loop bench therefore costs about 31 CPU-minutes
 before the settling run's own deck, against 54 to 93 for the whole
 acquisition, and its longest chain is DETECT and VERIFY followed by the
 transistor run, about 25 minutes on an unloaded thread.
+
+## The settling run from RELEASE (review item R40)
+
+CI's run of 4f64e8a on a clean clone did not end within its 7200 s. In the
+whole run of d98b86e on this kind of machine (8 cores) the settling run had
+taken 57.2 and 65.4 CPU-minutes of transient at tt and ss, and at ff it had
+not ended after 68; 178.5 of its 410 ns were the logic's DETECT and VERIFY
+on the fitted line (VERIFY tried taps 7, 8 and 7 at tt, 48 ns a try), which
+the bench's DETECT and VERIFY runs on transistors had already decided. The
+ff search on transistors ran one DETECT and four VERIFY decks one after
+another (27 CPU-minutes on the loaded machine).
+
+Solver settings were tried first on a copy of the tt settling deck stopped
+at 30 ns (tree of d98b86e, four to six other simulations on the machine),
+against the deck as it is (178 s, 5145 time points):
+
+| Setting | CPU s | Largest spine-edge change (ps) | Taken |
+|---|---|---|---|
+| reltol 2e-3 | 150 | 1.25 | no |
+| reltol 3e-3 | 133 | 1.81 | no |
+| bypass 1 | 158 | two spine edges lost | no |
+| method gear | 234 | 0.61 | no |
+| no largest step (10 ps now) | 200 | 0.99 | no |
+| sparse in place of KLU | 177 | 0.00 | no |
+
+None saves more than a quarter, and the two that save most move the spine's
+edges by more than a picosecond, against the 4 ps of the settled test.
+
+The settling run now starts from reset with the tap and code of the bench's
+own DETECT and VERIFY runs written as presets, and the logic enters RELEASE
+through release_entry (18.5 ns at tt instead of 178.5 ns), with vctrl at
+vtop after its SETUP cycles as after a search. The fit runs as soon as the
+characterisation has ended, beside DETECT and VERIFY; the VERIFY decks run
+in pairs (the tap tried and the one above it), which keeps the search's
+outcome and halves its wall time at ff; and the characterisation runs its
+pump deck beside its line deck (297 against 323 s of wall time at tt,
+the same figures). `signoff sim signoff/colvane.toml loop --corner C` on the
+tree of 5c18b7d less the pairs and the characterisation change (three
+corners side by side, up to seven simulations on 8 cores):
+
+| Part (CPU minutes) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| DETECT and VERIFY (one after another) | 9.1 | 8.2 | 22.9 |
+| Characterisation | about 6.5 | about 6 | about 8 |
+| Fit | 7.0 | 8.0 | 9.8 |
+| Settling run | 34.7 | 38.2 | 38.2 |
+| Transistor run | 17.8 | 13.7 | 23.4 |
+
+The settling figures match the run from reset within 0.1 ps at tt and
+within 2.5 ps at ss (lock declared 192 ns after release at both, lock_error_max
+11.40 and 20.82 ps, handover excursion -11.40 and -32.43 ps).
+
+At ff the settling run locked on tap 10, code 7, 192 ns after release, with
+lock_error_max 6.02 ps and settled 1 (the run from reset had not ended in
+the whole run of d98b86e). The bench took 49 minutes of wall time at tt; at
+ff its settling run began only after the four VERIFY decks, 23 minutes in,
+which the pairs now shorten.
