@@ -143,3 +143,32 @@ VERIFY tried taps 7, 8 and 7 and released at 178.5 ns; soft fell at
 - The static supply current of the line and converters is a constant taken
   at the middle fit point, and the behavioural outputs draw their switching
   current from no supply.
+
+## 6. Start at RELEASE (review item R40)
+
+The run from reset cost 57 to 65 CPU-minutes of transient a corner, of which
+178.5 ns of 410 were DETECT and VERIFY on the fitted line, and CI's run of
+4f64e8a did not end within its 7200 s. The run now writes the tap and code
+of the bench's DETECT and VERIFY runs on transistors as presets, and the
+logic goes from its SETUP cycles to RELEASE through release_entry at
+18.5 ns, with vctrl at vtop as after a search; the fit runs beside DETECT
+and VERIFY. `signoff sim signoff/colvane.toml loop --corner C` on 5c18b7d
+(three corners side by side):
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Tap, code | 7, 4 | 4, 1 | 10, 7 |
+| lock_declared_ns | 192.0 | 192.0 | 192.0 |
+| first_pulse_down | 1 | 1 | 1 |
+| soft_error_ps | -15.19 | -42.69 | -59.01 |
+| handover_excursion_ps | -11.40 | -32.43 | -25.25 |
+| lock_error_max_ps | 11.40 | 20.82 | 6.02 |
+| settled | 1 | 0 | 1 |
+| Transient CPU minutes | 34.7 | 38.2 | 38.2 |
+| Time points | 40 864 | | 52 031 |
+
+At tt the figures are those of the run from reset within 0.1 ps (11.36 ps
+lock_error_max, -11.49 ps excursion there), so the search on the fitted line
+did not change what follows the release. ss ends with settled = 0 as before
+(signoff/pending, review-R31-settling-ss). The whole sequence from reset
+stays on transistors in the main job (bench acquisition).
