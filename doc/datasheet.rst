@@ -799,13 +799,12 @@ for settling_error_pct. setupb, soft, sel and cap are held at their LOCKED
 values by the bench, because the co-simulation's bridges drive every logic
 output low for their first 400 ps.
 
-The figures of the whole run of commit d98b86e (`signoff run signoff/colvane.toml`
-from .ci/run on a clean clone, bench loop) are given in the table below. Each row
-names its run. locked is 1 where the settling run declared and held lock and the
-transistor run held it at one period with a first correction of the right sign.
-In that run the bench also required settled, so it printed locked = 0 at ss,
-where the settling run ended with its last edges spread over 4 ps, and the
-bench has since taken locked from the declared and held lock (commit 0645b7a).
+The figures of the whole run of commit 3fe56e7 (`signoff run signoff/colvane.toml`
+from .ci/run on a clean clone with an empty HOME, 8 cores, bench loop; the
+schematic blocks with the extracted line) are given in the table below. Each
+row names its run. locked is 1 where the settling run declared and held lock
+and the transistor run held it at one period with a first correction of the
+right sign; it was 1 at every corner. settled is printed beside it.
 
 .. list-table::
    :header-rows: 1
@@ -818,35 +817,35 @@ bench has since taken locked from the declared and held lock (commit 0645b7a).
    * - Settling run: locked_settling
      - 1
      - 1
-     - not run
-   * - Settling run: tap and code chosen by the logic
+     - 1
+   * - Settling run: tap and code (presets from DETECT and VERIFY on transistors)
      - 7, 4
      - 4, 1
-     - not run
+     - 10, 7
    * - Settling run: lock declared after release (ns)
      - 192.0
      - 192.0
-     - not run
+     - 192.0
    * - Settling run: first_pulse_down
      - 1
      - 1
-     - not run
+     - 1
    * - Settling run: soft-mode error (ps)
-     - -15.247
-     - -38.208
-     - not run
+     - -15.188
+     - -42.688
+     - -59.012
    * - Settling run: handover_excursion_ps
-     - -11.494
-     - -29.974
-     - not run
+     - -11.403
+     - -32.430
+     - -25.250
    * - Settling run: lock_error_max_ps (limit 60)
-     - 11.36
+     - 11.40
      - 20.82
-     - not run
+     - 6.02
    * - Settling run: settled (last eight edges within 4 ps pp)
      - 1
      - 0
-     - not run
+     - 1
    * - Transistor run: tap and code from DETECT and VERIFY
      - 7, 4
      - 4, 1

@@ -96,19 +96,23 @@ The loop bench also reports the figures below, which no row holds.
 | Lock vctrl and vtop (mV, against the board's ground) | 1338, 1449 | 1278, 1376 | 1276, 1522 |
 
 Since that run the loop is signed off in the specification's two runs
-(bench loop, doc/datasheet.rst section 12): a settling run from reset
-through DETECT, VERIFY, soft mode and the handover to a declared lock, with
-the line, its converters and div8 behavioural and fitted at the corner, and
-a transistor run of the whole macro started in lock through locked_entry
-with the reference 100 ps late. In the whole run of d98b86e the transistor
-run held lock at one period with a first correction of the right sign at
-every corner, with static phase errors of 3.59 / 8.57 / 4.29 ps, 1.951 ps pp
+(bench loop, doc/datasheet.rst section 12): a settling run in which the
+logic enters RELEASE through release_entry on the tap and code of the
+bench's DETECT and VERIFY runs on transistors and goes through soft mode
+and the handover to a declared lock, with the line, its converters and div8
+behavioural and fitted at the corner, and a transistor run of the whole
+macro started in lock through locked_entry with the reference 100 ps late.
+In the whole run of 3fe56e7 (.ci/run on a clean clone, 94.6 minutes and
+523 CPU-minutes on 8 cores) the settling run declared and held lock 192 ns
+after release at every corner (lock_error_max 11.40 / 20.82 / 6.02 ps), and
+the transistor run held lock at one period with a first correction of the
+right sign, with static phase errors of 3.59 / 8.57 / 4.29 ps, 1.951 ps pp
 at ss and 7.80 mW at tt, and model_agreement of 1.78 / 41.52 / 37.93 % (on
-signoff/pending). The multiplexer's legs now change break-before-make on
-their own taps' falling edges (spine_glitch: 0.4225 T at ss and 0.4715 T at
-ff, no extra edge). The whole transistor acquisition is the main job (bench
+signoff/pending). The multiplexer's legs change break-before-make on their
+own taps' falling edges (spine_glitch: 0.4225 T at ss and 0.4715 T at ff, no
+extra edge). The whole transistor acquisition is the main job (bench
 acquisition, `make loop`), and loop_250_ff runs outside the whole run (`make
-loop-250-ff`). The jitter bench gave 0.996 ps rms at tt in that run.
+loop-250-ff`). The jitter bench gave 0.996 ps rms at tt.
 
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at

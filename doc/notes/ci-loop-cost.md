@@ -161,3 +161,33 @@ lock_error_max 6.02 ps and settled 1 (the run from reset had not ended in
 the whole run of d98b86e). The bench took 49 minutes of wall time at tt; at
 ff its settling run began only after the four VERIFY decks, 23 minutes in,
 which the pairs now shorten.
+
+### The whole run of 3fe56e7
+
+.ci/run on a clean clone of 3fe56e7 (empty HOME, 8 cores) passed in 94.6
+minutes of wall time and 523 CPU-minutes (user and system time of the whole
+run, /usr/bin/time). A loop_250_ff bench at nice 19 shared the machine for
+most of it. CPU minutes of the command benches as they printed them:
+
+| Bench | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| loop: characterisation | 6.4 | 5.8 | 8.7 |
+| loop: DETECT and VERIFY | 10.6 | 9.6 | 24.8 |
+| loop: settling fit | 7.0 | 8.1 | 9.4 |
+| loop: settling run | 43.3 | 47.2 | 51.7 |
+| loop: transistor run | 18.7 | 14.4 | 29.0 |
+| model: characterisation decks | 6.9 | 6.1 | 9.5 |
+| jitter | 43.4 | | |
+| ripple | 33.6 | | |
+
+The loop bench took 295 of the 523 CPU-minutes; the rest (about 128) went
+to the model's sweeps, spine_glitch, the deck benches, the line's
+configuration, the faults and the build, which print no CPU time of their
+own. The settling runs took 20 to 35 % more CPU time than the same decks run
+three at a time (34.7, 38.2 and 38.2), and the ff search 24.8 against 22.9:
+the first half hour held 15 to 20 simulations on the 8 cores. The ff chain
+was the run's longest: DETECT and two pairs of VERIFY decks for 24 minutes
+of wall time, its settling run for 52, then the faults, whose model run at
+three corners one after another took about 15 minutes. The whole run is
+still over the 150 CPU-minutes and the 45 minutes aimed at (signoff/pending,
+ci-budget).
