@@ -133,7 +133,10 @@ line_fit_deck() {
         line=delay_line_behavioural
         conv=tap_convert_behavioural
     fi
-    stop=$(awk -v t="$fit_start" -v p="$period" -v c="$fit_slowest" 'BEGIN { printf "%.6e", t + p + 12 * c + 1e-9 }')
+    # to tap 10 at the slowest point, or to the converters' falling edges on
+    # taps 3 and 4 half a period after their rise (the later at 250 MHz)
+    stop=$(awk -v t="$fit_start" -v p="$period" -v c="$fit_slowest" \
+        'BEGIN { w = 12 * c; if (4 * c + p / 2 > w) w = 4 * c + p / 2; printf "%.6e", t + p + w + 1e-9 }')
     fit_head "line and converters" "$kind"
     echo "xref ref_in ref vdd vss in_buffer"
     echo "xfb spine_fb fb vdd vss in_buffer"
