@@ -87,3 +87,15 @@ transistors (section 2), as at the time of the earlier table, so a start
 from the model's lock point with a 100 ps step is not a start in lock here.
 The static error of the locked loop at 250 MHz on transistors is therefore
 not measured in the two-run form yet.
+
+## 6. The settling fit at 250 MHz
+
+`signoff sim signoff/colvane.toml loop_250_ff --corner ff_n40C_1v89` on
+3fe56e7 failed in the settling run's fit: the transistor line deck at the
+slowest fit point ended before tap 4's converter fell (lat_f out of
+interval). The deck ran to tap 10's rising edge at the slowest point
+(fit_start + T + 12 cells + 1 ns), which at 500 MHz also covers the falling
+edges of taps 3 and 4 half a period later, but not at 250 MHz, where half a
+period is 2 ns. The deck now runs to the later of the two (4 cells + T/2),
+which leaves every 500 MHz deck as it was. The fit then ended at 250 MHz at
+ff (506 CPU-seconds) on the tree after 3fe56e7.
