@@ -2,11 +2,13 @@
 
 ## 1. Design
 
-The settling run (benches/loop/settling.sh, function settling_run) runs the
-macro from reset through DETECT, VERIFY, soft mode and the handover to a
-declared lock, and 20 reference cycles beyond the rise of locked, with the
-logic's own search (the co-simulation wrapper's ENTRY 0) on the supply
-network. The line, its ten tap converters and div8 are behavioural
+The settling run (benches/loop/settling.sh, function settling_run) was
+first built to run the macro from reset through DETECT, VERIFY, soft mode
+and the handover to a declared lock, and 20 reference cycles beyond the rise
+of locked, with the logic's own search (the co-simulation wrapper's ENTRY 0)
+on the supply network; it now enters RELEASE through release_entry on the
+tap and code of the bench's DETECT and VERIFY runs on transistors (section
+6). Sections 1 to 5 describe the first form. The line, its ten tap converters and div8 are behavioural
 (benches/loop/behavioural.sp); every other block is transistors. The bench
 writes a copy of circuits/colvane.sp into its run folder with the three
 instances renamed to delay_line_behavioural, tap_convert_behavioural and
