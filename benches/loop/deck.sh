@@ -382,7 +382,7 @@ level_at() {
 # into try_start's outcome; a deck of the pair that the search then does not
 # read costs its CPU and no wall time.
 verify_pair() {
-    local k pids=() pid
+    local k pids=() pid failed=0
     for k in "$1" $(( $1 + 1 )); do
         [ "$k" -le 10 ] && [ -z "${outcome[$k]:-}" ] || continue
         {
@@ -395,8 +395,12 @@ meas tran d_verify_level find v(d_verify) at=$try_read"
         ( run_deck "verify_$k" ) &
         pids+=("$!:$k")
     done
+    # both decks end before a failure of either stops the search
     for pid in "${pids[@]}"; do
-        wait "${pid%%:*}" || exit 1
+        wait "${pid%%:*}" || failed=1
+    done
+    [ "$failed" = 0 ] || exit 1
+    for pid in "${pids[@]}"; do
         k=${pid#*:}
         outcome[$k]=$(level_at "verify_$k" d_verify)
     done
