@@ -127,9 +127,6 @@ pump_grid=$(awk -v trip="$rail_lo_trip_mv" -v vdd="$vdd" -v step="$pump_step_mv"
     printf "let npump = %d\nlet pump_grid = vector(npump) * 0\n", n
     for (i = 0; i < n; i++) printf "let pump_grid[%d] = %.6f\n", i, v[i] / 1000
 }')
-# The pump deck needs only the bias deck's figures, so it runs beside the
-# line's (below), each in a subshell of its own, whose time reads only its
-# own deck.
 render pump.sp pump.sp "GRID=$pump_grid" PUMP_STEP_MV=$pump_step_mv
 
 
@@ -150,15 +147,69 @@ table_grid=$(awk -v top="$vtop_mv" -v trip="$rail_lo_trip_mv" 'BEGIN {
     for (i = 0; i < n; i++) printf "let grid[%d] = %.6f\n", i, v[i] / 1000
 }')
 render line.sp line.sp "GRID=$table_grid" SLOW_STEPS=4
-( run_deck pump ) > "$work/pump.timing" &
-pump_pid=$!
-( run_deck line ) > "$work/line.timing" &
-line_pid=$!
-pump_status=0
-wait "$pump_pid" || pump_status=$?
-wait "$line_pid" || fail "the line deck failed"
-[ "$pump_status" = 0 ] || fail "the pump deck failed"
-cat "$work/pump.timing" "$work/line.timing"
+
+# ----------------------------------------------------------------------------
+# Window and spine guard flip points, PFD reset pulse
+# ----------------------------------------------------------------------------
+# These decks need only the bias deck's figures, so they run beside the pump
+# and line decks (below). t_tap is the flip point of tap 4's latch clock plus
+# the converter's delay from the tap to that clock on the path deck.
+flip_tap=4
+v_mid_mv=$(awk -v trip="$rail_lo_trip_mv" -v top="$vtop_mv" 'BEGIN { printf "%.3f", (trip + 50 + top) / 2 }')
+vtop_v=$(awk -v x="$vtop_mv" 'BEGIN { printf "%.6f", x / 1000 }')
+v_mid_v=$(awk -v x="$v_mid_mv" 'BEGIN { printf "%.6f", x / 1000 }')
+select_lines=$(for i in 3 4 5 6 7 8 9 10; do
+    level=0; [ "$i" = 3 ] && level="{vdd}"
+    echo "Vsel$i sel${i}_source 0 $level"
+    echo "Rsel$i sel${i}_source sel$i 100"
+done)
+early_taps=$(seq -s " " 1 $((flip_tap - 1)))
+phase_sources=$(for ((i = 1; i <= 10; i++)); do
+    [ "$i" = "$flip_tap" ] && continue
+    echo "Vph$i ph${i}_source 0 pwl(0 0 1 0)"
+    echo "Rph$i ph${i}_source lat$i 1k"
+done)
+phase_alters=$(for i in $early_taps; do
+    echo "  let ph_on = phase[$i]"
+    echo "  let ph_up = ph_on + 80e-12"
+    echo "  alter @vph$i[pwl] = [ 0 0 \$&ph_on 0 \$&ph_up \$&vsup ]"
+done)
+render edge.sp edge.sp "SELECT=$select_lines" "PHASES=$phase_sources" "ALTER_PHASES=$phase_alters" \
+    "EARLY_TAPS=$early_taps" FLIP_TAP=$flip_tap VTOP=$vtop_v RUNS=7
+
+# the PFD deck's spine delay comes from the edge deck
+edge_and_pfd() {
+    local drive
+    run_deck edge
+    drive=$(value_of edge spine_drive_ps)
+    render pfd.sp pfd.sp SPINE_DELAY=$(awk -v d="$drive" 'BEGIN { printf "%.4fp", 450 - d }') V_MID=$v_mid_v
+    run_deck pfd
+}
+
+# ----------------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------------
+# Each runs in a subshell of its own, whose time reads only its own deck, and
+# all end before a failure of one stops the run. The line_lag and path decks
+# follow the line deck and run beside each other (below).
+run_beside() {
+    local name pids=() failed=""
+    for name in "$@"; do
+        case $name in
+            edge) ( edge_and_pfd ) > "$work/edge.timing" & ;;
+            *) ( run_deck "$name" ) > "$work/$name.timing" & ;;
+        esac
+        pids+=("$!:$name")
+    done
+    for name in "${pids[@]}"; do
+        wait "${name%%:*}" || failed+=" ${name#*:}"
+    done
+    for name in "$@"; do
+        cat "$work/$name.timing"
+    done
+    [ -z "$failed" ] || fail "decks failed:$failed"
+}
+run_beside pump line edge
 pump_points=$(value_of pump pump_points)
 pump_pulse_gain=$(value_of pump pump_pulse_gain)
 pump_up_extra=$(value_of pump pump_up_extra_ps)
@@ -216,28 +267,18 @@ table_at() {
 # 500 MHz swing limit, within the span where the loop locks at that frequency.
 lag_vctrl_mv=$(awk -v top="$vtop_mv" -v low="$v_slow_500" 'BEGIN { printf "%.1f", (top + low) / 2 }')
 render line_lag.sp line_lag.sp VCTRL_MV=$lag_vctrl_mv
-run_deck line_lag
-line_lag=$(value_of line_lag line_lag_ps)
-line_instant=$(value_of line_lag line_instant_fraction)
-line_gap_gain=$(value_of line_lag line_gap_gain)
 
 # ----------------------------------------------------------------------------
 # Fixed path and the latch clock of a tap
 # ----------------------------------------------------------------------------
-flip_tap=4
-v_mid_mv=$(awk -v trip="$rail_lo_trip_mv" -v top="$vtop_mv" 'BEGIN { printf "%.3f", (trip + 50 + top) / 2 }')
 cell_mid=$(table_at "$v_mid_mv")
 t_min=${cell_delay[0]}
-vtop_v=$(awk -v x="$vtop_mv" 'BEGIN { printf "%.6f", x / 1000 }')
-v_mid_v=$(awk -v x="$v_mid_mv" 'BEGIN { printf "%.6f", x / 1000 }')
-select_lines=$(for i in 3 4 5 6 7 8 9 10; do
-    level=0; [ "$i" = 3 ] && level="{vdd}"
-    echo "Vsel$i sel${i}_source 0 $level"
-    echo "Rsel$i sel${i}_source sel$i 100"
-done)
 render path.sp path.sp "SELECT=$select_lines" FLIP_TAP=$flip_tap VTOP=$vtop_v V_MID=$v_mid_v \
     CELL_VTOP=$t_min CELL_MID=$cell_mid
-run_deck path
+run_beside line_lag path
+line_lag=$(value_of line_lag line_lag_ps)
+line_instant=$(value_of line_lag line_instant_fraction)
+line_gap_gain=$(value_of line_lag line_gap_gain)
 t_in=$(value_of path t_in_vtop_ps)
 t_input=$(value_of path t_input_vtop_ps)
 t_post=$(value_of path t_post_vtop_ps)
@@ -249,36 +290,11 @@ latency_tap3=$(value_of path latency_tap3_vtop_ps)
 cell_1=$(value_of path cell_1_vtop_ps)
 cell_2=$(value_of path cell_2_vtop_ps)
 
-# ----------------------------------------------------------------------------
-# Window and spine guard flip points
-# ----------------------------------------------------------------------------
-# t_tap is the flip point of tap 4's latch clock plus the converter's delay
-# from the tap to that clock on the path deck.
-early_taps=$(seq -s " " 1 $((flip_tap - 1)))
-phase_sources=$(for ((i = 1; i <= 10; i++)); do
-    [ "$i" = "$flip_tap" ] && continue
-    echo "Vph$i ph${i}_source 0 pwl(0 0 1 0)"
-    echo "Rph$i ph${i}_source lat$i 1k"
-done)
-phase_alters=$(for i in $early_taps; do
-    echo "  let ph_on = phase[$i]"
-    echo "  let ph_up = ph_on + 80e-12"
-    echo "  alter @vph$i[pwl] = [ 0 0 \$&ph_on 0 \$&ph_up \$&vsup ]"
-done)
-render edge.sp edge.sp "SELECT=$select_lines" "PHASES=$phase_sources" "ALTER_PHASES=$phase_alters" \
-    "EARLY_TAPS=$early_taps" FLIP_TAP=$flip_tap VTOP=$vtop_v RUNS=7
-run_deck edge
+# flip points and the PFD's reset pulse, from the decks beside the line's
 t_lat_flip=$(value_of edge t_lat_flip_ps)
 t_tap=$(awk -v a="$t_lat_flip" -v b="$t_lat" 'BEGIN { print a + b }')
 t_gv=$(value_of edge t_gv_ps)
 t_ga=$(value_of edge t_ga_ps)
-spine_drive=$(value_of edge spine_drive_ps)
-
-# ----------------------------------------------------------------------------
-# PFD reset pulse
-# ----------------------------------------------------------------------------
-render pfd.sp pfd.sp SPINE_DELAY=$(awk -v d="$spine_drive" 'BEGIN { printf "%.4fp", 450 - d }') V_MID=$v_mid_v
-run_deck pfd
 t_reset=$(value_of pfd t_reset_ps)
 
 # ----------------------------------------------------------------------------

@@ -4,10 +4,6 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 shopt -s inherit_errexit
-
-# Below the 500 MHz loops' priority: a whole run starts every bench at once,
-# and the loop benches are its longest chain
-renice -n 10 -p $$ > /dev/null 2>&1 || true
 shopt -u patsub_replacement 2> /dev/null || true
 
 root=$(pwd)

@@ -6,10 +6,6 @@
 # SIGNOFF_DIR come from the command. Prints figures as "name = number".
 set -euo pipefail
 
-# Below the 500 MHz loops' priority: a whole run starts every bench at once,
-# and the loop benches are its longest chain
-renice -n 10 -p $$ > /dev/null 2>&1 || true
-
 root=$(pwd)
 : "${SIGNOFF_HEADER:?run through signoff, which sets SIGNOFF_HEADER}"
 : "${SIGNOFF_NETLIST:?run through signoff, which sets SIGNOFF_NETLIST}"

@@ -9,7 +9,8 @@ set -euo pipefail
 shopt -s inherit_errexit
 
 # Below the 500 MHz loops' priority: a whole run starts every bench at once,
-# and the loop benches are its longest chain
+# and the loop benches are its longest chain. The bench's time limit allows
+# for the wait.
 renice -n 10 -p $$ > /dev/null 2>&1 || true
 
 root=$(pwd)

@@ -6,10 +6,6 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-# Below the 500 MHz loops' priority: a whole run starts every bench at once,
-# and the loop benches are its longest chain
-renice -n 10 -p $$ > /dev/null 2>&1 || true
-
 root=$(pwd)
 header=${SIGNOFF_HEADER:?run through signoff, which sets SIGNOFF_HEADER}
 netlist=${SIGNOFF_NETLIST:?run through signoff, which sets SIGNOFF_NETLIST}

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # deck.sh   Shared deck writers and readers of the loop benches
 # ----------------------------------------------------------------------------
-# Caller sets: root header netlist work measure vvp period first_edge edge stop lead threshold tap code logic_delay input_delay (try_start also try_stop try_read try_arm verify_offset max_step; optional step_at step_size)
+# Caller sets: root header netlist work measure vvp period first_edge edge stop lead threshold tap code logic_delay input_delay (try_start also try_stop try_read try_arm verify_offset max_step, optionally verify_width; optional step_at step_size)
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -377,14 +377,17 @@ level_at() {
     awk -v x="$value" -v vdd="$SIGNOFF_VDD" 'BEGIN { print (x > vdd / 2) ? 1 : 0 }'
 }
 
-# VERIFY decks of tap $1 and, when it is not yet known, the tap above it, side
-# by side, since the search walks up from a tap that passes. Their outcomes go
-# into try_start's outcome; a deck of the pair that the search then does not
-# read costs its CPU and no wall time.
-verify_pair() {
+# VERIFY decks of tap $1 and of the taps above it, verify_width in all (2
+# unless the caller sets it), those not yet known and below any tap already
+# rejected, side by side, since the search walks up from a tap that passes. Their outcomes go into try_start's
+# outcome; a deck that the search then does not read costs its CPU and no
+# wall time.
+verify_window() {
     local k pids=() pid failed=0
-    for k in "$1" $(( $1 + 1 )); do
-        [ "$k" -le 10 ] && [ -z "${outcome[$k]:-}" ] || continue
+    for k in $(seq "$1" $(( $1 + ${verify_width:-2} - 1 ))); do
+        # the walk never passes a tap already rejected
+        [ "$k" -le 10 ] && [ "${outcome[$k]:-}" != 0 ] || break
+        [ -z "${outcome[$k]:-}" ] || continue
         {
             deck_head "Colvane verify_$k at $SIGNOFF_CORNER" "$root/circuits/colvane.sp" network
             setup_drivers "$k"
@@ -395,7 +398,7 @@ meas tran d_verify_level find v(d_verify) at=$try_read"
         ( run_deck "verify_$k" ) &
         pids+=("$!:$k")
     done
-    # both decks end before a failure of either stops the search
+    # every deck ends before a failure of one stops the search
     for pid in "${pids[@]}"; do
         wait "${pid%%:*}" || failed=1
     done
@@ -442,7 +445,7 @@ ${probe}"
     try=$(( detected - verify_offset ))
     [ "$try" -ge 3 ] || try=3
     while :; do
-        verify_pair "$try"
+        verify_window "$try"
         echo "verify: tap $try, d_verify = ${outcome[$try]}"
         if [ "${outcome[$try]}" = 1 ]; then
             start_tap=$try

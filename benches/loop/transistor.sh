@@ -343,9 +343,12 @@ loop_bench() {
     trap 'exit 143' TERM INT
 
     # DETECT and VERIFY beside the characterisation, in a subshell of its
-    # own, so that its CPU time leaves out the characterisation's
+    # own, so that its CPU time leaves out the characterisation's. Four
+    # VERIFY decks at a time: the search is the head of the bench's longest
+    # chain, and at ff it walks from tap 7 to tap 10.
     SECONDS=0
     (
+        verify_width=4
         try_start
         children_cpu try
         echo "$start_tap $start_code $cpu_seconds $SECONDS" > "$work/try.status"
