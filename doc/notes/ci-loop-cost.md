@@ -191,3 +191,34 @@ of wall time, its settling run for 52, then the faults, whose model run at
 three corners one after another took about 15 minutes. The whole run is
 still over the 150 CPU-minutes and the 45 minutes aimed at (signoff/pending,
 ci-budget).
+
+### The landing run of 2832a04
+
+The landing machine's run of 2832a04 ended after 6118 s with exit code 2:
+SIGNOFF FAIL, with the spec group failed on more than its open items and the
+fault pump_reference_double_width reported as unable to catch anything,
+because spec:bandwidth_high failed without it. The part of that run's output
+that was kept shows the jitter and ripple figures and no model figure, and
+holds no line that names the failing corner. The model's three figures at
+ff_n40C_1v89 in the whole run here and in `signoff sim` (bandwidth 2.679 to
+4.642 %) are far inside the row, so a model run that printed nothing is read
+as the cause, not a changed figure. The model bench ran at nice 10 under a
+45-minute limit: for the first 50 minutes of a whole run the loop benches
+and the deck benches keep every core busy at normal priority, and a
+niced process gets about a tenth of a core there, so its characterisation
+(about 10 CPU-minutes at ff) can outlast the limit on a slower machine.
+
+Fix: the model, jitter and spine_glitch benches run at normal priority, and
+only ripple (130-minute limit, its figure a stretch row) stays at nice 10.
+To give the time back, the characterisation runs its edge and PFD decks
+beside the pump and line decks, since they need only the bias deck's
+figures, and its line_lag and path decks beside each other after the line
+deck; at ff (`signoff sim signoff/colvane.toml model --corner ff_n40C_1v89`,
+two other simulations beside it) the decks took 155 s of wall time against
+190 s for the one-by-one order, with a parameter file identical to the byte
+and the same model figures (lock_cycles 258, bandwidth 2.679 to 4.642 %).
+The loop bench's search runs up to four VERIFY decks at a time, from the
+tap tried upwards and below any tap already rejected, so the ff search
+(taps 7 to 10) takes one round of decks after DETECT instead of three; on
+stand-in decks for nine detect and pass cases the search ends on the same
+tap as the one-at-a-time walk. The ripple bench keeps pairs.
