@@ -198,8 +198,10 @@ The landing machine's run of 2832a04 ended after 6118 s with exit code 2:
 SIGNOFF FAIL, with the spec group failed on more than its open items and the
 fault pump_reference_double_width reported as unable to catch anything,
 because spec:bandwidth_high failed without it. The part of that run's output
-that was kept shows the jitter and ripple figures and no model figure, and
-holds no line that names the failing corner. The model's three figures at
+that was kept holds the spec group's notes (the two stretch rows, jitter met
+at 0.9962 ps rms and ripple missed at 25.322 ps pp), the faults group and the
+line's configuration, and no line of a failed row, so the failing corner is
+not known. The model's three figures at
 ff_n40C_1v89 in the whole run here and in `signoff sim` (bandwidth 2.679 to
 4.642 %) are far inside the row, so a model run that printed nothing is read
 as the cause, not a changed figure. The model bench ran at nice 10 under a
