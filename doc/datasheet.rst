@@ -6,8 +6,8 @@
 Colvane datasheet
 =================
 
-1. Description
-==============
+1. Description and block diagram
+================================
 
 Colvane is a delay-locked loop for SKY130 at 1.8 V that delays the fabric root
 clock of a router cluster (250 to 500 MHz) by exactly one reference period to
@@ -25,12 +25,178 @@ declares lock only on four good audits at full current, so the handover
 never moves the latency after locked rises. The control logic runs on the
 reference divided by eight and has a register port of its own.
 
-From SETUP to the declared lock the spine carries the reference clock through
-the selected tap. Tap changes break before they make on each tap's low phase
-(section 9), so the spine never carries a runt pulse or an extra edge, but its
-latency is one period only once locked rises.
+Colvane ports the phase-selection, start-controlled DLL of "A Wide-Range
+Delay-Locked Loop With a Fixed Latency of One Clock Cycle" (sections III and
+IV) to SKY130, and the Colvane port note records each change and its reason.
+The blocks and their connections are shown below.
 
-2. Registers
+::
+
+   ref_in ─► in_buffer (ref) ─┬─► line_input ─► delay_cell x10 + dummy ─► tap_convert x10 ─┬─► tap_mux ─► out_buffer ─► spine_out
+                              │                 ▲ vctrl, vbp, vtop (replica_bias)          │                              │ spine 200 fF
+                              │                                                            └─► edge_detect ─► d1..d10,    │
+                              └─► start_gate ─► pfd ─► charge_pump ─► vctrl ◄─ loop_cap         d_verify, d_audit          │
+                                      ▲ fb                                                                                │
+                                      └──────────── in_buffer (fb) ◄─ spine_fb ◄──────────────────────────────────────────┘
+   ref_in ─► in_buffer (aux) ─► ref_aux ─► div8 ─► clk_div8 (logic); ref_aux also times the edge_detect window
+
+The analog macro (circuits/colvane.sp) contains every block of the
+diagram except the logic, which is SystemVerilog in rtl/ (doc/logic.rst). The
+delay line with its replica bias is drawn in Magic and extracted, and every
+other block is a hand-written schematic of the kit's transistors.
+
+2. Pins
+=======
+
+The analog macro is the subcircuit colvane of circuits/colvane.sp. Its
+pins are listed in the table below in the order of the subcircuit, with the
+direction seen from the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 8 67
+
+   * - Pin
+     - Dir
+     - Width
+     - Description
+   * - ref_in
+     - in
+     - 1
+     - Fabric root clock, 250 to 500 MHz, into the ref and aux receivers
+   * - spine_out
+     - out
+     - 1
+     - Spine driver (out_buffer), 200 fF of spine
+   * - spine_fb
+     - in
+     - 1
+     - Spine, fed back into the fb receiver. The latency of one period is
+       measured from ref_in to this pin.
+   * - setupb
+     - in
+     - 1
+     - Low: the pump pulls vctrl to vtop
+   * - startb
+     - in
+     - 1
+     - Low: the PFD is held in reset
+   * - soft
+     - in
+     - 1
+     - High: quarter pump current
+   * - arm
+     - in
+     - 1
+     - High: the edge detector is armed for one window
+   * - sel3 to sel10
+     - in
+     - 8
+     - One-hot tap select of the mux and the spine latches
+   * - cap2 to cap0
+     - in
+     - 3
+     - Loop capacitor code
+   * - clk_div8
+     - out
+     - 1
+     - Reference divided by eight (div8), the clock of the logic
+   * - d1 to d10
+     - out
+     - 10
+     - Window latches of the edge detector
+   * - d_verify
+     - out
+     - 1
+     - Verify spine latch
+   * - d_audit
+     - out
+     - 1
+     - Audit spine latch
+   * - rail_hi
+     - out
+     - 1
+     - vctrl above the rail_hi threshold
+   * - rail_lo
+     - out
+     - 1
+     - vctrl below the rail_lo threshold
+   * - vdd
+     - supply
+     - 1
+     - 1.8 V supply
+   * - vss
+     - supply
+     - 1
+     - Ground
+
+The logic (colvane_logic) takes every macro pin from setupb to rail_lo
+under the same name, with sel, cap and d as buses (sel[10:3], cap[2:0] and
+d[10:1]). Its other pins are those of the IP towards the system, and they are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 9 8 63
+
+   * - Pin
+     - Dir
+     - Width
+     - Description
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset of the logic, low active
+   * - locked
+     - out
+     - 1
+     - Lock declared and held, low while the reference is stopped
+   * - no_fit
+     - out
+     - 1
+     - No tap fits (cleared by the next declared lock)
+   * - state
+     - out
+     - 3
+     - 0 SETUP, 1 DETECT, 2 VERIFY, 3 RELEASE, 4 LOCKED
+   * - tap
+     - out
+     - 4
+     - Selected tap (3 to 10)
+   * - pclk
+     - in
+     - 1
+     - Register port clock
+   * - presetn
+     - in
+     - 1
+     - Register port reset, low active
+   * - psel, penable, pwrite
+     - in
+     - 1 each
+     - APB control
+   * - paddr
+     - in
+     - 5
+     - Byte address, word aligned
+   * - pwdata
+     - in
+     - 32
+     - Write data
+   * - prdata
+     - out
+     - 32
+     - Read data, zero outside a read
+   * - pready
+     - out
+     - 1
+     - Always 1
+   * - pslverr
+     - out
+     - 1
+     - 1 on an unmapped or unaligned address
+
+3. Registers
 ============
 
 The register port is a 32-bit APB slave with five word registers. It
@@ -166,16 +332,363 @@ held take effect in the first SETUP after its release. STATUS
 follows the sequencer by up to one clk_div8 cycle and five pclk cycles, and a
 field that changes during a read returns either its old or its new value.
 rst_n and presetn are independent. The loss-of-lock count clears only on
-rst_n. The locked pin and STATUS.locked fall within 11 pclk cycles of the
-last clk_div8 edge when the reference stops (110 ns at a 100 MHz pclk), and
-rise again only at the next declared lock, because the sequencer restarts
-from SETUP when clk_div8 returns (doc/logic.rst, section 7). pclk must run
-between 62.5 and about 400 MHz for this bound, and a reference slower than
-about 57 MHz reads as stopped. Resetting the register port alone after an odd number of restart
-writes requests one more restart.
+rst_n. Resetting the register port alone after an odd number of restart
+writes requests one more restart. The behaviour of locked and STATUS when the
+reference stops is given in section 7.
 
-3. Range of the line
-====================
+4. Operating conditions
+=======================
+
+The operating conditions of the specification are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 16 16
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply (vdd)
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Reference frequency (ref_in)
+     - 250
+     -
+     - 500
+     - MHz
+   * - Spine load on spine_out
+     -
+     - 200
+     -
+     - fF
+   * - Register port clock (pclk)
+     - 62.5
+     -
+     - about 400
+     - MHz
+
+pclk must lie in that range for the bound on locked after a reference stop
+(section 7), and a running reference slower than about 57 MHz reads as
+stopped. At ss_125C_1v71 a reference of 467 or 500 MHz with a duty cycle of
+40 or 60 % raises no_fit in the model, because the line is beyond t_slow in
+the narrow half period (signoff/pending, review-R1-duty).
+
+Sign-off runs the three corners in the table below, each a combination of
+process, supply and temperature, and with the kit's resistor and capacitor
+corners listed beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 20 24
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt_027C_1v80
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_125C_1v71
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - ff_n40C_1v89
+     - ff
+     - 1.89
+     - -40
+     - low
+
+5. Results at every corner
+==========================
+
+The table below gives every locked row of the specification and the
+project's own rows, each with its limit, its figure at each corner, the run
+that made the figure and whether the figure comes from the model, the
+schematic or the extracted layout. The loop rows, random jitter and
+lock_error_max come from the whole run of commit 3fe56e7 (`signoff run
+signoff/colvane.toml` from .ci/run on a clean clone with an empty HOME,
+8 cores). Its bench loop makes two runs at each corner (section 19). The
+settling run has the line, its converters and div8 behavioural and fitted to
+the corner's characterisation of the extracted line, and the transistor run
+holds the whole macro with the extracted line on the supply network. No
+figure of that run is recorded for the other rows, which come from the
+.ci/run of commit daaee7c on a clean clone (`signoff run
+signoff/colvane_line.toml` and `signoff run signoff/colvane.toml`) or from
+the single `signoff sim` runs named in the table. The model rows take the
+corner's characterisation of the extracted line with the schematics of every
+other block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 10 9 9 9 16 14 14
+
+   * - Row (unit)
+     - Limit
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Run
+     - Source
+     - Status
+   * - line_slow_end (ps)
+     - at least 400
+     - 489.4
+     - 552.0
+     - 410.3
+     - daaee7c, line configuration
+     - extracted line
+     - met
+   * - lock_tt_transistors (locked)
+     - 1 at tt
+     - 1
+     - 1
+     - 1
+     - both runs of 3fe56e7
+     - behavioural line fitted to the extracted line (settling run), extracted line (transistor run), schematic blocks
+     - met
+   * - lock_transistors (locked)
+     - 1
+     - 1
+     - 1
+     - 1
+     - both runs of 3fe56e7
+     - behavioural line fitted to the extracted line (settling run), extracted line (transistor run), schematic blocks
+     - met
+   * - one_period_transistors (periods)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 3fe56e7, transistor run
+     - extracted line, schematic blocks
+     - met
+   * - static_phase_error (ps)
+     - at most 60
+     - 3.588
+     - 8.573
+     - 4.289
+     - 3fe56e7, transistor run
+     - extracted line, schematic blocks
+     - met
+   * - static_phase_error_mismatch (ps, 20 samples)
+     - at most 100
+     - 18.3
+     - not measured
+     - not measured
+     - daaee7c, bench pfd_cp
+     - schematic
+     - met
+   * - lock_range_model (false locks)
+     - 0
+     - 0
+     - 0
+     - 0
+     - daaee7c, bench model
+     - model
+     - met
+   * - relock_steps_model (failures)
+     - 0
+     - 0
+     - 31
+     - 0
+     - daaee7c, bench model
+     - model
+     - not met at ss (signoff/pending, relock_steps_model and R28)
+   * - lock_time (cycles from reset)
+     - at most 500
+     - 250
+     - 266
+     - 250
+     - daaee7c, bench model
+     - model
+     - met
+   * - bandwidth_low (% of fref)
+     - at least 2.5
+     - 4.24
+     - 4.92
+     - 2.67
+     - daaee7c, bench model
+     - model
+     - met
+   * - bandwidth_high (% of fref)
+     - at most 10
+     - 5.74
+     - 6.03
+     - 4.63
+     - daaee7c, bench model
+     - model
+     - met
+   * - random_jitter (ps rms)
+     - at most 4 at tt
+     - 0.996
+     - not measured
+     - not measured
+     - 3fe56e7, bench jitter
+     - estimate, extracted line
+     - met
+   * - random_jitter_stretch (ps rms)
+     - at most 2.5 at tt, stretch
+     - 0.996
+     - not measured
+     - not measured
+     - 3fe56e7, bench jitter
+     - estimate, extracted line
+     - met
+   * - deterministic_jitter (ps pp)
+     - at most 8 at ss
+     - 1.550
+     - 1.951
+     - 1.667
+     - 3fe56e7, transistor run
+     - extracted line, schematic blocks, supply network
+     - met
+   * - power (mW, board source)
+     - at most 8 at tt
+     - 7.802
+     - 5.975
+     - 9.105
+     - 3fe56e7, transistor run
+     - extracted line, schematic blocks, supply network
+     - met
+   * - model_agreement (%)
+     - at most 20
+     - 1.78
+     - 41.52
+     - 37.93
+     - 3fe56e7, transistor run and the model
+     - model against the extracted line
+     - met at tt, not met at ss and ff (signoff/pending, model_agreement)
+   * - supply_ripple_stretch (ps pp)
+     - at most 15 at tt, stretch
+     - 17.141 (mux without enable registers), 25.322 (retimed mux)
+     - not measured
+     - not measured
+     - `signoff sim` of bench ripple (17.141), stopped .ci/run of fd9a4d1 (25.322)
+     - extracted line, schematic blocks
+     - not met, gates nothing (signoff/pending, ripple-stretch)
+   * - logic_bench (failures)
+     - 0
+     - 0
+     - not measured
+     - not measured
+     - daaee7c, bench logic
+     - logic on the model
+     - met
+   * - logic_no_fit (flagged)
+     - 1
+     - 1
+     - not measured
+     - not measured
+     - daaee7c, bench logic
+     - logic on the model
+     - met
+   * - logic_reset (unknown outputs)
+     - 0
+     - 0
+     - not measured
+     - not measured
+     - daaee7c, bench logic
+     - Icarus
+     - met
+   * - flow_slack_slow (ns)
+     - at least 0
+     -
+     -
+     -
+     -
+     -
+     - open, no figure (signoff/pending, flow)
+   * - flow_slack_fast (ns)
+     - at least 0
+     -
+     -
+     -
+     -
+     -
+     - open, no figure (signoff/pending, flow)
+   * - flow_violations
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - open, no figure (signoff/pending, flow)
+   * - rail_hi_release_above_vtop (mV), project row
+     - at least 30
+     - 71.8
+     - 68.4
+     - 75.5
+     - daaee7c, bench rail_detect
+     - schematic
+     - met
+   * - rail_hi_release_above_vtop_mismatch (mV, six samples), project row
+     - at least 30
+     - 68.29
+     - not measured
+     - not measured
+     - daaee7c, bench rail_detect
+     - schematic
+     - met
+   * - lock_error_max (ps), project row
+     - at most 60
+     - 11.40
+     - 20.82
+     - 6.02
+     - 3fe56e7, settling run
+     - behavioural line fitted to the extracted line, schematic blocks
+     - met
+   * - pump_memory (%), project row
+     - at most 5
+     - 4.79
+     - 1.31
+     - 1.67
+     - daaee7c, bench pump_memory
+     - schematic
+     - met
+   * - spine_min_pulse (periods), project row
+     - at least 0.4 at ss and ff
+     - not measured
+     - 0.4225
+     - 0.4715
+     - `signoff sim` of bench spine_glitch on the mux of 71c4cc5
+     - schematic mux on the extracted line
+     - met
+   * - spine_extra_edges (edges), project row
+     - 0 at ss and ff
+     - not measured
+     - 0
+     - 0
+     - `signoff sim` of bench spine_glitch on the mux of 71c4cc5
+     - schematic mux on the extracted line
+     - met
+
+A row with a corner in its limit is held at that corner alone, and the
+figures at the other corners are given where the bench measured them. The
+logic rows run on no corner and are listed under tt_027C_1v80, as the limits
+list them. lock_time is held to lock_cycles, which counts reference cycles
+from the release of reset and so includes SETUP, DETECT and VERIFY
+(section 11). The flow rows have no figure, because the stock-flow script
+for the logic is not built yet. Every row that is not met or has no figure
+stands on signoff/pending with its reason. No figure of the ripple bench is
+recorded from the whole run of 3fe56e7 (section 18).
+
+6. Range
+========
 
 The table below gives the range figures of the drawn line at each corner, as
 the model bench prints them. Every figure comes from the block benches of
@@ -234,10 +747,272 @@ steps down from tap 4: in the same run 31 steps from 455 to 485 MHz down to
 380 to 415 MHz end with the model's edges dying at tap 4 (relock_steps_model,
 on signoff/pending with R28). At ff_n40C_1v89 t_max is 440.3 ps, above the
 400 ps that the range budget asks for, and line_slow_end reads 410.3 ps on the
-delay_line bench (section 7).
+delay_line bench (section 14).
 
-4. Model
-========
+7. Lock and relock behaviour
+============================
+
+Each lock follows the sequence of doc/logic.rst, section 3, counted in
+clk_div8 cycles of eight reference cycles. SETUP (four cycles, five after
+reset) pulls vctrl to vtop and holds the PFD in reset. DETECT (three cycles)
+arms the edge detector and takes the last tap k captured in sequence. VERIFY
+(three cycles a try) starts at max(3, k - VERIFY_OFFSET) and ends on the
+largest tap whose guarded spine latch accepts the whole path to the spine.
+RELEASE lets the PFD go with its UP side held, so the first pulse is a DOWN
+pulse and the delay can only grow towards one period. The pump runs at
+quarter current until the second good audit in a row, and lock is declared on
+the fourth good audit in a row at full current, at the earliest twelve cycles
+(96 reference cycles) into RELEASE.
+
+The lock-time budget of the Colvane architecture, section 4, is 312
+reference cycles (reset 2, SETUP 4, DETECT 3, VERIFY 16, acquisition 6 and
+qualification 8 clk_div8 cycles), against the 500 cycles of lock_time. The
+model's worst cold start over the 250 to 500 MHz grid is the lock_time row
+of section 5, and section 11 gives the count from the rise of startb. On
+transistors at 500 MHz the settling run of the whole run of 3fe56e7 declared
+lock 192.0 ns after release at every corner, the earliest lock the logic can
+declare, and the main job on 71c4cc5 declared it 192 ns after release at
+every corner (section 19). The slowest relock of `colvane-model sweep` at
+each corner is given in doc/logic.rst, section 5. In the model bench of
+daaee7c every frequency step of the grid relocks at one period at tt and ff,
+while at ss the steps down from tap 4 end with the line's edges dying
+(section 6).
+
+From SETUP to lock the spine carries the reference clock through the
+selected tap, delayed by the line at its current vctrl. Its period is the
+reference's, and its phase moves as the line is preset to vtop in SETUP and
+as the loop acquires. Tap changes break before they make on each tap's low
+phase (section 16). At each tap change (reset, restart, release entry and
+every VERIFY try) the spine stays low for one to three periods. It never
+carries a pulse shorter than 0.4 T or an extra edge. Its latency is one
+period only once locked rises, and the cluster must not rely on it before
+then. The legs' registers come out of power-up in any state, so the spine
+is defined from the first falling edge of each tap after the reference
+starts.
+
+In RELEASE and LOCKED an audit that finds the selected tap uncaptured (the
+latency has grown to two periods), either rail held for two clk_div8 cycles
+outside the first 8 cycles after entry, and a reference stop are each a loss
+of lock. Each adds one to the loss-of-lock count in STATUS and restarts the
+sequence from SETUP (doc/logic.rst, section 6). When the reference stops, the
+locked pin and STATUS.locked fall within 11 pclk cycles of the last clk_div8
+edge (110 ns at a 100 MHz pclk), and rise again only at the next declared
+lock, because the sequencer restarts from SETUP when clk_div8 returns
+(doc/logic.rst, section 7). no_fit is raised when VERIFY rejects tap 3 or when
+the same tap rails low on two restarts in a row with no lock between. It
+clears at the next declared lock, and the sequencer keeps retrying while it
+is raised.
+
+Under locked_entry a loss of lock enters LOCKED again with locked high while
+the loop pulls in from vtop at full current (up to 128 reference cycles in
+the logic bench), so that entry serves locked starts only (signoff/pending,
+locked-entry-relock).
+
+8. Jitter by source
+===================
+
+The random jitter is an estimate from device noise and simulated
+sensitivities (section 17). The estimate of each source at tt_027C_1v80 and
+500 MHz is given in the table below beside the random jitter budget of the
+Colvane architecture, section 4. It comes from `signoff sim
+signoff/colvane.toml jitter --corner tt_027C_1v80` on the extracted line,
+made before the whole run of 3fe56e7, whose jitter bench gave 0.996 ps rms
+(section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Estimate (ps rms)
+     - Budget (ps rms)
+   * - Receiver
+     - 0.048
+     - 0.4
+   * - Cells, line_input and vbp
+     - 0.843, 0.026 and 0.316
+     - 1.3
+   * - tap_convert
+     - 0.236
+     - 0.5
+   * - tap_mux
+     - 0.067
+     - 0.4
+   * - out_buffer
+     - 0.048
+     - 0.5
+   * - vctrl (pump, replica and loop capacitor)
+     - 0.338
+     - 0.6
+   * - Total, 10 kHz to 250 MHz at 500 MHz
+     - 0.995
+     - 1.8 (limit 4, stretch 2.5)
+
+The feedback receiver, the start gate and the PFD were not kicked, so they
+have no row (doc/notes/jitter-estimate.md).
+
+The deterministic jitter is the peak-to-peak latency at the spine over a
+locked, noiseless run. The architecture's budget gives 3 ps to the divider
+and logic, 3 ps to the audits' kickback and 2 ps to ripple, against 8 ps pp
+at ss. The dj_sources bench starts the loop locked at ss (tap 4, code 1,
+vctrl 50 mV above lock, release_entry) and removes one source in each run,
+so each figure is what remains without that source. Its figures at ss are
+given in the table below (doc/notes/loop-supply-network.md names each run's
+folder). The audits' supply current through the network is the largest
+source, and the latency repeats with the audits' 16-cycle pattern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run at ss_125C_1v71
+     - Schematic line (ps pp)
+     - Extracted line (ps pp)
+   * - Every source, with the network
+     - 1.551
+     - 1.535
+   * - Ideal supply
+     - 0.343
+     - not run
+   * - Divider on its own ideal supply
+     - 1.613
+     - not run
+   * - Audits held off
+     - 0.232
+     - 0.246
+   * - Pump held (vctrl 50 mV above lock)
+     - 1.329
+     - not run
+   * - Ideal supply and audits off
+     - 0.010
+     - not run
+
+The latency's response to ripple on each supply path is given in
+section 18.
+
+9. Power by block
+=================
+
+power_mw of the transistor run is the supply power of the locked loop at
+500 MHz with 200 fF of spine. It is read at the board source, so it includes
+the supply network's own loss (section 15). The logic runs in the
+co-simulation, outside the macro's supply, so power_mw holds none of it. The
+table below sets the power budget of the Colvane architecture, section 4,
+beside the figures measured on each block. Where a block has no measurement
+of its own, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 26 30
+
+   * - Block
+     - Budget at tt (mW)
+     - Figure (mW)
+     - Source
+   * - delay_line (line_input, ten cells, the dummy and the replica bias)
+     - 3.6
+     - 3.51 at tt, 2.18 at ss, 5.57 at ff
+     - delay_line bench on the extracted line, line configuration of the .ci/run of daaee7c
+   * - tap_convert, ten
+     - 1.2
+     - 1.76 at tt
+     - schematic, biased from vbp (signoff/pending, budget-converter-power)
+   * - out_buffer
+     - 0.8
+     - not measured
+     -
+   * - in_buffer, three
+     - 0.5
+     - 0.6 at tt
+     - schematic (doc/notes/clockpath-receiver-load.md)
+   * - edge_detect, tap_mux, start_gate, pfd and charge_pump
+     - 0.5
+     - 0.17 for edge_detect with arm low, the others not measured
+     - schematic (signoff/pending, budget-edge-idle-power)
+   * - div8
+     - 0.2
+     - not measured
+     -
+   * - Logic
+     - 0.3
+     - not measured
+     -
+   * - Whole loop
+     - 7.1 (limit 8)
+     - 7.802 at tt, 5.975 at ss, 9.105 at ff
+     - transistor run of the whole run of 3fe56e7, at the board source
+
+The ten converters exceed their share of the budget, and so do the three
+receivers. The power row is held at tt alone, and at ff the loop draws
+9.105 mW.
+
+10. Comparison with the original design
+=======================================
+
+The table below sets the main figures of Colvane beside the performance
+summary of the design it ports, "A Wide-Range Delay-Locked Loop With a Fixed
+Latency of One Clock Cycle" (Table I), and, as context, the summary of
+"Programmable Clock Multiplication Using Delay Locked Loop" (Table 2). The
+original design's figures are measured on its chip, except its lock time,
+which is simulated. The second design's figures are simulated, and so are
+Colvane's, with the runs of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 28 26
+
+   * - Figure
+     - Colvane
+     - Original design (Table I)
+     - Programmable clock multiplier (Table 2)
+   * - Process
+     - SKY130
+     - 0.35 um CMOS
+     - 180 nm CMOS
+   * - Supply
+     - 1.8 V (1.71 to 1.89 V)
+     - 3.3 V
+     - 1.8 V
+   * - Frequency range
+     - 250 to 500 MHz
+     - 6 to 130 MHz
+     - 170 to 252 MHz
+   * - Latency
+     - one period (transistors at 500 MHz at every corner, the model from 250 to 500 MHz)
+     - one clock cycle (section V)
+     - one reference period (section III)
+   * - Lock time
+     - 266 reference cycles from reset, worst (model, ss)
+     - about 1130 cycles (simulated)
+     - under 300 ns at 200 MHz
+   * - RMS jitter
+     - 0.996 ps at 500 MHz, tt, 10 kHz to 250 MHz (estimate)
+     - 3.297 ps at 130 MHz, 24.77 ps at 6 MHz
+     - not given
+   * - Peak-to-peak jitter
+     - 1.951 ps at ss, deterministic only (noiseless run)
+     - 24.3 ps at 130 MHz, 210 ps at 6 MHz
+     - not given
+   * - Static phase error
+     - 8.573 ps worst (ss), 18.3 ps worst of 20 mismatch samples (tt)
+     - not given
+     - 2 ps at 200 MHz
+   * - Power
+     - 7.802 mW at 500 MHz, tt
+     - 132 mW at 130 MHz
+     - 7.99 mW at 200 MHz
+   * - Active area
+     - not measured (only the delay line is drawn, 8932 um2)
+     - 880 x 515 um without pads
+     - not given
+
+Colvane's random jitter is an estimate from device noise, and its
+peak-to-peak figure is the latency spread of a noiseless run, so neither is
+a measurement of the kind in Table I. The second design's power is its average
+with a 200 MHz reference and a multiplication factor of one.
+
+11. Model
+=========
 
 The event-driven model (model/, `colvane-model`) runs the Verilated logic
 against a line whose every edge crosses the ten cells one by one at the
@@ -271,9 +1046,9 @@ the 8 edges before it. A DLL passes the step straight through its line, so
 e_n - e_inf is the loop's impulse response, and P, its sum over 30 edges,
 is the part of the step passed to the spine. The residual
 r_n = P - sum over m = 1..n of (e_m - e_inf) is the part still to pass, and
-the settling figure S = sum over n = 1..30 of |r_n| / P is the time
+the settling figure S = sum over n = 1..30 of \|r_n\| / P is the time
 constant in cycles of a first-order loop. settling_error_pct is
-100 |S_model - S_transistor| / S_transistor. The loop bench steps the
+100 \|S_model - S_transistor\| / S_transistor. The loop bench steps the
 reference 79.5 ns after the earliest lock the logic can declare, checks that
 the last 8 edges before the step lie within 4 ps peak to peak, and gives the
 model the part of its run from the release that led to lock, so the SETUP
@@ -360,8 +1135,8 @@ the current, so the loop gain follows the line's gain along its curve, and
 tap 10 at ff spans 3.37 to 5.51 % from 250 to 500 MHz where the plain tail
 copy gave 5.3 to 12.3 %.
 
-5. Static phase error
-=====================
+12. Static phase error
+======================
 
 The static phase error before trim is the skew between ref and fb at the
 start gate's inputs at which the charge pump delivers no net charge in a
@@ -417,8 +1192,8 @@ below. A negative offset means that fb leads ref at zero charge.
 A run of the bench takes about 12 CPU-seconds, most of it in three
 transients of 5.1 ns each.
 
-6. Charge pump
-==============
+13. Charge pump
+===============
 
 The pump steers four units of the cell tail's copy into vctrl or into an
 idle node, which a one-stage follower holds at vctrl, so each steered node
@@ -461,8 +1236,8 @@ against about 136 uA), because the steered nodes share each pulse's charge
 with vctrl. The model does not carry that share yet
 (doc/notes/model-agreement-attempts.md).
 
-7. Layout of the delay line
-===========================
+14. Layout of the delay line
+============================
 
 The delay line (line_input, ten delay cells, the dummy cell and the replica
 bias) is the first drawn block. layout/delay_line.tcl draws it in Magic from
@@ -530,15 +1305,12 @@ schematic with the estimated wire loads that the earlier figures used.
      - 969
      - 917
      - 877
-   * - Power of the line (mW)
-     - 2.18
-     - 3.51
-     - 5.57
 
 "Above" means that every point of the sweep carried full swing at 500 MHz.
+The power of the line is given in section 9.
 
-8. Supply network of the loop bench
-===================================
+15. Supply network of the loop bench
+====================================
 
 The loop bench feeds the macro through the network of
 benches/supply_network.sp, which stands for the cluster's supply as the macro
@@ -578,41 +1350,11 @@ bond wires is taken.
 
 With this network the loop bench of the .ci/run of commit daaee7c gives a
 latency spread (deterministic_jitter) of 2.05 / 1.55 / 1.62 ps pp at tt / ss /
-ff on the extracted line, against 8 ps at ss. The dj_sources bench starts the
-loop locked at ss (tap 4, code 1, vctrl 50 mV above lock, release_entry) and
-removes one source in each run. Its figures at ss are given in the table
-below (doc/notes/loop-supply-network.md names each run's folder). The audits'
-supply current through the network is the largest source, and the latency
-repeats with the audits' 16-cycle pattern.
+ff on the extracted line, against 8 ps at ss. The sources of that spread at
+ss are given in section 8.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Run at ss_125C_1v71
-     - Schematic line (ps pp)
-     - Extracted line (ps pp)
-   * - Every source, with the network
-     - 1.551
-     - 1.535
-   * - Ideal supply
-     - 0.343
-     - not run
-   * - Divider on its own ideal supply
-     - 1.613
-     - not run
-   * - Audits held off
-     - 0.232
-     - 0.246
-   * - Pump held (vctrl 50 mV above lock)
-     - 1.329
-     - not run
-   * - Ideal supply and audits off
-     - 0.010
-     - not run
-
-9. Spine through tap changes
-============================
+16. Spine through tap changes
+=============================
 
 Each tap_mux leg takes its select through its own enable register, a static
 flip-flop clocked on the falling edge of the leg's tap, and a leg can turn on
@@ -622,17 +1364,6 @@ own low phase after that, so every high pulse on the spine is a whole tap
 pulse and every low gap is at least a tap's low time. The change reaches the
 spine within 2.73 periods of sel, and the sequencer arms each VERIFY try one
 clk_div8 cycle after it sets the tap.
-
-From SETUP to lock the spine carries the reference clock through the
-selected tap, delayed by the line at its current vctrl. Its period is the
-reference's, and its phase moves as the line is preset to vtop in SETUP and
-as the loop acquires. At each tap change (reset, restart, release entry and
-every VERIFY try) the spine stays low for one to three periods. It never
-carries a pulse shorter than 0.4 T or an extra edge. Its latency is one
-period only once locked rises, and the cluster must not rely on it before
-then. The legs' registers come out of power-up in any state, so the spine
-is defined from the first falling edge of each tap after the reference
-starts.
 
 The spine_glitch bench drives tap_convert, tap_mux and out_buffer from the
 extracted line at the corner's lock vctrl and changes sel 32 times among taps
@@ -662,10 +1393,10 @@ added.
 
 The eight registers add 272 transistors to the macro's netlist, and a 20 ns
 run of the whole transistor macro in SETUP (schematic cells, extracted line)
-at ff_n40C_1v89 takes 41 % more transient CPU time with them (70.4 against 99.1 s, see the note on tap changes on the spine,
-section 6).
+at ff_n40C_1v89 takes 41 % more transient CPU time with them (99.1 against
+70.4 s, doc/notes/spine-tap-change.md, section 6).
 
-10. Random jitter
+17. Random jitter
 =================
 
 The random jitter is an estimate. ngspice's devices are silent in a
@@ -678,45 +1409,13 @@ the loop bandwidth, vctrl's below it), integrated from 10 kHz to 250 MHz and
 summed in squares by `colvane-measure jitter`. The loop's beta (0.311, 4.95 %
 of fref) comes from the same run's pump current, line gain and vctrl
 capacitance. doc/plots/phase_noise.png (written by scripts/phase_noise_png.py,
-`make phase-noise-plot`) shows the phase noise by source. The figures below
-come from `signoff sim signoff/colvane.toml jitter --corner tt_027C_1v80` on
-the extracted line, made before the whole run, beside the budget of the
-Colvane architecture, section 4.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Source
-     - Estimate (ps rms)
-     - Budget (ps rms)
-   * - Receiver
-     - 0.048
-     - 0.4
-   * - Cells, line_input and vbp
-     - 0.843, 0.026 and 0.316
-     - 1.3
-   * - tap_convert
-     - 0.236
-     - 0.5
-   * - tap_mux
-     - 0.067
-     - 0.4
-   * - out_buffer
-     - 0.048
-     - 0.5
-   * - vctrl (pump, replica and loop capacitor)
-     - 0.338
-     - 0.6
-   * - Total, 10 kHz to 250 MHz at 500 MHz
-     - 0.995
-     - 1.8 (limit 4, stretch 2.5)
+`make phase-noise-plot`) shows the phase noise by source. The estimate of each
+source and the run that made it are given in section 8.
 
 The bias points are the path's input held low and held high, with the larger
-spectrum taken at each frequency. The feedback receiver, the start gate and
-the PFD were not kicked (doc/notes/jitter-estimate.md).
+spectrum taken at each frequency.
 
-11. Supply ripple
+18. Supply ripple
 =================
 
 The ripple bench runs the loop at tt through the supply network with a
@@ -761,8 +1460,11 @@ supply rippled 17.1 ps remain, above the 15 ps stretch row
 made with benches/ripple.sh on the same netlist (out folders
 build/lead_ripple_receivers and build/lead_ripple_out_buffer).
 
+With the retimed mux and the spine load on the die's ground the same bench
+read 25.322 ps pp with the whole board supply rippled, in the stopped .ci/run
+of fd9a4d1 (signoff/pending, ripple-stretch).
 
-12. Closed loop on transistors
+19. Closed loop on transistors
 ==============================
 
 The loop is signed off in two runs at 500 MHz at every corner (bench loop),
@@ -774,7 +1476,7 @@ the logic goes from its SETUP cycles straight to RELEASE (release_entry),
 and runs soft mode and the handover to a declared lock, and on for 20
 reference cycles. vctrl starts where SETUP holds it, at vtop, as after a
 search. The search itself runs on transistors (the DETECT and VERIFY runs
-of the bench) and, with the whole sequence, in the main job below; an
+of the bench) and, with the whole sequence, in the main job below. An
 earlier form of the run also went through DETECT and VERIFY on the fitted
 line, which took 178 ns of its 410 and made the whole run miss CI's time
 (review item R40). The line, its ten tap converters and div8 are behavioural
@@ -783,7 +1485,7 @@ in it. They are fitted in the same bench to the corner's characterisation
 which an edge dies) and to transistor runs of the line, the converters and
 the divider at three vctrl points. The replica bias stays the drawn one, and
 the cells' load on vctrl and vbp is measured in the same bench. Every other
-block is transistors, on the supply network of section 8, with the logic
+block is transistors, on the supply network of section 15, with the logic
 through d_cosim.
 
 The transistor run holds the whole macro as transistors (extracted line,
@@ -800,11 +1502,11 @@ values by the bench, because the co-simulation's bridges drive every logic
 output low for their first 400 ps.
 
 The figures of the whole run of commit 3fe56e7 (`signoff run signoff/colvane.toml`
-from .ci/run on a clean clone with an empty HOME, 8 cores, bench loop; the
-schematic blocks with the extracted line) are given in the table below. Each
+from .ci/run on a clean clone with an empty HOME, 8 cores, bench loop, with the
+schematic blocks and the extracted line) are given in the table below. Each
 row names its run. locked is 1 where the settling run declared and held lock
 and the transistor run held it at one period with a first correction of the
-right sign; it was 1 at every corner. settled is printed beside it.
+right sign, and it was 1 at every corner. settled is printed beside it.
 
 .. list-table::
    :header-rows: 1
