@@ -1457,8 +1457,8 @@ other path alone gives 2.3 to 3.7 ps, so the line with its replica,
 line_input and converters on one rippled supply dominates. With the whole
 supply rippled 17.1 ps remain, above the 15 ps stretch row
 (doc/notes/loop-supply-ripple.md). The receivers and out_buffer runs were
-made with benches/ripple.sh on the same netlist (out folders
-build/lead_ripple_receivers and build/lead_ripple_out_buffer).
+made with benches/ripple.sh on the same netlist (signoff sim out folders
+under build/, not kept).
 
 With the retimed mux and the spine load on the die's ground the same bench
 read 25.322 ps pp with the whole board supply rippled, in the stopped .ci/run

@@ -281,7 +281,7 @@ part is named and the item stands on signoff/pending.
      - The loop deck's supply is an ideal source.
      - minor
      - A stated supply network in the loop deck (benches/supply_network.sp,
-       datasheet section 8).
+       datasheet section 15).
      - deterministic_jitter at ss in the loop bench, on the extracted line
        with that network.
    * - R31
@@ -434,7 +434,7 @@ run by `make model-cases MODEL_CORNER=CORNER MODEL_PARAMS=FILE` on the
 sequences in tests/cases/model/, with the parameter files written by
 `signoff sim signoff/colvane.toml characterise --corner CORNER` on the
 schematics. The range cases come from `colvane-model sweep` on the same
-files (datasheet sections 3 and 4), and the logic cases from
+files (datasheet sections 6 and 11), and the logic cases from
 benches/logic.sh (bench logic). Each result is given as run, a miss too.
 
 .. list-table::
@@ -453,7 +453,7 @@ benches/logic.sh (bench logic). Each result is given as run, a miss too.
        period leaves the line beyond t_slow, DETECT captures fewer than
        three taps and no_fit is raised: a miss. At ss 500 MHz and 50 % the
        loop locks on tap 3 only after 1425 cycles and three losses, and at
-       467 MHz it does not lock: a miss (datasheet section 3).
+       467 MHz it does not lock: a miss (datasheet section 6).
    * - R2
      - Logic bench pfd_forced_up (PFD forced to UP as startb rises)
      - The first pulse is DOWN and the loop locks at one period.
@@ -652,7 +652,7 @@ The results below come from the .ci/run of commit daaee7c on a clean clone:
 `signoff run signoff/colvane_line.toml` (drc, lvs, pex and the delay_line
 bench on the extracted line) and `signoff run signoff/colvane.toml`, whose
 loop, model, rail_detect and pump benches take the extracted line, with the
-loop fed through the supply network of datasheet section 8. Each result is
+loop fed through the supply network of datasheet section 15. Each result is
 given as run, a miss too.
 
 .. list-table::
@@ -715,7 +715,7 @@ extracted line, with the out folder named in each row.
      - Testbench and corner
      - Result
    * - R26
-     - spine_glitch, ss and ff (build/lead_glitch_ss, and the stopped
+     - spine_glitch, ss and ff (signoff sim, and the stopped
        .ci/run of fd9a4d1)
      - A mux whose legs each take their enable from a static register
        clocked on the falling edge of their own tap, turning on only while

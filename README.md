@@ -36,7 +36,7 @@ signoff/colvane.toml`. The delay line (line_input, ten cells, the dummy and
 the replica bias) is drawn in Magic (layout/delay_line.tcl) and every bench
 of the loop takes its extracted netlist (capacitance only). Every other block
 is a schematic. The loop bench feeds the macro through a stated supply
-network (package, grid and decoupling, doc/datasheet.rst section 8) and runs
+network (package, grid and decoupling, doc/datasheet.rst section 15) and runs
 the whole transistor loop at 500 MHz with the logic in it (d_cosim), from the
 tap and code that its own DETECT and VERIFY runs chose, loaded through the
 register port with release_entry. The logic's reset and its first SETUP
@@ -96,7 +96,7 @@ The loop bench also reports the figures below, which no row holds.
 | Lock vctrl and vtop (mV, against the board's ground) | 1338, 1449 | 1278, 1376 | 1276, 1522 |
 
 Since that run the loop is signed off in the specification's two runs
-(bench loop, doc/datasheet.rst section 12): a settling run in which the
+(bench loop, doc/datasheet.rst section 19): a settling run in which the
 logic enters RELEASE through release_entry on the tap and code of the
 bench's DETECT and VERIFY runs on transistors and goes through soft mode
 and the handover to a declared lock, with the line, its converters and div8
@@ -115,7 +115,7 @@ acquisition, `make loop`), and loop_250_ff runs outside the whole run (`make
 loop-250-ff`). The jitter bench gave 0.996 ps rms at tt.
 
 The range of the line at each corner and the model's figures are in the
-datasheet (doc/datasheet.rst, sections 3 and 4). The delay line's tuning at
+datasheet (doc/datasheet.rst, sections 6 and 11). The delay line's tuning at
 tt (doc/plots/tuning_curve.png, from `signoff sim signoff/colvane.toml
 delay_line --corner tt_027C_1v80`) gives a cell delay of 157 ps at vtop. The
 lock transient (doc/plots/lock_transient.png) is from the first loop bench,

@@ -125,7 +125,7 @@ block.
 The two remaining path runs were made with `benches/ripple.sh receivers` and
 `benches/ripple.sh out_buffer` on the header and netlist of build/ripple_tt
 (the mux before its enable registers, the spine load on the board's ground),
-in build/lead_ripple_receivers and build/lead_ripple_out_buffer, 12.6 and
+in folders of their own under build/, 12.6 and
 12.7 CPU-minutes of deck each. Ripple on the three receivers alone gives
 3.665 ps pp and on out_buffer alone 2.962 ps pp, each with 50 edges at one
 period. Every named path alone therefore stays at 2.3 to 3.7 ps, except the
