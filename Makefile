@@ -86,10 +86,53 @@ review: all
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# Plots from the tt runs of delay_line and loop; run make loop first
-plots: all
-	$(SIGNOFF) sim $(CONFIG) delay_line --corner tt_027C_1v80
-	python3 scripts/plots.py
+# ----------------------------------------------------------------------------
+# Plots of the datasheet
+# ----------------------------------------------------------------------------
+# Runs already in PLOT_RUNS are read as they are, and the missing ones run
+# side by side. Each run's commit is written beside it for the plots' titles.
+PLOT_VENV    := build/venv
+PLOT_PYTHON  := $(PLOT_VENV)/bin/python
+PLOT_RUNS    := build/plots
+PLOT_JOBS    ?= 5
+PLOT_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+LINE_RUNS    := $(PLOT_CORNERS:%=$(PLOT_RUNS)/delay_line/%)
+PARAMS_RUNS  := $(PLOT_RUNS)/characterise/ss_125C_1v71 $(PLOT_RUNS)/characterise/ff_n40C_1v89
+RUN_COMMIT    = commit=$$(git rev-parse --short HEAD) && \
+                if git status --porcelain -- circuits benches layout | grep -q .; then \
+                    commit="$$commit with uncommitted circuit, bench or layout changes"; fi
+
+# The lock transient is drawn from the first of these that holds a run, and
+# is kept as it is when none does.
+TRANSIENT_RUNS := build/signoff/colvane.sim.acquisition/spec/acquisition/tt_027C_1v80 \
+                  build/signoff/colvane.sim.loop/spec/loop/tt_027C_1v80/settling \
+                  build/signoff/colvane/spec/loop/tt_027C_1v80/settling
+
+.PHONY: plot-runs
+plots: all layout $(PLOT_VENV)/installed
+	$(MAKE) --no-print-directory -j$(PLOT_JOBS) plot-runs
+	$(PLOT_PYTHON) scripts/plots.py tuning doc/plots/tuning_curve.png $(LINE_RUNS)
+	$(PLOT_PYTHON) scripts/plots.py map doc/plots/lock_map.png $(QUICK_PARAMS) $(PARAMS_RUNS)
+	$(PLOT_PYTHON) scripts/plots.py transient doc/plots/lock_transient.png $(TRANSIENT_RUNS)
+
+plot-runs: $(LINE_RUNS:%=%/commit.txt) $(PARAMS_RUNS:%=%/commit.txt)
+
+$(PLOT_RUNS)/delay_line/%/commit.txt:
+	$(RUN_COMMIT) && \
+	$(SIGNOFF) sim $(CONFIG) delay_line --corner $* --out $(@D) && \
+	echo "$$commit" > $@
+
+$(PLOT_RUNS)/characterise/%/commit.txt:
+	$(RUN_COMMIT) && \
+	$(SIGNOFF) sim $(CONFIG) characterise --corner $* --out $(@D) && \
+	echo "$$commit" > $@
+
+# matplotlib from PyPI, at the versions pinned in the requirements
+$(PLOT_VENV)/installed: scripts/plots_requirements.txt
+	rm -rf $(PLOT_VENV)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_PYTHON) -m pip install --no-input --quiet -r scripts/plots_requirements.txt
+	touch $@
 
 # Estimated phase noise of the spine by source, from the tt jitter bench
 .PHONY: phase-noise-plot

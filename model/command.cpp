@@ -1,5 +1,5 @@
 // ============================================================================
-// command.cpp   Subcommands sweep, replay, step, lock-point and agree
+// command.cpp   Subcommands sweep, map, replay, step, lock-point and agree
 // ============================================================================
 
 #include "command.hpp"
@@ -19,6 +19,7 @@ namespace {
 
 const char* const usage =
     "usage: colvane-model sweep PARAMS [--cold-only]\n"
+    "       colvane-model map PARAMS\n"
     "       colvane-model replay PARAMS SEQUENCE [--trace]\n"
     "       colvane-model step PARAMS --freq MHZ --tap K --code C\n"
     "                          [--step-ps PS] [--at-cycle N] [--cycles N]\n"
@@ -28,6 +29,9 @@ const char* const usage =
     "       colvane-model agree PARAMS WRDATA --ref VEC --out VEC --threshold V --period T\n"
     "                          --start locked --from T --vctrl-mv MV --tap K --code C\n"
     "                          [--step-ps PS]\n"
+    "map prints the sweep's cold starts, one line each: the frequency, the tap\n"
+    "and code the logic chose, the lock cycles from the release of reset and\n"
+    "ok (0 when the sweep lists the start as a failure).\n"
     "step, lock-point and agree without --start start in RELEASE with the\n"
     "preset tap and code.\n"
     "lock-point prints vctrl and the settled error of that lock, where step\n"
@@ -145,6 +149,18 @@ void sweep_command(const std::vector<std::string>& arguments, std::ostream& out,
     sweep_options.steps = !options.given("cold-only");
     SweepResult result = sweep(parameters, factory, sweep_options);
     print_sweep(out, parameters, result, sweep_options);
+}
+
+// The sweep's own cold starts, without its steps
+void map_command(const std::vector<std::string>& arguments, std::ostream& out, const LogicFactory& factory)
+{
+    require_arguments(arguments, 2);
+    Options options(arguments, 2, {});
+    Parameters parameters = read_parameters(arguments[1]);
+
+    SweepOptions sweep_options;
+    sweep_options.steps = false;
+    print_map(out, sweep(parameters, factory, sweep_options));
 }
 
 void replay_command(const std::vector<std::string>& arguments, std::ostream& out, const LogicFactory& factory)
@@ -615,6 +631,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
         const std::string& command = arguments[0];
         if (command == "sweep")
             sweep_command(arguments, out, factory);
+        else if (command == "map")
+            map_command(arguments, out, factory);
         else if (command == "replay")
             replay_command(arguments, out, factory);
         else if (command == "step")

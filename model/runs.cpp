@@ -604,4 +604,14 @@ void print_sweep(std::ostream& out, const Parameters& parameters, const SweepRes
     out << "failures: " << failures.size() << " reasons, " << shown << " listed\n";
 }
 
+void print_map(std::ostream& out, const SweepResult& result)
+{
+    for (const ColdStart& start : result.cold) {
+        char mhz[32];
+        std::snprintf(mhz, sizeof mhz, "%g", start.mhz);
+        out << "freq_mhz " << mhz << " tap " << start.tap << " code " << start.code << " lock_cycles "
+            << start.lock_cycles << " ok " << (start.ok() ? 1 : 0) << "\n";
+    }
+}
+
 }  // namespace colvane::model

@@ -182,4 +182,8 @@ SweepResult sweep(const Parameters& parameters, const LogicFactory& factory, con
 void print_sweep(std::ostream& out, const Parameters& parameters, const SweepResult& result,
                  const SweepOptions& options);
 
+// One line a cold start: frequency, the tap and code the logic chose, lock
+// cycles from the release of reset and whether the start passed
+void print_map(std::ostream& out, const SweepResult& result);
+
 }  // namespace colvane::model

@@ -1647,6 +1647,9 @@ void tool_rejects_bad_input()
     std::string output;
     std::string params = (cases / "typical.txt").string();
     CHECK(run_tool({"sweep"}, output) == 2);
+    CHECK(run_tool({"map"}, output) == 2);
+    CHECK(run_tool({"map", params, "--cold-only"}, output) == 2);
+    CHECK(run_tool({"map", (scratch / "none.txt").string()}, output) == 1);
     CHECK(run_tool({"jump", params}, output) == 2);
     CHECK(run_tool({"sweep", (scratch / "none.txt").string()}, output) == 1);
     CHECK(run_tool({"step", params, "--freq", "500", "--tap", "11", "--code", "3"}, output) == 2);
@@ -1661,6 +1664,74 @@ void tool_rejects_bad_input()
     CHECK(run_tool({"agree", params, (scratch / "empty.txt").string(), "--ref", "a", "--out", "b", "--threshold",
                     "0.9", "--period", "2e-9", "--step-at", "1e-7", "--tap", "6", "--code", "3"},
                    output) == 1);
+}
+
+struct MapRow {
+    double mhz;
+    int tap;
+    long lock_cycles;
+    bool ok;
+};
+
+// freq_mhz F tap K code C lock_cycles N ok B lines
+std::vector<MapRow> map_rows(const std::string& text)
+{
+    std::vector<MapRow> rows;
+    std::regex line("^freq_mhz ([0-9.]+) tap ([0-9]+) code [0-7] lock_cycles ([0-9]+) ok ([01])$");
+    std::istringstream input(text);
+    for (std::string row; std::getline(input, row);) {
+        std::smatch match;
+        if (std::regex_match(row, match, line))
+            rows.push_back(MapRow{std::stod(match[1].str()), std::stoi(match[2].str()), std::stol(match[3].str()),
+                                  match[4].str() == "1"});
+    }
+    return rows;
+}
+
+// The map of the typical corner's committed parameters holds the sweep's
+// cold starts: one line each in 1 MHz steps, the same worst lock, false
+// locks, taps at the ends of the range and tap boundaries.
+void tool_map_agrees_with_sweep()
+{
+    std::string params = "model/corners/tt_027C_1v80.txt";
+    CHECK(fs::is_regular_file(params));
+    std::string output;
+    CHECK(run_tool({"sweep", params, "--cold-only"}, output) == 0);
+    std::map<std::string, double> summary = figures(output);
+    std::vector<std::string> boundaries;
+    std::istringstream sweep_lines(output);
+    for (std::string row; std::getline(sweep_lines, row);)
+        if (row.rfind("boundary ", 0) == 0)
+            boundaries.push_back(row);
+
+    CHECK(run_tool({"map", params}, output) == 0);
+    std::vector<MapRow> rows = map_rows(output);
+    CHECK(rows.size() == static_cast<std::size_t>(summary["cold_starts"]));
+    CHECK(std::count(output.begin(), output.end(), '\n') == static_cast<long>(rows.size()));
+    if (rows.empty())
+        return;
+
+    long worst = 0;
+    long failures = 0;
+    std::vector<std::string> changes;
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        CHECK(rows[i].tap >= 3 && rows[i].tap <= 10);
+        CHECK_NEAR(rows[i].mhz, rows.front().mhz + static_cast<double>(i), 1e-9);
+        worst = std::max(worst, rows[i].lock_cycles);
+        failures += rows[i].ok ? 0 : 1;
+        if (i > 0 && rows[i - 1].ok && rows[i].ok && rows[i - 1].tap != rows[i].tap) {
+            std::ostringstream change;
+            change << "boundary " << rows[i - 1].mhz << " MHz to " << rows[i].mhz << " MHz: tap " << rows[i - 1].tap
+                   << " to " << rows[i].tap;
+            changes.push_back(change.str());
+        }
+    }
+    CHECK(worst == static_cast<long>(summary["lock_cycles"]));
+    CHECK(failures == static_cast<long>(summary["false_locks"]));
+    CHECK(rows.front().tap == static_cast<int>(summary["tap_250_mhz"]));
+    CHECK(rows.back().tap == static_cast<int>(summary["tap_500_mhz"]));
+    CHECK(changes == boundaries);
+    CHECK(!changes.empty());
 }
 
 void tool_replays_example()
@@ -1738,6 +1809,7 @@ int main(int argc, char** argv)
         {"tool_agree_locked_rejects_bad_input", tool_agree_locked_rejects_bad_input},
         {"tool_rejects_bad_input", tool_rejects_bad_input},
         {"tool_replays_example", tool_replays_example},
+        {"tool_map_agrees_with_sweep", tool_map_agrees_with_sweep},
     };
 
     int passed = 0;
