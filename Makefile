@@ -11,6 +11,7 @@ include mk/measure.mk
 include mk/rtl.mk
 include mk/model.mk
 include mk/logic.mk
+include mk/flow.mk
 
 .PHONY: all check loop quick quick-parameters signoff layout layout-plot behavioural review plots pending clean
 
