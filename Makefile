@@ -98,7 +98,7 @@ PLOT_RUNS    := build/plots
 PLOT_JOBS    ?= 5
 PLOT_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
 LINE_RUNS    := $(PLOT_CORNERS:%=$(PLOT_RUNS)/delay_line/%)
-PARAMS_RUNS  := $(PLOT_RUNS)/characterise/ss_125C_1v71 $(PLOT_RUNS)/characterise/ff_n40C_1v89
+PARAMS_RUNS  := $(PLOT_CORNERS:%=$(PLOT_RUNS)/characterise/%)
 RUN_COMMIT    = commit=$$(git rev-parse --short HEAD) && \
                 if git status --porcelain -- circuits benches layout | grep -q .; then \
                     commit="$$commit with uncommitted circuit, bench or layout changes"; fi
@@ -113,7 +113,7 @@ TRANSIENT_RUNS := build/signoff/colvane.sim.acquisition/spec/acquisition/tt_027C
 plots: all layout $(PLOT_VENV)/installed
 	$(MAKE) --no-print-directory -j$(PLOT_JOBS) plot-runs
 	$(PLOT_PYTHON) scripts/plots.py tuning doc/plots/tuning_curve.png $(LINE_RUNS)
-	$(PLOT_PYTHON) scripts/plots.py map doc/plots/lock_map.png $(QUICK_PARAMS) $(PARAMS_RUNS)
+	$(PLOT_PYTHON) scripts/plots.py map doc/plots/lock_map.png $(PARAMS_RUNS)
 	$(PLOT_PYTHON) scripts/plots.py transient doc/plots/lock_transient.png $(TRANSIENT_RUNS)
 
 plot-runs: $(LINE_RUNS:%=%/commit.txt) $(PARAMS_RUNS:%=%/commit.txt)
