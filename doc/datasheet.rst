@@ -606,28 +606,28 @@ other block.
      - met
    * - flow_slack_slow (ns)
      - at least 0
-     -
-     -
-     -
-     -
-     -
-     - open, no figure (signoff/pending, flow)
+     - 0.5885
+     - not applicable
+     - not applicable
+     - `signoff sim` of bench flow on b613d5f
+     - routed logic, sky130hd cells
+     - met
    * - flow_slack_fast (ns)
      - at least 0
-     -
-     -
-     -
-     -
-     -
-     - open, no figure (signoff/pending, flow)
+     - 0.1827
+     - not applicable
+     - not applicable
+     - `signoff sim` of bench flow on b613d5f
+     - routed logic, sky130hd cells
+     - met
    * - flow_violations
      - 0
-     -
-     -
-     -
-     -
-     -
-     - open, no figure (signoff/pending, flow)
+     - 0
+     - not applicable
+     - not applicable
+     - `signoff sim` of bench flow on b613d5f
+     - routed logic, sky130hd cells
+     - met
    * - rail_hi_release_above_vtop (mV), project row
      - at least 30
      - 71.8
@@ -682,8 +682,8 @@ figures at the other corners are given where the bench measured them. The
 logic rows run on no corner and are listed under tt_027C_1v80, as the limits
 list them. lock_time is held to lock_cycles, which counts reference cycles
 from the release of reset and so includes SETUP, DETECT and VERIFY
-(section 11). The flow rows have no figure, because the stock-flow script
-for the logic is not built yet. Every row that is not met or has no figure
+(section 11). The flow rows are the worst of setup and hold slack at each of
+the flow's two Liberty corners, with a 5 % derate (section 20). Every row that is not met or has no figure
 stands on signoff/pending with its reason. No figure of the ripple bench is
 recorded from the whole run of 3fe56e7 (section 18).
 
@@ -749,6 +749,13 @@ on signoff/pending with R28). At ff_n40C_1v89 t_max is 440.3 ps, above the
 400 ps that the range budget asks for, and line_slow_end reads 410.3 ps on the
 delay_line bench (section 14).
 
+doc/plots/tuning_curve.png gives the delay of each tap against vctrl at the
+three corners from the delay_line bench on the extracted line (`signoff sim
+signoff/colvane.toml delay_line --corner C` on commit 86e2c65, `make plots`).
+The cell delay at vtop is 163, 251 and 104 ps at tt, ss and ff. At ss the
+bench holds full-swing edges at 500 MHz on three points only, down to the
+swing limit.
+
 7. Lock and relock behaviour
 ============================
 
@@ -777,6 +784,19 @@ each corner is given in doc/logic.rst, section 5. In the model bench of
 daaee7c every frequency step of the grid relocks at one period at tt and ff,
 while at ss the steps down from tap 4 end with the line's edges dying
 (section 6).
+
+doc/plots/lock_map.png gives the model's cold start from reset every 1 MHz
+from 250 to 500 MHz at each corner, with the tap that the logic chose and
+the lock cycles (`colvane-model map` on the characterisation of commit
+dc91ec2 at each corner, on the extracted line and the schematics of every
+other block, `make plots`). The tap falls from 10 to 7 at tt and from 10 to
+4 at ss, and stays at 10 at ff, and the slowest lock takes 282, 306 and 258
+cycles. doc/plots/lock_transient.png shows an acquisition on transistors at
+tt with the soft mode, the ringing when the pump leaves it and the response
+to a phase step. It comes from the loop bench of a whole `signoff run` at
+commit 505c5e4, on the schematics of every block, in which fixed times
+played the logic, and `make plots` draws it again from the tt acquisition
+or settling run when one is present.
 
 From SETUP to lock the spine carries the reference clock through the
 selected tap, delayed by the line at its current vctrl. Its period is the
@@ -1658,3 +1678,49 @@ spine's edge spacing shows one continuous lock, at 2000 ps within 2 ps before
 the step. The ff figures of latency, lock error and settling from that run
 are therefore not the loop's, and the bench's anchor must be moved past the
 old leg's last edge.
+
+20. Control logic implementation
+================================
+
+The control logic is routed by the stock OpenROAD flow on the sky130hd
+standard cells (flow/run.sh, bench flow, `make flow`), with clk_div8 at
+62.5 MHz and pclk at 100 MHz, asynchronous to each other, and a 5 % derate.
+The flow's slow corner is ss at -40 C and 1.60 V and its fast corner ff at
+-40 C and 1.95 V, which bound the macro's 1.71 to 1.89 V supply and -40 to
+125 C. The crossings between the two clocks are declared as asynchronous
+clock groups and pass through the synchronisers of doc/logic.rst, so they
+carry no timing bound of their own. The longest crossing path at the slow
+corner is 2.15 ns, and 3.80 ns for the reset into the pclk side. The flow's
+own LVS (`make lvs`) is not run, because its deck cannot read a resistor of
+the cells' CDL as installed.
+
+The routed block from `signoff sim signoff/colvane.toml flow` on commit
+b613d5f is summarised in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - Cells, taps excluded
+     - 1045
+   * - Cell area, taps included
+     - 13 596 um2
+   * - Block size
+     - 169.85 um x 169.85 um
+   * - Worst slack at the slow corner (setup, hold)
+     - 1.647 ns, 0.589 ns
+   * - Worst slack at the fast corner (setup, hold)
+     - 4.718 ns, 0.183 ns
+   * - Routing and antenna violations
+     - 0
+   * - Flow run time on two cores
+     - about 6 minutes of wall time, 9 CPU-minutes
+
+The routed netlist passes the logic's sequence smoke test in gate-level
+simulation with the kit's cell models (`make flow-gate-sim`, 275 checks, no
+miss; doc/notes/flow-gate-level.md). The reset test is held on the RTL,
+because in a gate-level run the unknown inputs of the first clk_div8 cycles
+reach the loss-of-lock count, which keeps an unknown value until the next
+reset. doc/plots/flow_layout.png (`make flow-plot`) shows the routed block.
