@@ -114,14 +114,25 @@ extra edge). The whole transistor acquisition is the main job (bench
 acquisition, `make loop`), and loop_250_ff runs outside the whole run (`make
 loop-250-ff`). The jitter bench gave 0.996 ps rms at tt.
 
+The logic goes through the stock OpenROAD flow on sky130hd (bench flow,
+flow/run.sh): in `signoff sim signoff/colvane.toml flow` on commit b613d5f
+the routed block of 1045 cells had a worst slack of 0.5885 ns at the slow
+corner and 0.1827 ns at the fast one with a 5 % derate, and no routing or
+antenna violation (doc/datasheet.rst, section 20).
+
 The range of the line at each corner and the model's figures are in the
 datasheet (doc/datasheet.rst, sections 6 and 11). The delay line's tuning at
-tt (doc/plots/tuning_curve.png, from `signoff sim signoff/colvane.toml
-delay_line --corner tt_027C_1v80`) gives a cell delay of 157 ps at vtop. The
-lock transient (doc/plots/lock_transient.png) is from the first loop bench,
-which played the logic by fixed times, and shows the soft acquisition, the
-ringing when the pump leaves soft mode, and the response to the phase step.
-Both plots are written by scripts/plots.py (`make plots`).
+the three corners (doc/plots/tuning_curve.png) comes from the delay_line
+bench on the extracted line (`signoff sim signoff/colvane.toml delay_line
+--corner C`), and its title names the commit of the runs. The model's lock
+map (doc/plots/lock_map.png, `colvane-model map`) gives the tap that the
+logic chose and the lock cycles of a cold start from reset every 1 MHz from
+250 to 500 MHz at each corner, from characterise runs. The lock transient
+(doc/plots/lock_transient.png) is still the one from the first loop bench,
+which played the logic by fixed times. `make plots` draws it again from the
+tt run of bench acquisition (`make loop`), or from the loop bench's settling
+run, when one is in build/signoff. All three plots are written by
+scripts/plots.py.
 
 ## 3. Commands
 
@@ -163,13 +174,25 @@ Other targets run parts on their own: `make rtl-check` (Verilator lint,
 Yosys synthesis check, the Icarus reset test and smoke bench), `make
 logic-bench` (the model-closed scenarios), `make test-model`, and `make
 model-sweep` or `make model-cases` with MODEL_PARAMS set to a parameter file
-that the characterise bench wrote. The build needs g++, make, ngspice (with
+that the characterise bench wrote. The build needs g++, make, python3, ngspice (with
 its Icarus co-simulation library), Icarus Verilog, Verilator, Magic, Netgen
-and KLayout; .ci/run installs any of them that are missing.
+and KLayout; .ci/run installs any of them that are missing. The flow bench
+needs Yosys, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME, which .ci/run
+checks for. `make flow` runs the flow alone into build/flow, `make
+flow-gate-sim` runs the smoke bench on the routed netlist in Icarus with the
+kit's cell models (not run by CI), and `make flow-plot` writes
+doc/plots/flow_layout.png.
 `make layout-plot` writes doc/plots/delay_line_layout.png and `make
 phase-noise-plot` writes doc/plots/phase_noise.png (from the tt jitter bench),
-both through KLayout's Python module and numpy ($PYTHON_EXE). scripts/plots.py (`make plots`) needs
-Python 3 with matplotlib.
+both through KLayout's Python module and numpy ($PYTHON_EXE). `make plots`
+creates a venv at build/venv (`python3 -m venv`) and installs matplotlib
+3.11.2 from PyPI into it, with the packages it pulls in, at the versions
+pinned in scripts/plots_requirements.txt. It then runs scripts/plots.py with
+that venv's python. It runs the delay_line bench and the characterise bench
+at the three corners into build/plots, five at a time (PLOT_JOBS). A run
+already there is read as it is, and each run's commit is written beside it
+in commit.txt. Remove build/plots to run the benches again after a circuit
+change. On a clean clone the whole target took about 12 minutes.
 
 `signoff` is a tool that this project needs: it is installed on the machine
 and judges the configuration in signoff/. Only a run whose last line is
@@ -185,12 +208,13 @@ The repository holds the parts below.
 | circuits/ | one SPICE subcircuit a block, and the levels delay_line and colvane |
 | layout/ | delay_line.tcl, the Magic script that draws the delay line into build/layout |
 | rtl/ | the control logic in SystemVerilog |
+| flow/ | the stock OpenROAD flow of the logic on sky130hd (run.sh, config.mk, constraints.sdc) |
 | model/ | the event-driven loop model around the Verilated logic, colvane-model, and the typical corner's parameter file for the quick job (model/corners/, written by `make quick-parameters`) |
 | benches/ | one ngspice testbench a block, the characterisation, model, loop and logic benches, the co-simulation wrapper and the behavioural loop |
 | src/measure/ | C++ edge and latency measurement library and the colvane-measure tool |
 | tests/ | unit tests of the measurement library and the model, the logic's reset test, smoke bench and scenarios, their cases, and the deliberate test bugs of the faults |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| scripts/ | plots.py and layout_png.py, the generators of the plots in doc/plots/, and parameters_header.sh, which heads the quick job's parameter file |
+| scripts/ | plots.py (with plots_requirements.txt), layout_png.py, phase_noise_png.py and flow_layout_png.py, the generators of the plots in doc/plots/, crossings.sh, which reruns the corner crossings, and parameters_header.sh, which heads the quick job's parameter file |
 | doc/ | datasheet, port note, design review, logic, design notes, plots |
 
 The behavioural loop in benches/behavioural_loop.sp (`make behavioural`)
