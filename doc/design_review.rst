@@ -15,8 +15,9 @@ the plan added two cases (S1 and S2). R10 to R16 came from the runs of the
 first transistor loop, R17 to R21 from a review of the revised plan, R22
 from CI on a clean clone, R23 to R30 from a whole run of the landed loop at
 three corners, read edge by edge, R31 to R36 from the next whole run, its
-step sequences and the notes on the drawn line, and R40 from a CI run that
-did not end in time. Each finding that held is listed below
+step sequences and the notes on the drawn line, R40 from a CI run that
+did not end in time, and R41 from a CI run on the landing machine that
+failed. Each finding that held is listed below
 with its failing case, its severity, the fix that the design carries, and the
 testbench or run that covers it. Where the covering part is not built yet, the
 part is named and the item stands on signoff/pending.
@@ -343,8 +344,21 @@ part is named and the item stands on signoff/pending.
        VERIFY decks run in pairs (the tap and the one above it). DETECT and
        VERIFY stay on transistors in the bench and whole in the main job.
      - The loop bench at every corner and the whole run's time (datasheet
-       section 12, doc/notes/ci-loop-cost.md). What the whole run still
+       section 19, doc/notes/ci-loop-cost.md). What the whole run still
        costs stands on signoff/pending (ci-budget).
+   * - R41
+     - CI's run of 2832a04 on the landing machine ended SIGNOFF FAIL after
+       6118 s, with bandwidth_high failing without any fault. The model
+       bench ran at nice 10 under a 45-minute limit, while the loop and
+       deck benches kept every core busy for about 50 minutes.
+     - critical
+     - The model, jitter and spine_glitch benches run at normal priority.
+       The characterisation runs its edge and PFD decks beside the pump and
+       line decks and its line_lag and path decks side by side (the same
+       parameter file), and the loop bench runs up to four VERIFY decks at
+       a time.
+     - The whole run's time (doc/notes/ci-loop-cost.md, the landing run of
+       2832a04).
 
 2. Results at the typical corner
 ================================
