@@ -27,6 +27,11 @@ loop: all
 loop-250-ff: all
 	$(SIGNOFF) sim $(CONFIG) loop_250_ff --corner ff_n40C_1v89
 
+# Block benches and the loop at the four range crossings, outside CI
+.PHONY: crossings
+crossings: all layout
+	SIGNOFF=$(SIGNOFF) scripts/crossings.sh
+
 # Model lock map at the typical corner from the committed parameter file
 QUICK_PARAMS := model/corners/tt_027C_1v80.txt
 
