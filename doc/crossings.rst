@@ -50,8 +50,8 @@ were run once, outside CI.
      - low
      - low
 
-The crossings are [[corner]] entries in signoff/crossings.toml, which includes
-signoff/colvane.toml, and in signoff/crossings_line.toml, which includes the
+The crossings are [[corner]] entries in crossings/crossings.toml, which includes
+signoff/colvane.toml, and in crossings/crossings_line.toml, which includes the
 drawn line's configuration. The line's configuration holds line_slow_end, the
 only row on the delay_line bench, so the bench is run through both. signoff
 accepted both files (`signoff validate`) and simulated every crossing with the
@@ -65,8 +65,8 @@ temperature.
 
 .. code-block:: sh
 
-   signoff sim signoff/crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH
-   signoff sim signoff/crossings_line.toml delay_line --corner CORNER --out build/crossings/CORNER/line/delay_line
+   signoff sim crossings/crossings.toml BENCH --corner CORNER --out build/crossings/CORNER/BENCH
+   signoff sim crossings/crossings_line.toml delay_line --corner CORNER --out build/crossings/CORNER/line/delay_line
 
 for BENCH in loop and in the fifteen block benches: delay_line, in_buffer,
 line_input, tap_convert, tap_mux, out_buffer, start_gate, pfd, charge_pump,
@@ -78,7 +78,7 @@ few at a time. Each run's output is kept as build/crossings/CORNER/BENCH.log.
 
 The results below come from one run of the target on 015c7ef with these three
 files added, 58 minutes wall on eight cores, with one to four block benches
-beside the loops. The four runs of signoff/crossings_line.toml were made beside
+beside the loops. The four runs of crossings/crossings_line.toml were made beside
 it with the same command lines, one after the other, because the script took
 them in during that run.
 

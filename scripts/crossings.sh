@@ -29,15 +29,15 @@ mkdir -p build/crossings
 
 # Loops first
 for corner in "${corners[@]}"; do
-    nice -n 5 bash -c 'run signoff/crossings.toml "$0" loop loop' "$corner" &
+    nice -n 5 bash -c 'run crossings/crossings.toml "$0" loop loop' "$corner" &
 done
 
 # Block benches beside them
 for corner in "${corners[@]}"; do
     for bench in "${blocks[@]}"; do
-        echo "signoff/crossings.toml $corner $bench $bench"
+        echo "crossings/crossings.toml $corner $bench $bench"
     done
-    echo "signoff/crossings_line.toml $corner delay_line line/delay_line"
+    echo "crossings/crossings_line.toml $corner delay_line line/delay_line"
 done | xargs -P "$block_jobs" -n 4 bash -c 'run "$0" "$1" "$2" "$3"'
 wait
 

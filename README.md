@@ -209,13 +209,14 @@ The repository holds the parts below.
 | layout/ | delay_line.tcl, the Magic script that draws the delay line into build/layout |
 | rtl/ | the control logic in SystemVerilog |
 | flow/ | the stock OpenROAD flow of the logic on sky130hd (run.sh, config.mk, constraints.sdc) |
+| crossings/ | configurations that add the range crossings to the two sign-off configurations, run outside CI by `make crossings` (doc/crossings.rst) |
 | model/ | the event-driven loop model around the Verilated logic, colvane-model, and the typical corner's parameter file for the quick job (model/corners/, written by `make quick-parameters`) |
 | benches/ | one ngspice testbench a block, the characterisation, model, loop and logic benches, the co-simulation wrapper and the behavioural loop |
 | src/measure/ | C++ edge and latency measurement library and the colvane-measure tool |
 | tests/ | unit tests of the measurement library and the model, the logic's reset test, smoke bench and scenarios, their cases, and the deliberate test bugs of the faults |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | scripts/ | plots.py (with plots_requirements.txt), layout_png.py, phase_noise_png.py and flow_layout_png.py, the generators of the plots in doc/plots/, crossings.sh, which reruns the corner crossings, and parameters_header.sh, which heads the quick job's parameter file |
-| doc/ | datasheet, port note, design review, logic, design notes, plots |
+| doc/ | datasheet, port note, design review, logic, crossings, design notes, plots |
 
 The behavioural loop in benches/behavioural_loop.sp (`make behavioural`)
 closed the loop on ideal stand-ins before any transistor was drawn. It is a

@@ -1,6 +1,6 @@
 # Crossing ff_125C_1v71: line_slow_end missed on the extracted line
 
-`signoff sim signoff/crossings_line.toml delay_line --corner ff_125C_1v71`
+`signoff sim crossings/crossings_line.toml delay_line --corner ff_125C_1v71`
 (ff devices, 125 C, 1.71 V, res and cap low, extracted line, capacitance only)
 printed "row line_slow_end, missed: 375.112 ps (at least 400)". The
 specification's line must span one 4 ns period at 250 MHz at every corner, the

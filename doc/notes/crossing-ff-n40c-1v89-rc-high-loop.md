@@ -1,6 +1,6 @@
 # Crossing ff_n40C_1v89_rc_high: the settling run declares no lock
 
-`signoff sim signoff/crossings.toml loop --corner ff_n40C_1v89_rc_high` (ff
+`signoff sim crossings/crossings.toml loop --corner ff_n40C_1v89_rc_high` (ff
 devices, -40 C, 1.89 V, res and cap high) exited with status 1 after
 55 minutes, because its settling run failed with "the logic declared no lock
 by 4.02E-07 s". signoff then took no figure from the bench, and every loop row

@@ -1,6 +1,6 @@
 # Crossing ff_n40C_1v89_rc_high: every mux leg starts enabled in the receiver and driver benches
 
-`signoff sim signoff/crossings.toml in_buffer` and `... out_buffer --corner
+`signoff sim crossings/crossings.toml in_buffer` and `... out_buffer --corner
 ff_n40C_1v89_rc_high` (ff devices, -40 C, 1.89 V, res and cap high,
 schematic) both exited with status 1. In each bench the measures that trigger
 on mux_out or spine_fb found no edge ("in_buffer measure failed", "out_buffer

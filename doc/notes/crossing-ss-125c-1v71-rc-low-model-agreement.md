@@ -1,6 +1,6 @@
 # Crossing ss_125C_1v71_rc_low: model_agreement missed
 
-`signoff sim signoff/crossings.toml loop --corner ss_125C_1v71_rc_low` (ss
+`signoff sim crossings/crossings.toml loop --corner ss_125C_1v71_rc_low` (ss
 devices, 125 C, 1.71 V, res and cap low) met every loop row but one: "row
 model_agreement, missed on the schematic: 49.84 % (at most 20)". The transistor
 run settled in 2.365 cycles with 185.89 ps passed and a residual centroid of

@@ -1,6 +1,6 @@
 # Crossing ss_n40C_1v71: the edge detector's audit latch misses the long run
 
-`signoff sim signoff/crossings.toml edge_detect --corner ss_n40C_1v71` (ss
+`signoff sim crossings/crossings.toml edge_detect --corner ss_n40C_1v71` (ss
 devices, -40 C, 1.71 V, res and cap high, schematic) exited with status 1.
 In the bench's long run (200 ps cells from 250 ps, tap 7, fb 300 ps early)
 d_audit stayed low, at 0.7 uV at 10.5 ns, so the measure of tco_audit found no

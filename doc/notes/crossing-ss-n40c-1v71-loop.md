@@ -1,6 +1,6 @@
 # Crossing ss_n40C_1v71: the loop bench stops in its pump characterisation
 
-`signoff sim signoff/crossings.toml loop --corner ss_n40C_1v71` (ss devices,
+`signoff sim crossings/crossings.toml loop --corner ss_n40C_1v71` (ss devices,
 -40 C, 1.71 V, res and cap high) ended after 6 minutes with exit status 1 and
 gave signoff no figure, so every loop row reads not measured. The
 characterisation that fits the settling run stopped on its pump deck with

@@ -1,6 +1,6 @@
 # Crossing ss_n40C_1v71: one mismatch sample of rail_lo chatters under ripple
 
-`signoff sim signoff/crossings.toml rail_detect --corner ss_n40C_1v71` (ss
+`signoff sim crossings/crossings.toml rail_detect --corner ss_n40C_1v71` (ss
 devices, -40 C, 1.71 V, res and cap high, schematic) met
 rail_hi_release_above_vtop at the nominal run with 68.423 mV against at least
 30 mV. Its mismatch row, rail_hi_release_above_vtop_mismatch, reads not
