@@ -1724,3 +1724,42 @@ miss; doc/notes/flow-gate-level.md). The reset test is held on the RTL,
 because in a gate-level run the unknown inputs of the first clk_div8 cycles
 reach the loss-of-lock count, which keeps an unknown value until the next
 reset. doc/plots/flow_layout.png (`make flow-plot`) shows the routed block.
+
+21. Corner crossings
+====================
+
+Beside the three sign-off corners, each block's shortest bench and the loop
+at 500 MHz were run once outside CI at four crossings of the specification's
+ranges: ss devices at -40 C and 1.71 V, ff devices at 125 C and 1.71 V, ff
+devices at -40 C and 1.89 V with res and cap high, and ss devices at 125 C
+and 1.71 V with res and cap low (`make crossings` on the tree of commit
+015c7ef, doc/crossings.rst). The results that differ from the sign-off
+corners are listed in the table below. Each stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Crossing
+     - Result
+   * - ss_n40C_1v71
+     - The loop bench stops in its characterisation on a negative pump
+       current (-0.94 uA). edge_detect's audit latch never fires (t_ga
+       317.5 ps against the bench's 300 ps lead). One rail_detect mismatch
+       sample chatters on rail_lo.
+   * - ff_125C_1v71
+     - line_slow_end is 375.112 ps on the extracted line, against at least
+       400 ps. Every loop row is met (static phase error 16.066 ps,
+       lock_error_max 23.46 ps).
+   * - ff_n40C_1v89_rc_high
+     - The settling run restarts on rail_hi after its first release and
+       declares no lock. The transistor run holds lock at one period
+       (4.287 ps).
+   * - ss_125C_1v71_rc_low
+     - model_agreement is 49.84 %, against at most 20. Every other loop row
+       is met (static phase error 9.387 ps, lock_error_max 27.07 ps).
+
+The in_buffer and out_buffer benches also fail at ss_125C_1v71 and
+ff_n40C_1v89, because they tie every tap but one low, so the mux's enable
+registers of those taps never clock and keep the state of the operating
+point.
