@@ -224,3 +224,35 @@ tap tried upwards and below any tap already rejected, so the ff search
 (taps 7 to 10) takes one round of decks after DETECT instead of three; on
 stand-in decks for nine detect and pass cases the search ends on the same
 tap as the one-at-a-time walk. The ripple bench keeps pairs.
+
+### The whole run of e852c68
+
+.ci/run on a clean clone of e852c68 (empty HOME, 8 cores, no other work on
+the machine) passed in 35.7 minutes of wall time and 205.9 CPU-minutes:
+SIGNOFF OPEN colvane with only relock_steps_model at ss (36) and
+model_agreement at ss and ff (41.52 and 37.93 %) failing, both on the open
+items, every fault caught, SIGNOFF PASS colvane_line. Every figure of the
+run of 3fe56e7 came out the same, and the flow rows were met (0.5885 and
+0.1827 ns, no violation). CPU minutes of the command benches as they
+printed them:
+
+| Bench | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| loop: characterisation | 2.7 | 2.4 | 3.5 |
+| loop: DETECT and VERIFY | 7.2 | 6.6 | 11.4 |
+| loop: settling fit | 3.7 | 4.2 | 4.4 |
+| loop: settling run | 13.4 | 14.6 | 16.0 |
+| loop: transistor run | 6.9 | 5.5 | 8.6 |
+| model: characterisation decks | 2.7 | 2.4 | 3.5 |
+| jitter | 15.9 | | |
+| ripple | 10.5 | | |
+| flow (no corner) | 9.1 | | |
+
+The same decks took about a third of the CPU time that they took in the
+run of 3fe56e7, so most of the gain is the machine, not the changes above.
+The ff search, which held three rounds of VERIFY decks, took 648 s of wall
+time with its four decks side by side, and the faults took 286 s. The flow
+took 10.8 minutes of wall time on its two cores, against its 20-minute
+limit. On a machine three times slower the ff chain (search, settling run)
+would take about an hour and the whole run about 100 minutes on 8 cores,
+so the CPU budget stays open (ci-budget).
