@@ -421,7 +421,9 @@ that made the figure and whether the figure comes from the model, the
 schematic or the extracted layout. The loop rows, random jitter and
 lock_error_max come from the whole run of commit 3fe56e7 (`signoff run
 signoff/colvane.toml` from .ci/run on a clean clone with an empty HOME,
-8 cores). Its bench loop makes two runs at each corner (section 19). The
+8 cores). The whole run of commit e852c68 (.ci/run the same way, 35.7
+minutes) printed the same figure for every one of those rows, and made the
+flow rows' figures. Its bench loop makes two runs at each corner (section 19). The
 settling run has the line, its converters and div8 behavioural and fitted to
 the corner's characterisation of the extracted line, and the transistor run
 holds the whole macro with the extracted line on the supply network. No
@@ -609,7 +611,7 @@ other block.
      - 0.5885
      - not applicable
      - not applicable
-     - `signoff sim` of bench flow on b613d5f
+     - e852c68, bench flow (whole run)
      - routed logic, sky130hd cells
      - met
    * - flow_slack_fast (ns)
@@ -617,7 +619,7 @@ other block.
      - 0.1827
      - not applicable
      - not applicable
-     - `signoff sim` of bench flow on b613d5f
+     - e852c68, bench flow (whole run)
      - routed logic, sky130hd cells
      - met
    * - flow_violations
@@ -625,7 +627,7 @@ other block.
      - 0
      - not applicable
      - not applicable
-     - `signoff sim` of bench flow on b613d5f
+     - e852c68, bench flow (whole run)
      - routed logic, sky130hd cells
      - met
    * - rail_hi_release_above_vtop (mV), project row
@@ -1695,7 +1697,8 @@ own LVS (`make lvs`) is not run, because its deck cannot read a resistor of
 the cells' CDL as installed.
 
 The routed block from `signoff sim signoff/colvane.toml flow` on commit
-b613d5f is summarised in the table below.
+b613d5f is summarised in the table below. The whole run of commit e852c68
+gave the same slacks and violations.
 
 .. list-table::
    :header-rows: 1
@@ -1716,7 +1719,8 @@ b613d5f is summarised in the table below.
    * - Routing and antenna violations
      - 0
    * - Flow run time on two cores
-     - about 6 minutes of wall time, 9 CPU-minutes
+     - 6 minutes of wall time and 9 CPU-minutes alone, 10.9 minutes in the
+       whole run of e852c68
 
 The routed netlist passes the logic's sequence smoke test in gate-level
 simulation with the kit's cell models (`make flow-gate-sim`, 275 checks, no

@@ -114,9 +114,15 @@ extra edge). The whole transistor acquisition is the main job (bench
 acquisition, `make loop`), and loop_250_ff runs outside the whole run (`make
 loop-250-ff`). The jitter bench gave 0.996 ps rms at tt.
 
+The whole run of commit e852c68 (.ci/run on a clean clone with an empty
+HOME, 8 cores, 35.7 minutes and 205.9 CPU-minutes) printed the same figures
+as that of 3fe56e7 for every row, ended SIGNOFF OPEN with only
+relock_steps_model at ss and model_agreement at ss and ff failing (both on
+signoff/pending), caught all five faults, and met the flow rows.
+
 The logic goes through the stock OpenROAD flow on sky130hd (bench flow,
 flow/run.sh): in `signoff sim signoff/colvane.toml flow` on commit b613d5f
-the routed block of 1045 cells had a worst slack of 0.5885 ns at the slow
+and in the whole run of e852c68 the routed block of 1045 cells had a worst slack of 0.5885 ns at the slow
 corner and 0.1827 ns at the fast one with a 5 % derate, and no routing or
 antenna violation (doc/datasheet.rst, section 20).
 
