@@ -123,14 +123,10 @@ plots: all layout $(PLOT_VENV)/installed
 
 plot-runs: $(LINE_RUNS:%=%/commit.txt) $(PARAMS_RUNS:%=%/commit.txt)
 
-$(PLOT_RUNS)/delay_line/%/commit.txt:
+# A run folder is PLOT_RUNS/BENCH/CORNER
+$(PLOT_RUNS)/%/commit.txt:
 	$(RUN_COMMIT) && \
-	$(SIGNOFF) sim $(CONFIG) delay_line --corner $* --out $(@D) && \
-	echo "$$commit" > $@
-
-$(PLOT_RUNS)/characterise/%/commit.txt:
-	$(RUN_COMMIT) && \
-	$(SIGNOFF) sim $(CONFIG) characterise --corner $* --out $(@D) && \
+	$(SIGNOFF) sim $(CONFIG) $(firstword $(subst /, ,$*)) --corner $(notdir $*) --out $(@D) && \
 	echo "$$commit" > $@
 
 # matplotlib from PyPI, at the versions pinned in the requirements

@@ -29,8 +29,7 @@ VVP          ?= vvp
 
 flow:
 	rm -f $(FLOW_STAMP)
-	flow/run.sh $(FLOW_WORK)
-	touch $(FLOW_STAMP)
+	$(MAKE) --no-print-directory $(FLOW_STAMP)
 
 $(FLOW_STAMP): $(FLOW_INPUTS)
 	rm -f $(FLOW_STAMP)

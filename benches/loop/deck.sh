@@ -379,9 +379,9 @@ level_at() {
 
 # VERIFY decks of tap $1 and of the taps above it, verify_width in all (2
 # unless the caller sets it), those not yet known and below any tap already
-# rejected, side by side, since the search walks up from a tap that passes. Their outcomes go into try_start's
-# outcome; a deck that the search then does not read costs its CPU and no
-# wall time.
+# rejected, side by side, since the search walks up from a tap that passes.
+# Their outcomes go into try_start's outcome; a deck that the search then
+# does not read costs its CPU and no wall time.
 verify_window() {
     local k pids=() pid failed=0
     for k in $(seq "$1" $(( $1 + ${verify_width:-2} - 1 ))); do
