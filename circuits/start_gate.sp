@@ -78,11 +78,12 @@ Xhold fb  rst  up_hold vdd vss start_gate_hold
 * Resets
 * ---------------------------------------------------------------
 * The PFD runs while startb is high and rail_lo is low. rail_lo resets it
-* and re-arms the hold, so vctrl stops at the rail_lo trip instead of
-* running on past the line's swing limit, where edges die and the PFD
-* pairs each reference edge with its own fb. rail_lo then stays high until
-* the logic restarts the sequence, and a loop whose tap cannot span the
-* period is seen as railing low. Both inputs are static.
+* and re-arms the hold, so vctrl stops near the rail_lo trip and rail_lo
+* stays high until the logic restarts the sequence. At 250 MHz the trip
+* lies above the line's swing limit, where edges die and the PFD pairs
+* each reference edge with its own fb, so a loop whose tap cannot span
+* the period is seen as railing low; at 500 MHz the edges die above the
+* trip (datasheet section 6). Both inputs are static.
 Xrl  rail_lob rail_lo vdd vss start_gate_static
 Xrh  rst  startb rail_lob vdd vss start_gate_nand
 Xrp  pfd_rst startb rail_lob vdd vss start_gate_nand

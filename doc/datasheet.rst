@@ -18,12 +18,14 @@ start gate makes the first pulse of the phase detector a DOWN pulse, so the
 delay can only grow towards one period. Audits of the same latches keep
 checking the lock, and rail detectors on the control voltage restart the
 sequence after a frequency step or a reference stop. While the low rail
-detector is asserted the phase detector is held in reset, so the control
-voltage never runs below the line's working range. The pump runs at a quarter of its current
-through acquisition, leaves that soft mode after the second good audit and
-declares lock only on four good audits at full current, so the handover
-never moves the latency after locked rises. The control logic runs on the
-reference divided by eight and has a register port of its own.
+detector is asserted the phase detector is held in reset. The trip lies
+above the line's swing limit at 250 MHz, but at 500 MHz at every corner,
+and at 375 MHz at tt and ss, the edges die above it (section 6). The pump
+runs at a quarter of its current through acquisition, leaves that soft mode
+after the second good audit and declares lock only on four good audits at
+full current, so the handover never moves the latency after locked rises.
+The control logic runs on the reference divided by eight and has a register
+port of its own.
 
 Colvane ports the phase-selection, start-controlled DLL of "A Wide-Range
 Delay-Locked Loop With a Fixed Latency of One Clock Cycle" (sections III and
@@ -485,7 +487,7 @@ other block.
      - 4.289
      - 3fe56e7, transistor run
      - extracted line, schematic blocks
-     - met
+     - met at 500 MHz; fails at 250 MHz at ff_n40C_1v89, where the spine settles 97 to 100 ps ahead (signoff/pending, loop_250_ff)
    * - static_phase_error_mismatch (ps, 20 samples)
      - at most 100
      - 18.3
@@ -1016,7 +1018,8 @@ Colvane's, with the runs of section 5.
      - 24.3 ps at 130 MHz, 210 ps at 6 MHz
      - not given
    * - Static phase error
-     - 8.573 ps worst (ss), 18.3 ps worst of 20 mismatch samples (tt)
+     - 8.573 ps worst at 500 MHz (ss); 97 to 100 ps at 250 MHz at ff, failing the
+       60 ps limit; 18.3 ps worst of 20 mismatch samples (tt)
      - not given
      - 2 ps at 200 MHz
    * - Power

@@ -55,7 +55,9 @@ The changes and their reasons are listed in the table below.
        to two periods.
    * - The control voltage may run down to the low rail
      - rail_lo also holds the PFD in reset through the start gate, so vctrl
-       stops near the rail_lo trip and rail_lo stays high
+       stops near the rail_lo trip and rail_lo stays high. The trip lies
+       above the swing limit at 250 MHz; at 500 MHz the edges die above it
+       (datasheet section 6).
      - Below the line's swing limit the edges die, the PFD then pairs each
        reference edge with its own fb and runs vctrl to the top rail, and a
        tap that cannot span the period never shows as railing low.

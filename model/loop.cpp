@@ -598,8 +598,9 @@ void Loop::follow_memory(double from_mv, double pending_mv, double span)
 
 // The start gate takes startb and rail_lo: while rail_lo is high the PFD is
 // held in reset and the UP side waits for the first fb, as after startb
-// rises. vctrl so stops at the rail_lo trip, above the line's swing limit,
-// and rail_lo stays high until the logic restarts the sequence.
+// rises. vctrl so stops at the rail_lo trip, and rail_lo stays high until
+// the logic restarts the sequence. The trip lies above the line's swing
+// limit at 250 MHz, but at 500 MHz the edges die above it.
 //
 // rail_lo follows its comparator's input side after rail_lo_delay_ps, and a
 // crossing that turns back within that time is not seen.

@@ -61,7 +61,7 @@ OPEN, with 18 of its 24 rows met and the other six on signoff/pending.
 | lock_tt_transistors (locked) | 1 | 1 | | | met |
 | lock_transistors (locked) | 1 | 1 | 1 | 1 | met |
 | one_period_transistors (periods) | 1 | 1 | 1 | 1 | met |
-| static_phase_error (ps) | at most 60 | 0.29 | 1.08 | 3.43 | met |
+| static_phase_error (ps) | at most 60 | 0.29 | 1.08 | 3.43 | met at 500 MHz; fails at 250 MHz at ff_n40C_1v89, where the spine settles 97 to 100 ps ahead (signoff/pending, loop_250_ff) |
 | static_phase_error_mismatch (ps, schematic pump and PFD, 20 samples) | at most 100 | 18.3 | | | met |
 | deterministic_jitter (ps pp, with the supply network) | at most 8, ss | 2.05 | 1.55 | 1.62 | met |
 | power (mW, at the board source) | at most 8, tt | 7.71 | 5.89 | 8.99 | met |
@@ -106,8 +106,8 @@ In the whole run of 3fe56e7 (.ci/run on a clean clone, 94.6 minutes and
 523 CPU-minutes on 8 cores) the settling run declared and held lock 192 ns
 after release at every corner (lock_error_max 11.40 / 20.82 / 6.02 ps), and
 the transistor run held lock at one period with a first correction of the
-right sign, with static phase errors of 3.59 / 8.57 / 4.29 ps, 1.951 ps pp
-at ss and 7.80 mW at tt, and model_agreement of 1.78 / 41.52 / 37.93 % (on
+right sign, with static phase errors at 500 MHz of 3.59 / 8.57 / 4.29 ps,
+1.951 ps pp at ss and 7.80 mW at tt, and model_agreement of 1.78 / 41.52 / 37.93 % (on
 signoff/pending). The multiplexer's legs change break-before-make on their
 own taps' falling edges (spine_glitch: 0.4225 T at ss and 0.4715 T at ff, no
 extra edge). The whole transistor acquisition is the main job (bench
