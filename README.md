@@ -107,10 +107,10 @@ In the whole run of 3fe56e7 (.ci/run on a clean clone, 94.6 minutes and
 after release at every corner (lock_error_max 11.40 / 20.82 / 6.02 ps), and
 the transistor run held lock at one period with a first correction of the
 right sign, with static phase errors at 500 MHz of 3.59 / 8.57 / 4.29 ps,
-1.951 ps pp at ss and 7.80 mW at tt, and model_agreement of 1.78 / 41.52 / 37.93 % (on
-signoff/pending). The multiplexer's legs change break-before-make on their
-own taps' falling edges (spine_glitch: 0.4225 T at ss and 0.4715 T at ff, no
-extra edge). The whole transistor acquisition is the main job (bench
+1.951 ps pp at ss and 7.80 mW at tt, and model_agreement of 1.78 / 41.52 /
+37.93 % (on signoff/pending). The multiplexer's legs change break-before-make
+on their own taps' falling edges (spine_glitch: 0.4225 T at ss and 0.4715 T
+at ff, no extra edge). The whole transistor acquisition is the main job (bench
 acquisition, `make loop`), and loop_250_ff runs outside the whole run (`make
 loop-250-ff`). The jitter bench gave 0.996 ps rms at tt.
 
